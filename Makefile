@@ -1,0 +1,64 @@
+# gracewake_lna: netlists, measurement code, tests and sign-off
+
+PDK_ROOT ?= /opt/pdk
+PDK ?= ihp-sg13g2
+export PDK_ROOT PDK
+
+PYTHON ?= python3
+VENV := .venv
+VPY := $(VENV)/bin/python
+CONFIG := signoff/gracewake_lna.toml
+BENCHES := sparam noise wakeup pdown power startup oneshot
+
+LEAVES := lna_cascode lna_bias lna_oneshot
+SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuffix .sym,$(LEAVES)))
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_subckt 1'
+
+.PHONY: all venv netlist test tt signoff ci pending lf-sweep clean
+
+all: netlist venv
+
+# Python environment
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VPY) -m pip install --quiet --upgrade pip
+	$(VPY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+venv: $(VENV)/.done
+
+# Netlists from the schematics
+netlist: build/netlist/lna_core.spice
+
+build/netlist/lna_core.spice: $(SCHEMATICS) xschem/xschemrc
+	mkdir -p build/netlist $(HOME)/.xschem
+	$(XSCHEM) -o build/netlist -N lna_core.spice xschem/lna_core.sch
+	test -s $@
+
+# Measurement code tests
+test: venv
+	$(VPY) -m pytest -q tests
+
+# Every bench at the typical corner, nominal devices only
+tt: netlist venv
+	@for bench in $(BENCHES); do \
+	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
+	done
+
+# Sign-off, every corner and mismatch sample
+signoff: netlist venv
+	signoff run $(CONFIG)
+
+pending:
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+ci: netlist venv test pending signoff
+
+# Neutralisation coil sweep at tt
+lf-sweep: netlist venv
+	$(VPY) scripts/lf_sweep.py
+
+clean:
+	rm -rf build

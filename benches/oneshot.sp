@@ -1,0 +1,41 @@
+* gracewake_lna one-shot: precharge pulse against the gate's ready time, EN rising at 10 ns
+.include netlist/gracewake_lna.spice
+.option method=gear
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 200k
+cref vref iref 0.5p
+
+ven enable 0 pwl(0 0 10n 0 10.02n {vdd})
+ren enable en 200
+
+vsrc src 0 0
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en iref vdd 0 gracewake_lna
+
+* supply value for the control block, where {vdd} would read the node
+.csparam vsupply = {vdd}
+
+.control
+let vhalf = vsupply/2
+tran 20p 400n 0 100p
+meas tran t_en when v(en)=$&vhalf rise=1
+meas tran t_pre_on when v(xdut.xcore.pre)=$&vhalf rise=1
+meas tran t_pre_off when v(xdut.xcore.pre)=$&vhalf fall=1
+meas tran g_final find v(xdut.g) at=400n
+let g_ready = g_final - 5m
+meas tran t_ready when v(xdut.g)=$&g_ready cross=last
+let pre_ns = (t_pre_off - t_en)*1e9
+let ready_ns = (t_ready - t_en)*1e9
+let margin_ns = pre_ns - ready_ns
+echo "pre_ns = $&pre_ns"
+echo "ready_ns = $&ready_ns"
+echo "margin_ns = $&margin_ns"
+.endc
+.end

@@ -1,0 +1,43 @@
+* gracewake_lna S-parameters, 0.1 to 30 GHz, EN high
+.include netlist/gracewake_lna.spice
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 200k
+cref vref iref 0.5p
+
+* enable held high
+ven enable 0 {vdd}
+ren enable en 200
+
+* ports
+vport1 src1 0 dc 0 ac 1
+rport1 src1 rfin 50
+vport2 src2 0 dc 0 ac 0
+rport2 src2 rfout 50
+
+xdut rfin rfout en iref vdd 0 gracewake_lna
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* 50 MHz steps put 5.0, 5.5 and 6.0 GHz on the grid
+ac lin 599 0.1e9 30e9
+let src = v(src1)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp1.dat src p1 p2
+
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 599 0.1e9 30e9
+let src = v(src2)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp2.dat src p1 p2
+.endc
+.end

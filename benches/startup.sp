@@ -1,0 +1,45 @@
+* gracewake_lna start-up: supplies ramp from 0 V over {ramp_us} with EN following, then a -40 dBm tone
+.include netlist/gracewake_lna.spice
+
+* Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
+* 0.3 dB low at 10 ps steps.
+.option method=trap
+
+.param tramp = {ramp_us*1u}
+.param tstop = {ramp_us*1u + 400n}
+
+* VDD, the reference supply, its current and EN all rise from 0 V together. A fixed
+* 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
+vdd vdd 0 pwl(0 0 {tramp} {vdd})
+vref vref 0 pwl(0 0 {tramp} {vdd})
+iref vref iref pwl(0 0 {tramp} 100u)
+rref vref iref 200k
+cref vref iref 0.5p
+ven enable 0 pwl(0 0 {tramp} {vdd})
+ren enable en 200
+
+* the tone starts when the ramp ends
+vsrc src 0 sin(0 6.325m 5.5g {tramp})
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en iref vdd 0 gracewake_lna
+
+* stop time for the control block, where braces are not expanded
+.csparam tstop = {tstop}
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+* No maximum step: tstep of 1 ns caps the ramp's steps, and the truncation error
+* control alone sets the steps under the tone.
+tran 1n $&tstop 0
+let src = v(src)
+let out = v(rfout)
+let g = v(xdut.g)
+let vb = v(iref)
+wrdata startup_tran.dat src out g vb
+rusage totiter traniter tranpoints time
+.endc
+.end

@@ -1,0 +1,51 @@
+* gracewake_lna wake-up from power-down with a -40 dBm 5.5 GHz tone
+.include netlist/gracewake_lna.spice
+
+* Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
+* 0.3 dB low at 10 ps steps.
+.option method=trap
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 200k
+cref vref iref 0.5p
+
+* enable: rises at 10 ns from a long power-down, drops for 40 ns at 450 ns and rises again
+* The DC value is EN high, for the operating point and the small-signal gain.
+ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd} 450n {vdd} 450.02n 0 490n 0 490.02n {vdd})
+ren enable en 200
+
+* -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
+vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en iref vdd 0 gracewake_lna
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+op
+let g = v(xdut.g)
+let pre = v(xdut.xcore.pre)
+wrdata wake_op.dat g pre
+
+ac lin 1 5.5e9 5.5e9
+let src = v(src)
+let out = v(rfout)
+wrdata wake_ac.dat src out
+
+tran 10p 930n 0 10p
+let src = v(src)
+let out = v(rfout)
+let en = v(en)
+let g = v(xdut.g)
+let pre = v(xdut.xcore.pre)
+wrdata wake_tran.dat src out en g pre
+rusage totiter traniter tranpoints
+.endc
+.end

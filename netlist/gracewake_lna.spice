@@ -1,0 +1,18 @@
+* gracewake_lna top level: the drawn core, four coils and the DC blocks
+.include coil.spice
+
+.subckt gracewake_lna RFIN RFOUT EN IREF VDD VSS
+xcore G NF S D EN IREF VDD VSS lna_core
+
+* input match
+xcblk RFIN GI cap_cmim w=36.5e-6 l=36.5e-6
+xlg GI G coil l=2.77n
+xls S VSS coil l=0.234n
+
+* neutralisation coil, Cf is in the core
+xlf G NF coil l=14.6n
+
+* output L-section
+xld VDD D coil l=2.5n
+xcout D RFOUT cap_cmim w=11.38e-6 l=11.38e-6
+.ends gracewake_lna
