@@ -13,7 +13,7 @@ BENCHES := sparam noise wakeup pdown power startup oneshot
 LEAVES := lna_cascode lna_bias lna_oneshot
 SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuffix .sym,$(LEAVES)))
 
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_subckt 1'
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
 .PHONY: all venv netlist test tt signoff ci pending lf-sweep clean
 

@@ -39,7 +39,8 @@ let src = v(src)
 let out = v(rfout)
 let g = v(xdut.g)
 let vb = v(iref)
-wrdata startup_tran.dat src out g vb
+let supply = v(vdd)
+wrdata startup_tran.dat src out g vb supply
 rusage totiter traniter tranpoints time
 .endc
 .end

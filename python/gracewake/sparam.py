@@ -1,0 +1,168 @@
+"""S-parameters from two ngspice AC runs, and the figures signoff judges.
+
+Run 1 (``sp1.dat``) drives port 1 through 50 ohm, port 2 is terminated in
+50 ohm; run 2 (``sp2.dat``) drives port 2, port 1 is terminated. Each file has
+the complex columns ``src`` (open-circuit EMF of the driving source), ``p1``
+(voltage at RFIN) and ``p2`` (voltage at RFOUT). With the reference impedance
+equal to the source and load resistance:
+
+    S11 = 2 p1/src - 1,  S21 = 2 p2/src   (run 1)
+    S22 = 2 p2/src - 1,  S12 = 2 p1/src   (run 2)
+
+Usage: python -m gracewake.sparam [DIR] [--band LO HI] [--freq F] [--stab LO HI]
+"""
+
+from __future__ import annotations
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import rawdata
+from .common import (
+    MeasurementError,
+    band_mask,
+    db20 as _db20,
+    freq_label,
+    index_of,
+    main_frame,
+    parser,
+    run_dir,
+)
+
+BAND = (5.0e9, 6.0e9)
+FREQ = 5.5e9
+STAB = (1.0e8, 30.0e9)
+# ngspice writes 9 significant digits, so an S-parameter below 1e-9 (for
+# example S11 of an ideal matched pad, exactly 0) is below the resolution of
+# the data: it reads as -180 dB rather than -inf.
+S_FLOOR = 1e-9
+FILES = ("sp1.dat", "sp2.dat")
+
+
+@dataclass(frozen=True)
+class SParams:
+    """Two-port S-parameters: s[k] is the 2x2 matrix at freq[k]."""
+
+    freq: np.ndarray
+    s: np.ndarray
+
+    @property
+    def s11(self) -> np.ndarray:
+        return self.s[:, 0, 0]
+
+    @property
+    def s12(self) -> np.ndarray:
+        return self.s[:, 0, 1]
+
+    @property
+    def s21(self) -> np.ndarray:
+        return self.s[:, 1, 0]
+
+    @property
+    def s22(self) -> np.ndarray:
+        return self.s[:, 1, 1]
+
+
+def _run(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
+    table = rawdata.read(path, require=("src", "p1", "p2"))
+    src = table.complex("src")
+    if np.any(src == 0):
+        raise MeasurementError(f"{path}: column 'src' is zero, the port is not driven")
+    return table.scale, src, table.complex("p1"), table.complex("p2")
+
+
+def read_sparams(folder: str | Path) -> SParams:
+    """S-parameters from sp1.dat and sp2.dat in folder."""
+    folder = Path(folder)
+    f1, src1, p1_1, p2_1 = _run(folder / FILES[0])
+    f2, src2, p1_2, p2_2 = _run(folder / FILES[1])
+    if f1.shape != f2.shape or not np.array_equal(f1, f2):
+        raise MeasurementError(f"{FILES[0]} and {FILES[1]} have different frequencies")
+    s = np.empty((f1.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * p1_1 / src1 - 1
+    s[:, 1, 0] = 2 * p2_1 / src1
+    s[:, 1, 1] = 2 * p2_2 / src2 - 1
+    s[:, 0, 1] = 2 * p1_2 / src2
+    return SParams(freq=f1, s=s)
+
+
+def stability(sp: SParams) -> tuple[np.ndarray, np.ndarray]:
+    """Rollett K and |Delta| = |S11 S22 - S12 S21| at each frequency."""
+    delta = sp.s11 * sp.s22 - sp.s12 * sp.s21
+    loop = np.abs(sp.s12 * sp.s21)
+    if np.any(loop == 0):
+        f = sp.freq[np.flatnonzero(loop == 0)[0]]
+        raise MeasurementError(f"S12*S21 is zero at {f:.9g} Hz, Rollett K is undefined")
+    k = (1 - np.abs(sp.s11) ** 2 - np.abs(sp.s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
+    return k, np.abs(delta)
+
+
+def to_network(sp: SParams, z0: float = 50.0):
+    """The S-parameters as a scikit-rf Network (for plots or Touchstone files)."""
+    import skrf
+
+    return skrf.Network(frequency=skrf.Frequency.from_f(sp.freq, unit="Hz"), s=sp.s, z0=z0)
+
+
+def figures(
+    sp: SParams,
+    band: tuple[float, float] = BAND,
+    freq: float = FREQ,
+    stab: tuple[float, float] = STAB,
+) -> dict[str, float]:
+    """The printed figures of an SParams."""
+    inband = band_mask(sp.freq, band[0], band[1], "S-parameter band")
+    at = index_of(sp.freq, freq, "S-parameters")
+    lo = index_of(sp.freq, band[0], "S-parameters")
+    hi = index_of(sp.freq, band[1], "S-parameters")
+    wide = band_mask(sp.freq, stab[0], stab[1], "stability range")
+    k, delta = stability(SParams(freq=sp.freq[wide], s=sp.s[wide]))
+    def db20(x):
+        return _db20(x, S_FLOOR)
+
+    return {
+        "s21_min_db": float(np.min(db20(sp.s21[inband]))),
+        "s11_max_db": float(np.max(db20(sp.s11[inband]))),
+        "s12_db": float(db20(sp.s12[at])),
+        "s21_db": float(db20(sp.s21[at])),
+        f"s11_{freq_label(band[0])}_db": float(db20(sp.s11[lo])),
+        f"s11_{freq_label(band[1])}_db": float(db20(sp.s11[hi])),
+        "s22_max_db": float(np.max(db20(sp.s22[inband]))),
+        "k_min": float(np.min(k)),
+        "delta_max": float(np.max(delta)),
+    }
+
+
+def measure(
+    folder: str | Path,
+    band: tuple[float, float] = BAND,
+    freq: float = FREQ,
+    stab: tuple[float, float] = STAB,
+) -> dict[str, float]:
+    """Read sp1.dat and sp2.dat in folder and return the figures by name."""
+    return figures(read_sparams(folder), band=band, freq=freq, stab=stab)
+
+
+def _parser() -> argparse.ArgumentParser:
+    p = parser("gracewake.sparam", "S-parameters, stability and their figures")
+    p.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
+                   help="band edges in Hz (default 5e9 6e9)")
+    p.add_argument("--freq", type=float, default=FREQ, help="spot frequency in Hz (default 5.5e9)")
+    p.add_argument("--stab", nargs=2, type=float, default=list(STAB), metavar=("LO", "HI"),
+                   help="stability range in Hz (default 1e8 30e9)")
+    return p
+
+
+def _measure(args: argparse.Namespace) -> dict[str, float]:
+    return measure(run_dir(args.dir), band=tuple(args.band), freq=args.freq, stab=tuple(args.stab))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return main_frame("gracewake.sparam", _parser, _measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

@@ -1,0 +1,194 @@
+"""Shared helpers: running a deck from tests/cases in ngspice, writing wrdata
+tables by hand, and synthetic wake-up and start-up transients."""
+
+from __future__ import annotations
+
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+CASES = Path(__file__).parent / "cases"
+FREQ = 5.5e9
+VDD = 1.2
+TONE = 6.3246e-3  # peak EMF of a -40 dBm tone from 50 ohm
+
+
+def run_deck(name: str, folder: Path, outputs: list[str], replace=()) -> Path:
+    """Copy a deck from tests/cases into folder, run ngspice -b there and
+    check the return code and the output files."""
+    text = (CASES / name).read_text()
+    for old, new in replace:
+        assert old in text, f"{old!r} not in {name}"
+        text = text.replace(old, new)
+    (folder / name).write_text(text)
+    proc = subprocess.run(
+        ["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=120
+    )
+    assert proc.returncode == 0, proc.stdout[-2000:] + proc.stderr[-2000:]
+    for out in outputs:
+        assert (folder / out).is_file(), f"ngspice did not write {out}"
+    return folder
+
+
+def write_wrdata(path: Path, scale_name: str, scale, columns: dict, digits: int = 15) -> Path:
+    """Write a table as ngspice wrdata does under wr_vecnames and
+    wr_singlescale: a complex column takes two fields of the same name.
+    digits: decimals of the mantissa (ngspice writes 8)."""
+    names, cols = [scale_name], [np.asarray(scale, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values)
+        if np.iscomplexobj(values):
+            names += [name, name]
+            cols += [values.real, values.imag]
+        else:
+            names.append(name)
+            cols.append(values.astype(float))
+    data = np.column_stack(cols)
+    row = " " + " ".join([f"%.{digits}e"] * len(cols)) + " \n"
+    with open(path, "w") as fh:
+        fh.write("".join(f" {n:<15s}" for n in names) + "\n")
+        fh.write((row * len(data)) % tuple(data.ravel()))
+    return path
+
+
+def sweep_files(folder: Path, freq, s11, s21, s12, s22) -> Path:
+    """sp1.dat and sp2.dat of a two-port with the given S-parameters, driven
+    by sources of unequal EMF and phase."""
+    src1 = 0.7 * np.exp(0.3j) * np.ones(len(freq))
+    src2 = 1.3 * np.exp(-0.5j) * np.ones(len(freq))
+    write_wrdata(folder / "sp1.dat", "frequency", freq,
+                 {"src": src1, "p1": src1 * (1 + s11) / 2, "p2": src1 * s21 / 2})
+    write_wrdata(folder / "sp2.dat", "frequency", freq,
+                 {"src": src2, "p1": src2 * s12 / 2, "p2": src2 * (1 + s22) / 2})
+    return folder
+
+
+def time_grid(t_end: float, seed: int = 1) -> np.ndarray:
+    """Uneven time steps of 2 to 6 ps from 0 to t_end, like a simulator's."""
+    rng = np.random.default_rng(seed)
+    steps = rng.uniform(2e-12, 6e-12, int(t_end / 3.5e-12))
+    t = np.concatenate(([0.0], np.cumsum(steps)))
+    t = t[t < t_end]
+    return np.append(t, t_end)
+
+
+def pulses(t: np.ndarray, edges, high: float = VDD, edge: float = 20e-12) -> np.ndarray:
+    """0/high levels with 20 ps linear edges; edges = [(rise, fall or None)]."""
+    v = np.zeros_like(t)
+    for rise, fall in edges:
+        up = np.clip((t - rise) / edge, 0, 1)
+        down = np.clip((t - fall) / edge, 0, 1) if fall is not None else 0.0
+        v += high * (up - down)
+    return v
+
+
+def write_wake(
+    folder: Path,
+    t_end: float,
+    en_edges,
+    gain_db,
+    pre=None,
+    g_offset: float = 0.0,
+    gain_ss: float = 15.0,
+    g_op: float = 0.6,
+) -> Path:
+    """wake_tran.dat, wake_ac.dat and wake_op.dat of a synthetic wake-up.
+
+    gain_db(t) is the transducer gain in dB; pre(t) the precharge voltage
+    (default: low); g carries the tone (3 mV) on g_op + g_offset."""
+    t = time_grid(t_end)
+    w = 2 * np.pi * FREQ
+    src = TONE * np.cos(w * t + 0.3)
+    out = 0.5 * TONE * 10 ** (gain_db(t) / 20) * np.cos(w * t + 0.3 + 1.1)
+    g = g_op + g_offset + 3e-3 * np.cos(w * t + 2.0)
+    write_wrdata(folder / "wake_tran.dat", "time", t, {
+        "src": src,
+        "out": out,
+        "en": pulses(t, en_edges),
+        "g": g,
+        "pre": pre(t) if pre is not None else np.zeros_like(t),
+    }, digits=9)
+    ac_out = 0.5 * 10 ** (gain_ss / 20) * np.exp(-0.7j)
+    write_wrdata(folder / "wake_ac.dat", "frequency", [5.4e9, FREQ, 5.6e9],
+                 {"src": np.ones(3, complex), "out": np.full(3, ac_out)})
+    (folder / "wake_op.dat").write_text(
+        f" g               g               pre            \n"
+        f" {g_op:.8e}  {g_op:.8e}  {VDD:.8e} \n"
+    )
+    return folder
+
+
+def precharged_gain(rises, falls, pre_times, finals, low=10.0, off=-40.0):
+    """Gain in dB: off while EN is low; in window n, low for pre_times[n]
+    after EN rises, then finals[n]."""
+    def gain(t):
+        out = np.full_like(t, off)
+        for n, rise in enumerate(rises):
+            fall = falls[n] if falls[n] is not None else np.inf
+            out = np.where((t >= rise) & (t < fall), low, out)
+            out = np.where((t >= rise + pre_times[n]) & (t < fall), finals[n], out)
+        return out
+    return gain
+
+
+def write_startup(
+    folder: Path,
+    t_end: float = 400e-9,
+    tone_start: float = 50e-9,
+    gain_db=lambda t: np.full_like(t, 14.0),
+    bias_at_zero: float = 0.0,
+) -> Path:
+    """startup_tran.dat: supply ramp 0 to 1.2 V in 10 ns, vb and g follow it
+    (from bias_at_zero if given), tone from tone_start."""
+    t = time_grid(t_end, seed=2)
+    ramp = np.clip(t / 10e-9, 0, 1)
+    w = 2 * np.pi * FREQ
+    tone = np.where(t >= tone_start, TONE * np.sin(w * (t - tone_start)), 0.0)
+    out = 0.5 * 10 ** (gain_db(t) / 20) * np.where(
+        t >= tone_start, TONE * np.sin(w * (t - tone_start) - 0.9), 0.0)
+    write_wrdata(folder / "startup_tran.dat", "time", t, {
+        "src": tone,
+        "out": out,
+        "g": bias_at_zero + (0.6 - bias_at_zero) * ramp + 2e-3 * tone / TONE,
+        "vb": bias_at_zero + (0.7 - bias_at_zero) * ramp,
+        "supply": VDD * ramp,
+    }, digits=9)
+    return folder
+
+
+def noise_file(path: Path, freq, nf_db, shares: dict, extra: dict | None = None,
+               t0: float = 290.0, rs: float = 50.0) -> Path:
+    """noise.dat with the given NF; shares[device] is the device's fraction of
+    the output noise power; each device also gets _thermal and _1overf parts."""
+    k = 1.380649e-23
+    freq = np.asarray(freq, dtype=float)
+    fm1 = 10 ** (np.asarray(nf_db) / 10) - 1
+    inoise = np.sqrt(fm1 * 4 * k * t0 * rs)
+    onoise = 1e-8 * np.ones_like(freq)
+    cols = {"inoise_spectrum": inoise}
+    for dev, share in shares.items():
+        total = onoise * np.sqrt(share)
+        cols[f"onoise_{dev}"] = total
+        cols[f"onoise_{dev}_thermal"] = total * np.sqrt(0.75)
+        cols[f"onoise_{dev}_1overf"] = total * np.sqrt(0.25)
+    cols.update(extra or {})
+    cols["onoise_spectrum"] = onoise
+    return write_wrdata(path, "frequency", freq, cols)
+
+
+@pytest.fixture(scope="session")
+def pad_dir(tmp_path_factory) -> Path:
+    """The matched pad at 290 K: noise.dat, noise.raw, sp1.dat, sp2.dat."""
+    folder = tmp_path_factory.mktemp("pad")
+    return run_deck("pad.sp", folder, ["noise.dat", "noise.raw", "sp1.dat", "sp2.dat"])
+
+
+@pytest.fixture(scope="session")
+def wake_dir(tmp_path_factory) -> Path:
+    """A clean synthetic wake-up: EN rises at 100 ns, precharge 60 ns, 15 dB."""
+    folder = tmp_path_factory.mktemp("wake")
+    write_wake(folder, 700e-9, [(100e-9, None)],
+               precharged_gain([100e-9], [None], [60e-9], [15.0]))
+    return folder

@@ -1,0 +1,160 @@
+"""The command lines: figures on stdout when all is well; otherwise a non-zero
+exit, one line on stderr and no figure."""
+
+import os
+import re
+import shutil
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+from conftest import noise_file, sweep_files, write_startup
+from gracewake import noise, sparam, startup, wake
+
+FIGURE = re.compile(r"^(\w+) = (\S+)$")
+
+
+def garble(path):
+    lines = path.read_text().split("\n")
+    fields = lines[4].split()
+    fields[1] = fields[1][:5] + "q" + fields[1][6:]
+    lines[4] = " " + "  ".join(fields)
+    path.write_text("\n".join(lines))
+
+
+def truncate(path):
+    raw = path.read_bytes()
+    cut = int(len(raw) * 0.6)
+    if raw[cut - 1:cut] == b"\n":
+        cut += 3
+    path.write_bytes(raw[:cut])
+
+
+def missing(path):
+    path.unlink()
+
+
+@pytest.fixture
+def sparam_dir(tmp_path):
+    freq = np.round(np.arange(1, 602) * 50e6)
+    n = freq.size
+    return sweep_files(tmp_path, freq, np.full(n, 0.1 + 0j), np.full(n, 4.0 + 0j),
+                       np.full(n, 0.01 + 0j), np.full(n, 0.2 + 0j))
+
+
+@pytest.fixture
+def noise_dir(tmp_path):
+    noise_file(tmp_path / "noise.dat", np.arange(49, 62) * 1e8, np.full(13, 2.0), {"q1": 1.0})
+    return tmp_path
+
+
+@pytest.fixture
+def wake_copy(wake_dir, tmp_path):
+    for name in ("wake_tran.dat", "wake_ac.dat", "wake_op.dat"):
+        shutil.copy(wake_dir / name, tmp_path / name)
+    return tmp_path
+
+
+@pytest.fixture
+def startup_dir(tmp_path):
+    return write_startup(tmp_path)
+
+
+TONE = ["--tone-start", "50e-9"]
+CASES = [
+    # module, folder fixture, file, breakage, words expected in the message, options
+    (sparam, "sparam_dir", "sp1.dat", garble, "sp1.dat: line 5: field .* not a number", []),
+    (sparam, "sparam_dir", "sp2.dat", truncate, "sp2.dat: truncated", []),
+    (sparam, "sparam_dir", "sp2.dat", missing, "sp2.dat: file not found", []),
+    (noise, "noise_dir", "noise.dat", garble, "noise.dat: line 5: field .* not a number", []),
+    (noise, "noise_dir", "noise.dat", truncate, "noise.dat: truncated", []),
+    (noise, "noise_dir", "noise.dat", missing, "noise.dat: file not found", []),
+    (wake, "wake_copy", "wake_tran.dat", garble, "wake_tran.dat: line 5: field", ["--vdd", "1.2"]),
+    (wake, "wake_copy", "wake_ac.dat", truncate, "wake_ac.dat: truncated", ["--vdd", "1.2"]),
+    (wake, "wake_copy", "wake_op.dat", missing, "wake_op.dat: file not found", ["--vdd", "1.2"]),
+    (startup, "startup_dir", "startup_tran.dat", garble, "startup_tran.dat: line 5: field", TONE),
+    (startup, "startup_dir", "startup_tran.dat", truncate, "startup_tran.dat: truncated", TONE),
+    (startup, "startup_dir", "startup_tran.dat", missing, "startup_tran.dat: file not found", TONE),
+]
+
+
+def check_refusal(capsys, code, pattern):
+    out, err = capsys.readouterr()
+    assert code != 0
+    assert out == ""
+    assert err.endswith("\n") and err.count("\n") == 1, err
+    assert re.search(pattern, err), err
+
+
+@pytest.mark.parametrize(
+    "module, folder, name, breakage, pattern, options", CASES,
+    ids=[f"{c[0].__name__.split('.')[-1]}-{c[4].split(':')[0]}-{c[3].__name__}" for c in CASES],
+)
+def test_broken_input(request, capsys, module, folder, name, breakage, pattern, options):
+    path = request.getfixturevalue(folder)
+    module.main([str(path), *options])  # intact: must succeed
+    out, _ = capsys.readouterr()
+    assert out and all(FIGURE.match(line) for line in out.splitlines())
+    breakage(path / name)
+    check_refusal(capsys, module.main([str(path), *options]), pattern)
+
+
+def test_failed_check_prints_no_figure(capsys, wake_copy):
+    (wake_copy / "wake_op.dat").write_text(" g g pre\n 6.05e-01 6.05e-01 1.2e+00\n")
+    check_refusal(capsys, wake.main([str(wake_copy), "--vdd", "1.2"]),
+                  r"^gracewake.wake: error: gate check: g at the end 600.0.. mV is -5.0.. mV")
+
+
+def test_no_run_folder(capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    check_refusal(capsys, sparam.main([]), "no run folder")
+
+
+def test_no_vdd(capsys, monkeypatch, wake_copy):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    check_refusal(capsys, wake.main([str(wake_copy)]), "--vdd not given")
+
+
+def test_bad_option(capsys, sparam_dir):
+    check_refusal(capsys, sparam.main([str(sparam_dir), "--band", "5e9"]), "usage")
+
+
+def test_bad_group(capsys, noise_dir):
+    check_refusal(capsys, noise.main([str(noise_dir), "--group", "nothing"]), "NAME=SUBSTRING")
+
+
+def run_module(name, args, env):
+    return subprocess.run([sys.executable, "-m", f"gracewake.{name}", *args],
+                          capture_output=True, text=True, env={**os.environ, **env}, timeout=60)
+
+
+def test_entry_points(pad_dir, wake_dir, tmp_path):
+    # Run folder and supply from the environment, as signoff runs them.
+    env = {"SIGNOFF_DIR": str(pad_dir), "SIGNOFF_VDD": "1.2"}
+    proc = run_module("sparam", [], env)
+    assert proc.returncode == 0 and proc.stderr == ""
+    got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
+    assert list(got) == ["s21_min_db", "s11_max_db", "s12_db", "s21_db", "s11_5g0_db",
+                         "s11_6g0_db", "s22_max_db", "k_min", "delta_max"]
+    assert float(got["s21_db"]) == pytest.approx(-6.0206, abs=1e-3)
+
+    proc = run_module("noise", ["--group", "shunt=rp,nothing"], env)
+    assert proc.returncode == 0
+    assert [line.split()[0] for line in proc.stdout.splitlines()] == [
+        "nf_max_db", "nf_db", "f_shunt_5g0", "f_shunt_5g5", "f_shunt_6g0"]
+
+    proc = run_module("wake", [str(wake_dir)], env)
+    assert proc.returncode == 0
+    assert [line.split()[0] for line in proc.stdout.splitlines()] == [
+        "gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+
+    proc = run_module("startup", [str(tmp_path)], dict(env, SIGNOFF_RAMP_US="0"))
+    assert proc.returncode != 0 and proc.stdout == ""
+    assert proc.stderr.count("\n") == 1 and "startup_tran.dat: file not found" in proc.stderr
+
+    # no ramp from signoff and no --tone-start: the tone's start is unknown
+    proc = run_module("startup", [str(tmp_path)], env)
+    assert proc.returncode != 0 and proc.stdout == ""
+    assert "SIGNOFF_RAMP_US is not set" in proc.stderr

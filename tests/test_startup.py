@@ -1,0 +1,46 @@
+"""Start-up measurement on synthetic supply-ramp transients."""
+
+import numpy as np
+import pytest
+
+from conftest import write_startup
+from gracewake import MeasurementError, startup
+
+
+def test_clean_start(tmp_path):
+    write_startup(tmp_path)
+    fig = startup.measure(tmp_path, tone_start=50e-9)
+    assert list(fig) == ["gain_db", "vb_start_v", "g_start_v"]
+    assert fig["gain_db"] == pytest.approx(14.0, abs=0.01)
+    assert fig["vb_start_v"] == 0 and fig["g_start_v"] == 0
+
+
+def test_gain_is_the_settled_one(tmp_path):
+    # 9 dB until 250 ns, then 14 dB: the last 20 ns decide.
+    write_startup(tmp_path, gain_db=lambda t: np.where(t < 250e-9, 9.0, 14.0))
+    assert startup.measure(tmp_path, tone_start=50e-9)["gain_db"] == pytest.approx(14.0, abs=0.01)
+
+
+def test_bias_up_at_zero_fails(tmp_path):
+    write_startup(tmp_path, bias_at_zero=0.3)
+    with pytest.raises(MeasurementError, match=r"start check: vb is 300\.000 mV.*g is 300\.000 mV"):
+        startup.measure(tmp_path, tone_start=50e-9)
+
+
+def test_short_tone_fails(tmp_path):
+    write_startup(tmp_path, tone_start=250e-9)
+    with pytest.raises(MeasurementError, match=r"tone check: 150\.000 ns of data"):
+        startup.measure(tmp_path, tone_start=250e-9)
+
+
+def test_drift_fails(tmp_path):
+    write_startup(tmp_path, gain_db=lambda t: 14.0 - 0.5 * np.clip((t - 300e-9) / 100e-9, 0, 1))
+    with pytest.raises(MeasurementError, match=r"drift check: start-up: gain moves 0\.5"):
+        startup.measure(tmp_path, tone_start=50e-9)
+
+
+def test_tone_start_must_be_right(tmp_path):
+    # The tone starts at 50 ns; a claimed start at 0 meets silence.
+    write_startup(tmp_path)
+    with pytest.raises(MeasurementError, match="no tone on src"):
+        startup.measure(tmp_path, tone_start=0.0)

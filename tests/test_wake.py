@@ -1,0 +1,124 @@
+"""Wake-up measurement on synthetic transients with known answers, and on an
+ngspice run of a behavioural stand-in."""
+
+import numpy as np
+import pytest
+
+from conftest import VDD, precharged_gain, run_deck, time_grid, write_wake, write_wrdata
+from gracewake import MeasurementError, envelope, wake
+
+
+def test_known_step(wake_dir):
+    # 10 dB for 60 ns after EN rises at 100 ns, then 15 dB; AC gain 15 dB.
+    fig = wake.measure(wake_dir, vdd=VDD)
+    assert list(fig) == ["gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+    assert fig["wake_ns"] == pytest.approx(60, abs=1)
+    assert fig["wake1_ns"] == fig["wake_ns"]
+    assert fig["gain_db"] == pytest.approx(15, abs=0.01)
+    assert fig["gain_ss_db"] == pytest.approx(15, abs=1e-9)
+
+
+def test_envelope_amplitude():
+    # A tone of known amplitude on a DC level, on uneven 2 to 6 ps steps.
+    t = time_grid(20e-9, seed=3)
+    x = 0.8 + 0.25 * np.cos(2 * np.pi * 5.5e9 * t + 1.0)
+    mid, amp = envelope.amplitude(t, x, 5.5e9, 1e-9, 19e-9)
+    assert np.max(np.abs(amp - 0.25)) < 0.25 * 0.005
+    assert mid[0] == pytest.approx(1e-9 + 0.5 / 5.5e9, rel=0.02)
+
+
+def test_coarse_steps_fail():
+    # 30 ps steps cannot carry a 5.5 GHz tone (period 182 ps).
+    t = np.arange(0, 300e-9, 30e-12)
+    x = np.cos(2 * np.pi * 5.5e9 * t)
+    with pytest.raises(MeasurementError, match="time step of 30.0 ps .* coarser"):
+        envelope.gain(t, x, x, 5.5e9, 0, 300e-9 - 30e-12)
+
+
+TWO = dict(t_end=1200e-9, en_edges=[(100e-9, 600e-9), (700e-9, None)])
+
+
+@pytest.mark.parametrize("worse", [1, 2])
+def test_worst_window(tmp_path, worse):
+    pre = [80e-9, 30e-9] if worse == 1 else [30e-9, 80e-9]
+    finals = [14.8, 15.0] if worse == 1 else [15.0, 14.8]
+    gain = precharged_gain([100e-9, 700e-9], [600e-9, None], pre, finals)
+    write_wake(tmp_path, TWO["t_end"], TWO["en_edges"], gain)
+    fig = wake.measure(tmp_path, vdd=VDD)
+    assert fig["wake1_ns"] == pytest.approx(pre[0] * 1e9, abs=1)
+    assert fig["wake2_ns"] == pytest.approx(pre[1] * 1e9, abs=1)
+    assert fig["wake_ns"] == pytest.approx(80, abs=1)
+    assert fig["gain_db"] == pytest.approx(14.8, abs=0.01)
+    assert "wake3_ns" not in fig
+
+
+def test_settled_from_start(tmp_path):
+    # Within 1 dB of the final gain from the first cycle: wake time 0.
+    gain = precharged_gain([100e-9], [None], [0.0], [15.0])
+    write_wake(tmp_path, 700e-9, [(100e-9, None)], gain)
+    assert wake.measure(tmp_path, vdd=VDD)["wake_ns"] == 0
+
+
+def test_stuck_precharge_fails(tmp_path):
+    # Never leaves the precharged state: flat 2 dB under the AC gain.
+    write_wake(tmp_path, 700e-9, [(100e-9, None)], lambda t: np.full_like(t, 13.0))
+    with pytest.raises(MeasurementError, match=r"small-signal check.*13\.000 dB.*-2\.000 dB"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_gate_off_fails(tmp_path):
+    gain = precharged_gain([100e-9], [None], [60e-9], [15.0])
+    write_wake(tmp_path, 700e-9, [(100e-9, None)], gain, g_offset=5e-3)
+    with pytest.raises(MeasurementError, match=r"gate check.*\+5\.000 mV"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_precharge_high_at_end_fails(tmp_path):
+    gain = precharged_gain([100e-9], [None], [60e-9], [15.0])
+    write_wake(tmp_path, 700e-9, [(100e-9, None)], gain,
+               pre=lambda t: np.where(t > 650e-9, VDD, 0.0))
+    with pytest.raises(MeasurementError, match="precharge check.*1.2 V"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_drift_fails(tmp_path):
+    # Still rising by 0.3 dB over the last 100 ns.
+    def gain(t):
+        base = precharged_gain([100e-9], [None], [60e-9], [15.0])(t)
+        return base + 0.3 * np.clip((t - 600e-9) / 100e-9, 0, 1)
+    write_wake(tmp_path, 700e-9, [(100e-9, None)], gain, gain_ss=15.2)
+    with pytest.raises(MeasurementError, match=r"drift check: window 1: gain moves 0\.3"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_short_window_fails(tmp_path):
+    gain = precharged_gain([100e-9, 500e-9], [300e-9, None], [60e-9, 60e-9], [15.0, 15.0])
+    write_wake(tmp_path, 1000e-9, [(100e-9, 300e-9), (500e-9, None)], gain)
+    with pytest.raises(MeasurementError, match="window 1 .* lasts 200.0.. ns, shorter than 400"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_no_enable_fails(tmp_path):
+    write_wake(tmp_path, 700e-9, [], lambda t: np.full_like(t, 15.0))
+    with pytest.raises(MeasurementError, match="en never rises"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_ac_needs_tone_frequency(wake_dir, tmp_path):
+    for name in ("wake_tran.dat", "wake_op.dat"):
+        (tmp_path / name).write_bytes((wake_dir / name).read_bytes())
+    write_wrdata(tmp_path / "wake_ac.dat", "frequency", [5.4e9, 5.6e9],
+                 {"src": np.ones(2, complex), "out": np.full(2, 2.8 + 0j)})
+    with pytest.raises(MeasurementError, match="no point at exactly 5.5e"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_ngspice_bench(tmp_path):
+    # ngspice's own uneven time steps: EN at 100 ns, precharge 60 ns, 15 dB.
+    run_deck("wake_bench.sp", tmp_path, ["wake_tran.dat"])
+    run_deck("op_scale.sp", tmp_path, ["wake_op.dat"])
+    write_wrdata(tmp_path / "wake_ac.dat", "frequency", [5.5e9],
+                 {"src": np.ones(1, complex), "out": np.full(1, 0.5 * 10 ** 0.75 + 0j)})
+    fig = wake.measure(tmp_path, vdd=VDD)
+    assert fig["wake_ns"] == pytest.approx(60, abs=1)
+    assert fig["gain_db"] == pytest.approx(15, abs=0.01)
