@@ -9,13 +9,14 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/gracewake_lna.toml
 BENCHES := sparam noise wakeup pdown power startup oneshot
+CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_oneshot
 SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuffix .sym,$(LEAVES)))
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist test tt signoff ci pending lf-sweep clean
+.PHONY: all venv netlist test tt oneshot signoff ci pending lf-sweep clean
 
 all: netlist venv
 
@@ -46,6 +47,13 @@ tt: netlist venv
 	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
 	done
 
+# The one-shot bench carries no locked row, so signoff run skips it. This runs it at
+# every corner and prints the precharge length against the gate's ready time.
+oneshot: netlist venv
+	@for corner in $(CORNERS); do \
+	  signoff sim $(CONFIG) oneshot --corner $$corner | grep '^oneshot' || exit 1; \
+	done
+
 # Sign-off, every corner and mismatch sample
 signoff: netlist venv
 	signoff run $(CONFIG)
@@ -54,7 +62,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: netlist venv test pending signoff
+ci: netlist venv test oneshot pending signoff
 
 # Neutralisation coil sweep at tt
 lf-sweep: netlist venv

@@ -3,7 +3,7 @@
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
 * 0.3 dB low at 10 ps steps.
-.option method=trap
+.option method=trap trtol=2
 
 .param tramp = {ramp_us*1u}
 .param tstop = {ramp_us*1u + 400n}
@@ -32,8 +32,8 @@ xdut rfin rfout en iref vdd 0 gracewake_lna
 set wr_vecnames
 set wr_singlescale
 
-* No maximum step: tstep of 1 ns caps the ramp's steps, and the truncation error
-* control alone sets the steps under the tone.
+* No maximum step, so the ramp runs on 1 ns steps. Under the tone the truncation
+* error alone sets the steps, and trtol = 2 keeps them within a tenth of a cycle.
 tran 1n $&tstop 0
 let src = v(src)
 let out = v(rfout)

@@ -1,5 +1,4 @@
-"""Shared helpers: running a deck from tests/cases in ngspice, writing wrdata
-tables by hand, and synthetic wake-up and start-up transients."""
+"""Shared helpers for ngspice decks and synthetic bench data."""
 
 from __future__ import annotations
 
@@ -12,12 +11,11 @@ import pytest
 CASES = Path(__file__).parent / "cases"
 FREQ = 5.5e9
 VDD = 1.2
-TONE = 6.3246e-3  # peak EMF of a -40 dBm tone from 50 ohm
+TONE = 6.3246e-3  # -40 dBm peak EMF
 
 
 def run_deck(name: str, folder: Path, outputs: list[str], replace=()) -> Path:
-    """Copy a deck from tests/cases into folder, run ngspice -b there and
-    check the return code and the output files."""
+    """Run a deck from tests/cases in folder and check that it wrote its outputs."""
     text = (CASES / name).read_text()
     for old, new in replace:
         assert old in text, f"{old!r} not in {name}"
@@ -33,9 +31,11 @@ def run_deck(name: str, folder: Path, outputs: list[str], replace=()) -> Path:
 
 
 def write_wrdata(path: Path, scale_name: str, scale, columns: dict, digits: int = 15) -> Path:
-    """Write a table as ngspice wrdata does under wr_vecnames and
-    wr_singlescale: a complex column takes two fields of the same name.
-    digits: decimals of the mantissa (ngspice writes 8)."""
+    """Write a table as wrdata does under wr_vecnames and wr_singlescale.
+
+    A complex column takes two fields of the same name. The mantissa gets
+    digits decimals, where ngspice itself writes 8.
+    """
     names, cols = [scale_name], [np.asarray(scale, dtype=float)]
     for name, values in columns.items():
         values = np.asarray(values)
@@ -47,15 +47,14 @@ def write_wrdata(path: Path, scale_name: str, scale, columns: dict, digits: int 
             cols.append(values.astype(float))
     data = np.column_stack(cols)
     row = " " + " ".join([f"%.{digits}e"] * len(cols)) + " \n"
-    with open(path, "w") as fh:
-        fh.write("".join(f" {n:<15s}" for n in names) + "\n")
-        fh.write((row * len(data)) % tuple(data.ravel()))
+    with open(path, "w") as stream:
+        stream.write("".join(f" {n:<15s}" for n in names) + "\n")
+        stream.write((row * len(data)) % tuple(data.ravel()))
     return path
 
 
 def sweep_files(folder: Path, freq, s11, s21, s12, s22) -> Path:
-    """sp1.dat and sp2.dat of a two-port with the given S-parameters, driven
-    by sources of unequal EMF and phase."""
+    """Write sp1.dat and sp2.dat of a two-port driven by unequal sources."""
     src1 = 0.7 * np.exp(0.3j) * np.ones(len(freq))
     src2 = 1.3 * np.exp(-0.5j) * np.ones(len(freq))
     write_wrdata(folder / "sp1.dat", "frequency", freq,
@@ -66,7 +65,7 @@ def sweep_files(folder: Path, freq, s11, s21, s12, s22) -> Path:
 
 
 def time_grid(t_end: float, seed: int = 1) -> np.ndarray:
-    """Uneven time steps of 2 to 6 ps from 0 to t_end, like a simulator's."""
+    """Uneven time steps of 2 to 6 ps from 0 to t_end, as a simulator takes them."""
     rng = np.random.default_rng(seed)
     steps = rng.uniform(2e-12, 6e-12, int(t_end / 3.5e-12))
     t = np.concatenate(([0.0], np.cumsum(steps)))
@@ -75,7 +74,10 @@ def time_grid(t_end: float, seed: int = 1) -> np.ndarray:
 
 
 def pulses(t: np.ndarray, edges, high: float = VDD, edge: float = 20e-12) -> np.ndarray:
-    """0/high levels with 20 ps linear edges; edges = [(rise, fall or None)]."""
+    """Pulses from 0 to high with 20 ps linear edges.
+
+    Each pulse is a (rise, fall) pair, where a fall of None keeps it high.
+    """
     v = np.zeros_like(t)
     for rise, fall in edges:
         up = np.clip((t - rise) / edge, 0, 1)
@@ -94,10 +96,11 @@ def write_wake(
     gain_ss: float = 15.0,
     g_op: float = 0.6,
 ) -> Path:
-    """wake_tran.dat, wake_ac.dat and wake_op.dat of a synthetic wake-up.
+    """Write wake_tran.dat, wake_ac.dat and wake_op.dat of a synthetic wake-up.
 
-    gain_db(t) is the transducer gain in dB; pre(t) the precharge voltage
-    (default: low); g carries the tone (3 mV) on g_op + g_offset."""
+    The transducer gain follows gain_db(t) and the precharge follows pre(t),
+    which is low by default. The gate carries a 3 mV tone on g_op + g_offset.
+    """
     t = time_grid(t_end)
     w = 2 * np.pi * FREQ
     src = TONE * np.cos(w * t + 0.3)
@@ -121,8 +124,12 @@ def write_wake(
 
 
 def precharged_gain(rises, falls, pre_times, finals, low=10.0, off=-40.0):
-    """Gain in dB: off while EN is low; in window n, low for pre_times[n]
-    after EN rises, then finals[n]."""
+    """Gain in dB for EN-high windows with a precharge phase.
+
+    The gain is off while EN is low. In window n it is low for pre_times[n]
+    after EN rises and finals[n] after that.
+    """
+
     def gain(t):
         out = np.full_like(t, off)
         for n, rise in enumerate(rises):
@@ -130,6 +137,7 @@ def precharged_gain(rises, falls, pre_times, finals, low=10.0, off=-40.0):
             out = np.where((t >= rise) & (t < fall), low, out)
             out = np.where((t >= rise + pre_times[n]) & (t < fall), finals[n], out)
         return out
+
     return gain
 
 
@@ -140,8 +148,11 @@ def write_startup(
     gain_db=lambda t: np.full_like(t, 14.0),
     bias_at_zero: float = 0.0,
 ) -> Path:
-    """startup_tran.dat: supply ramp 0 to 1.2 V in 10 ns, vb and g follow it
-    (from bias_at_zero if given), tone from tone_start."""
+    """Write startup_tran.dat of a synthetic start-up.
+
+    The supply ramps from 0 to 1.2 V in 10 ns and vb and g follow it, starting
+    from bias_at_zero. The tone starts at tone_start.
+    """
     t = time_grid(t_end, seed=2)
     ramp = np.clip(t / 10e-9, 0, 1)
     w = 2 * np.pi * FREQ
@@ -160,34 +171,37 @@ def write_startup(
 
 def noise_file(path: Path, freq, nf_db, shares: dict, extra: dict | None = None,
                t0: float = 290.0, rs: float = 50.0) -> Path:
-    """noise.dat with the given NF; shares[device] is the device's fraction of
-    the output noise power; each device also gets _thermal and _1overf parts."""
+    """Write noise.dat with the given NF and device shares of the output power.
+
+    Every device also gets _thermal and _1overf source columns.
+    """
     k = 1.380649e-23
     freq = np.asarray(freq, dtype=float)
-    fm1 = 10 ** (np.asarray(nf_db) / 10) - 1
-    inoise = np.sqrt(fm1 * 4 * k * t0 * rs)
+    excess = 10 ** (np.asarray(nf_db) / 10) - 1
+    inoise = np.sqrt(excess * 4 * k * t0 * rs)
     onoise = 1e-8 * np.ones_like(freq)
-    cols = {"inoise_spectrum": inoise}
-    for dev, share in shares.items():
+
+    columns = {"inoise_spectrum": inoise}
+    for device, share in shares.items():
         total = onoise * np.sqrt(share)
-        cols[f"onoise_{dev}"] = total
-        cols[f"onoise_{dev}_thermal"] = total * np.sqrt(0.75)
-        cols[f"onoise_{dev}_1overf"] = total * np.sqrt(0.25)
-    cols.update(extra or {})
-    cols["onoise_spectrum"] = onoise
-    return write_wrdata(path, "frequency", freq, cols)
+        columns[f"onoise_{device}"] = total
+        columns[f"onoise_{device}_thermal"] = total * np.sqrt(0.75)
+        columns[f"onoise_{device}_1overf"] = total * np.sqrt(0.25)
+    columns.update(extra or {})
+    columns["onoise_spectrum"] = onoise
+    return write_wrdata(path, "frequency", freq, columns)
 
 
 @pytest.fixture(scope="session")
 def pad_dir(tmp_path_factory) -> Path:
-    """The matched pad at 290 K: noise.dat, noise.raw, sp1.dat, sp2.dat."""
+    """Noise and S-parameter runs of the matched pad at 290 K."""
     folder = tmp_path_factory.mktemp("pad")
     return run_deck("pad.sp", folder, ["noise.dat", "noise.raw", "sp1.dat", "sp2.dat"])
 
 
 @pytest.fixture(scope="session")
 def wake_dir(tmp_path_factory) -> Path:
-    """A clean synthetic wake-up: EN rises at 100 ns, precharge 60 ns, 15 dB."""
+    """Clean synthetic wake-up with EN rising at 100 ns and 60 ns of precharge."""
     folder = tmp_path_factory.mktemp("wake")
     write_wake(folder, 700e-9, [(100e-9, None)],
                precharged_gain([100e-9], [None], [60e-9], [15.0]))

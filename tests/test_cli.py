@@ -1,5 +1,4 @@
-"""The command lines: figures on stdout when all is well; otherwise a non-zero
-exit, one line on stderr and no figure."""
+"""Command-line behaviour of the measurement modules."""
 
 import os
 import re
@@ -64,7 +63,7 @@ def startup_dir(tmp_path):
 
 TONE = ["--tone-start", "50e-9"]
 CASES = [
-    # module, folder fixture, file, breakage, words expected in the message, options
+    # Module, fixture, file, breakage, message, options
     (sparam, "sparam_dir", "sp1.dat", garble, "sp1.dat: line 5: field .* not a number", []),
     (sparam, "sparam_dir", "sp2.dat", truncate, "sp2.dat: truncated", []),
     (sparam, "sparam_dir", "sp2.dat", missing, "sp2.dat: file not found", []),
@@ -94,9 +93,13 @@ def check_refusal(capsys, code, pattern):
 )
 def test_broken_input(request, capsys, module, folder, name, breakage, pattern, options):
     path = request.getfixturevalue(folder)
-    module.main([str(path), *options])  # intact: must succeed
+
+    # Intact input first
+    module.main([str(path), *options])
     out, _ = capsys.readouterr()
     assert out and all(FIGURE.match(line) for line in out.splitlines())
+
+    # Then broken
     breakage(path / name)
     check_refusal(capsys, module.main([str(path), *options]), pattern)
 
@@ -131,8 +134,10 @@ def run_module(name, args, env):
 
 
 def test_entry_points(pad_dir, wake_dir, tmp_path):
-    # Run folder and supply from the environment, as signoff runs them.
+    # Settings from the environment
     env = {"SIGNOFF_DIR": str(pad_dir), "SIGNOFF_VDD": "1.2"}
+
+    # S-parameters
     proc = run_module("sparam", [], env)
     assert proc.returncode == 0 and proc.stderr == ""
     got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
@@ -140,21 +145,24 @@ def test_entry_points(pad_dir, wake_dir, tmp_path):
                          "s11_6g0_db", "s22_max_db", "k_min", "delta_max"]
     assert float(got["s21_db"]) == pytest.approx(-6.0206, abs=1e-3)
 
+    # Noise
     proc = run_module("noise", ["--group", "shunt=rp,nothing"], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
         "nf_max_db", "nf_db", "f_shunt_5g0", "f_shunt_5g5", "f_shunt_6g0"]
 
+    # Wake-up
     proc = run_module("wake", [str(wake_dir)], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
         "gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
 
+    # Start-up without its file
     proc = run_module("startup", [str(tmp_path)], dict(env, SIGNOFF_RAMP_US="0"))
     assert proc.returncode != 0 and proc.stdout == ""
     assert proc.stderr.count("\n") == 1 and "startup_tran.dat: file not found" in proc.stderr
 
-    # no ramp from signoff and no --tone-start: the tone's start is unknown
+    # Without a ramp or --tone-start the tone start is unknown.
     proc = run_module("startup", [str(tmp_path)], env)
     assert proc.returncode != 0 and proc.stdout == ""
     assert "SIGNOFF_RAMP_US is not set" in proc.stderr

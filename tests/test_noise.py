@@ -1,4 +1,4 @@
-"""Noise figure and device contributions against a pad with a known answer."""
+"""Noise figure and device contributions against known answers."""
 
 import numpy as np
 import pytest
@@ -6,40 +6,44 @@ import pytest
 from conftest import noise_file, run_deck
 from gracewake import MeasurementError, noise
 
-PAD_DB = 20 * np.log10(2)  # loss of the pad, and its NF at 290 K
+PAD_DB = 20 * np.log10(2)  # pad loss and NF at 290 K
 
 
 def pad_contributions():
-    """Added noise factor of each pad resistor at 290 K, by nodal analysis:
-    pad 150 / 37.5 / 150 ohm between a noiseless 50 ohm source and load."""
+    """Added noise factor of each pad resistor at 290 K by nodal analysis.
+
+    The 150, 37.5 and 150 ohm pad sits between a noiseless 50 ohm source and
+    a noiseless 50 ohm load.
+    """
     rp, rs, z0 = 150.0, 37.5, 50.0
     y = np.array([[1 / z0 + 1 / rp + 1 / rs, -1 / rs], [-1 / rs, 1 / rs + 1 / rp + 1 / z0]])
-    z = np.linalg.inv(y)  # z[1, k]: output voltage per current into node k
-    gain = z[1, 0] / z0  # output voltage per volt of source EMF
-    # Thermal current noise 4kT/R of each resistor, T = T0: in units of 4kT0.
+    z = np.linalg.inv(y)
+    gain = z[1, 0] / z0  # output per volt of source EMF
+
+    # Thermal noise currents in units of 4 k T0
     out = {"rp1": z[1, 0] ** 2 / rp, "rp2": z[1, 1] ** 2 / rp,
            "rser": (z[1, 0] - z[1, 1]) ** 2 / rs}
     return {name: v / (gain**2 * z0) for name, v in out.items()}
 
 
 def test_pad_290k(pad_dir):
-    fig = noise.measure(pad_dir, groups=[("shunt", ["rp"]), ("series", ["RSER"])])
-    assert fig["nf_db"] == pytest.approx(PAD_DB, abs=0.02)
-    assert fig["nf_max_db"] == pytest.approx(PAD_DB, abs=0.02)
+    figures = noise.measure(pad_dir, groups=[("shunt", ["rp"]), ("series", ["RSER"])])
+    assert figures["nf_db"] == pytest.approx(PAD_DB, abs=0.02)
+    assert figures["nf_max_db"] == pytest.approx(PAD_DB, abs=0.02)
     want = pad_contributions()
-    assert sum(want.values()) == pytest.approx(3.0)  # F - 1 of a 4x pad
+    assert sum(want.values()) == pytest.approx(3.0)  # F - 1 of a 6 dB pad
     for label in ("5g0", "5g5", "6g0"):
-        assert fig[f"f_shunt_{label}"] == pytest.approx(want["rp1"] + want["rp2"], rel=1e-4)
-        assert fig[f"f_series_{label}"] == pytest.approx(want["rser"], rel=1e-4)
+        assert figures[f"f_shunt_{label}"] == pytest.approx(want["rp1"] + want["rp2"], rel=1e-4)
+        assert figures[f"f_series_{label}"] == pytest.approx(want["rser"], rel=1e-4)
 
 
 def test_pad_27c_is_not_290k(tmp_path):
-    # The reference temperature stays 290 K when the circuit is hotter:
-    # F = 1 + 3 * 300.15 / 290.
+    # The reference temperature stays at 290 K when the circuit runs at 27 C,
+    # so F = 1 + 3 * 300.15 / 290 and the pad reads 6.13 dB.
     run_deck("pad.sp", tmp_path, ["noise.dat"], replace=[(".temp 16.85", ".temp 27")])
-    fig = noise.measure(tmp_path)
-    assert fig["nf_db"] == pytest.approx(10 * np.log10(1 + 3 * 300.15 / 290), abs=0.005)
-    assert fig["nf_db"] == pytest.approx(6.13, abs=0.01)
+    figures = noise.measure(tmp_path)
+    assert figures["nf_db"] == pytest.approx(10 * np.log10(1 + 3 * 300.15 / 290), abs=0.005)
+    assert figures["nf_db"] == pytest.approx(6.13, abs=0.01)
     assert noise.measure(tmp_path, t0=300.15)["nf_db"] == pytest.approx(PAD_DB, abs=0.005)
 
 
@@ -59,20 +63,20 @@ FREQS = np.arange(49, 62) * 1e8  # 4.9 to 6.1 GHz
 def test_nf_max_either_edge(tmp_path, nf_lo, nf_hi):
     nf = np.full(FREQS.size, 2.0)
     nf[1], nf[-2] = nf_lo, nf_hi
-    nf[0] = nf[-1] = 5.0  # 4.9 and 6.1 GHz, out of band
+    nf[0] = nf[-1] = 5.0  # out of band
     nf[6] = 2.2  # 5.5 GHz
     noise_file(tmp_path / "noise.dat", FREQS, nf, {"q1": 0.7, "r_a": 0.2, "r_a_b": 0.1})
-    fig = noise.measure(tmp_path, groups=[("hbt", ["Q"]), ("res", ["r_a"])])
-    assert fig["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
-    assert fig["nf_db"] == pytest.approx(2.2, abs=1e-9)
+    figures = noise.measure(tmp_path, groups=[("hbt", ["Q"]), ("res", ["r_a"])])
+    assert figures["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
+    assert figures["nf_db"] == pytest.approx(2.2, abs=1e-9)
     fm1 = 10 ** (np.array([nf_lo, 2.2, nf_hi]) / 10) - 1
     for label, value in zip(("5g0", "5g5", "6g0"), fm1):
-        assert fig[f"f_hbt_{label}"] == pytest.approx(0.7 * value, rel=1e-9)
-        assert fig[f"f_res_{label}"] == pytest.approx(0.3 * value, rel=1e-9)
+        assert figures[f"f_hbt_{label}"] == pytest.approx(0.7 * value, rel=1e-9)
+        assert figures[f"f_res_{label}"] == pytest.approx(0.3 * value, rel=1e-9)
 
 
 def test_missing_device_fails(tmp_path):
-    # The shares add up to 0.9: a device's column is missing.
+    # The shares add up to 0.9, as if a device column were missing.
     noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 0.7, "r1": 0.2})
     message = r"device noise check.*sum to 0\.5264.*F-1 is 0\.58489"
     with pytest.raises(MeasurementError, match=message):
@@ -119,8 +123,8 @@ def test_rawfile(pad_dir):
 
 
 def test_repeated_source_names(tmp_path):
-    # As PSP103 writes them: two sources of one device under one name, next
-    # to each other. They are parts of the device, not a complex vector.
+    # PSP103 writes two sources of one device under one name, side by side.
+    # They are parts of the device and must not be read as a complex vector.
     path = tmp_path / "noise.dat"
     noise_file(path, FREQS, np.full(FREQS.size, 2.0), {"m1": 0.6, "r1": 0.4})
     want = noise.measure(tmp_path, groups=[("mos", ["m1"])])

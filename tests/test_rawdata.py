@@ -1,4 +1,4 @@
-"""The strict wrdata reader: what it accepts and every way it refuses."""
+"""Strict reading of wrdata tables and ASCII rawfiles."""
 
 import numpy as np
 import pytest
@@ -30,8 +30,8 @@ def test_complex_columns(tmp_path):
 
 
 def test_real_and_repeated_scale(tmp_path):
-    # 'wrdata noise.dat all' in a noise plot repeats the scale as a column;
-    # without wr_singlescale the scale comes before every vector.
+    # The scale comes again as a column after 'wrdata noise.dat all' in a
+    # noise plot, and before every vector without wr_singlescale.
     text = (
         " frequency frequency a a frequency b\n"
         " 1.0 1.0 2.0 3.0 1.0 4.0\n"
@@ -45,8 +45,8 @@ def test_real_and_repeated_scale(tmp_path):
 
 
 def test_op_file_from_ngspice(tmp_path):
-    # ngspice takes node g, the first vector of the op plot, as the scale,
-    # so the header reads "g g pre".
+    # ngspice takes node g, the first vector of the op plot, as the scale.
+    # The header therefore reads "g g pre".
     run_deck("op_scale.sp", tmp_path, ["wake_op.dat"])
     assert (tmp_path / "wake_op.dat").read_text().split()[:3] == ["g", "g", "pre"]
     op = rawdata.read_op(tmp_path / "wake_op.dat", ("g", "pre"))
@@ -113,8 +113,8 @@ PSP = (
 
 
 def test_repeated_real_names(tmp_path):
-    # PSP103 names two noise sources '_flicker': in a real plot they are two
-    # real columns, not one complex vector.
+    # PSP103 names two noise sources '_flicker'. In a real plot they are two
+    # real columns and not one complex vector.
     path = write(tmp_path, PSP)
     table = rawdata.read(path, complex_pairs=False)
     assert table.real("onoise_m1").tolist() == [2.0]

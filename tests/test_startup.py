@@ -9,14 +9,14 @@ from gracewake import MeasurementError, startup
 
 def test_clean_start(tmp_path):
     write_startup(tmp_path)
-    fig = startup.measure(tmp_path, tone_start=50e-9)
-    assert list(fig) == ["gain_db", "vb_start_v", "g_start_v"]
-    assert fig["gain_db"] == pytest.approx(14.0, abs=0.01)
-    assert fig["vb_start_v"] == 0 and fig["g_start_v"] == 0
+    figures = startup.measure(tmp_path, tone_start=50e-9)
+    assert list(figures) == ["gain_db", "vb_start_v", "g_start_v"]
+    assert figures["gain_db"] == pytest.approx(14.0, abs=0.01)
+    assert figures["vb_start_v"] == 0 and figures["g_start_v"] == 0
 
 
 def test_gain_is_the_settled_one(tmp_path):
-    # 9 dB until 250 ns, then 14 dB: the last 20 ns decide.
+    # 9 dB until 250 ns and 14 dB after, so the last 20 ns decide.
     write_startup(tmp_path, gain_db=lambda t: np.where(t < 250e-9, 9.0, 14.0))
     assert startup.measure(tmp_path, tone_start=50e-9)["gain_db"] == pytest.approx(14.0, abs=0.01)
 
@@ -40,7 +40,7 @@ def test_drift_fails(tmp_path):
 
 
 def test_tone_start_must_be_right(tmp_path):
-    # The tone starts at 50 ns; a claimed start at 0 meets silence.
+    # The tone starts at 50 ns, and a claimed start at 0 meets silence.
     write_startup(tmp_path)
     with pytest.raises(MeasurementError, match="no tone on src"):
         startup.measure(tmp_path, tone_start=0.0)

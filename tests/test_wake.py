@@ -1,5 +1,4 @@
-"""Wake-up measurement on synthetic transients with known answers, and on an
-ngspice run of a behavioural stand-in."""
+"""Wake-up measurement against synthetic and ngspice transients."""
 
 import numpy as np
 import pytest
@@ -9,17 +8,17 @@ from gracewake import MeasurementError, envelope, wake
 
 
 def test_known_step(wake_dir):
-    # 10 dB for 60 ns after EN rises at 100 ns, then 15 dB; AC gain 15 dB.
-    fig = wake.measure(wake_dir, vdd=VDD)
-    assert list(fig) == ["gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
-    assert fig["wake_ns"] == pytest.approx(60, abs=1)
-    assert fig["wake1_ns"] == fig["wake_ns"]
-    assert fig["gain_db"] == pytest.approx(15, abs=0.01)
-    assert fig["gain_ss_db"] == pytest.approx(15, abs=1e-9)
+    # 10 dB for 60 ns after EN rises at 100 ns, then 15 dB, as in the AC run.
+    figures = wake.measure(wake_dir, vdd=VDD)
+    assert list(figures) == ["gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+    assert figures["wake_ns"] == pytest.approx(60, abs=1)
+    assert figures["wake1_ns"] == figures["wake_ns"]
+    assert figures["gain_db"] == pytest.approx(15, abs=0.01)
+    assert figures["gain_ss_db"] == pytest.approx(15, abs=1e-9)
 
 
 def test_envelope_amplitude():
-    # A tone of known amplitude on a DC level, on uneven 2 to 6 ps steps.
+    # Known tone on a DC level with uneven 2 to 6 ps steps
     t = time_grid(20e-9, seed=3)
     x = 0.8 + 0.25 * np.cos(2 * np.pi * 5.5e9 * t + 1.0)
     mid, amp = envelope.amplitude(t, x, 5.5e9, 1e-9, 19e-9)
@@ -35,6 +34,21 @@ def test_coarse_steps_fail():
         envelope.gain(t, x, x, 5.5e9, 0, 300e-9 - 30e-12)
 
 
+def test_start_on_a_breakpoint():
+    # 1 ns steps up to a sample at exactly 10 us, 5 ps steps after it. A start
+    # time one rounding below the sample (10 * 1e-6) is judged from that sample,
+    # and a coarse step after it still fails.
+    t = np.concatenate((np.arange(0, 10e-6, 1e-9), 1e-5 + np.arange(0, 300e-9, 5e-12)))
+    x = np.where(t >= 1e-5, np.sin(2 * np.pi * 5.5e9 * (t - 1e-5)), 0.0)
+    env = envelope.gain(t, x, 2 * x, 5.5e9, 10 * 1e-6, t[-1])
+    assert env.gain_db[5:] == pytest.approx(20 * np.log10(4), abs=0.01)
+
+    late = t[(t < 10.1e-6) | (t > 10.1e-6 + 40e-12)]
+    late_x = np.where(late >= 1e-5, np.sin(2 * np.pi * 5.5e9 * (late - 1e-5)), 0.0)
+    with pytest.raises(MeasurementError, match="coarser"):
+        envelope.gain(late, late_x, late_x, 5.5e9, 10 * 1e-6, late[-1])
+
+
 TWO = dict(t_end=1200e-9, en_edges=[(100e-9, 600e-9), (700e-9, None)])
 
 
@@ -44,23 +58,23 @@ def test_worst_window(tmp_path, worse):
     finals = [14.8, 15.0] if worse == 1 else [15.0, 14.8]
     gain = precharged_gain([100e-9, 700e-9], [600e-9, None], pre, finals)
     write_wake(tmp_path, TWO["t_end"], TWO["en_edges"], gain)
-    fig = wake.measure(tmp_path, vdd=VDD)
-    assert fig["wake1_ns"] == pytest.approx(pre[0] * 1e9, abs=1)
-    assert fig["wake2_ns"] == pytest.approx(pre[1] * 1e9, abs=1)
-    assert fig["wake_ns"] == pytest.approx(80, abs=1)
-    assert fig["gain_db"] == pytest.approx(14.8, abs=0.01)
-    assert "wake3_ns" not in fig
+    figures = wake.measure(tmp_path, vdd=VDD)
+    assert figures["wake1_ns"] == pytest.approx(pre[0] * 1e9, abs=1)
+    assert figures["wake2_ns"] == pytest.approx(pre[1] * 1e9, abs=1)
+    assert figures["wake_ns"] == pytest.approx(80, abs=1)
+    assert figures["gain_db"] == pytest.approx(14.8, abs=0.01)
+    assert "wake3_ns" not in figures
 
 
 def test_settled_from_start(tmp_path):
-    # Within 1 dB of the final gain from the first cycle: wake time 0.
+    # Within 1 dB of the final gain from the first cycle, so the wake time is 0.
     gain = precharged_gain([100e-9], [None], [0.0], [15.0])
     write_wake(tmp_path, 700e-9, [(100e-9, None)], gain)
     assert wake.measure(tmp_path, vdd=VDD)["wake_ns"] == 0
 
 
 def test_stuck_precharge_fails(tmp_path):
-    # Never leaves the precharged state: flat 2 dB under the AC gain.
+    # Stuck in the precharged state, 2 dB under the AC gain.
     write_wake(tmp_path, 700e-9, [(100e-9, None)], lambda t: np.full_like(t, 13.0))
     with pytest.raises(MeasurementError, match=r"small-signal check.*13\.000 dB.*-2\.000 dB"):
         wake.measure(tmp_path, vdd=VDD)
@@ -82,10 +96,11 @@ def test_precharge_high_at_end_fails(tmp_path):
 
 
 def test_drift_fails(tmp_path):
-    # Still rising by 0.3 dB over the last 100 ns.
+    # Still rising by 0.3 dB over the last 100 ns
     def gain(t):
         base = precharged_gain([100e-9], [None], [60e-9], [15.0])(t)
         return base + 0.3 * np.clip((t - 600e-9) / 100e-9, 0, 1)
+
     write_wake(tmp_path, 700e-9, [(100e-9, None)], gain, gain_ss=15.2)
     with pytest.raises(MeasurementError, match=r"drift check: window 1: gain moves 0\.3"):
         wake.measure(tmp_path, vdd=VDD)
@@ -114,11 +129,11 @@ def test_ac_needs_tone_frequency(wake_dir, tmp_path):
 
 
 def test_ngspice_bench(tmp_path):
-    # ngspice's own uneven time steps: EN at 100 ns, precharge 60 ns, 15 dB.
+    # ngspice time steps with EN at 100 ns, 60 ns of precharge and 15 dB.
     run_deck("wake_bench.sp", tmp_path, ["wake_tran.dat"])
     run_deck("op_scale.sp", tmp_path, ["wake_op.dat"])
     write_wrdata(tmp_path / "wake_ac.dat", "frequency", [5.5e9],
                  {"src": np.ones(1, complex), "out": np.full(1, 0.5 * 10 ** 0.75 + 0j)})
-    fig = wake.measure(tmp_path, vdd=VDD)
-    assert fig["wake_ns"] == pytest.approx(60, abs=1)
-    assert fig["gain_db"] == pytest.approx(15, abs=0.01)
+    figures = wake.measure(tmp_path, vdd=VDD)
+    assert figures["wake_ns"] == pytest.approx(60, abs=1)
+    assert figures["gain_db"] == pytest.approx(15, abs=0.01)

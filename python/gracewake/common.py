@@ -1,5 +1,4 @@
-"""Shared pieces of the measurement tools: the error type, frequency look-ups
-and the command-line frame that prints figures as ``name = value`` lines."""
+"""Helpers shared by the measurement modules."""
 
 from __future__ import annotations
 
@@ -11,24 +10,22 @@ from typing import Callable, Mapping
 
 import numpy as np
 
-# Relative tolerance for "exactly this frequency": ngspice prints 9 significant
-# digits, so a sweep point that is meant to be 5.5 GHz reads back as 5.5e9.
+# We match frequencies to within 1e-9 because ngspice prints only 9 significant
+# digits, and a sweep point meant to be 5.5 GHz must still be found.
 FREQ_RTOL = 1e-9
 
 
 class MeasurementError(Exception):
-    """A check that cannot run, or a check that failed.
-
-    The message is one line and names the file or the check and its numbers.
-    """
+    """A check that cannot run or that failed, described in one line."""
 
 
 def run_dir(value: str | None) -> Path:
-    """The run folder: the positional argument, else $SIGNOFF_DIR."""
+    """Run folder from the argument or from $SIGNOFF_DIR."""
     if not value:
         value = os.environ.get("SIGNOFF_DIR", "")
     if not value:
         raise MeasurementError("no run folder: give it as the first argument or set SIGNOFF_DIR")
+
     path = Path(value)
     if not path.is_dir():
         raise MeasurementError(f"run folder {path} does not exist")
@@ -36,7 +33,7 @@ def run_dir(value: str | None) -> Path:
 
 
 def freq_label(freq: float) -> str:
-    """Name part for a frequency in GHz: 5.0e9 -> '5g0', 5.5e9 -> '5g5'."""
+    """Frequency in GHz as a name part, for example 5.5e9 gives '5g5'."""
     text = f"{freq / 1e9:.6f}".rstrip("0")
     if text.endswith("."):
         text += "0"
@@ -44,7 +41,7 @@ def freq_label(freq: float) -> str:
 
 
 def index_of(freq: np.ndarray, f0: float, what: str) -> int:
-    """Index of the point at exactly f0 (to print resolution), else an error."""
+    """Index of the point at f0 to print resolution."""
     hits = np.flatnonzero(np.abs(freq - f0) <= FREQ_RTOL * abs(f0))
     if hits.size != 1:
         raise MeasurementError(f"{what}: no point at exactly {f0:.9g} Hz")
@@ -52,49 +49,54 @@ def index_of(freq: np.ndarray, f0: float, what: str) -> int:
 
 
 def band_mask(freq: np.ndarray, lo: float, hi: float, what: str) -> np.ndarray:
-    """Points from lo to hi inclusive; the data must span the whole band."""
+    """Points from lo to hi inclusive, where the data must cover the whole band."""
     if not lo < hi:
         raise MeasurementError(f"{what}: band {lo:.9g} to {hi:.9g} Hz is empty")
-    lo_in = lo * (1 - FREQ_RTOL)
-    hi_in = hi * (1 + FREQ_RTOL)
+
+    # Band coverage
     if freq[0] > lo * (1 + FREQ_RTOL) or freq[-1] < hi * (1 - FREQ_RTOL):
         raise MeasurementError(
             f"{what}: data spans {freq[0]:.9g} to {freq[-1]:.9g} Hz, "
             f"does not cover {lo:.9g} to {hi:.9g} Hz"
         )
-    mask = (freq >= lo_in) & (freq <= hi_in)
+
+    # Points inside the band
+    lower = lo * (1 - FREQ_RTOL)
+    upper = hi * (1 + FREQ_RTOL)
+    mask = (freq >= lower) & (freq <= upper)
     if not mask.any():
         raise MeasurementError(f"{what}: no point from {lo:.9g} to {hi:.9g} Hz")
     return mask
 
 
 def db20(x: np.ndarray | float, floor: float = 0.0) -> np.ndarray | float:
-    """20 log10 |x|.
+    """Magnitude in dB, with magnitudes below floor read as floor.
 
-    floor: magnitudes below it read as floor (a resolution limit); with the
-    default 0 a zero magnitude is an error instead of -inf."""
-    mag = np.maximum(np.abs(x), floor)
-    if np.any(mag == 0):
+    With the default floor of 0 a zero magnitude raises an error instead of
+    giving -inf.
+    """
+    magnitude = np.maximum(np.abs(x), floor)
+    if np.any(magnitude == 0):
         raise MeasurementError("magnitude of zero has no value in dB")
-    return 20.0 * np.log10(mag)
+    return 20.0 * np.log10(magnitude)
 
 
 class _Parser(argparse.ArgumentParser):
-    """An argument parser whose errors are one-line MeasurementErrors."""
+    """Argument parser that reports usage errors as a MeasurementError."""
 
     def error(self, message: str) -> None:  # type: ignore[override]
         raise MeasurementError(f"usage: {message}")
 
 
 def parser(prog: str, description: str) -> argparse.ArgumentParser:
-    """Argument parser with the run folder as the optional first argument."""
-    p = _Parser(prog=f"python -m {prog}", description=description)
-    p.add_argument("dir", nargs="?", default=None, help="run folder (default: $SIGNOFF_DIR)")
-    return p
+    """Argument parser with the run folder as an optional first argument."""
+    result = _Parser(prog=f"python -m {prog}", description=description)
+    result.add_argument("dir", nargs="?", default=None, help="run folder (default: $SIGNOFF_DIR)")
+    return result
 
 
 def env_float(name: str, what: str) -> float:
-    """A float from an environment variable, or an error naming the option."""
+    """Number from an environment variable that stands in for an option."""
     text = os.environ.get(name, "")
     if not text:
         raise MeasurementError(f"{what} not given: pass it or set {name}")
@@ -105,7 +107,7 @@ def env_float(name: str, what: str) -> float:
 
 
 def print_figures(figures: Mapping[str, float], stream=None) -> None:
-    """Print each figure as 'name = value'."""
+    """Print each figure as a 'name = value' line."""
     stream = stream or sys.stdout
     for name, value in figures.items():
         print(f"{name} = {value:.6g}", file=stream)
@@ -117,7 +119,7 @@ def main_frame(
     measure: Callable[[argparse.Namespace], Mapping[str, float]],
     argv: list[str] | None,
 ) -> int:
-    """Parse, measure, then print: either every figure or one error line."""
+    """Run one measurement and print either all of its figures or one error line."""
     try:
         args = build().parse_args(argv)
         figures = measure(args)
@@ -128,5 +130,6 @@ def main_frame(
         text = " ".join(str(exc).split())
         print(f"{prog}: error: {text}", file=sys.stderr)
         return 1
+
     print_figures(figures)
     return 0

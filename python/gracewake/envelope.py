@@ -1,17 +1,4 @@
-"""Tone envelope of transient waveforms by I/Q demodulation over whole cycles.
-
-Each waveform is resampled onto a uniform grid of ``POINTS_PER_CYCLE`` points
-per tone cycle, multiplied by cos and sin of the tone, and averaged over one
-cycle, sliding by one grid point. The average of one whole cycle on a uniform
-grid removes DC and the harmonics, so the amplitude is 2 sqrt(I^2 + Q^2).
-Each envelope sample is dated at the middle of its cycle.
-
-The transducer gain is 20 log10(2 |OUT| / |SRC|): SRC is the open-circuit
-EMF of the 50 ohm source, OUT the voltage across the 50 ohm load.
-
-The simulator's time steps over the analysed span must be at most a tenth of
-a tone cycle; coarser data is refused rather than demodulated.
-"""
+"""Tone envelope and transducer gain of transient waveforms."""
 
 from __future__ import annotations
 
@@ -22,7 +9,6 @@ import numpy as np
 from .common import MeasurementError
 
 POINTS_PER_CYCLE = 32
-# The simulator's own steps must resolve the tone: at most a tenth of a cycle.
 MIN_STEPS_PER_CYCLE = 10
 FINAL_SPAN = 20e-9
 DRIFT_SPAN = 100e-9
@@ -31,7 +17,7 @@ DRIFT_MAX_DB = 0.1
 
 @dataclass(frozen=True)
 class Envelope:
-    """Envelope samples: time (middle of each cycle), amplitudes, gain in dB."""
+    """Envelope samples dated at the middle of each cycle, with the gain in dB."""
 
     time: np.ndarray
     src: np.ndarray
@@ -40,6 +26,7 @@ class Envelope:
 
 
 def _grid(time: np.ndarray, freq: float, t_start: float, t_stop: float, ppc: int) -> np.ndarray:
+    """Uniform grid of ppc points per tone cycle from t_start to t_stop."""
     if freq <= 0:
         raise MeasurementError(f"tone frequency {freq} Hz is not positive")
     if t_start < time[0] or t_stop > time[-1] or t_stop <= t_start:
@@ -47,24 +34,32 @@ def _grid(time: np.ndarray, freq: float, t_start: float, t_stop: float, ppc: int
             f"envelope span {t_start:.6g} to {t_stop:.6g} s is outside the data "
             f"({time[0]:.6g} to {time[-1]:.6g} s)"
         )
-    dt = 1.0 / (freq * ppc)
-    n = int(np.floor((t_stop - t_start) / dt * (1 + 1e-12))) + 1
-    if n < ppc:
+
+    step = 1.0 / (freq * ppc)
+    count = int(np.floor((t_stop - t_start) / step * (1 + 1e-12))) + 1
+    if count < ppc:
         raise MeasurementError(
             f"envelope span {t_stop - t_start:.6g} s is shorter than one tone cycle"
         )
-    first = max(int(np.searchsorted(time, t_start, side="right")) - 1, 0)
+
+    # Refuse data whose own time steps exceed a tenth of a tone cycle, because
+    # linear interpolation between coarser steps distorts the tone amplitude.
+    # A sample within a part in 1e9 of t_start counts as the start, so a start
+    # time that is one rounding off the simulator's breakpoint is not judged
+    # on the step before it.
+    first = max(int(np.searchsorted(time, t_start * (1 + 1e-9), side="right")) - 1, 0)
     last = int(np.searchsorted(time, t_stop, side="left"))
     steps = np.diff(time[first:last + 1])
     limit = 1.0 / (freq * MIN_STEPS_PER_CYCLE)
     if steps.size and steps.max() > limit * (1 + 1e-9):
-        k = int(np.argmax(steps))
+        worst = int(np.argmax(steps))
         raise MeasurementError(
-            f"time step of {steps[k] * 1e12:.1f} ps at {time[first + k] * 1e9:.3f} ns is coarser "
-            f"than a tenth of the tone period ({limit * 1e12:.1f} ps): lower the transient's "
-            "maximum step"
+            f"time step of {steps[worst] * 1e12:.1f} ps at {time[first + worst] * 1e9:.3f} ns "
+            f"is coarser than a tenth of the tone period ({limit * 1e12:.1f} ps): lower the "
+            "transient's maximum step"
         )
-    return t_start + dt * np.arange(n)
+
+    return t_start + step * np.arange(count)
 
 
 def amplitude(
@@ -75,19 +70,22 @@ def amplitude(
     t_stop: float,
     ppc: int = POINTS_PER_CYCLE,
 ) -> tuple[np.ndarray, np.ndarray]:
-    """Tone amplitude over each whole cycle from t_start to t_stop.
-
-    Returns (time of the middle of each cycle, amplitude)."""
+    """Tone amplitude over each whole cycle, with the time of each cycle's middle."""
     grid = _grid(time, freq, t_start, t_stop, ppc)
-    x = np.interp(grid, time, values)
+    samples = np.interp(grid, time, values)
+
+    # I/Q demodulation with a sliding one-cycle average. The average over a
+    # whole cycle of a uniform grid cancels DC and every harmonic, which a
+    # shorter or uneven window would not.
     phase = 2 * np.pi * freq * grid
     zero = np.zeros(1)
-    ci = np.concatenate((zero, np.cumsum(x * np.cos(phase))))
-    cq = np.concatenate((zero, np.cumsum(x * np.sin(phase))))
-    i = (ci[ppc:] - ci[:-ppc]) / ppc
-    q = (cq[ppc:] - cq[:-ppc]) / ppc
-    mid = grid[: i.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0])
-    return mid, 2 * np.hypot(i, q)
+    sum_i = np.concatenate((zero, np.cumsum(samples * np.cos(phase))))
+    sum_q = np.concatenate((zero, np.cumsum(samples * np.sin(phase))))
+    in_phase = (sum_i[ppc:] - sum_i[:-ppc]) / ppc
+    quadrature = (sum_q[ppc:] - sum_q[:-ppc]) / ppc
+
+    middle = grid[: in_phase.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0])
+    return middle, 2 * np.hypot(in_phase, quadrature)
 
 
 def gain(
@@ -99,33 +97,40 @@ def gain(
     t_stop: float,
     ppc: int = POINTS_PER_CYCLE,
 ) -> Envelope:
-    """Transducer-gain envelope 20 log10(2|OUT|/|SRC|) from t_start to t_stop."""
-    mid, a_src = amplitude(time, src, freq, t_start, t_stop, ppc)
-    _, a_out = amplitude(time, out, freq, t_start, t_stop, ppc)
-    floor = 1e-3 * np.max(a_src)
-    if not np.all(a_src > floor):
-        t = mid[np.flatnonzero(~(a_src > floor))[0]]
+    """Transducer-gain envelope from t_start to t_stop."""
+    middle, src_amplitude = amplitude(time, src, freq, t_start, t_stop, ppc)
+    _, out_amplitude = amplitude(time, out, freq, t_start, t_stop, ppc)
+
+    # Tone present on both nodes
+    floor = 1e-3 * np.max(src_amplitude)
+    if not np.all(src_amplitude > floor):
+        t = middle[np.flatnonzero(~(src_amplitude > floor))[0]]
         raise MeasurementError(f"no tone on src at {t * 1e9:.3f} ns ({freq:.6g} Hz)")
-    if np.any(a_out == 0):
-        t = mid[np.flatnonzero(a_out == 0)[0]]
+    if np.any(out_amplitude == 0):
+        t = middle[np.flatnonzero(out_amplitude == 0)[0]]
         raise MeasurementError(f"no tone on out at {t * 1e9:.3f} ns, gain has no value in dB")
-    return Envelope(time=mid, src=a_src, out=a_out, gain_db=20 * np.log10(2 * a_out / a_src))
+
+    # Refer the gain to the source EMF (src) and not to RFIN, because the
+    # transducer gain must include the input mismatch. A matched source
+    # delivers half its EMF, hence the factor 2.
+    gain_db = 20 * np.log10(2 * out_amplitude / src_amplitude)
+    return Envelope(time=middle, src=src_amplitude, out=out_amplitude, gain_db=gain_db)
 
 
 def settled(env: Envelope, t_end: float, what: str) -> tuple[float, float]:
-    """Final gain (mean over the last 20 ns before t_end) and drift (max - min
-    over the last 100 ns before t_end)."""
+    """Final gain over the last 20 ns and its drift over the last 100 ns before t_end."""
     last = env.time >= t_end - FINAL_SPAN
     tail = env.time >= t_end - DRIFT_SPAN
     if env.time[0] > t_end - DRIFT_SPAN or not last.any():
         raise MeasurementError(f"{what}: envelope shorter than {DRIFT_SPAN * 1e9:.0f} ns")
+
     final = float(np.mean(env.gain_db[last]))
     drift = float(np.ptp(env.gain_db[tail]))
     return final, drift
 
 
 def drift_failure(drift: float, what: str) -> str | None:
-    """The failure message of a drift above 0.1 dB, else None."""
+    """Failure message for a drift above 0.1 dB, or None."""
     if drift > DRIFT_MAX_DB:
         return (
             f"drift check: {what}: gain moves {drift:.3f} dB over the last "
@@ -136,15 +141,21 @@ def drift_failure(drift: float, what: str) -> str | None:
 
 def dc_level(time: np.ndarray, values: np.ndarray, freq: float, span: float = FINAL_SPAN,
              ppc: int = POINTS_PER_CYCLE) -> float:
-    """Mean over the whole tone cycles in the last ``span`` of the data, so the
-    tone riding on a bias node cancels."""
+    """Mean of a bias node at the end of the data.
+
+    We average over whole tone cycles so that the tone riding on the node
+    cancels.
+    """
     cycles = int(np.floor(span * freq * (1 + 1e-12)))
     if cycles < 1:
         raise MeasurementError(f"span {span} s holds no whole cycle of {freq} Hz")
-    n = cycles * ppc
-    dt = 1.0 / (freq * ppc)
-    start = time[-1] - n * dt
+
+    # Last whole cycles
+    count = cycles * ppc
+    step = 1.0 / (freq * ppc)
+    start = time[-1] - count * step
     if start < time[0]:
         raise MeasurementError(f"data shorter than {span * 1e9:.0f} ns")
-    grid = start + dt * np.arange(n)
+
+    grid = start + step * np.arange(count)
     return float(np.mean(np.interp(grid, time, values)))

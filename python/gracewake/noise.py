@@ -1,24 +1,4 @@
-"""Noise figure and per-device noise contributions from an ngspice ``.noise`` run.
-
-``noise.dat`` comes from ``.noise`` with pts_per_summary = 1, written with
-``wrdata noise.dat all`` or with named columns (each header name is one real
-column, as a noise plot is real), or as an ASCII rawfile of the noise plot
-(``--file noise.raw``): ``inoise_spectrum`` (input-
-referred density in V/sqrt(Hz), referred to the open-circuit EMF of the
-source, whose own resistor is noiseless), ``onoise_spectrum`` and one
-``onoise_<device>`` column per device. ngspice also writes the sources of a
-device as ``onoise_<device>_<source>`` (``_thermal``, ``_1overf``, ...); those
-are parts of the device's total and are not counted again.
-
-    F = 1 + inoise^2 / (4 k T0 Rs)
-    added factor of a device = (onoise_dev / onoise_spectrum)^2 (F - 1)
-
-The added factors of all devices must sum to F - 1 within 1 %: that proves no
-device was dropped or counted twice.
-
-Usage: python -m gracewake.noise [DIR] [--file NAME] [--band LO HI] [--freq F] [--t0 K]
-           [--rs OHM] [--group NAME=SUBSTRING[,SUBSTRING...]]...
-"""
+"""Noise figure and per-device noise contributions from an ngspice noise run."""
 
 from __future__ import annotations
 
@@ -53,7 +33,7 @@ TOTAL = "onoise_spectrum"
 
 @dataclass(frozen=True)
 class NoiseData:
-    """Noise densities: freq, input-referred, output total, output per device."""
+    """Input-referred, total output and per-device output noise densities."""
 
     freq: np.ndarray
     inoise: np.ndarray
@@ -62,30 +42,36 @@ class NoiseData:
 
 
 def device_columns(names: list[str]) -> list[str]:
-    """The ``onoise_<device>`` columns that are device totals.
+    """The ``onoise_<device>`` columns that hold device totals.
 
-    A column ``onoise_X_Y`` is a source of device X when ``onoise_X`` exists
-    and ``onoise_X_Y`` has no sources of its own; a column with sources of its
-    own is a device (so device 'r_a_b' is not taken for a source of 'r_a').
+    ngspice also writes each noise source of a device as
+    ``onoise_<device>_<source>`` (``_thermal``, ``_1overf`` and so on), and
+    those are already part of the device total. A column counts as a source
+    when a shorter column is its prefix and it has no sources of its own. This
+    keeps a device named r_a_b from being taken for a source of r_a.
     """
-    cands = [n for n in names if n.startswith(PREFIX) and n != TOTAL]
-    cset = set(cands)
+    candidates = [n for n in names if n.startswith(PREFIX) and n != TOTAL]
+    candidate_set = set(candidates)
 
     def has_parent(name: str) -> bool:
         parts = name.split("_")
-        return any("_".join(parts[:i]) in cset for i in range(2, len(parts)))
+        return any("_".join(parts[:i]) in candidate_set for i in range(2, len(parts)))
 
     def has_children(name: str) -> bool:
-        return any(other.startswith(name + "_") for other in cands)
+        return any(other.startswith(name + "_") for other in candidates)
 
-    return [n for n in cands if not has_parent(n) or has_children(n)]
+    return [n for n in candidates if not has_parent(n) or has_children(n)]
 
 
 def read_noise(path: str | Path) -> NoiseData:
-    """Read a noise plot strictly: a wrdata table or an ASCII rawfile."""
+    """Read a noise plot from a wrdata table or an ASCII rawfile."""
+    # Read one real column per name, because a noise plot is real and PSP103
+    # repeats some source names.
     table = rawdata.read_any(path, require=("inoise_spectrum", TOTAL), complex_pairs=False)
     if table.scale_name != "frequency":
         raise MeasurementError(f"{table.path}: scale is '{table.scale_name}', not frequency")
+
+    # Device totals
     devices = {
         n[len(PREFIX):]: table.real(n) for n in device_columns(list(table.columns))
     }
@@ -93,6 +79,8 @@ def read_noise(path: str | Path) -> NoiseData:
         raise MeasurementError(
             f"{table.path}: no onoise_<device> columns (run .noise with pts_per_summary 1)"
         )
+
+    # Check the densities
     onoise = table.real(TOTAL)
     if np.any(onoise <= 0):
         f = table.scale[np.flatnonzero(onoise <= 0)[0]]
@@ -100,35 +88,48 @@ def read_noise(path: str | Path) -> NoiseData:
     inoise = table.real("inoise_spectrum")
     if np.any(inoise < 0) or any(np.any(v < 0) for v in devices.values()):
         raise MeasurementError(f"{table.path}: a noise density is negative")
+
     return NoiseData(freq=table.scale, inoise=inoise, onoise=onoise, devices=devices)
 
 
 def excess(data: NoiseData, t0: float = T0, rs: float = RS) -> np.ndarray:
-    """F - 1 at each frequency."""
+    """F - 1 at each frequency.
+
+    ngspice refers inoise to the EMF of the source, whose own resistor is
+    noiseless in the bench, so F = 1 + inoise^2 / (4 k T0 Rs).
+    """
     return data.inoise**2 / (4 * BOLTZMANN * t0 * rs)
 
 
 def added_factors(data: NoiseData, t0: float = T0, rs: float = RS) -> dict[str, np.ndarray]:
-    """Added noise factor of each device, checked to sum to F - 1 within 1 %."""
-    fm1 = excess(data, t0, rs)
-    added = {name: (v / data.onoise) ** 2 * fm1 for name, v in data.devices.items()}
+    """Added noise factor of each device.
+
+    A device adds its share of the output noise power times F - 1. The shares
+    must sum to F - 1 within 1 % to show that no device was dropped or
+    counted twice.
+    """
+    excess_factor = excess(data, t0, rs)
+    added = {name: (v / data.onoise) ** 2 * excess_factor for name, v in data.devices.items()}
+
+    # Sum check
     total = np.sum(list(added.values()), axis=0)
-    err = np.abs(total - fm1)
-    bad = err > SUM_RTOL * fm1
+    error = np.abs(total - excess_factor)
+    bad = error > SUM_RTOL * excess_factor
     if bad.any():
-        i = int(np.argmax(np.where(bad, err / np.maximum(fm1, np.finfo(float).tiny), 0)))
+        relative = error / np.maximum(excess_factor, np.finfo(float).tiny)
+        i = int(np.argmax(np.where(bad, relative, 0)))
         raise MeasurementError(
             f"device noise check: the devices' added factors sum to {total[i]:.6g}, "
-            f"F-1 is {fm1[i]:.6g} at {data.freq[i]:.9g} Hz (more than 1 % apart: "
+            f"F-1 is {excess_factor[i]:.6g} at {data.freq[i]:.9g} Hz (more than 1 % apart: "
             "a device missing or counted twice)"
         )
     return added
 
 
 def parse_group(text: str) -> tuple[str, list[str]]:
-    """'NAME=SUB1,SUB2' -> ('NAME', ['sub1', 'sub2'])."""
-    name, sep, subs = text.partition("=")
-    parts = [s.strip().lower() for s in subs.split(",") if s.strip()]
+    """Split 'NAME=SUB1,SUB2' into the name and its lower-case substrings."""
+    name, sep, substrings = text.partition("=")
+    parts = [s.strip().lower() for s in substrings.split(",") if s.strip()]
     if not sep or not re.fullmatch(r"[A-Za-z0-9_]+", name) or not parts:
         raise MeasurementError(f"--group {text!r}: expected NAME=SUBSTRING[,SUBSTRING...]")
     return name, parts
@@ -137,16 +138,17 @@ def parse_group(text: str) -> tuple[str, list[str]]:
 def group_factors(
     added: dict[str, np.ndarray], groups: list[tuple[str, list[str]]]
 ) -> dict[str, np.ndarray]:
-    """Sum of the added factors of the devices whose names contain a substring."""
-    out = {}
-    for name, subs in groups:
-        members = [d for d in added if any(s.lower() in d.lower() for s in subs)]
+    """Summed added factor of the devices whose names contain a group's substring."""
+    result = {}
+    for name, substrings in groups:
+        members = [d for d in added if any(s.lower() in d.lower() for s in substrings)]
         if not members:
             raise MeasurementError(
-                f"group '{name}' ({','.join(subs)}) matches no device (devices: {', '.join(added)})"
+                f"group '{name}' ({','.join(substrings)}) matches no device "
+                f"(devices: {', '.join(added)})"
             )
-        out[name] = np.sum([added[d] for d in members], axis=0)
-    return out
+        result[name] = np.sum([added[d] for d in members], axis=0)
+    return result
 
 
 def figures(
@@ -157,22 +159,26 @@ def figures(
     t0: float = T0,
     rs: float = RS,
 ) -> dict[str, float]:
-    """The printed figures of a NoiseData."""
+    """Printed figures by name."""
     if t0 <= 0 or rs <= 0:
         raise MeasurementError(f"T0 = {t0} K and Rs = {rs} ohm must be positive")
+
+    # Noise figure
     nf_db = 10 * np.log10(1 + excess(data, t0, rs))
     inband = band_mask(data.freq, band[0], band[1], "noise band")
     spots = [band[0], freq, band[1]]
-    idx = [index_of(data.freq, f, "noise") for f in spots]
+    indices = [index_of(data.freq, f, "noise") for f in spots]
     added = added_factors(data, t0, rs)
-    out = {
+    result = {
         "nf_max_db": float(np.max(nf_db[inband])),
-        "nf_db": float(nf_db[idx[1]]),
+        "nf_db": float(nf_db[indices[1]]),
     }
+
+    # Device groups at the spots
     for name, values in group_factors(added, groups or []).items():
-        for f, i in zip(spots, idx):
-            out[f"f_{name}_{freq_label(f)}"] = float(values[i])
-    return out
+        for f, i in zip(spots, indices):
+            result[f"f_{name}_{freq_label(f)}"] = float(values[i])
+    return result
 
 
 def measure(
@@ -184,23 +190,26 @@ def measure(
     rs: float = RS,
     file: str = FILE,
 ) -> dict[str, float]:
-    """Read the noise file in folder and return the figures by name."""
+    """Figures of the noise file in folder."""
     return figures(read_noise(Path(folder) / file), band, freq, groups, t0, rs)
 
 
 def _parser() -> argparse.ArgumentParser:
-    p = parser("gracewake.noise", "noise figure and noise added by device groups")
-    p.add_argument("--file", default=FILE,
-                   help="noise plot in the run folder: wrdata table or ASCII rawfile "
-                   "(default noise.dat)")
-    p.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
-                   help="band edges in Hz (default 5e9 6e9)")
-    p.add_argument("--freq", type=float, default=FREQ, help="spot frequency in Hz (default 5.5e9)")
-    p.add_argument("--t0", type=float, default=T0, help="reference temperature in K (default 290)")
-    p.add_argument("--rs", type=float, default=RS, help="source resistance in ohm (default 50)")
-    p.add_argument("--group", action="append", default=[], metavar="NAME=SUB[,SUB...]",
-                   help="device group by name substrings, case-insensitive (repeatable)")
-    return p
+    result = parser("gracewake.noise", "noise figure and noise added by device groups")
+    result.add_argument("--file", default=FILE,
+                        help="noise plot in the run folder: wrdata table or ASCII rawfile "
+                        "(default noise.dat)")
+    result.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
+                        help="band edges in Hz (default 5e9 6e9)")
+    result.add_argument("--freq", type=float, default=FREQ,
+                        help="spot frequency in Hz (default 5.5e9)")
+    result.add_argument("--t0", type=float, default=T0,
+                        help="reference temperature in K (default 290)")
+    result.add_argument("--rs", type=float, default=RS,
+                        help="source resistance in ohm (default 50)")
+    result.add_argument("--group", action="append", default=[], metavar="NAME=SUB[,SUB...]",
+                        help="device group by name substrings, case-insensitive (repeatable)")
+    return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:

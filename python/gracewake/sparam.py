@@ -1,16 +1,4 @@
-"""S-parameters from two ngspice AC runs, and the figures signoff judges.
-
-Run 1 (``sp1.dat``) drives port 1 through 50 ohm, port 2 is terminated in
-50 ohm; run 2 (``sp2.dat``) drives port 2, port 1 is terminated. Each file has
-the complex columns ``src`` (open-circuit EMF of the driving source), ``p1``
-(voltage at RFIN) and ``p2`` (voltage at RFOUT). With the reference impedance
-equal to the source and load resistance:
-
-    S11 = 2 p1/src - 1,  S21 = 2 p2/src   (run 1)
-    S22 = 2 p2/src - 1,  S12 = 2 p1/src   (run 2)
-
-Usage: python -m gracewake.sparam [DIR] [--band LO HI] [--freq F] [--stab LO HI]
-"""
+"""S-parameters and stability of a two-port from two ngspice AC runs."""
 
 from __future__ import annotations
 
@@ -35,16 +23,15 @@ from .common import (
 BAND = (5.0e9, 6.0e9)
 FREQ = 5.5e9
 STAB = (1.0e8, 30.0e9)
-# ngspice writes 9 significant digits, so an S-parameter below 1e-9 (for
-# example S11 of an ideal matched pad, exactly 0) is below the resolution of
-# the data: it reads as -180 dB rather than -inf.
+# ngspice writes 9 significant digits, so a smaller S-parameter (S11 of an
+# ideal matched pad is exactly 0) reads as -180 dB rather than -inf.
 S_FLOOR = 1e-9
 FILES = ("sp1.dat", "sp2.dat")
 
 
 @dataclass(frozen=True)
 class SParams:
-    """Two-port S-parameters: s[k] is the 2x2 matrix at freq[k]."""
+    """Two-port S-parameters, where s[k] is the 2x2 matrix at freq[k]."""
 
     freq: np.ndarray
     s: np.ndarray
@@ -75,33 +62,38 @@ def _run(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
 
 
 def read_sparams(folder: str | Path) -> SParams:
-    """S-parameters from sp1.dat and sp2.dat in folder."""
+    """S-parameters from sp1.dat (port 1 driven) and sp2.dat (port 2 driven)."""
     folder = Path(folder)
-    f1, src1, p1_1, p2_1 = _run(folder / FILES[0])
-    f2, src2, p1_2, p2_2 = _run(folder / FILES[1])
-    if f1.shape != f2.shape or not np.array_equal(f1, f2):
+    freq1, src1, p1_run1, p2_run1 = _run(folder / FILES[0])
+    freq2, src2, p1_run2, p2_run2 = _run(folder / FILES[1])
+    if freq1.shape != freq2.shape or not np.array_equal(freq1, freq2):
         raise MeasurementError(f"{FILES[0]} and {FILES[1]} have different frequencies")
-    s = np.empty((f1.size, 2, 2), dtype=complex)
-    s[:, 0, 0] = 2 * p1_1 / src1 - 1
-    s[:, 1, 0] = 2 * p2_1 / src1
-    s[:, 1, 1] = 2 * p2_2 / src2 - 1
-    s[:, 0, 1] = 2 * p1_2 / src2
-    return SParams(freq=f1, s=s)
+
+    # src is the open-circuit EMF of the driving 50 ohm source and the other
+    # port is terminated in 50 ohm. With a 50 ohm reference, the incident wave
+    # is src/2 and S11 = 2 p1/src - 1, S21 = 2 p2/src.
+    s = np.empty((freq1.size, 2, 2), dtype=complex)
+    s[:, 0, 0] = 2 * p1_run1 / src1 - 1
+    s[:, 1, 0] = 2 * p2_run1 / src1
+    s[:, 1, 1] = 2 * p2_run2 / src2 - 1
+    s[:, 0, 1] = 2 * p1_run2 / src2
+    return SParams(freq=freq1, s=s)
 
 
 def stability(sp: SParams) -> tuple[np.ndarray, np.ndarray]:
-    """Rollett K and |Delta| = |S11 S22 - S12 S21| at each frequency."""
+    """Rollett K and |Delta| at each frequency."""
     delta = sp.s11 * sp.s22 - sp.s12 * sp.s21
     loop = np.abs(sp.s12 * sp.s21)
     if np.any(loop == 0):
         f = sp.freq[np.flatnonzero(loop == 0)[0]]
         raise MeasurementError(f"S12*S21 is zero at {f:.9g} Hz, Rollett K is undefined")
+
     k = (1 - np.abs(sp.s11) ** 2 - np.abs(sp.s22) ** 2 + np.abs(delta) ** 2) / (2 * loop)
     return k, np.abs(delta)
 
 
 def to_network(sp: SParams, z0: float = 50.0):
-    """The S-parameters as a scikit-rf Network (for plots or Touchstone files)."""
+    """The S-parameters as a scikit-rf Network, for plots or Touchstone files."""
     import skrf
 
     return skrf.Network(frequency=skrf.Frequency.from_f(sp.freq, unit="Hz"), s=sp.s, z0=z0)
@@ -113,13 +105,14 @@ def figures(
     freq: float = FREQ,
     stab: tuple[float, float] = STAB,
 ) -> dict[str, float]:
-    """The printed figures of an SParams."""
+    """Printed figures by name."""
     inband = band_mask(sp.freq, band[0], band[1], "S-parameter band")
     at = index_of(sp.freq, freq, "S-parameters")
-    lo = index_of(sp.freq, band[0], "S-parameters")
-    hi = index_of(sp.freq, band[1], "S-parameters")
+    low = index_of(sp.freq, band[0], "S-parameters")
+    high = index_of(sp.freq, band[1], "S-parameters")
     wide = band_mask(sp.freq, stab[0], stab[1], "stability range")
     k, delta = stability(SParams(freq=sp.freq[wide], s=sp.s[wide]))
+
     def db20(x):
         return _db20(x, S_FLOOR)
 
@@ -128,8 +121,8 @@ def figures(
         "s11_max_db": float(np.max(db20(sp.s11[inband]))),
         "s12_db": float(db20(sp.s12[at])),
         "s21_db": float(db20(sp.s21[at])),
-        f"s11_{freq_label(band[0])}_db": float(db20(sp.s11[lo])),
-        f"s11_{freq_label(band[1])}_db": float(db20(sp.s11[hi])),
+        f"s11_{freq_label(band[0])}_db": float(db20(sp.s11[low])),
+        f"s11_{freq_label(band[1])}_db": float(db20(sp.s11[high])),
         "s22_max_db": float(np.max(db20(sp.s22[inband]))),
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(delta)),
@@ -142,18 +135,19 @@ def measure(
     freq: float = FREQ,
     stab: tuple[float, float] = STAB,
 ) -> dict[str, float]:
-    """Read sp1.dat and sp2.dat in folder and return the figures by name."""
+    """Figures of the sp1.dat and sp2.dat in folder."""
     return figures(read_sparams(folder), band=band, freq=freq, stab=stab)
 
 
 def _parser() -> argparse.ArgumentParser:
-    p = parser("gracewake.sparam", "S-parameters, stability and their figures")
-    p.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
-                   help="band edges in Hz (default 5e9 6e9)")
-    p.add_argument("--freq", type=float, default=FREQ, help="spot frequency in Hz (default 5.5e9)")
-    p.add_argument("--stab", nargs=2, type=float, default=list(STAB), metavar=("LO", "HI"),
-                   help="stability range in Hz (default 1e8 30e9)")
-    return p
+    result = parser("gracewake.sparam", "S-parameters, stability and their figures")
+    result.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
+                        help="band edges in Hz (default 5e9 6e9)")
+    result.add_argument("--freq", type=float, default=FREQ,
+                        help="spot frequency in Hz (default 5.5e9)")
+    result.add_argument("--stab", nargs=2, type=float, default=list(STAB), metavar=("LO", "HI"),
+                        help="stability range in Hz (default 1e8 30e9)")
+    return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:

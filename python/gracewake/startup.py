@@ -1,17 +1,4 @@
-"""Start-up of the LNA: supply ramp from 0 V with EN held high, -40 dBm tone.
-
-Input in the run folder: ``startup_tran.dat`` with scale ``time`` from 0 and
-real ``src`` (source EMF), ``out`` (RFOUT across the 50 ohm load), ``g``
-(input gate), ``vb`` (bias node) and ``supply`` (VDD).
-
-gain_db is the mean envelope gain over the last 20 ns. Failed checks: drift
-above 0.1 dB over the last 100 ns; less than 200 ns of data after the tone
-starts; vb, g or the supply above 50 mV at time 0 (the bench must start from
-zero, not with the bias already up).
-
-Usage: python -m gracewake.startup [DIR] [--tone-start SECONDS] [--freq F]
-(--tone-start defaults to SIGNOFF_RAMP_US, the bench's ramp)
-"""
+"""Settled gain of the LNA after a supply ramp from 0 V."""
 
 from __future__ import annotations
 
@@ -29,52 +16,60 @@ START_MAX = 0.05
 
 
 def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> dict[str, float]:
-    """Read startup_tran.dat in folder and return the figures by name."""
+    """Figures of the startup_tran.dat in folder."""
     tran = rawdata.read(Path(folder) / FILE, require=("src", "out", "g", "vb", "supply"))
     if tran.scale_name != "time":
         raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
     time = tran.scale
     if abs(time[0]) > 1e-15:
         raise MeasurementError(f"{tran.path}: data starts at {time[0]:.6g} s, not at 0")
+
+    # Tone length check
     t_end = float(time[-1])
     if t_end - tone_start < TONE_MIN:
         raise MeasurementError(
             f"tone check: {max(t_end - tone_start, 0) * 1e9:.3f} ns of data after the tone "
             f"starts at {tone_start * 1e9:.3f} ns, need {TONE_MIN * 1e9:.0f} ns"
         )
+
+    # Start from zero
     starts = {name: float(tran.real(name)[0]) for name in ("vb", "g", "supply")}
     failures = [
         f"start check: {name} is {value * 1e3:.3f} mV at time 0, above {START_MAX * 1e3:.0f} mV"
         for name, value in starts.items()
         if value > START_MAX
     ]
-    # From the tone's start on, so a tone that starts later than claimed fails.
+
+    # Demodulate from the claimed tone start on, so that a tone starting later
+    # than claimed fails instead of being averaged away.
     env = envelope.gain(time, tran.real("src"), tran.real("out"), freq, tone_start, t_end)
     final, drift = envelope.settled(env, t_end, "start-up")
     message = envelope.drift_failure(drift, "start-up")
     if message:
         failures.append(message)
+
     if failures:
         raise MeasurementError("; ".join(failures))
     return {"gain_db": final, "vb_start_v": starts["vb"], "g_start_v": starts["g"]}
 
 
 def _parser() -> argparse.ArgumentParser:
-    p = parser("gracewake.startup", "settled gain after a supply ramp from 0 V")
-    p.add_argument("--tone-start", type=float, default=None, metavar="SECONDS",
-                   help="time at which the tone starts (default: the ramp, SIGNOFF_RAMP_US)")
-    p.add_argument("--freq", type=float, default=FREQ, help="tone frequency in Hz (default 5.5e9)")
-    return p
+    result = parser("gracewake.startup", "settled gain after a supply ramp from 0 V")
+    result.add_argument("--tone-start", type=float, default=None, metavar="SECONDS",
+                        help="time at which the tone starts (default: the ramp, SIGNOFF_RAMP_US)")
+    result.add_argument("--freq", type=float, default=FREQ,
+                        help="tone frequency in Hz (default 5.5e9)")
+    return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:
     tone_start = args.tone_start
     if tone_start is None:
-        # the bench starts its tone as the supply ramp ends
+        # Tone starts at ramp end
         ramp = os.environ.get("SIGNOFF_RAMP_US")
         if ramp is None:
             raise MeasurementError("no --tone-start given and SIGNOFF_RAMP_US is not set")
-        tone_start = float(ramp) * 1e-6
+        tone_start = float(ramp) / 1e6
     return measure(run_dir(args.dir), tone_start, args.freq)
 
 

@@ -1,27 +1,4 @@
-"""Wake-up of the LNA: transient with a -40 dBm tone, EN pulsed high.
-
-Inputs in the run folder:
-
-- ``wake_tran.dat``: scale ``time``; real ``src`` (source EMF), ``out`` (RFOUT
-  across the 50 ohm load), ``en`` (enable pin), ``g`` (input gate node),
-  ``pre`` (precharge pulse).
-- ``wake_ac.dat``: AC points with complex ``src`` and ``out`` including the
-  tone frequency; small-signal transducer gain 20 log10 |2 out/src|.
-- ``wake_op.dat``: operating point with EN high, real ``g`` and ``pre``.
-
-Each rising crossing of EN through vdd/2 opens a window that closes at the
-next falling crossing or at the end of the data; a window must last at least
-400 ns. The final gain of a window is the mean envelope gain over its last
-20 ns; its wake time is the last time the envelope is more than 1 dB from the
-final gain, less the window's start (0 if never).
-
-Failed checks: envelope drift above 0.1 dB over any window's last 100 ns;
-the last window's final gain more than 0.3 dB from the small-signal gain;
-G at the end of the data (mean over the last 20 ns of whole tone cycles) more
-than 2 mV from its operating point; PRE above 0.1 vdd in the last 100 ns.
-
-Usage: python -m gracewake.wake [DIR] [--vdd V] [--freq F]
-"""
+"""Wake-up time and settled gain of the LNA after EN rises."""
 
 from __future__ import annotations
 
@@ -52,7 +29,7 @@ PRE_SPAN = 100e-9
 
 
 def crossings(time: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
-    """Times of the rising and of the falling crossings of level (interpolated)."""
+    """Interpolated times of the rising and of the falling crossings of level."""
     above = v >= level
     change = np.flatnonzero(above[1:] != above[:-1]) + 1
     t0, t1, v0, v1 = time[change - 1], time[change], v[change - 1], v[change]
@@ -62,11 +39,16 @@ def crossings(time: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray
 
 
 def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, float]]:
-    """(start, end) of each EN-high window."""
+    """Start and end of each EN-high window.
+
+    A window opens where EN rises through vdd/2 and closes at the next falling
+    crossing or at the end of the data. Every window must last at least 400 ns.
+    """
     rise, fall = crossings(time, en, 0.5 * vdd)
     if rise.size == 0:
         raise MeasurementError(f"en never rises through vdd/2 = {0.5 * vdd:.4g} V")
-    out = []
+
+    result = []
     for n, start in enumerate(rise, start=1):
         later = fall[fall > start]
         end = float(later[0]) if later.size else float(time[-1])
@@ -75,18 +57,18 @@ def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, f
                 f"window {n} (EN high from {start * 1e9:.3f} ns) lasts "
                 f"{(end - start) * 1e9:.3f} ns, shorter than {WINDOW_MIN * 1e9:.0f} ns"
             )
-        out.append((float(start), end))
-    return out
+        result.append((float(start), end))
+    return result
 
 
 def wake_time(env: envelope.Envelope, start: float, final: float) -> float:
-    """Last time the envelope is more than 1 dB from final, less start; 0 if never."""
+    """Time from start to the last envelope sample more than 1 dB from final, or 0."""
     away = np.flatnonzero(np.abs(env.gain_db - final) > SETTLE_DB)
     return float(env.time[away[-1]] - start) if away.size else 0.0
 
 
 def small_signal_gain(path: Path, freq: float) -> float:
-    """Transducer gain 20 log10 |2 out/src| at freq from an AC file."""
+    """Transducer gain at freq from an AC file, referred to the source EMF."""
     table = rawdata.read(path, require=("src", "out"))
     i = index_of(table.scale, freq, str(path))
     src = table.complex("src")[i]
@@ -96,9 +78,11 @@ def small_signal_gain(path: Path, freq: float) -> float:
 
 
 def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
-    """Read the three wake files in folder and return the figures by name."""
+    """Figures of the three wake files in folder."""
     if not vdd > 0:
         raise MeasurementError(f"vdd = {vdd} V is not positive")
+
+    # Read the inputs
     folder = Path(folder)
     tran = rawdata.read(folder / TRAN, require=("src", "out", "en", "g", "pre"))
     if tran.scale_name != "time":
@@ -106,6 +90,7 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
     gain_ss = small_signal_gain(folder / AC, freq)
     op = rawdata.read_op(folder / OP, ("g", "pre"))
 
+    # Gain envelope of each window
     time = tran.scale
     src, out = tran.real("src"), tran.real("out")
     failures = []
@@ -119,39 +104,48 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
         finals.append(final)
         wakes.append(wake_time(env, start, final))
 
+    # Last window against AC gain
     if abs(finals[-1] - gain_ss) > SS_TOL_DB:
         failures.append(
             f"small-signal check: last window's final gain {finals[-1]:.3f} dB is "
             f"{finals[-1] - gain_ss:+.3f} dB from the AC gain {gain_ss:.3f} dB "
             f"(limit {SS_TOL_DB} dB)"
         )
+
+    # Gate back at its operating point
     g_end = envelope.dc_level(time, tran.real("g"), freq)
     if abs(g_end - op["g"]) > G_TOL:
         failures.append(
             f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
             f"from its operating point {op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
         )
+
+    # Precharge released
     pre = tran.real("pre")[time >= time[-1] - PRE_SPAN]
     if pre.max() > PRE_FRAC * vdd:
         failures.append(
             f"precharge check: pre reaches {pre.max():.4g} V in the last "
             f"{PRE_SPAN * 1e9:.0f} ns, above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
         )
+
     if failures:
         raise MeasurementError("; ".join(failures))
 
+    # Worst case, then each window
     figures = {"gain_db": min(finals), "wake_ns": max(wakes) * 1e9}
-    for n, w in enumerate(wakes, start=1):
-        figures[f"wake{n}_ns"] = w * 1e9
+    for n, wake in enumerate(wakes, start=1):
+        figures[f"wake{n}_ns"] = wake * 1e9
     figures["gain_ss_db"] = gain_ss
     return figures
 
 
 def _parser() -> argparse.ArgumentParser:
-    p = parser("gracewake.wake", "wake-up time and settled gain after EN rises")
-    p.add_argument("--vdd", type=float, default=None, help="supply in V (default: $SIGNOFF_VDD)")
-    p.add_argument("--freq", type=float, default=FREQ, help="tone frequency in Hz (default 5.5e9)")
-    return p
+    result = parser("gracewake.wake", "wake-up time and settled gain after EN rises")
+    result.add_argument("--vdd", type=float, default=None,
+                        help="supply in V (default: $SIGNOFF_VDD)")
+    result.add_argument("--freq", type=float, default=FREQ,
+                        help="tone frequency in Hz (default 5.5e9)")
+    return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:

@@ -1,6 +1,6 @@
-* Operating point written as the wake bench writes wake_op.dat. ngspice takes
-* the first vector of an op plot as its scale, here node g, so the header
-* reads "g g pre": the scale column is not a sweep and must be ignored.
+* Operating point written as the wake bench writes wake_op.dat
+* ngspice takes the first vector of an op plot (node g) as its scale, so the
+* header reads "g g pre" and the scale column must be ignored.
 vg g 0 0.6
 ven en 0 1.2
 rp en p 1k

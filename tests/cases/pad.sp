@@ -1,8 +1,7 @@
-* Matched 6.02 dB pi pad (voltage ratio exactly 1/2 between 50 ohm ports):
-* shunt 50*(2+1)/(2-1) = 150 ohm, series 50*(2^2-1)/(2*2) = 37.5 ohm.
-* At 290 K its noise figure equals its loss, 20*log10(2) = 6.0206 dB.
-* Writes noise.dat (wrdata), noise.raw (the same plot as an ASCII rawfile),
-* sp1.dat (port 1 driven) and sp2.dat (port 2 driven).
+* Matched 6.02 dB pi pad between 50 ohm ports
+* The 150 ohm shunt and 37.5 ohm series resistors halve the voltage exactly.
+* At 290 K (16.85 C) its noise figure equals its loss of 6.0206 dB.
+* The port resistors are noiseless, so that only the pad adds noise.
 vs1 s1 0 dc 0 ac 1
 rs1 s1 in 50 noisy=0
 vs2 s2 0 dc 0 ac 0

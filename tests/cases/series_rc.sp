@@ -1,5 +1,4 @@
-* Series R = 30 ohm and C = 1 pF from port 1 to port 2.
-* Writes sp1.dat (port 1 driven) and sp2.dat (port 2 driven).
+* Series 30 ohm and 1 pF between port 1 and port 2
 vs1 s1 0 dc 0 ac 1
 rs1 s1 in 50
 vs2 s2 0 dc 0 ac 0

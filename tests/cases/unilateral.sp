@@ -1,9 +1,6 @@
-* Non-reciprocal two-port: 100 ohm shunt at port 1, 40 ohm shunt at port 2,
-* a forward VCCS of 0.2 S and a reverse VCCS of 2 mS, each feeding current
-* into its output port: Y = [[1/100, -0.002], [-0.2, 1/40]] S.
-* Port 2 is driven by a source with a 2 V EMF and a 37 degree phase, so the
-* normalisation by src is exercised.
-* Writes sp1.dat (port 1 driven) and sp2.dat (port 2 driven).
+* Non-reciprocal two-port with Y = [[1/100, -0.002], [-0.2, 1/40]] S
+* Port 2 is driven with a 2 V EMF at 37 degrees to exercise the normalisation
+* by src.
 vs1 s1 0 dc 0 ac 1
 rs1 s1 in 50
 vs2 s2 0 dc 0 ac 0 37

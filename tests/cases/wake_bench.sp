@@ -1,8 +1,6 @@
-* Behavioural stand-in for the wake bench: a -40 dBm 5.5 GHz tone (6.3246 mV
-* peak EMF) and an "amplifier" whose transducer gain is 10 dB while the
-* precharge pulse is high (60 ns from EN's rise at 100 ns) and 15 dB after it;
-* -40 dB while EN is low. The gate node sits at its operating point, 0.6 V.
-* Writes wake_tran.dat with real columns src, out, en, g, pre.
+* Behavioural stand-in for the wake bench
+* The transducer gain is 10 dB during the 60 ns precharge pulse after EN
+* rises at 100 ns, 15 dB after it and -40 dB while EN is low.
 vs s 0 dc 0 sin(0 6.3246m 5.5g)
 ven en 0 dc 0 pulse(0 1.2 100n 20p 20p 2u 4u)
 vpre pre 0 dc 0 pulse(0 1.2 100n 20p 20p 60n 4u)

@@ -1,0 +1,17 @@
+#!/usr/bin/env bash
+# Run one bench at one corner on a copy of the project with a patch applied
+set -euo pipefail
+patch_file=$1 bench=$2 corner=${3:-tt}
+root=$(cd "$(dirname "$0")/.." && pwd)
+name=$(basename "$patch_file" .patch)
+copy=$root/build/variant/$name
+
+rm -rf "$copy"
+mkdir -p "$copy"
+git -C "$root" ls-files -z | (cd "$root" && xargs -0 cp --parents -t "$copy")
+ln -s "$root/.venv" "$copy/.venv"
+
+cd "$copy"
+patch -p1 --quiet < "$root/$patch_file"
+make --no-print-directory netlist
+signoff sim signoff/gracewake_lna.toml "$bench" --corner "$corner" --samples 0
