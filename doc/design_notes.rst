@@ -67,6 +67,19 @@ trapezoidal integration 17.62 dB, so the loss is numerical damping of the
 5.5 GHz tanks. The wake-up and start-up decks use trapezoidal integration at
 10 ps (17.64 dB), and the other transient decks keep gear.
 
+Step size under the start-up tone
+---------------------------------
+
+The first start-up deck left the step to the truncation error alone, which let
+single steps reach 19.7 ps under the tone, and the envelope code refused them
+as coarser than a tenth of a cycle. A pulse source with 10 ps edges did not
+force breakpoints as hoped, and one with a plateau forced sub-picosecond steps.
+The deck now sets ``trtol=2``, which keeps every step under the tone below
+11 ps while the ramp still runs on 1 ns steps. The envelope code also judged
+the step just before the tone, because the script's start time (10 * 1e-6) was
+one rounding below ngspice's breakpoint at 10 us. It now takes a sample within a
+part in 1e9 of the start as the start.
+
 Gate check under the tone
 -------------------------
 
@@ -102,8 +115,9 @@ the last 100 ns of each window, and PRE at 1.11 V at the end), the wakeup bench
 gave no figure, and the gain and wake rows failed as not measured.
 
 Start-up CPU time (``signoff sim signoff/gracewake_lna.toml startup --corner
-tt``, schematic). ngspice reported 25.8 s of analysis time for the 10 ns ramp
-and 24.8 s for the 10 us ramp, with 61,000 and 71,000 time points.
+tt``, schematic, with ``trtol=2``). ngspice reported 27.6 s of analysis time for
+the 10 ns ramp and 27.3 s for the 10 us ramp, with 97,000 and 106,000 time
+points. The ramp itself costs about 10,000 points at 1 ns steps.
 
 One-shot against the gate (``make oneshot``, schematic).
 

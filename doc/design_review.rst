@@ -92,7 +92,8 @@ First round
      - No maximum step during the ramp, the tone after it, fine steps only under
        the tone.
      - startup at tt for both ramps, ngspice's rusage in the bench log.
-     - Run. 25.8 s (10 ns ramp) and 24.8 s (10 us ramp) of analysis time at tt.
+     - Run. 27.6 s (10 ns ramp) and 27.3 s (10 us ramp) of analysis time at tt,
+       from ``signoff sim signoff/gracewake_lna.toml startup --corner tt``.
    * - R9
      - The 6 dB pad reads 6.13 dB when simulated at 27 C and referred to 290 K.
      - test definition
