@@ -145,3 +145,14 @@ Bypass gate resistance (``signoff sim signoff/gracewake_lna.toml bypass
 its 100 uA while the sweep pulled G, so the switch dragged VB down with G and it
 read 2.95 kOhm. VB is now held at the operating point of a second bias block
 (0.773 V), and the gate stays under 1.39 kOhm for G from 0 to VB + 50 mV.
+
+Short power-downs (``scripts/variant_run.sh tests/cases/wakeup_pdown_10ns.patch
+wakeup ss_cold`` and the 75 ns patch, schematic). The second wake took 47.07 ns
+after 10 ns and after 75 ns of power-down, the same as after 40 ns, so the reset
+of the delay capacitor holds for short gaps.
+
+Fast and hot at low supply (``signoff sim signoff/gracewake_lna.toml BENCH
+--corner ff_hot --at vdd=1.08 --samples 0``, schematic). S21 13.78 dB least,
+S11 -9.81 dB largest, S12 -51.7 dB, K 1.80, NF 2.31 dB, gain 16.80 dB, wake
+33.9 ns, power-down current 0.17 uA, and PRE 34.2 ns against a ready time of
+32.9 ns. Every row holds at this crossing.

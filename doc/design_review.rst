@@ -76,8 +76,11 @@ First round
      - risks wake
      - An NMOS on ENB empties the delay capacitor.
      - wakeup bench wakes again after a 40 ns power-down and prints the worse
-       wake (``wake1_ns``, ``wake2_ns``).
-     - Met. The two wakes differ by under 0.03 ns at every corner.
+       wake (``wake1_ns``, ``wake2_ns``); outside CI, the second wake after 10
+       and 75 ns at ss_cold (``tests/cases/wakeup_pdown_10ns.patch`` and
+       ``wakeup_pdown_75ns.patch`` through ``scripts/variant_run.sh``).
+     - Met. The two wakes differ by under 0.03 ns at every corner. At ss_cold
+       the second wake takes 47.07 ns after 10, 40 and 75 ns of power-down.
    * - R7
      - At ss_cold an NMOS bypass passes almost nothing near VB = 0.69 V.
      - risks wake at ss_cold
