@@ -16,7 +16,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist test tt oneshot signoff ci pending lf-sweep clean
+.PHONY: all venv netlist test tt oneshot signoff ci pending lf-sweep crossings clean
 
 all: netlist venv
 
@@ -67,6 +67,10 @@ ci: netlist venv test oneshot pending signoff
 # Neutralisation coil sweep at tt
 lf-sweep: netlist venv
 	$(VPY) scripts/lf_sweep.py
+
+# Passives against transistors, outside the sign-off corners
+crossings: netlist venv
+	$(VPY) scripts/crossings.py
 
 clean:
 	rm -rf build

@@ -156,3 +156,21 @@ Fast and hot at low supply (``signoff sim signoff/gracewake_lna.toml BENCH
 S11 -9.81 dB largest, S12 -51.7 dB, K 1.80, NF 2.31 dB, gain 16.80 dB, wake
 33.9 ns, power-down current 0.17 uA, and PRE 34.2 ns against a ready time of
 32.9 ns. Every row holds at this crossing.
+
+Passives against transistors (``make crossings``, schematic). Slow devices with
+best-case passives give the shortest PRE against the slowest gate, and fast
+devices with worst-case passives the reverse.
+
+=============================  ========  ==========  =========  ========  ======  =======
+Crossing                       PRE       Gate ready  S21 least  S11 most  Gain    Wake
+=============================  ========  ==========  =========  ========  ======  =======
+ss, bcs passives, -40 C, 1.08  32.2 ns   72.2 ns     14.04 dB   -10.0 dB  17.18   32.7 ns
+ss, bcs passives, 85 C, 1.08   33.1 ns   58.5 ns     13.15 dB   -9.18 dB  16.33   33.2 ns
+ff, wcs passives, -40 C, 1.32  47.9 ns   35.1 ns     16.52 dB   -10.2 dB  18.14   47.4 ns
+ff, wcs passives, 85 C, 1.32   49.3 ns   35.2 ns     15.70 dB   -10.2 dB  17.42   48.6 ns
+=============================  ========  ==========  =========  ========  ======  =======
+
+With slow devices and fast passives PRE ends 25 to 40 ns before G is within
+5 mV of its bias. The gain is already within 1 dB when PRE ends, and the rest
+settles through Riso, so the wake still takes 33 ns. Every row holds at these
+crossings (S12 at most -50.4 dB, K at least 1.77), so nothing was mended.

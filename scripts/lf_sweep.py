@@ -1,32 +1,16 @@
 #!/usr/bin/env python3
 """Sweep the neutralisation coil Lf at tt and print S12, band-edge S11 and the cascode's gm and gds."""
-import os
 import re
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
+import kitdeck
 from gracewake import sparam
 
-ROOT = Path(__file__).resolve().parent.parent
-PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
+ROOT = kitdeck.ROOT
 SCALES = (0.8, 0.9, 1.0, 1.1)
 DEVICES = {"m1": "xm1", "m2": "xm2"}
 OUT = ROOT / "build/lf_sweep"
-
-HEADER = f"""* Lf sweep at tt, 1.2 V, 27 C
-.lib {MODELS}/cornerMOSlv.lib mos_tt
-.lib {MODELS}/cornerRES.lib res_typ
-.lib {MODELS}/cornerCAP.lib cap_typ
-.option reltol=1e-4
-.temp 27
-.param vdd=1.2
-.include {ROOT}/build/netlist/lna_core.spice
-.include top.spice
-"""
 
 
 def top_netlist(scale: float) -> str:
@@ -40,34 +24,23 @@ def top_netlist(scale: float) -> str:
 
 
 def deck() -> str:
-    body = (ROOT / "benches/sparam.sp").read_text().split("\n", 1)[1]
-    body = body.replace(".include netlist/gracewake_lna.spice\n", "")
+    body = kitdeck.bench("sparam", top="top.spice")
     probes = "\n".join(
         f"print @n.xdut.xcore.xcascode.{name}.nsg13_lv_nmos[gm] @n.xdut.xcore.xcascode.{name}.nsg13_lv_nmos[gds]"
         for name in DEVICES.values()
     )
-    return HEADER + body.replace(".control\n", f".control\nop\n{probes}\n", 1)
+    return kitdeck.header("tt", "typ", 27, 1.2) + body.replace(".control\n", f".control\nop\n{probes}\n", 1)
 
 
 def run(scale: float) -> tuple[float, dict, dict]:
     folder = OUT / f"lf_{scale:.1f}"
-    shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "top.spice").write_text(top_netlist(scale))
-    (folder / "sweep.sp").write_text(deck())
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    env = dict(os.environ, PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, env=env,
-                            capture_output=True, text=True, timeout=600)
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        sys.exit(f"lf_sweep: ngspice failed at Lf x {scale}, see {folder / 'sweep.log'}")
+    output = kitdeck.run(folder, deck(), files={"top.spice": top_netlist(scale)})
     small = {}
     for key, name in DEVICES.items():
         for quantity in ("gm", "gds"):
-            found = re.search(rf"@n\.xdut\.xcore\.xcascode\.{name}\.nsg13_lv_nmos\[{quantity}\] = (\S+)", result.stdout)
+            found = re.search(rf"@n\.xdut\.xcore\.xcascode\.{name}\.nsg13_lv_nmos\[{quantity}\] = (\S+)", output)
             if not found:
-                sys.exit(f"lf_sweep: no {quantity} of {key} in {folder / 'sweep.log'}")
+                sys.exit(f"lf_sweep: no {quantity} of {key} in {folder / 'run.log'}")
             small[f"{quantity}_{key}"] = float(found.group(1))
     return scale, sparam.measure(folder), small
 

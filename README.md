@@ -82,6 +82,10 @@ runs, through `.ci/run`):
 
     make ci
 
+Design runs outside sign-off are `make lf-sweep` (the neutralisation coil at
+tt) and `make crossings` (slow devices against fast passives and the reverse).
+Their results are kept in doc/design_notes.rst.
+
 `make ci` builds the netlists from the schematics, makes a Python environment
 in `.venv` (numpy, scipy and scikit-rf from PyPI), runs the pytest suite, runs
 the one-shot bench at every corner, prints the open items in `signoff/pending`
@@ -104,6 +108,6 @@ besides it are ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`.
 | benches/ | one ngspice deck for each bench |
 | python/gracewake/ | measurement code: S-parameters, K, noise figure, wake-up and start-up |
 | tests/ | pytest suite, its decks in tests/cases and the deliberate test bugs in tests/faults |
-| scripts/ | the Lf sweep and the runner for patched copies |
+| scripts/ | design runs outside sign-off: the Lf sweep, the crossings and the runner for patched copies |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | design notes and the design review table |
