@@ -92,6 +92,24 @@ def _header(
     return tokens[0], vectors
 
 
+def _text(path: Path) -> bytes:
+    """Whole file, refused when missing, empty, cut short or not plain text."""
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    raw = path.read_bytes()
+    if not raw.strip():
+        raise MeasurementError(f"{path}: empty file")
+    if not raw.endswith(b"\n"):
+        raise MeasurementError(f"{path}: truncated (the last line has no line end)")
+    foreign = raw.translate(None, _TEXT_BYTES)
+    if foreign:
+        line = raw.count(b"\n", 0, raw.index(foreign[:1])) + 1
+        raise MeasurementError(
+            f"{path}: line {line}: byte {foreign[0]} is not table text (garbled)"
+        )
+    return raw
+
+
 def read(
     path: str | Path,
     require: tuple[str, ...] | list[str] = (),
@@ -107,22 +125,7 @@ def read(
     vector. Such a name is tolerated, but asking for it is an error.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-
-    # Whole file as text
-    raw = path.read_bytes()
-    if not raw.strip():
-        raise MeasurementError(f"{path}: empty file")
-    if not raw.endswith(b"\n"):
-        raise MeasurementError(f"{path}: truncated (the last line has no line end)")
-    foreign = raw.translate(None, _TEXT_BYTES)
-    if foreign:
-        at = raw.index(foreign[:1])
-        line = raw.count(b"\n", 0, at) + 1
-        raise MeasurementError(
-            f"{path}: line {line}: byte {foreign[0]} is not table text (garbled)"
-        )
+    raw = _text(path)
     text = raw.decode("ascii").rstrip() + "\n"
 
     # Header and field count
@@ -227,21 +230,7 @@ def read_raw(
     always matches the values.
     """
     path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-
-    # Whole file as lines
-    raw = path.read_bytes()
-    if not raw.strip():
-        raise MeasurementError(f"{path}: empty file")
-    if not raw.endswith(b"\n"):
-        raise MeasurementError(f"{path}: truncated (the last line has no line end)")
-    foreign = raw.translate(None, _TEXT_BYTES)
-    if foreign:
-        line = raw.count(b"\n", 0, raw.index(foreign[:1])) + 1
-        raise MeasurementError(
-            f"{path}: line {line}: byte {foreign[0]} is not table text (garbled)"
-        )
+    raw = _text(path)
     lines = raw.decode("ascii").split("\n")[:-1]
 
     # Header lines
