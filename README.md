@@ -45,26 +45,26 @@ comes from `make tt`, which runs each bench once with `signoff sim` at tt on
 nominal devices. The five-corner figures are in the sign-off table that
 `signoff run` writes to build/signoff/gracewake_lna/spec/table.md.
 
-| Figure | Value at tt | Limit | Bench |
+| Figure | Value at tt | Limit | Run |
 |---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 17.64 dB | at least 12 dB | wakeup |
-| Least S21, 5.0 to 6.0 GHz | 15.45 dB | at least 12 dB | sparam |
-| S21 at 5.5 GHz | 17.61 dB | | sparam |
-| Largest NF, 5.0 to 6.0 GHz | 1.98 dB | at most 4.0 dB | noise |
-| Largest S11, 5.0 to 6.0 GHz | -11.42 dB | at most -8 dB | sparam |
-| S12 at 5.5 GHz | -53.24 dB | at most -40 dB | sparam |
-| Largest S22, 5.0 to 6.0 GHz | -3.21 dB | | sparam |
-| Least Rollett K, 0.1 to 30 GHz | 1.92 | above 1 | sparam |
-| Largest \|delta\|, 0.1 to 30 GHz | 0.996 | below 1 | sparam |
-| Wake-up, enable to gain within 1 dB (worse of two wakes) | 39.7 ns | at most 200 ns (stretch 50 ns) | wakeup |
-| Active power, mirror branch included | 8.74 mW | at most 13 mW | power |
-| Core current | 7.18 mA | | power |
-| Power-down supply current | 0.003 uA | at most 2 uA at ff_hot | pdown |
-| Gain after a supply ramp of 10 ns and of 10 us | 17.63 dB | at least 12 dB | startup |
-| Precharge pulse, gate ready time | 39.9 ns, 37.8 ns | | oneshot |
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 17.64 dB | at least 12 dB | make tt, wakeup bench, schematic |
+| Least S21, 5.0 to 6.0 GHz | 15.45 dB | at least 12 dB | make tt, sparam bench, schematic |
+| S21 at 5.5 GHz | 17.61 dB | | make tt, sparam bench, schematic |
+| Largest NF, 5.0 to 6.0 GHz | 1.98 dB | at most 4.0 dB | make tt, noise bench, schematic |
+| Largest S11, 5.0 to 6.0 GHz | -11.42 dB | at most -8 dB | make tt, sparam bench, schematic |
+| S12 at 5.5 GHz | -53.24 dB | at most -40 dB | make tt, sparam bench, schematic |
+| Largest S22, 5.0 to 6.0 GHz | -3.21 dB | | make tt, sparam bench, schematic |
+| Least Rollett K, 0.1 to 30 GHz | 1.92 | above 1 | make tt, sparam bench, schematic |
+| Largest \|delta\|, 0.1 to 30 GHz | 0.996 | below 1 | make tt, sparam bench, schematic |
+| Wake-up, enable to gain within 1 dB (worse of two wakes) | 39.7 ns | at most 200 ns (stretch 50 ns) | make tt, wakeup bench, schematic |
+| Active power, mirror branch included | 8.74 mW | at most 13 mW | make tt, power bench, schematic |
+| Core current | 7.18 mA | | make tt, power bench, schematic |
+| Power-down supply current | 0.003 uA | at most 2 uA at ff_hot | make tt, pdown bench, schematic |
+| Gain after a supply ramp of 10 ns and of 10 us | 17.63 dB | at least 12 dB | make tt, startup bench, schematic |
+| Precharge pulse, gate ready time | 39.9 ns, 37.8 ns | | make tt, oneshot bench, schematic |
 
 The power-down row is judged at ff_hot, where the sign-off run reads 0.19 uA.
-Over the five corners the sign-off run gives at worst 14.28 dB of S21
+Over the five corners the sign-off run (`make ci`, schematic) gives at worst 14.28 dB of S21
 (ff_hot), 2.61 dB of NF (ss_hot), -9.25 dB of S11 (ff_hot), -50.3 dB of S12
 (ss_cold), K of 1.59 (ff_hot) and a 48.2 ns wake (ss_hot).
 
