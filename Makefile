@@ -11,12 +11,15 @@ CONFIG := signoff/gracewake_lna.toml
 BENCHES := sparam noise wakeup pdown power startup oneshot
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
-LEAVES := lna_cascode lna_bias lna_oneshot
+LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
 SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuffix .sym,$(LEAVES)))
 
-XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
+# xschem runs with a HOME of its own under build/, because its per-user files
+# (~/.xschem/recent_files, a user xschemrc) changed the symbol search between runs.
+XSCHEM_HOME := $(CURDIR)/build/xschem-home
+XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist test tt oneshot signoff ci pending lf-sweep crossings clean
+.PHONY: all venv netlist gds test tt oneshot signoff ci pending lf-sweep crossings clean
 
 all: netlist venv
 
@@ -33,8 +36,17 @@ venv: $(VENV)/.done
 netlist: build/netlist/lna_core.spice
 
 build/netlist/lna_core.spice: $(SCHEMATICS) xschem/xschemrc
-	mkdir -p build/netlist $(HOME)/.xschem
+	rm -rf $(XSCHEM_HOME)
+	mkdir -p build/netlist $(XSCHEM_HOME)/.xschem
 	$(XSCHEM) -o build/netlist -N lna_core.spice xschem/lna_core.sch
+	test -s $@
+
+# Drawn core
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.tcl
+	mkdir -p build/gds
+	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl </dev/null
 	test -s $@
 
 # Measurement code tests

@@ -1,4 +1,4 @@
-* gracewake_lna noise figure, 5 to 6 GHz, EN high
+* gracewake_lna noise figure, 5 to 6 GHz, EN high, in both gain modes
 .include netlist/gracewake_lna.spice
 
 vdd vdd 0 {vdd}
@@ -13,22 +13,31 @@ cref vref iref 0.5p
 ven enable 0 {vdd}
 ren enable en 200
 
+* gain select, high gain first
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 * source and load resistors are noiseless, so the input-referred noise is the LNA's own
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.csparam vsupply = {vdd}
 
 .control
-set wr_vecnames
-set wr_singlescale
-noise v(rfout) vsrc lin 21 5e9 6e9 1
-setplot noise1
-
-* ASCII rawfile, because wrdata's header repeats some OSDI noise names and no longer
+* ASCII rawfiles, because wrdata's header repeats some OSDI noise names and no longer
 * lines up with the columns
 set filetype = ascii
+
+noise v(rfout) vsrc lin 21 5e9 6e9 1
+setplot noise1
 write noise.raw
+
+alter vlg dc = $&vsupply
+noise v(rfout) vsrc lin 21 5e9 6e9 1
+setplot noise3
+write noise_lg.raw
 .endc
 .end

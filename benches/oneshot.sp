@@ -13,11 +13,15 @@ cref vref iref 0.5p
 ven enable 0 pwl(0 0 10n 0 10.02n {vdd})
 ren enable en 200
 
+* high gain
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 vsrc src 0 0
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
 * supply value for the control block, where {vdd} would read the node
 .csparam vsupply = {vdd}

@@ -1,4 +1,4 @@
-* gracewake_lna power-down supply current, EN low
+* gracewake_lna power-down supply current, EN low, with LG low and then high
 .include netlist/gracewake_lna.spice
 .option method=gear
 
@@ -13,17 +13,31 @@ cref vref iref 0.5p
 ven enable 0 0
 ren enable en 200
 
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 vsrc src 0 0
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.csparam vsupply = {vdd}
 
 .control
 * a transient, not an operating point, because a failed op silently becomes a transient one
 tran 1n 2u
-meas tran idd_avg avg i(vdd) from=1u to=2u
-let idd_ua = -idd_avg*1e6
+meas tran idd_hg avg i(vdd) from=1u to=2u
+
+alter vlg dc = $&vsupply
+tran 1n 2u
+meas tran idd_lg avg i(vdd) from=1u to=2u
+
+let idd_hg_ua = -tran1.idd_hg*1e6
+let idd_lg_ua = -tran2.idd_lg*1e6
+let idd_ua = idd_hg_ua*(idd_hg_ua ge idd_lg_ua) + idd_lg_ua*(idd_lg_ua gt idd_hg_ua)
+echo "idd_hg_ua = $&idd_hg_ua"
+echo "idd_lg_ua = $&idd_lg_ua"
 echo "idd_ua = $&idd_ua"
 .endc
 .end

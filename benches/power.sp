@@ -1,4 +1,4 @@
-* gracewake_lna active power at EN high, mirror branch included
+* gracewake_lna active power at EN high, mirror branch included, in both gain modes
 .include netlist/gracewake_lna.spice
 .option method=gear
 
@@ -13,24 +13,37 @@ cref vref iref 0.5p
 ven enable 0 pwl(0 0 10n 0 10.02n {vdd})
 ren enable en 200
 
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 vsrc src 0 0
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
 * supply value for the control block, where {vdd} would read the node
 .csparam vsupply = {vdd}
 
 .control
 tran 0.1n 600n
-meas tran idd_avg avg i(vdd) from=400n to=600n
-meas tran iref_avg avg i(vref) from=400n to=600n
-let idd_ma = -idd_avg*1e3
-let iref_ua = -iref_avg*1e6
-let p_mw = vsupply*(idd_ma + iref_ua*1e-3)
+meas tran idd_hg avg i(vdd) from=400n to=600n
+meas tran iref_hg avg i(vref) from=400n to=600n
+
+alter vlg dc = $&vsupply
+tran 0.1n 600n
+meas tran idd_lg avg i(vdd) from=400n to=600n
+meas tran iref_lg avg i(vref) from=400n to=600n
+
+let p_hg_mw = -vsupply*(tran1.idd_hg + tran1.iref_hg)*1e3
+let p_lg_mw = -vsupply*(tran2.idd_lg + tran2.iref_lg)*1e3
+let idd_ma = -tran1.idd_hg*1e3
+let iref_ua = -tran1.iref_hg*1e6
+let p_mw = p_hg_mw*(p_hg_mw ge p_lg_mw) + p_lg_mw*(p_lg_mw gt p_hg_mw)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"
+echo "p_hg_mw = $&p_hg_mw"
+echo "p_lg_mw = $&p_lg_mw"
 echo "p_mw = $&p_mw"
 .endc
 .end

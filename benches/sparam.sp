@@ -1,4 +1,4 @@
-* gracewake_lna S-parameters, 0.1 to 30 GHz, EN high
+* gracewake_lna S-parameters, 0.1 to 30 GHz, EN high, in both gain modes
 .include netlist/gracewake_lna.spice
 
 vdd vdd 0 {vdd}
@@ -13,13 +13,19 @@ cref vref iref 0.5p
 ven enable 0 {vdd}
 ren enable en 200
 
+* gain select, high gain first
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 * ports
 vport1 src1 0 dc 0 ac 1
 rport1 src1 rfin 50
 vport2 src2 0 dc 0 ac 0
 rport2 src2 rfout 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.csparam vsupply = {vdd}
 
 .control
 set wr_vecnames
@@ -39,5 +45,23 @@ let src = v(src2)
 let p1 = v(rfin)
 let p2 = v(rfout)
 wrdata sp2.dat src p1 p2
+
+* low gain
+alter vlg dc = $&vsupply
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 599 0.1e9 30e9
+let src = v(src1)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp1_lg.dat src p1 p2
+
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 599 0.1e9 30e9
+let src = v(src2)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp2_lg.dat src p1 p2
 .endc
 .end

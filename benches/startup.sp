@@ -18,12 +18,16 @@ cref vref iref 0.5p
 ven enable 0 pwl(0 0 {tramp} {vdd})
 ren enable en 200
 
+* high gain
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 * the tone starts when the ramp ends
 vsrc src 0 sin(0 6.325m 5.5g {tramp})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
 * stop time for the control block, where braces are not expanded
 .csparam tstop = {tstop}

@@ -18,12 +18,16 @@ cref vref iref 0.5p
 ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd} 450n {vdd} 450.02n 0 490n 0 490.02n {vdd})
 ren enable en 200
 
+* high gain
+vlg gainsel 0 0
+rlg gainsel lg 200
+
 * -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
 vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en iref vdd 0 gracewake_lna
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
 .control
 set wr_vecnames

@@ -1,8 +1,8 @@
-* gracewake_lna top level: the drawn core, four coils and the DC blocks
+* gracewake_lna top level: the drawn core, four coils, the output resistor and the DC blocks
 .include coil.spice
 
-.subckt gracewake_lna RFIN RFOUT EN IREF VDD VSS
-xcore G NF S D EN IREF VDD VSS lna_core
+.subckt gracewake_lna RFIN RFOUT EN LG IREF VDD VSS
+xcore G NF S D EN LG IREF VDD VSS lna_core
 
 * input match
 xcblk RFIN GI cap_cmim w=36.5e-6 l=36.5e-6
@@ -12,7 +12,8 @@ xls S VSS coil l=0.234n
 * neutralisation coil, Cf is in the core
 xlf G NF coil l=14.6n
 
-* output L-section
+* output L-section; Rd lowers the drain Q so S22 holds across the band
 xld VDD D coil l=2.5n
+xrd VDD D VSS rppd w=1e-6 l=5.95e-6 m=1 b=0
 xcout D RFOUT cap_cmim w=11.38e-6 l=11.38e-6
 .ends gracewake_lna

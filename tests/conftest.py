@@ -14,9 +14,10 @@ VDD = 1.2
 TONE = 6.3246e-3  # -40 dBm peak EMF
 
 
-def run_deck(name: str, folder: Path, outputs: list[str], replace=()) -> Path:
-    """Run a deck from tests/cases in folder and check that it wrote its outputs."""
-    text = (CASES / name).read_text()
+def run_deck(name: str, folder: Path, outputs: list[str], replace=(), text=None) -> Path:
+    """Run a deck from tests/cases, or the given text, in folder and check its outputs."""
+    if text is None:
+        text = (CASES / name).read_text()
     for old, new in replace:
         assert old in text, f"{old!r} not in {name}"
         text = text.replace(old, new)
@@ -53,14 +54,19 @@ def write_wrdata(path: Path, scale_name: str, scale, columns: dict, digits: int 
     return path
 
 
-def sweep_files(folder: Path, freq, s11, s21, s12, s22) -> Path:
-    """Write sp1.dat and sp2.dat of a two-port driven by unequal sources."""
+def sweep_files(folder: Path, freq, s11, s21, s12, s22, modes=("", "_lg")) -> Path:
+    """Write sp1.dat and sp2.dat of a two-port driven by unequal sources.
+
+    The same two-port goes into each mode's pair of files, by default both
+    high gain (sp1.dat) and low gain (sp1_lg.dat).
+    """
     src1 = 0.7 * np.exp(0.3j) * np.ones(len(freq))
     src2 = 1.3 * np.exp(-0.5j) * np.ones(len(freq))
-    write_wrdata(folder / "sp1.dat", "frequency", freq,
-                 {"src": src1, "p1": src1 * (1 + s11) / 2, "p2": src1 * s21 / 2})
-    write_wrdata(folder / "sp2.dat", "frequency", freq,
-                 {"src": src2, "p1": src2 * s12 / 2, "p2": src2 * (1 + s22) / 2})
+    for mode in modes:
+        write_wrdata(folder / f"sp1{mode}.dat", "frequency", freq,
+                     {"src": src1, "p1": src1 * (1 + s11) / 2, "p2": src1 * s21 / 2})
+        write_wrdata(folder / f"sp2{mode}.dat", "frequency", freq,
+                     {"src": src2, "p1": src2 * s12 / 2, "p2": src2 * (1 + s22) / 2})
     return folder
 
 
@@ -169,6 +175,49 @@ def write_startup(
     return folder
 
 
+def write_mode(
+    folder: Path,
+    t_end: float,
+    lg_edges,
+    gain_db,
+    start_high: bool = False,
+) -> Path:
+    """Write mode_tran.dat of a synthetic gain switch.
+
+    LG follows lg_edges as in pulses(), inverted when start_high is set, and
+    the transducer gain follows gain_db(t).
+    """
+    t = time_grid(t_end, seed=4)
+    w = 2 * np.pi * FREQ
+    lg = pulses(t, lg_edges)
+    if start_high:
+        lg = VDD - lg
+    write_wrdata(folder / "mode_tran.dat", "time", t, {
+        "src": TONE * np.sin(w * t),
+        "out": 0.5 * TONE * 10 ** (gain_db(t) / 20) * np.sin(w * t - 2.2),
+        "lg": lg,
+    }, digits=9)
+    return folder
+
+
+def switched_gain(t_up, t_down, high=15.0, low=3.0, tau_up=2e-9, tau_down=3e-9, high2=None):
+    """Gain in dB that settles exponentially after each LG edge.
+
+    The gain is high before t_up, moves to low with time constant tau_up and
+    returns to high2 (default high) with tau_down after t_down.
+    """
+    high2 = high if high2 is None else high2
+
+    def gain(t):
+        after_up = np.clip(t - t_up, 0, None)
+        after_down = np.clip(t - t_down, 0, None)
+        switched = low + (high - low) * np.exp(-after_up / tau_up)
+        back = high2 + (low - high2) * np.exp(-after_down / tau_down)
+        return np.where(t < t_up, high, np.where(t < t_down, switched, back))
+
+    return gain
+
+
 def noise_file(path: Path, freq, nf_db, shares: dict, extra: dict | None = None,
                t0: float = 290.0, rs: float = 50.0) -> Path:
     """Write noise.dat with the given NF and device shares of the output power.
@@ -192,11 +241,41 @@ def noise_file(path: Path, freq, nf_db, shares: dict, extra: dict | None = None,
     return write_wrdata(path, "frequency", freq, columns)
 
 
+PAD_OUTPUTS = ["noise.dat", "noise.raw", "sp1.dat", "sp2.dat"]
+
+# A matched pi pad of voltage ratio 5 (13.98 dB) in place of the ratio 2 pad
+PAD_5 = [("rp1 a 0 150", "rp1 a 0 75"), ("rser a b 37.5", "rser a b 120"),
+         ("rp2 b 0 150", "rp2 b 0 75")]
+
+
+def low_gain(names):
+    """Each output's low-gain name, for example sp1.dat gives sp1_lg.dat."""
+    return [name.replace(".", "_lg.", 1) for name in names]
+
+
+def run_modes(name: str, folder: Path, outputs: list[str], replace=(), lg_replace=()) -> Path:
+    """Run a deck for the high-gain outputs, then again renamed to the low-gain ones.
+
+    The second run takes lg_replace on top of replace, to give the low-gain
+    mode another circuit.
+    """
+    run_deck(name, folder, outputs, replace=replace)
+    renames = list(zip(outputs, low_gain(outputs)))
+    return run_deck(name, folder, low_gain(outputs),
+                    replace=[*replace, *renames, *lg_replace])
+
+
 @pytest.fixture(scope="session")
 def pad_dir(tmp_path_factory) -> Path:
-    """Noise and S-parameter runs of the matched pad at 290 K."""
-    folder = tmp_path_factory.mktemp("pad")
-    return run_deck("pad.sp", folder, ["noise.dat", "noise.raw", "sp1.dat", "sp2.dat"])
+    """Noise and S-parameter runs of the matched 6 dB pad at 290 K in both modes."""
+    return run_modes("pad.sp", tmp_path_factory.mktemp("pad"), PAD_OUTPUTS)
+
+
+@pytest.fixture(scope="session")
+def pad_modes_dir(tmp_path_factory) -> Path:
+    """The 6 dB pad in high gain and the 13.98 dB pad in low gain, at 290 K."""
+    return run_modes("pad.sp", tmp_path_factory.mktemp("pad_modes"), PAD_OUTPUTS,
+                     lg_replace=PAD_5)
 
 
 @pytest.fixture(scope="session")

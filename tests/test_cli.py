@@ -9,8 +9,8 @@ import sys
 import numpy as np
 import pytest
 
-from conftest import noise_file, sweep_files, write_startup
-from gracewake import noise, sparam, startup, wake
+from conftest import noise_file, switched_gain, sweep_files, write_mode, write_startup
+from gracewake import mode, noise, sparam, startup, wake
 
 FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
@@ -45,7 +45,8 @@ def sparam_dir(tmp_path):
 
 @pytest.fixture
 def noise_dir(tmp_path):
-    noise_file(tmp_path / "noise.dat", np.arange(49, 62) * 1e8, np.full(13, 2.0), {"q1": 1.0})
+    for name in ("noise.dat", "noise_lg.dat"):
+        noise_file(tmp_path / name, np.arange(49, 62) * 1e8, np.full(13, 2.0), {"q1": 1.0})
     return tmp_path
 
 
@@ -61,21 +62,38 @@ def startup_dir(tmp_path):
     return write_startup(tmp_path)
 
 
+@pytest.fixture
+def mode_dir(tmp_path):
+    return write_mode(tmp_path, 300e-9, [(100e-9, 200e-9)], switched_gain(100e-9, 200e-9))
+
+
 TONE = ["--tone-start", "50e-9"]
+VDD = ["--vdd", "1.2"]
 CASES = [
     # Module, fixture, file, breakage, message, options
     (sparam, "sparam_dir", "sp1.dat", garble, "sp1.dat: line 5: field .* not a number", []),
     (sparam, "sparam_dir", "sp2.dat", truncate, "sp2.dat: truncated", []),
     (sparam, "sparam_dir", "sp2.dat", missing, "sp2.dat: file not found", []),
+    (sparam, "sparam_dir", "sp1_lg.dat", garble, "sp1_lg.dat: line 5: field .* not a number",
+     []),
+    (sparam, "sparam_dir", "sp2_lg.dat", truncate, "sp2_lg.dat: truncated", []),
+    (sparam, "sparam_dir", "sp1_lg.dat", missing, "sp1_lg.dat: file not found", []),
     (noise, "noise_dir", "noise.dat", garble, "noise.dat: line 5: field .* not a number", []),
     (noise, "noise_dir", "noise.dat", truncate, "noise.dat: truncated", []),
     (noise, "noise_dir", "noise.dat", missing, "noise.dat: file not found", []),
+    (noise, "noise_dir", "noise_lg.dat", garble, "noise_lg.dat: line 5: field .* not a number",
+     []),
+    (noise, "noise_dir", "noise_lg.dat", truncate, "noise_lg.dat: truncated", []),
+    (noise, "noise_dir", "noise_lg.dat", missing, "noise_lg.dat: file not found", []),
     (wake, "wake_copy", "wake_tran.dat", garble, "wake_tran.dat: line 5: field", ["--vdd", "1.2"]),
     (wake, "wake_copy", "wake_ac.dat", truncate, "wake_ac.dat: truncated", ["--vdd", "1.2"]),
     (wake, "wake_copy", "wake_op.dat", missing, "wake_op.dat: file not found", ["--vdd", "1.2"]),
     (startup, "startup_dir", "startup_tran.dat", garble, "startup_tran.dat: line 5: field", TONE),
     (startup, "startup_dir", "startup_tran.dat", truncate, "startup_tran.dat: truncated", TONE),
     (startup, "startup_dir", "startup_tran.dat", missing, "startup_tran.dat: file not found", TONE),
+    (mode, "mode_dir", "mode_tran.dat", garble, "mode_tran.dat: line 5: field", VDD),
+    (mode, "mode_dir", "mode_tran.dat", truncate, "mode_tran.dat: truncated", VDD),
+    (mode, "mode_dir", "mode_tran.dat", missing, "mode_tran.dat: file not found", VDD),
 ]
 
 
@@ -120,6 +138,17 @@ def test_no_vdd(capsys, monkeypatch, wake_copy):
     check_refusal(capsys, wake.main([str(wake_copy)]), "--vdd not given")
 
 
+def test_mode_no_vdd(capsys, monkeypatch, mode_dir):
+    monkeypatch.delenv("SIGNOFF_VDD", raising=False)
+    check_refusal(capsys, mode.main([str(mode_dir)]), "--vdd not given")
+
+
+def test_mode_failed_check_prints_no_figure(capsys, mode_dir):
+    # The same file read with a 3 V supply sees LG stay below vdd/2.
+    check_refusal(capsys, mode.main([str(mode_dir), "--vdd", "3"]),
+                  r"^gracewake.mode: error: lg crosses vdd/2 = 1.5 V upward 0")
+
+
 def test_bad_option(capsys, sparam_dir):
     check_refusal(capsys, sparam.main([str(sparam_dir), "--band", "5e9"]), "usage")
 
@@ -133,7 +162,7 @@ def run_module(name, args, env):
                           capture_output=True, text=True, env={**os.environ, **env}, timeout=60)
 
 
-def test_entry_points(pad_dir, wake_dir, tmp_path):
+def test_entry_points(pad_dir, wake_dir, mode_dir, tmp_path):
     # Settings from the environment
     env = {"SIGNOFF_DIR": str(pad_dir), "SIGNOFF_VDD": "1.2"}
 
@@ -142,20 +171,36 @@ def test_entry_points(pad_dir, wake_dir, tmp_path):
     assert proc.returncode == 0 and proc.stderr == ""
     got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
     assert list(got) == ["s21_min_db", "s11_max_db", "s12_db", "s21_db", "s11_5g0_db",
-                         "s11_6g0_db", "s22_max_db", "k_min", "delta_max"]
+                         "s11_6g0_db", "s22_max_db", "k_min", "delta_max", "s22_5g0_db",
+                         "s22_5g5_db", "s22_6g0_db", "lg_s21_db", "lg_step_db",
+                         "lg_s11_max_db", "lg_s22_max_db", "lg_k_min", "lg_delta_max"]
     assert float(got["s21_db"]) == pytest.approx(-6.0206, abs=1e-3)
 
     # Noise
     proc = run_module("noise", ["--group", "shunt=rp,nothing"], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
-        "nf_max_db", "nf_db", "f_shunt_5g0", "f_shunt_5g5", "f_shunt_6g0"]
+        "nf_max_db", "nf_db", "f_shunt_5g0", "f_shunt_5g5", "f_shunt_6g0", "lg_nf_max_db"]
+
+    # Noise from the rawfiles, as the sign-off runs it
+    proc = run_module("noise", ["--file", "noise.raw", "--group", "series=rser"], env)
+    assert proc.returncode == 0 and proc.stderr == ""
+    got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
+    assert float(got["lg_nf_max_db"]) == pytest.approx(6.0206, abs=0.02)
 
     # Wake-up
     proc = run_module("wake", [str(wake_dir)], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
         "gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+
+    # Gain modes
+    proc = run_module("mode", [str(mode_dir)], env)
+    assert proc.returncode == 0 and proc.stderr == ""
+    got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
+    assert list(got) == ["gain_hg_db", "gain_lg_db", "mode_step_db", "gain_hg2_db",
+                         "settle_lg_ns", "settle_hg_ns"]
+    assert float(got["mode_step_db"]) == pytest.approx(12, abs=0.01)
 
     # Start-up without its file
     proc = run_module("startup", [str(tmp_path)], dict(env, SIGNOFF_RAMP_US="0"))

@@ -3,10 +3,11 @@
 import numpy as np
 import pytest
 
-from conftest import noise_file, run_deck
+from conftest import noise_file, run_modes
 from gracewake import MeasurementError, noise
 
 PAD_DB = 20 * np.log10(2)  # pad loss and NF at 290 K
+PAD_5_DB = 20 * np.log10(5)
 
 
 def pad_contributions():
@@ -30,6 +31,7 @@ def test_pad_290k(pad_dir):
     figures = noise.measure(pad_dir, groups=[("shunt", ["rp"]), ("series", ["RSER"])])
     assert figures["nf_db"] == pytest.approx(PAD_DB, abs=0.02)
     assert figures["nf_max_db"] == pytest.approx(PAD_DB, abs=0.02)
+    assert figures["lg_nf_max_db"] == pytest.approx(PAD_DB, abs=0.02)
     want = pad_contributions()
     assert sum(want.values()) == pytest.approx(3.0)  # F - 1 of a 6 dB pad
     for label in ("5g0", "5g5", "6g0"):
@@ -40,10 +42,11 @@ def test_pad_290k(pad_dir):
 def test_pad_27c_is_not_290k(tmp_path):
     # The reference temperature stays at 290 K when the circuit runs at 27 C,
     # so F = 1 + 3 * 300.15 / 290 and the pad reads 6.13 dB.
-    run_deck("pad.sp", tmp_path, ["noise.dat"], replace=[(".temp 16.85", ".temp 27")])
+    run_modes("pad.sp", tmp_path, ["noise.dat"], replace=[(".temp 16.85", ".temp 27")])
     figures = noise.measure(tmp_path)
     assert figures["nf_db"] == pytest.approx(10 * np.log10(1 + 3 * 300.15 / 290), abs=0.005)
     assert figures["nf_db"] == pytest.approx(6.13, abs=0.01)
+    assert figures["lg_nf_max_db"] == pytest.approx(figures["nf_db"], abs=0.005)
     assert noise.measure(tmp_path, t0=300.15)["nf_db"] == pytest.approx(PAD_DB, abs=0.005)
 
 
@@ -59,6 +62,11 @@ def test_device_columns():
 FREQS = np.arange(49, 62) * 1e8  # 4.9 to 6.1 GHz
 
 
+def low_gain(folder, nf_db=4.0, name="noise_lg.dat"):
+    """Write a flat low-gain noise file of one device."""
+    return noise_file(folder / name, FREQS, np.full(FREQS.size, nf_db), {"q1": 1.0})
+
+
 @pytest.mark.parametrize("nf_lo, nf_hi", [(3.0, 2.5), (2.5, 3.0)])
 def test_nf_max_either_edge(tmp_path, nf_lo, nf_hi):
     nf = np.full(FREQS.size, 2.0)
@@ -66,6 +74,7 @@ def test_nf_max_either_edge(tmp_path, nf_lo, nf_hi):
     nf[0] = nf[-1] = 5.0  # out of band
     nf[6] = 2.2  # 5.5 GHz
     noise_file(tmp_path / "noise.dat", FREQS, nf, {"q1": 0.7, "r_a": 0.2, "r_a_b": 0.1})
+    low_gain(tmp_path)
     figures = noise.measure(tmp_path, groups=[("hbt", ["Q"]), ("res", ["r_a"])])
     assert figures["nf_max_db"] == pytest.approx(3.0, abs=1e-9)
     assert figures["nf_db"] == pytest.approx(2.2, abs=1e-9)
@@ -127,9 +136,111 @@ def test_repeated_source_names(tmp_path):
     # They are parts of the device and must not be read as a complex vector.
     path = tmp_path / "noise.dat"
     noise_file(path, FREQS, np.full(FREQS.size, 2.0), {"m1": 0.6, "r1": 0.4})
+    low_gain(tmp_path)
     want = noise.measure(tmp_path, groups=[("mos", ["m1"])])
     text = path.read_text()
     head, body = text.split("\n", 1)
     assert "onoise_m1_1overf" in head
     path.write_text(head.replace("onoise_m1_1overf", "onoise_m1_thermal") + "\n" + body)
     assert noise.measure(tmp_path, groups=[("mos", ["m1"])]) == want
+
+
+def test_pad_in_each_mode(pad_modes_dir):
+    # The 6.02 dB pad in high gain and the 13.98 dB pad in low gain, from the
+    # wrdata tables and from the rawfiles.
+    for name in ("noise.dat", "noise.raw"):
+        figures = noise.measure(pad_modes_dir, file=name)
+        assert figures["nf_max_db"] == pytest.approx(PAD_DB, abs=0.02), name
+        assert figures["nf_db"] == pytest.approx(PAD_DB, abs=0.02), name
+        assert figures["lg_nf_max_db"] == pytest.approx(PAD_5_DB, abs=0.02), name
+
+
+@pytest.mark.parametrize("lo, hi", [(5.0, 4.5), (4.5, 5.0)])
+def test_lg_nf_max_either_edge(tmp_path, lo, hi):
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 1.0})
+    nf = np.full(FREQS.size, 4.0)
+    nf[1], nf[-2] = lo, hi
+    nf[0] = nf[-1] = 9.0  # out of band
+    noise_file(tmp_path / "noise_lg.dat", FREQS, nf, {"m1": 0.5, "r1": 0.5})
+    figures = noise.measure(tmp_path)
+    assert figures["lg_nf_max_db"] == pytest.approx(5.0, abs=1e-9)
+    assert figures["nf_max_db"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_groups_from_high_gain(tmp_path):
+    # The low-gain file holds other devices, and the groups still read high gain.
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 3.0), {"q1": 0.6, "r1": 0.4})
+    noise_file(tmp_path / "noise_lg.dat", FREQS, np.full(FREQS.size, 7.0), {"m9": 1.0})
+    figures = noise.measure(tmp_path, groups=[("hbt", ["q1"])])
+    assert figures["f_hbt_5g5"] == pytest.approx(0.6 * (10 ** 0.3 - 1), rel=1e-9)
+    assert figures["lg_nf_max_db"] == pytest.approx(7.0, abs=1e-9)
+
+
+def test_core_groups():
+    # Every group takes its own devices and no other. m1 takes the four
+    # fingers of M1, and m2b the three of M2B.
+    names = ["xdut.xlg.l1", "xdut.xlf.l1", "xdut.xcore.xbias.xriso.r1",
+             "xdut.xcore.xmode.xmlgp", "xdut.xrd.r1", "xdut.xcore.xoneshot.xmrst",
+             *[f"xdut.xcore.xcascode.xm1{c}" for c in "abcd"],
+             "xdut.xcore.xcascode.xm2a",
+             *[f"xdut.xcore.xcascode.xm2b{c}" for c in "abc"],
+             *[f"xdut.xcore.xcascode.xm2c{c}" for c in "abc"]]
+    added = {name: np.full(3, float(k + 1)) for k, name in enumerate(names)}
+    spec = ["lg=xlg.", "lf=xlf.", "riso=xriso", "m1=xcascode.xm1", "m2a=xcascode.xm2a",
+            "m2b=xcascode.xm2b", "m2c=xcascode.xm2c", "rd=xdut.xrd."]
+    groups = noise.group_factors(added, [noise.parse_group(text) for text in spec])
+    members = {"lg": [0], "lf": [1], "riso": [2], "rd": [4], "m1": [6, 7, 8, 9], "m2a": [10],
+               "m2b": [11, 12, 13], "m2c": [14, 15, 16]}
+    for name, indices in members.items():
+        assert groups[name][0] == sum(k + 1 for k in indices), name
+
+
+def test_lg_name():
+    assert noise.lg_name("noise.raw") == "noise_lg.raw"
+    assert noise.lg_name("noise.dat") == "noise_lg.dat"
+    assert noise.lg_name("runs/noise") == "runs/noise_lg"
+
+
+def test_lg_file_option(tmp_path):
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 1.0})
+    low_gain(tmp_path, 4.0)
+    low_gain(tmp_path, 5.0, name="other.dat")
+    assert noise.measure(tmp_path)["lg_nf_max_db"] == pytest.approx(4.0, abs=1e-9)
+    figures = noise.measure(tmp_path, lg_file="other.dat")
+    assert figures["lg_nf_max_db"] == pytest.approx(5.0, abs=1e-9)
+
+
+def test_lg_file_follows_file(pad_modes_dir, tmp_path):
+    # With --file noise.raw the low-gain file is noise_lg.raw, not noise_lg.dat.
+    for name in ("noise.raw", "noise_lg.raw"):
+        (tmp_path / name).write_bytes((pad_modes_dir / name).read_bytes())
+    figures = noise.measure(tmp_path, file="noise.raw")
+    assert figures["lg_nf_max_db"] == pytest.approx(PAD_5_DB, abs=0.02)
+    with pytest.raises(MeasurementError, match="noise_lg.dat: file not found"):
+        noise.measure(tmp_path, file="noise.raw", lg_file="noise_lg.dat")
+
+
+def test_lg_missing_fails(tmp_path):
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 1.0})
+    with pytest.raises(MeasurementError, match="noise_lg.dat: file not found"):
+        noise.measure(tmp_path)
+
+
+def test_lg_garbled_fails(pad_dir, tmp_path):
+    for name in ("noise.raw", "noise_lg.raw"):
+        (tmp_path / name).write_bytes((pad_dir / name).read_bytes())
+    path = tmp_path / "noise_lg.raw"
+    lines = path.read_text().split("\n")
+    number = lines.index("Values:")
+    lines[number + 3] = lines[number + 3].replace("e", "%", 1)
+    path.write_text("\n".join(lines))
+    with pytest.raises(MeasurementError,
+                       match=f"noise_lg.raw: line {number + 4}: field .* not a number"):
+        noise.measure(tmp_path, file="noise.raw")
+
+
+def test_lg_band_must_be_covered(tmp_path):
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 1.0})
+    noise_file(tmp_path / "noise_lg.dat", FREQS[:8], np.full(8, 4.0), {"q1": 1.0})
+    with pytest.raises(MeasurementError, match="low-gain noise band.*does not cover"):
+        noise.measure(tmp_path)

@@ -4,7 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {one finger of M1: mirror ratio 80} -50 85 0 0 0.2 0.2 {}
+T {2 um against M1's 160 um: mirror ratio 80,
+drawn at the end of M1's row} -50 85 0 0 0.2 0.2 {}
 T {sinks IREF in power-down
 with VB under 50 mV} 230 85 0 0 0.2 0.2 {}
 T {11 kOhm: gate tau about 35 ns
@@ -12,8 +13,6 @@ if the precharge falls short} 990 80 0 0 0.2 0.2 {}
 T {bypass gate, under 2 kOhm from 0 to VB
 at ss_cold; PMOS well on VB} 510 80 0 0 0.2 0.2 {}
 T {holds G low in power-down} 1210 185 0 0 0.2 0.2 {}
-T {charges Ccg in about 1 ns} 1430 -235 0 0 0.2 0.2 {}
-T {holds CG low in power-down} 1430 -35 0 0 0.2 0.2 {}
 N -220 -60 -120 -60 {lab=VB}
 N -120 -60 -60 -60 {lab=VB}
 N -60 10 -60 -60 {lab=VB}
@@ -43,24 +42,10 @@ N 760 0 840 0 {lab=VB}
 N 1200 110 1200 60 {lab=G}
 N 1200 170 1200 200 {lab=VSS}
 N 1200 140 1280 140 {lab=VSS}
-N 1420 -310 1420 -340 {lab=VDD}
-N 1420 -280 1500 -280 {lab=VDD}
-N 1420 -250 1420 -180 {lab=CG}
-N 1420 -180 1420 -110 {lab=CG}
-N 1420 -180 1620 -180 {lab=CG}
-N 1380 -280 1360 -280 {lab=ENB}
-N 1360 -280 1360 -180 {lab=ENB}
-N 1360 -180 1360 -80 {lab=ENB}
-N 1360 -80 1380 -80 {lab=ENB}
-N 1320 -180 1360 -180 {lab=ENB}
-N 1420 -50 1420 -20 {lab=VSS}
-N 1420 -80 1500 -80 {lab=VSS}
 C {devices/iopin.sym} -220 -60 2 0 {name=p1
 lab=VB}
 C {devices/iopin.sym} 1320 60 0 0 {name=p2
 lab=G}
-C {devices/opin.sym} 1620 -180 0 0 {name=p3
-lab=CG}
 C {devices/ipin.sym} -200 200 0 0 {name=p4
 lab=ENB}
 C {devices/ipin.sym} -200 240 0 0 {name=p5
@@ -71,12 +56,14 @@ C {devices/iopin.sym} -220 -300 2 0 {name=p7
 lab=VDD}
 C {devices/iopin.sym} -220 340 2 0 {name=p8
 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -80 40 0 0 {name=MB
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -80 40 0 0 {name=MB
 l=0.13u
 w=2u
 ng=1
 m=1
+rfmode=1
 model=sg13_lv_nmos
+lvs_model=rfnmos
 spiceprefix=X}
 C {devices/lab_pin.sym} -60 100 0 0 {name=p9
 sig_type=std_logic
@@ -148,34 +135,5 @@ C {devices/lab_pin.sym} 1200 200 0 0 {name=p19
 sig_type=std_logic
 lab=VSS}
 C {devices/lab_pin.sym} 1280 140 2 0 {name=p20
-sig_type=std_logic
-lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -280 0 0 {name=Mpucg
-l=0.13u
-w=20u
-ng=8
-m=1
-model=sg13_lv_pmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -80 0 0 {name=Mpdcg
-l=0.13u
-w=2u
-ng=1
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {devices/lab_pin.sym} 1420 -340 0 0 {name=p21
-sig_type=std_logic
-lab=VDD}
-C {devices/lab_pin.sym} 1500 -280 2 0 {name=p22
-sig_type=std_logic
-lab=VDD}
-C {devices/lab_pin.sym} 1320 -180 0 0 {name=p23
-sig_type=std_logic
-lab=ENB}
-C {devices/lab_pin.sym} 1420 -20 0 0 {name=p24
-sig_type=std_logic
-lab=VSS}
-C {devices/lab_pin.sym} 1500 -80 2 0 {name=p25
 sig_type=std_logic
 lab=VSS}

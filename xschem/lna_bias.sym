@@ -13,7 +13,6 @@ L 4 -80 -100 -80 100 {}
 L 4 80 -100 80 100 {}
 L 4 -100 -60 -80 -60 {}
 L 4 80 20 100 20 {}
-L 4 80 -20 100 -20 {}
 L 4 -100 -20 -80 -20 {}
 L 4 -100 20 -80 20 {}
 L 4 -100 60 -80 60 {}
@@ -21,7 +20,6 @@ L 4 0 -120 0 -100 {}
 L 4 0 100 0 120 {}
 B 5 -102.5 -62.5 -97.5 -57.5 {name=VB dir=inout}
 B 5 97.5 17.5 102.5 22.5 {name=G dir=inout}
-B 5 97.5 -22.5 102.5 -17.5 {name=CG dir=out}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=ENB dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=PRE dir=in}
 B 5 -102.5 57.5 -97.5 62.5 {name=PREB dir=in}
@@ -29,7 +27,6 @@ B 5 -2.5 -122.5 2.5 -117.5 {name=VDD dir=inout}
 B 5 -2.5 117.5 2.5 122.5 {name=VSS dir=inout}
 T {VB} -75 -66 0 0 0.2 0.2 {}
 T {G} 75 14 0 1 0.2 0.2 {}
-T {CG} 75 -26 0 1 0.2 0.2 {}
 T {ENB} -75 -26 0 0 0.2 0.2 {}
 T {PRE} -75 14 0 0 0.2 0.2 {}
 T {PREB} -75 54 0 0 0.2 0.2 {}

@@ -4,91 +4,182 @@ K {}
 V {}
 S {}
 E {}
-T {80 x 2 um: 7 to 8 mA puts wT*Ls at 50 ohm
-with Cex; finger of MB} 430 45 0 0 0.2 0.2 {}
-T {width of M1, L 0.2 um keeps gds2/gm2
-low for S12} 430 -150 0 0 0.2 0.2 {}
+T {M1: 4 PCells of 8 x 5 um. Wide fingers keep the
+extracted device count low; 160 um at 8 mA puts
+wT*Ls near 50 ohm with Cex} -40 -420 0 0 0.2 0.2 {}
+T {cascode groups at L 0.2 um, gds2/gm2 low for S12.
+M2A quarter width, always on; M2B with M2A in high gain;
+M2C steers 3/4 of the current to VDD in low gain} 440 -420 0 0 0.2 0.2 {}
 T {0.176 pF: gate C near 0.3 pF
-keeps Lg at 2.8 nH and S11
-at the band edges} 40 30 0 0 0.2 0.2 {}
+keeps Lg short and S11 flat} -40 380 0 0 0.2 0.2 {}
 T {0.271 pF, 3 x Cgd1: branch series
-resonance at 2.5 GHz, below the band} 720 -5 0 0 0.2 0.2 {}
-T {2 pF: RF ground of the
-cascode gate} 60 -170 0 0 0.2 0.2 {}
-N 420 -230 420 -270 {lab=D}
-N 420 -270 880 -270 {lab=D}
-N 420 -170 420 -100 {lab=X}
-N 420 -100 420 -30 {lab=X}
-N 420 -100 700 -100 {lab=X}
-N 700 -100 880 -100 {lab=X}
-N 700 -100 700 -70 {lab=X}
-N 700 -10 700 40 {lab=NF}
-N 700 40 880 40 {lab=NF}
-N 0 0 260 0 {lab=G}
-N 260 0 380 0 {lab=G}
-N 260 0 260 20 {lab=G}
-N 260 80 260 120 {lab=S}
-N 260 120 420 120 {lab=S}
-N 420 30 420 120 {lab=S}
-N 420 120 880 120 {lab=S}
-N 0 -200 280 -200 {lab=CG}
-N 280 -200 380 -200 {lab=CG}
-N 280 -200 280 -190 {lab=CG}
-N 280 -130 280 -110 {lab=VSS}
-N 420 -200 520 -200 {lab=VSS}
-N 420 0 520 0 {lab=VSS}
-C {devices/ipin.sym} 0 0 0 0 {name=p1
-lab=G}
-C {devices/iopin.sym} 880 40 0 0 {name=p2
-lab=NF}
-C {devices/iopin.sym} 880 120 0 0 {name=p3
-lab=S}
-C {devices/iopin.sym} 880 -100 0 0 {name=p4
-lab=X}
-C {devices/opin.sym} 880 -270 0 0 {name=p5
-lab=D}
-C {devices/ipin.sym} 0 -200 0 0 {name=p6
-lab=CG}
-C {devices/iopin.sym} -20 200 2 0 {name=p7
-lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 -200 0 0 {name=M2
-l=0.2u
-w=160u
-ng=80
-m=1
-model=sg13_lv_nmos
-spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M1
+resonance near 2.5 GHz, below the band} 260 380 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=G}
+C {devices/iopin.sym} -200 -260 2 0 {name=p2 lab=NF}
+C {devices/iopin.sym} -200 -220 2 0 {name=p3 lab=S}
+C {devices/iopin.sym} -200 -180 2 0 {name=p4 lab=X}
+C {devices/opin.sym} -200 -140 2 0 {name=p5 lab=D}
+C {devices/ipin.sym} -200 -100 0 0 {name=p6 lab=CGA}
+C {devices/ipin.sym} -200 -60 0 0 {name=p7 lab=CGB}
+C {devices/ipin.sym} -200 -20 0 0 {name=p8 lab=CGC}
+C {devices/iopin.sym} -200 20 2 0 {name=p9 lab=VDD}
+C {devices/iopin.sym} -200 60 2 0 {name=p10 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M1a
 l=0.13u
-w=160u
-ng=80
+w=40u
+ng=8
 m=1
+rfmode=1
 model=sg13_lv_nmos
+lvs_model=rfnmos
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 260 50 0 0 {name=Cex
+C {devices/lab_pin.sym} 20 170 0 1 {name=p11 lab=X}
+C {devices/lab_pin.sym} -20 200 0 0 {name=p12 lab=G}
+C {devices/lab_pin.sym} 20 230 0 1 {name=p13 lab=S}
+C {devices/lab_pin.sym} 20 200 0 1 {name=p14 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 200 0 0 {name=M1b
+l=0.13u
+w=40u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 180 170 0 1 {name=p15 lab=X}
+C {devices/lab_pin.sym} 140 200 0 0 {name=p16 lab=G}
+C {devices/lab_pin.sym} 180 230 0 1 {name=p17 lab=S}
+C {devices/lab_pin.sym} 180 200 0 1 {name=p18 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 320 200 0 0 {name=M1c
+l=0.13u
+w=40u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 170 0 1 {name=p19 lab=X}
+C {devices/lab_pin.sym} 300 200 0 0 {name=p20 lab=G}
+C {devices/lab_pin.sym} 340 230 0 1 {name=p21 lab=S}
+C {devices/lab_pin.sym} 340 200 0 1 {name=p22 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 200 0 0 {name=M1d
+l=0.13u
+w=40u
+ng=8
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 170 0 1 {name=p23 lab=X}
+C {devices/lab_pin.sym} 460 200 0 0 {name=p24 lab=G}
+C {devices/lab_pin.sym} 500 230 0 1 {name=p25 lab=S}
+C {devices/lab_pin.sym} 500 200 0 1 {name=p26 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -200 0 0 {name=M2A
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 -230 0 1 {name=p27 lab=D}
+C {devices/lab_pin.sym} -20 -200 0 0 {name=p28 lab=CGA}
+C {devices/lab_pin.sym} 20 -170 0 1 {name=p29 lab=X}
+C {devices/lab_pin.sym} 20 -200 0 1 {name=p30 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 -200 0 0 {name=M2Ba
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 180 -230 0 1 {name=p31 lab=D}
+C {devices/lab_pin.sym} 140 -200 0 0 {name=p32 lab=CGB}
+C {devices/lab_pin.sym} 180 -170 0 1 {name=p33 lab=X}
+C {devices/lab_pin.sym} 180 -200 0 1 {name=p34 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 320 -200 0 0 {name=M2Bb
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 -230 0 1 {name=p35 lab=D}
+C {devices/lab_pin.sym} 300 -200 0 0 {name=p36 lab=CGB}
+C {devices/lab_pin.sym} 340 -170 0 1 {name=p37 lab=X}
+C {devices/lab_pin.sym} 340 -200 0 1 {name=p38 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 -200 0 0 {name=M2Bc
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 500 -230 0 1 {name=p39 lab=D}
+C {devices/lab_pin.sym} 460 -200 0 0 {name=p40 lab=CGB}
+C {devices/lab_pin.sym} 500 -170 0 1 {name=p41 lab=X}
+C {devices/lab_pin.sym} 500 -200 0 1 {name=p42 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 640 -200 0 0 {name=M2Ca
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 -230 0 1 {name=p43 lab=VDD}
+C {devices/lab_pin.sym} 620 -200 0 0 {name=p44 lab=CGC}
+C {devices/lab_pin.sym} 660 -170 0 1 {name=p45 lab=X}
+C {devices/lab_pin.sym} 660 -200 0 1 {name=p46 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -200 0 0 {name=M2Cb
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 820 -230 0 1 {name=p47 lab=VDD}
+C {devices/lab_pin.sym} 780 -200 0 0 {name=p48 lab=CGC}
+C {devices/lab_pin.sym} 820 -170 0 1 {name=p49 lab=X}
+C {devices/lab_pin.sym} 820 -200 0 1 {name=p50 lab=VSS}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -200 0 0 {name=M2Cc
+l=0.2u
+w=40u
+ng=5
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 980 -230 0 1 {name=p51 lab=VDD}
+C {devices/lab_pin.sym} 940 -200 0 0 {name=p52 lab=CGC}
+C {devices/lab_pin.sym} 980 -170 0 1 {name=p53 lab=X}
+C {devices/lab_pin.sym} 980 -200 0 1 {name=p54 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 40 340 0 0 {name=Cex
 model=cap_cmim
 w=10.78e-6
 l=10.78e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 700 -40 0 0 {name=Cf
+C {devices/lab_pin.sym} 40 310 0 0 {name=p55 lab=G}
+C {devices/lab_pin.sym} 40 370 0 0 {name=p56 lab=S}
+C {sg13g2_pr/cap_cmim.sym} 320 340 0 0 {name=Cf
 model=cap_cmim
 w=13.39e-6
 l=13.39e-6
 m=1
 spiceprefix=X}
-C {sg13g2_pr/cap_cmim.sym} 280 -160 0 0 {name=Ccg
-model=cap_cmim
-w=36.5e-6
-l=36.5e-6
-m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 280 -110 0 0 {name=p8
-sig_type=std_logic
-lab=VSS}
-C {devices/lab_pin.sym} 520 -200 2 0 {name=p9
-sig_type=std_logic
-lab=VSS}
-C {devices/lab_pin.sym} 520 0 2 0 {name=p10
-sig_type=std_logic
-lab=VSS}
+C {devices/lab_pin.sym} 320 310 0 0 {name=p57 lab=X}
+C {devices/lab_pin.sym} 320 370 0 0 {name=p58 lab=NF}

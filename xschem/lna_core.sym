@@ -17,6 +17,7 @@ L 4 80 40 100 40 {}
 L 4 80 -40 100 -40 {}
 L 4 -100 0 -80 0 {}
 L 4 -100 40 -80 40 {}
+L 4 -100 20 -80 20 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=G dir=in}
@@ -24,6 +25,7 @@ B 5 97.5 -2.5 102.5 2.5 {name=NF dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=S dir=inout}
 B 5 97.5 -42.5 102.5 -37.5 {name=D dir=out}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=LG dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=IREF dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
@@ -32,6 +34,7 @@ T {NF} 75 -6 0 1 0.2 0.2 {}
 T {S} 75 34 0 1 0.2 0.2 {}
 T {D} 75 -46 0 1 0.2 0.2 {}
 T {EN} -75 -6 0 0 0.2 0.2 {}
+T {LG} -75 14 0 0 0.2 0.2 {}
 T {IREF} -75 34 0 0 0.2 0.2 {}
 T {VDD} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 64 0 0 0.2 0.2 {hcenter=true}

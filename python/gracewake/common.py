@@ -81,6 +81,16 @@ def db20(x: np.ndarray | float, floor: float = 0.0) -> np.ndarray | float:
     return 20.0 * np.log10(magnitude)
 
 
+def crossings(time: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
+    """Interpolated times of the rising and of the falling crossings of level."""
+    above = v >= level
+    change = np.flatnonzero(above[1:] != above[:-1]) + 1
+    t0, t1, v0, v1 = time[change - 1], time[change], v[change - 1], v[change]
+    t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+    rising = above[change]
+    return t[rising], t[~rising]
+
+
 class _Parser(argparse.ArgumentParser):
     """Argument parser that reports usage errors as a MeasurementError."""
 

@@ -117,26 +117,43 @@ def gain(
     return Envelope(time=middle, src=src_amplitude, out=out_amplitude, gain_db=gain_db)
 
 
-def settled(env: Envelope, t_end: float, what: str) -> tuple[float, float]:
-    """Final gain over the last 20 ns and its drift over the last 100 ns before t_end."""
-    last = env.time >= t_end - FINAL_SPAN
-    tail = env.time >= t_end - DRIFT_SPAN
-    if env.time[0] > t_end - DRIFT_SPAN or not last.any():
-        raise MeasurementError(f"{what}: envelope shorter than {DRIFT_SPAN * 1e9:.0f} ns")
+def settled(
+    env: Envelope,
+    t_end: float,
+    what: str,
+    final_span: float = FINAL_SPAN,
+    drift_span: float = DRIFT_SPAN,
+) -> tuple[float, float]:
+    """Mean gain over final_span and its peak-to-peak drift over drift_span before t_end.
+
+    The spans default to 20 ns and 100 ns.
+    """
+    last = env.time >= t_end - final_span
+    tail = env.time >= t_end - drift_span
+    if env.time[0] > t_end - max(final_span, drift_span) or not last.any():
+        raise MeasurementError(
+            f"{what}: envelope shorter than {max(final_span, drift_span) * 1e9:.0f} ns"
+        )
 
     final = float(np.mean(env.gain_db[last]))
     drift = float(np.ptp(env.gain_db[tail]))
     return final, drift
 
 
-def drift_failure(drift: float, what: str) -> str | None:
-    """Failure message for a drift above 0.1 dB, or None."""
+def drift_failure(drift: float, what: str, span: float = DRIFT_SPAN) -> str | None:
+    """Failure message for a drift above 0.1 dB over span, or None."""
     if drift > DRIFT_MAX_DB:
         return (
             f"drift check: {what}: gain moves {drift:.3f} dB over the last "
-            f"{DRIFT_SPAN * 1e9:.0f} ns (limit {DRIFT_MAX_DB} dB)"
+            f"{span * 1e9:.0f} ns (limit {DRIFT_MAX_DB} dB)"
         )
     return None
+
+
+def settle_time(env: Envelope, start: float, final: float, limit_db: float) -> float:
+    """Time from start to the last envelope sample more than limit_db from final, or 0."""
+    away = np.flatnonzero(np.abs(env.gain_db - final) > limit_db)
+    return float(env.time[away[-1]] - start) if away.size else 0.0
 
 
 def dc_level(time: np.ndarray, values: np.ndarray, freq: float, span: float = FINAL_SPAN,

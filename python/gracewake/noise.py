@@ -141,6 +141,7 @@ def group_factors(
     """Summed added factor of the devices whose names contain a group's substring."""
     result = {}
     for name, substrings in groups:
+        # A group is a plain substring match, so xcascode.xm2b would also take xcascode.xm2bx.
         members = [d for d in added if any(s.lower() in d.lower() for s in substrings)]
         if not members:
             raise MeasurementError(
@@ -181,6 +182,12 @@ def figures(
     return result
 
 
+def lg_name(file: str) -> str:
+    """Low-gain file beside a high-gain one, for example noise.raw gives noise_lg.raw."""
+    path = Path(file)
+    return str(path.with_name(f"{path.stem}_lg{path.suffix}"))
+
+
 def measure(
     folder: str | Path,
     band: tuple[float, float] = BAND,
@@ -189,9 +196,21 @@ def measure(
     t0: float = T0,
     rs: float = RS,
     file: str = FILE,
+    lg_file: str | None = None,
 ) -> dict[str, float]:
-    """Figures of the noise file in folder."""
-    return figures(read_noise(Path(folder) / file), band, freq, groups, t0, rs)
+    """Figures of the high-gain noise file and its low-gain partner in folder.
+
+    The device groups are taken from the high-gain file only.
+    """
+    folder = Path(folder)
+    result = figures(read_noise(folder / file), band, freq, groups, t0, rs)
+
+    # Low gain
+    low = read_noise(folder / (lg_file or lg_name(file)))
+    nf_db = 10 * np.log10(1 + excess(low, t0, rs))
+    inband = band_mask(low.freq, band[0], band[1], "low-gain noise band")
+    result["lg_nf_max_db"] = float(np.max(nf_db[inband]))
+    return result
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -199,6 +218,9 @@ def _parser() -> argparse.ArgumentParser:
     result.add_argument("--file", default=FILE,
                         help="noise plot in the run folder: wrdata table or ASCII rawfile "
                         "(default noise.dat)")
+    result.add_argument("--lg-file", default=None,
+                        help="low-gain noise plot in the run folder (default: the --file name "
+                        "with _lg before its suffix, such as noise_lg.raw)")
     result.add_argument("--band", nargs=2, type=float, default=list(BAND), metavar=("LO", "HI"),
                         help="band edges in Hz (default 5e9 6e9)")
     result.add_argument("--freq", type=float, default=FREQ,
@@ -218,7 +240,7 @@ def _measure(args: argparse.Namespace) -> dict[str, float]:
     if len(set(names)) != len(names):
         raise MeasurementError(f"--group names repeat: {', '.join(names)}")
     return measure(run_dir(args.dir), tuple(args.band), args.freq, groups, args.t0, args.rs,
-                   args.file)
+                   args.file, args.lg_file)
 
 
 def main(argv: list[str] | None = None) -> int:

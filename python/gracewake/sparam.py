@@ -27,6 +27,7 @@ STAB = (1.0e8, 30.0e9)
 # ideal matched pad is exactly 0) reads as -180 dB rather than -inf.
 S_FLOOR = 1e-9
 FILES = ("sp1.dat", "sp2.dat")
+LG_FILES = ("sp1_lg.dat", "sp2_lg.dat")
 
 
 @dataclass(frozen=True)
@@ -61,13 +62,17 @@ def _run(path: Path) -> tuple[np.ndarray, np.ndarray, np.ndarray, np.ndarray]:
     return table.scale, src, table.complex("p1"), table.complex("p2")
 
 
-def read_sparams(folder: str | Path) -> SParams:
-    """S-parameters from sp1.dat (port 1 driven) and sp2.dat (port 2 driven)."""
+def read_sparams(folder: str | Path, files: tuple[str, str] = FILES) -> SParams:
+    """S-parameters from two runs, port 1 driven in files[0] and port 2 in files[1].
+
+    The default is the high-gain pair sp1.dat and sp2.dat. Pass LG_FILES for
+    low gain.
+    """
     folder = Path(folder)
-    freq1, src1, p1_run1, p2_run1 = _run(folder / FILES[0])
-    freq2, src2, p1_run2, p2_run2 = _run(folder / FILES[1])
+    freq1, src1, p1_run1, p2_run1 = _run(folder / files[0])
+    freq2, src2, p1_run2, p2_run2 = _run(folder / files[1])
     if freq1.shape != freq2.shape or not np.array_equal(freq1, freq2):
-        raise MeasurementError(f"{FILES[0]} and {FILES[1]} have different frequencies")
+        raise MeasurementError(f"{files[0]} and {files[1]} have different frequencies")
 
     # src is the open-circuit EMF of the driving 50 ohm source and the other
     # port is terminated in 50 ohm. With a 50 ohm reference, the incident wave
@@ -99,13 +104,13 @@ def to_network(sp: SParams, z0: float = 50.0):
     return skrf.Network(frequency=skrf.Frequency.from_f(sp.freq, unit="Hz"), s=sp.s, z0=z0)
 
 
-def figures(
+def mode_figures(
     sp: SParams,
     band: tuple[float, float] = BAND,
     freq: float = FREQ,
     stab: tuple[float, float] = STAB,
 ) -> dict[str, float]:
-    """Printed figures by name."""
+    """Figures of one gain mode by name."""
     inband = band_mask(sp.freq, band[0], band[1], "S-parameter band")
     at = index_of(sp.freq, freq, "S-parameters")
     low = index_of(sp.freq, band[0], "S-parameters")
@@ -124,9 +129,53 @@ def figures(
         f"s11_{freq_label(band[0])}_db": float(db20(sp.s11[low])),
         f"s11_{freq_label(band[1])}_db": float(db20(sp.s11[high])),
         "s22_max_db": float(np.max(db20(sp.s22[inband]))),
+        f"s22_{freq_label(band[0])}_db": float(db20(sp.s22[low])),
+        f"s22_{freq_label(freq)}_db": float(db20(sp.s22[at])),
+        f"s22_{freq_label(band[1])}_db": float(db20(sp.s22[high])),
         "k_min": float(np.min(k)),
         "delta_max": float(np.max(delta)),
     }
+
+
+def figures(
+    high: SParams,
+    low: SParams,
+    band: tuple[float, float] = BAND,
+    freq: float = FREQ,
+    stab: tuple[float, float] = STAB,
+) -> dict[str, float]:
+    """Printed figures by name, from the high-gain and the low-gain S-parameters."""
+    hg = mode_figures(high, band, freq, stab)
+    lg = mode_figures(low, band, freq, stab)
+    s11_low = f"s11_{freq_label(band[0])}_db"
+    s11_high = f"s11_{freq_label(band[1])}_db"
+
+    # High gain, with input match and stability from the worse mode
+    result = {
+        "s21_min_db": hg["s21_min_db"],
+        "s11_max_db": max(hg["s11_max_db"], lg["s11_max_db"]),
+        "s12_db": hg["s12_db"],
+        "s21_db": hg["s21_db"],
+        s11_low: max(hg[s11_low], lg[s11_low]),
+        s11_high: max(hg[s11_high], lg[s11_high]),
+        "s22_max_db": hg["s22_max_db"],
+        "k_min": min(hg["k_min"], lg["k_min"]),
+        "delta_max": max(hg["delta_max"], lg["delta_max"]),
+    }
+    for f in (band[0], freq, band[1]):
+        name = f"s22_{freq_label(f)}_db"
+        result[name] = hg[name]
+
+    # Low gain on its own
+    result.update({
+        "lg_s21_db": lg["s21_db"],
+        "lg_step_db": hg["s21_db"] - lg["s21_db"],
+        "lg_s11_max_db": lg["s11_max_db"],
+        "lg_s22_max_db": lg["s22_max_db"],
+        "lg_k_min": lg["k_min"],
+        "lg_delta_max": lg["delta_max"],
+    })
+    return result
 
 
 def measure(
@@ -135,8 +184,10 @@ def measure(
     freq: float = FREQ,
     stab: tuple[float, float] = STAB,
 ) -> dict[str, float]:
-    """Figures of the sp1.dat and sp2.dat in folder."""
-    return figures(read_sparams(folder), band=band, freq=freq, stab=stab)
+    """Figures of the high-gain and low-gain runs in folder."""
+    high = read_sparams(folder, FILES)
+    low = read_sparams(folder, LG_FILES)
+    return figures(high, low, band=band, freq=freq, stab=stab)
 
 
 def _parser() -> argparse.ArgumentParser:

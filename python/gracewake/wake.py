@@ -10,6 +10,7 @@ import numpy as np
 from . import envelope, rawdata
 from .common import (
     MeasurementError,
+    crossings,
     db20,
     env_float,
     index_of,
@@ -26,16 +27,6 @@ SS_TOL_DB = 0.3
 G_TOL = 2e-3
 PRE_FRAC = 0.1
 PRE_SPAN = 100e-9
-
-
-def crossings(time: np.ndarray, v: np.ndarray, level: float) -> tuple[np.ndarray, np.ndarray]:
-    """Interpolated times of the rising and of the falling crossings of level."""
-    above = v >= level
-    change = np.flatnonzero(above[1:] != above[:-1]) + 1
-    t0, t1, v0, v1 = time[change - 1], time[change], v[change - 1], v[change]
-    t = t0 + (level - v0) * (t1 - t0) / (v1 - v0)
-    rising = above[change]
-    return t[rising], t[~rising]
 
 
 def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, float]]:
@@ -63,8 +54,7 @@ def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, f
 
 def wake_time(env: envelope.Envelope, start: float, final: float) -> float:
     """Time from start to the last envelope sample more than 1 dB from final, or 0."""
-    away = np.flatnonzero(np.abs(env.gain_db - final) > SETTLE_DB)
-    return float(env.time[away[-1]] - start) if away.size else 0.0
+    return envelope.settle_time(env, start, final, SETTLE_DB)
 
 
 def small_signal_gain(path: Path, freq: float) -> float:

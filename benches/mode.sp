@@ -1,0 +1,39 @@
+* gracewake_lna gain-mode change with a -40 dBm 5.5 GHz tone, EN held high
+.include netlist/gracewake_lna.spice
+
+* Trapezoidal integration: gear damps the 5.5 GHz tanks numerically
+.option method=trap
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 200k
+cref vref iref 0.5p
+
+ven enable 0 {vdd}
+ren enable en 200
+
+* LG: low gain from 80 ns to 160 ns
+vlg gainsel 0 pwl(0 0 80n 0 80.02n {vdd} 160n {vdd} 160.02n 0)
+rlg gainsel lg 200
+
+* -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
+vsrc src 0 sin(0 6.325m 5.5g)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.control
+set wr_vecnames
+set wr_singlescale
+tran 10p 240n 0 10p
+let src = v(src)
+let out = v(rfout)
+let lg = v(lg)
+wrdata mode_tran.dat src out lg
+rusage totiter traniter tranpoints
+.endc
+.end

@@ -1,0 +1,114 @@
+"""Gain of the LNA in each mode and its settling after LG switches."""
+
+from __future__ import annotations
+
+import argparse
+from pathlib import Path
+
+import numpy as np
+
+from . import envelope, rawdata
+from .common import MeasurementError, crossings, env_float, main_frame, parser, run_dir
+
+FREQ = 5.5e9
+FILE = "mode_tran.dat"
+WINDOW_MIN = 60e-9
+FINAL_SPAN = 10e-9
+DRIFT_SPAN = 20e-9
+SETTLE_DB = 1.0
+
+# The gain starts to move when LG passes the switch threshold, which need not
+# be vdd/2, so a window's envelope stops 1 ns before the next LG crossing.
+GUARD = 1e-9
+
+
+def edges(time: np.ndarray, lg: np.ndarray, vdd: float) -> tuple[float, float]:
+    """Times of the single LG rise and the single LG fall after it."""
+    level = 0.5 * vdd
+    if lg[0] >= level:
+        raise MeasurementError(
+            f"lg starts at {lg[0]:.4g} V, not low (below vdd/2 = {level:.4g} V)"
+        )
+
+    rise, fall = crossings(time, lg, level)
+    if rise.size != 1 or fall.size != 1:
+        raise MeasurementError(
+            f"lg crosses vdd/2 = {level:.4g} V upward {rise.size} and downward "
+            f"{fall.size} times, expected exactly once each"
+        )
+    return float(rise[0]), float(fall[0])
+
+
+def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
+    """Figures of the mode_tran.dat in folder."""
+    if not vdd > 0:
+        raise MeasurementError(f"vdd = {vdd} V is not positive")
+
+    tran = rawdata.read(Path(folder) / FILE, require=("src", "out", "lg"))
+    if tran.scale_name != "time":
+        raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
+    time = tran.scale
+    src, out = tran.real("src"), tran.real("out")
+
+    # High, low, then high gain again
+    rise, fall = edges(time, tran.real("lg"), vdd)
+    spans = {
+        "high gain before the LG rise": (float(time[0]), rise),
+        "low gain": (rise, fall),
+        "high gain after the LG fall": (fall, float(time[-1])),
+    }
+    for what, (start, end) in spans.items():
+        if end - start < WINDOW_MIN:
+            raise MeasurementError(
+                f"{what}: window from {start * 1e9:.3f} to {end * 1e9:.3f} ns lasts "
+                f"{(end - start) * 1e9:.3f} ns, shorter than {WINDOW_MIN * 1e9:.0f} ns"
+            )
+
+    # Settled gain and settling of each window
+    failures = []
+    finals, settles = [], []
+    for n, (what, (start, end)) in enumerate(spans.items()):
+        if n < 2:
+            end -= GUARD
+        env = envelope.gain(time, src, out, freq, start, end)
+        final, drift = envelope.settled(env, end, what, FINAL_SPAN, DRIFT_SPAN)
+        message = envelope.drift_failure(drift, what, DRIFT_SPAN)
+        if message:
+            failures.append(message)
+        finals.append(final)
+        settles.append(envelope.settle_time(env, start, final, SETTLE_DB))
+
+    if failures:
+        raise MeasurementError("; ".join(failures))
+
+    return {
+        "gain_hg_db": finals[0],
+        "gain_lg_db": finals[1],
+        "mode_step_db": finals[0] - finals[1],
+        "gain_hg2_db": finals[2],
+        "settle_lg_ns": settles[1] * 1e9,
+        "settle_hg_ns": settles[2] * 1e9,
+    }
+
+
+def _parser() -> argparse.ArgumentParser:
+    result = parser("gracewake.mode", "gain in each mode and settling after LG switches")
+    result.add_argument("--vdd", type=float, default=None,
+                        help="supply in V (default: $SIGNOFF_VDD)")
+    result.add_argument("--freq", type=float, default=FREQ,
+                        help="tone frequency in Hz (default 5.5e9)")
+    return result
+
+
+def _measure(args: argparse.Namespace) -> dict[str, float]:
+    folder = run_dir(args.dir)
+    vdd = args.vdd if args.vdd is not None else env_float("SIGNOFF_VDD", "--vdd")
+    return measure(folder, vdd, args.freq)
+
+
+def main(argv: list[str] | None = None) -> int:
+    return main_frame("gracewake.mode", _parser, _measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
