@@ -8,6 +8,7 @@ PYTHON ?= python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/gracewake_lna.toml
+CORE_CONFIG := signoff/lna_core.toml
 BENCHES := sparam noise wakeup pdown power startup oneshot
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
@@ -19,7 +20,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist gds test tt oneshot signoff ci pending lf-sweep crossings clean
+.PHONY: all venv netlist gds kit-rules test tt oneshot signoff ci pending lf-sweep crossings clean
 
 all: netlist venv
 
@@ -48,6 +49,11 @@ build/gds/lna_core.gds: layout/lna_core.tcl
 	mkdir -p build/gds
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl </dev/null
 	test -s $@
+	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# Our own measure of LU.b and the wide-metal spacing rules on the drawn core
+kit-rules: gds venv
+	$(VPY) scripts/kit_rules.py build/gds/lna_core.gds --cell lna_core
 
 # Measurement code tests
 test: venv
@@ -67,14 +73,15 @@ oneshot: netlist venv
 	done
 
 # Sign-off, every corner and mismatch sample
-signoff: netlist venv
+signoff: netlist gds venv
 	signoff run $(CONFIG)
+	signoff run $(CORE_CONFIG)
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: netlist venv test oneshot pending signoff
+ci: netlist venv test gds kit-rules oneshot pending signoff
 
 # Neutralisation coil sweep at tt
 lf-sweep: netlist venv

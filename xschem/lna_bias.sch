@@ -4,8 +4,8 @@ K {}
 V {}
 S {}
 E {}
-T {2 um against M1's 160 um: mirror ratio 80,
-drawn at the end of M1's row} -50 85 0 0 0.2 0.2 {}
+T {2.3 um against M1's 160 um: the narrow finger
+copies about 85 times; at the end of M1's row} -50 85 0 0 0.2 0.2 {}
 T {sinks IREF in power-down
 with VB under 50 mV} 230 85 0 0 0.2 0.2 {}
 T {11 kOhm: gate tau about 35 ns
@@ -58,7 +58,7 @@ C {devices/iopin.sym} -220 340 2 0 {name=p8
 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} -80 40 0 0 {name=MB
 l=0.13u
-w=2u
+w=2.3u
 ng=1
 m=1
 rfmode=1

@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {M1: 4 PCells of 8 x 5 um. Wide fingers keep the
-extracted device count low; 160 um at 8 mA puts
-wT*Ls near 50 ohm with Cex} -40 -420 0 0 0.2 0.2 {}
+T {M1: 4 PCells of 4 x 10 um. Wide fingers keep the
+extracted device count, and the transients' CPU time, low;
+160 um at 8.5 mA puts wT*Ls near 50 ohm with Cex} -40 -420 0 0 0.2 0.2 {}
 T {cascode groups at L 0.2 um, gds2/gm2 low for S12.
 M2A quarter width, always on; M2B with M2A in high gain;
 M2C steers 3/4 of the current to VDD in low gain} 440 -420 0 0 0.2 0.2 {}
-T {0.176 pF: gate C near 0.3 pF
+T {0.15 pF: gate C near 0.3 pF
 keeps Lg short and S11 flat} -40 380 0 0 0.2 0.2 {}
-T {0.271 pF, 3 x Cgd1: branch series
-resonance near 2.5 GHz, below the band} 260 380 0 0 0.2 0.2 {}
+T {0.28 pF, well above Cgd1: branch series
+resonance near 2 GHz, below the band} 260 380 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -200 -300 0 0 {name=p1 lab=G}
 C {devices/iopin.sym} -200 -260 2 0 {name=p2 lab=NF}
 C {devices/iopin.sym} -200 -220 2 0 {name=p3 lab=S}
@@ -27,7 +27,7 @@ C {devices/iopin.sym} -200 60 2 0 {name=p10 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 200 0 0 {name=M1a
 l=0.13u
 w=40u
-ng=8
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -40,7 +40,7 @@ C {devices/lab_pin.sym} 20 200 0 1 {name=p14 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 200 0 0 {name=M1b
 l=0.13u
 w=40u
-ng=8
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -53,7 +53,7 @@ C {devices/lab_pin.sym} 180 200 0 1 {name=p18 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 320 200 0 0 {name=M1c
 l=0.13u
 w=40u
-ng=8
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -66,7 +66,7 @@ C {devices/lab_pin.sym} 340 200 0 1 {name=p22 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 200 0 0 {name=M1d
 l=0.13u
 w=40u
-ng=8
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 500 200 0 1 {name=p26 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 0 -200 0 0 {name=M2A
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 20 -200 0 1 {name=p30 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 160 -200 0 0 {name=M2Ba
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -105,7 +105,7 @@ C {devices/lab_pin.sym} 180 -200 0 1 {name=p34 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 320 -200 0 0 {name=M2Bb
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -118,7 +118,7 @@ C {devices/lab_pin.sym} 340 -200 0 1 {name=p38 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 480 -200 0 0 {name=M2Bc
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -131,7 +131,7 @@ C {devices/lab_pin.sym} 500 -200 0 1 {name=p42 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 640 -200 0 0 {name=M2Ca
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -144,7 +144,7 @@ C {devices/lab_pin.sym} 660 -200 0 1 {name=p46 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 800 -200 0 0 {name=M2Cb
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -157,7 +157,7 @@ C {devices/lab_pin.sym} 820 -200 0 1 {name=p50 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 960 -200 0 0 {name=M2Cc
 l=0.2u
 w=40u
-ng=5
+ng=4
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -169,16 +169,16 @@ C {devices/lab_pin.sym} 980 -170 0 1 {name=p53 lab=X}
 C {devices/lab_pin.sym} 980 -200 0 1 {name=p54 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 40 340 0 0 {name=Cex
 model=cap_cmim
-w=10.78e-6
-l=10.78e-6
+w=9.76e-6
+l=9.76e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 40 310 0 0 {name=p55 lab=G}
 C {devices/lab_pin.sym} 40 370 0 0 {name=p56 lab=S}
 C {sg13g2_pr/cap_cmim.sym} 320 340 0 0 {name=Cf
 model=cap_cmim
-w=13.39e-6
-l=13.39e-6
+w=13.47e-6
+l=13.47e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 310 0 0 {name=p57 lab=X}
