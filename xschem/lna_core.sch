@@ -4,7 +4,6 @@ K {}
 V {}
 S {}
 E {}
-T {estimated wire load until the core is drawn} 160 410 0 0 0.2 0.2 {}
 C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=G}
 C {devices/iopin.sym} -400 -260 2 0 {name=p2 lab=NF}
 C {devices/iopin.sym} -400 -220 2 0 {name=p3 lab=S}
@@ -48,39 +47,3 @@ C {devices/lab_pin.sym} 700 -220 0 0 {name=p36 lab=CGB}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=p37 lab=CGC}
 C {devices/lab_pin.sym} 800 -340 0 0 {name=p38 lab=VDD}
 C {devices/lab_pin.sym} 800 -60 0 0 {name=p39 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 180 340 0 0 {name=Cwg
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 180 310 0 0 {name=p40 lab=G}
-C {devices/lab_pin.sym} 180 370 0 0 {name=p41 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 320 340 0 0 {name=Cwx
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {devices/lab_pin.sym} 320 310 0 0 {name=p42 lab=X}
-C {devices/lab_pin.sym} 320 370 0 0 {name=p43 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 460 340 0 0 {name=Cws
-model=cparasitic
-C=15f
-spiceprefix=X}
-C {devices/lab_pin.sym} 460 310 0 0 {name=p44 lab=S}
-C {devices/lab_pin.sym} 460 370 0 0 {name=p45 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 600 340 0 0 {name=Cwd
-model=cparasitic
-C=20f
-spiceprefix=X}
-C {devices/lab_pin.sym} 600 310 0 0 {name=p46 lab=D}
-C {devices/lab_pin.sym} 600 370 0 0 {name=p47 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 740 340 0 0 {name=Cwnf
-model=cparasitic
-C=10f
-spiceprefix=X}
-C {devices/lab_pin.sym} 740 310 0 0 {name=p48 lab=NF}
-C {devices/lab_pin.sym} 740 370 0 0 {name=p49 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 880 340 0 0 {name=Cwvb
-model=cparasitic
-C=5f
-spiceprefix=X}
-C {devices/lab_pin.sym} 880 310 0 0 {name=p50 lab=IREF}
-C {devices/lab_pin.sym} 880 370 0 0 {name=p51 lab=VSS}
