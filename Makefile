@@ -1,15 +1,17 @@
 # gracewake_lna: netlists, measurement code, tests and sign-off
 
 PDK_ROOT ?= /opt/pdk
-PDK ?= ihp-sg13g2
+override PDK := ihp-sg13g2
 export PDK_ROOT PDK
 
 PYTHON ?= python3
+# the tools' own Python, which carries the klayout module
+PYTHON_EXE ?= /opt/eda/bin/python3
 VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/gracewake_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := sparam noise wakeup pdown power startup oneshot
+BENCHES := sparam noise wakeup mode pdown power startup oneshot
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
@@ -20,7 +22,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist gds kit-rules test tt oneshot signoff ci pending lf-sweep crossings clean
+.PHONY: all venv netlist gds layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings clean
 
 all: netlist venv
 
@@ -50,6 +52,10 @@ build/gds/lna_core.gds: layout/lna_core.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl </dev/null
 	test -s $@
 	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# Picture of the drawn core for the README
+layout-png: gds
+	$(PYTHON_EXE) layout/render_png.py build/gds/lna_core.gds doc/lna_core_layout.png $(PDK_ROOT)/$(PDK)
 
 # Our own measure of LU.b and the wide-metal spacing rules on the drawn core
 kit-rules: gds venv

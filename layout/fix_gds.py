@@ -1,9 +1,4 @@
-"""Adds the resistor marker layers that Magic leaves out of its GDS.
-
-Magic writes rppd and rhigh without EXTBlock (111/0) and rhigh without nSD (7/0). The
-kit's LVS tells rhigh from rppd by nSD, so both are added as the resistor body (PolyRes,
-128/0) grown by 0.18 um, in each resistor cell.
-"""
+"""Adds the resistor marker layers that Magic leaves out of its GDS."""
 import sys
 
 import klayout.db as db
@@ -20,6 +15,8 @@ def main(path):
     grow = round(GROW_UM / layout.dbu)
     body_layer = layout.find_layer(*POLYRES)
     added = 0
+    # Magic writes rppd and rhigh without EXTBlock and rhigh without nSD, by which the kit's
+    # LVS tells rhigh from rppd. Both go in as the PolyRes body grown by 0.18 um.
     for cell in layout.each_cell():
         if body_layer is None or not cell.name.startswith(("rhigh", "rppd")):
             continue

@@ -229,7 +229,7 @@ proc track_order {pins prail} {
 }
 
 # Small MOS rows. A block is a VSS-tied nmos row at the bottom, a routing channel and a pmos
-# row under an ntap rail. Returns the top of the block.
+# row under an ntap rail. Returns the top and right edge of the block.
 proc mos_block {x0 y0 prail pdevices ndevices} {
     global port_tracks
 

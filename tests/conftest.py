@@ -2,6 +2,7 @@
 
 from __future__ import annotations
 
+import shutil
 import subprocess
 from pathlib import Path
 
@@ -276,6 +277,17 @@ def pad_modes_dir(tmp_path_factory) -> Path:
     """The 6 dB pad in high gain and the 13.98 dB pad in low gain, at 290 K."""
     return run_modes("pad.sp", tmp_path_factory.mktemp("pad_modes"), PAD_OUTPUTS,
                      lg_replace=PAD_5)
+
+
+@pytest.fixture(scope="session")
+def pad_core_dirs(tmp_path_factory) -> dict[str, Path]:
+    """Noise runs of the 6 dB pad as lna_core, from a hierarchical and from a flat netlist."""
+    result = {}
+    for layout in ("hier", "flat"):
+        folder = tmp_path_factory.mktemp(f"pad_core_{layout}")
+        shutil.copy(CASES / f"pad_core_{layout}.spice", folder / "cells.spice")
+        result[layout] = run_modes("pad_core.sp", folder, ["noise.raw"])
+    return result
 
 
 @pytest.fixture(scope="session")

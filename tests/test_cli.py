@@ -157,6 +157,27 @@ def test_bad_group(capsys, noise_dir):
     check_refusal(capsys, noise.main([str(noise_dir), "--group", "nothing"]), "NAME=SUBSTRING")
 
 
+def test_roles(capsys, pad_core_dirs):
+    args = ["--file", "noise.raw", "--group", "shunt=xin.,xout.,x1.,x11.",
+            "--role", "series=model:rseries"]
+    for folder in pad_core_dirs.values():
+        assert noise.main([str(folder), *args]) == 0
+        out, err = capsys.readouterr()
+        assert err == ""
+        assert [line.split()[0] for line in out.splitlines()] == [
+            "nf_max_db", "nf_db", "f_shunt_5g0", "f_shunt_5g5", "f_shunt_6g0",
+            "f_series_5g0", "f_series_5g5", "f_series_6g0", "lg_nf_max_db"]
+
+
+@pytest.mark.parametrize("args, pattern", [
+    (["--role", "m1=gate:g"], "unknown condition 'gate'"),
+    (["--role", "m1=g:g"], "cells.spice: file not found"),
+    (["--group", "m1=q1", "--role", "m1=g:g"], "names repeat: m1, m1"),
+], ids=["key", "cells", "names"])
+def test_bad_role(capsys, noise_dir, args, pattern):
+    check_refusal(capsys, noise.main([str(noise_dir), *args]), pattern)
+
+
 def run_module(name, args, env):
     return subprocess.run([sys.executable, "-m", f"gracewake.{name}", *args],
                           capture_output=True, text=True, env={**os.environ, **env}, timeout=60)

@@ -1,9 +1,11 @@
 """Noise figure and device contributions against known answers."""
 
+import shutil
+
 import numpy as np
 import pytest
 
-from conftest import noise_file, run_modes
+from conftest import CASES, noise_file, run_modes
 from gracewake import MeasurementError, noise
 
 PAD_DB = 20 * np.log10(2)  # pad loss and NF at 290 K
@@ -244,3 +246,96 @@ def test_lg_band_must_be_covered(tmp_path):
     noise_file(tmp_path / "noise_lg.dat", FREQS[:8], np.full(8, 4.0), {"q1": 1.0})
     with pytest.raises(MeasurementError, match="low-gain noise band.*does not cover"):
         noise.measure(tmp_path)
+
+
+def core_copy(pad_core_dirs, folder, cells=None):
+    """The flat run's rawfiles in folder, with cells.spice as given or none."""
+    for name in ("noise.raw", "noise_lg.raw"):
+        shutil.copy(pad_core_dirs["flat"] / name, folder / name)
+    if cells is not None:
+        (folder / "cells.spice").write_text(cells)
+    return folder
+
+
+PAD_ROLES = ["shunt=model:rshunt", "series=MODEL:RSeries"]
+
+
+def test_role_prefixes(pad_core_dirs):
+    roles = [noise.parse_role(text) for text in PAD_ROLES]
+    assert roles[1] == ("series", [("model", "rseries")])
+    assert noise.role_prefixes(pad_core_dirs["hier"] / "cells.spice", roles) == [
+        ("shunt", ["xdut.xcore.xin.xr.", "xdut.xcore.xout.xr."]),
+        ("series", ["xdut.xcore.xser.xr."])]
+    assert noise.role_prefixes(pad_core_dirs["flat"] / "cells.spice", roles) == [
+        ("shunt", ["xdut.xcore.x1.", "xdut.xcore.x11."]), ("series", ["xdut.xcore.x10."])]
+
+
+def test_roles_hierarchical_and_flat(pad_core_dirs):
+    # The flat netlist has devices x1, x10 and x11, so a prefix without its
+    # trailing dot would count x10 and x11 twice.
+    roles = [noise.parse_role(text) for text in PAD_ROLES]
+    want = pad_contributions()
+    found = {}
+    for layout, folder in pad_core_dirs.items():
+        found[layout] = noise.measure(folder, file="noise.raw", roles=roles)
+        for label in ("5g0", "5g5", "6g0"):
+            assert found[layout][f"f_shunt_{label}"] == pytest.approx(want["rp1"] + want["rp2"],
+                                                                      rel=1e-4), layout
+            assert found[layout][f"f_series_{label}"] == pytest.approx(want["rser"],
+                                                                       rel=1e-4), layout
+    assert found["flat"].keys() == found["hier"].keys()
+    for name, value in found["hier"].items():
+        assert found["flat"][name] == pytest.approx(value, rel=1e-6), name
+
+
+def test_roles_with_groups(pad_core_dirs):
+    # A group outside the roles is printed first, as on the command line.
+    roles = [noise.parse_role("series=model:rseries")]
+    figures = noise.measure(pad_core_dirs["hier"], file="noise.raw",
+                            groups=[("shunt", ["xin.", "xout."])], roles=roles)
+    assert [name for name in figures if name.endswith("5g5")] == ["f_shunt_5g5", "f_series_5g5"]
+    assert figures["f_series_5g5"] == pytest.approx(pad_contributions()["rser"], rel=1e-4)
+
+
+FLAT_CELLS = (CASES / "pad_core_flat.spice").read_text()
+
+
+@pytest.mark.parametrize("cells, roles, message", [
+    (None, PAD_ROLES, "cells.spice: file not found"),
+    (FLAT_CELLS.replace("lna_core", "pad"), PAD_ROLES, r"no \.subckt lna_core"),
+    (FLAT_CELLS, ["m1=g:a"], r"role 'm1' \(g:a\) matches no device of lna_core"),
+    (FLAT_CELLS, ["pad=model:pad"], r"role 'pad' \(model:pad\) matches no device"),
+    (FLAT_CELLS.replace("Cw0", "X12 A VSS VSS rshunt r=150\nCw0"), PAD_ROLES,
+     r"role 'shunt': xdut.xcore.x12. has no noise vector"),
+    (FLAT_CELLS, ["shunt=model:rshunt", "arm=model:rshunt"],
+     "device r.xdut.xcore.x1.r1 is counted by both 'shunt' and 'arm'"),
+], ids=["no-cells", "no-core", "no-device", "no-model", "no-vector", "twice"])
+def test_role_refused(pad_core_dirs, tmp_path, cells, roles, message):
+    folder = core_copy(pad_core_dirs, tmp_path, cells)
+    with pytest.raises(MeasurementError, match=message):
+        noise.measure(folder, file="noise.raw", roles=[noise.parse_role(r) for r in roles])
+
+
+def test_role_and_group_overlap_fails(pad_core_dirs, tmp_path):
+    folder = core_copy(pad_core_dirs, tmp_path, FLAT_CELLS)
+    with pytest.raises(MeasurementError, match="x10.r1 is counted by both 'series' and 'all'"):
+        noise.measure(folder, file="noise.raw", groups=[("series", ["xcore.x10."])],
+                      roles=[noise.parse_role("all=model:rseries")])
+
+
+def test_group_overlap_fails(pad_dir):
+    with pytest.raises(MeasurementError, match="x1.rp1 is counted by both 'shunt' and 'first'"):
+        noise.measure(pad_dir, groups=[("shunt", ["rp"]), ("first", ["rp1"])])
+
+
+@pytest.mark.parametrize("text, message", [
+    ("m1=gate:g", "unknown condition 'gate'"),
+    ("m1=g:g,x:x", "unknown condition 'x'"),
+    ("m1=g", "expected NAME=KEY:VALUE"),
+    ("m1=g:", "expected NAME=KEY:VALUE"),
+    ("m1=", "expected NAME=KEY:VALUE"),
+    ("g:g", "expected NAME=KEY:VALUE"),
+])
+def test_bad_role(text, message):
+    with pytest.raises(MeasurementError, match=message):
+        noise.parse_role(text)

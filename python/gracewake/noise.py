@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy.constants import k as BOLTZMANN
 
-from . import rawdata
+from . import netlist, rawdata
 from .common import (
     MeasurementError,
     band_mask,
@@ -29,6 +29,8 @@ FILE = "noise.dat"
 SUM_RTOL = 0.01
 PREFIX = "onoise_"
 TOTAL = "onoise_spectrum"
+CELLS = "cells.spice"
+CORE = "xdut.xcore."
 
 
 @dataclass(frozen=True)
@@ -135,21 +137,75 @@ def parse_group(text: str) -> tuple[str, list[str]]:
     return name, parts
 
 
+def parse_role(text: str) -> tuple[str, list[tuple[str, str]]]:
+    """Split 'NAME=KEY:VALUE,...' into the name and its lower-case conditions."""
+    name, sep, rest = text.partition("=")
+    conditions = [tuple(c.strip().lower().partition(":")[::2]) for c in rest.split(",")]
+    if not sep or not re.fullmatch(r"[A-Za-z0-9_]+", name) or not all(all(c) for c in conditions):
+        raise MeasurementError(f"--role {text!r}: expected NAME=KEY:VALUE[,KEY:VALUE...]")
+    unknown = [key for key, _ in conditions if key not in netlist.KEYS]
+    if unknown:
+        raise MeasurementError(f"--role {text!r}: unknown condition {unknown[0]!r} "
+                               f"(known: {', '.join(netlist.KEYS)})")
+    return name, conditions
+
+
+def role_prefixes(
+    cells: str | Path, roles: list[tuple[str, list[tuple[str, str]]]]
+) -> list[tuple[str, list[str]]]:
+    """Noise-name prefix of every lna_core device that each role selects in cells.
+
+    A prefix ends in a dot, so xdut.xcore.x6. takes x6 and not x60.
+    """
+    devices = netlist.flatten(cells)
+    result = []
+    for name, conditions in roles:
+        paths = netlist.select(devices, conditions)
+        if not paths:
+            text = ",".join(f"{k}:{v}" for k, v in conditions)
+            raise MeasurementError(f"role '{name}' ({text}) matches no device of "
+                                   f"{netlist.TOP} in {cells}")
+        result.append((name, [f"{CORE}{path}." for path in paths]))
+    return result
+
+
 def group_factors(
-    added: dict[str, np.ndarray], groups: list[tuple[str, list[str]]]
+    added: dict[str, np.ndarray],
+    groups: list[tuple[str, list[str]]],
+    roles: list[tuple[str, list[str]]] | None = None,
 ) -> dict[str, np.ndarray]:
-    """Summed added factor of the devices whose names contain a group's substring."""
-    result = {}
+    """Summed added factor of the devices of each group and each role.
+
+    A group takes the devices whose names contain any of its substrings. A
+    role takes those that contain its prefixes, and every prefix must find a
+    device. No device may be counted by two groups or roles.
+    """
+    members = {}
     for name, substrings in groups:
         # A group is a plain substring match, so xcascode.xm2b would also take xcascode.xm2bx.
-        members = [d for d in added if any(s.lower() in d.lower() for s in substrings)]
-        if not members:
+        members[name] = [d for d in added if any(s.lower() in d.lower() for s in substrings)]
+        if not members[name]:
             raise MeasurementError(
                 f"group '{name}' ({','.join(substrings)}) matches no device "
                 f"(devices: {', '.join(added)})"
             )
-        result[name] = np.sum([added[d] for d in members], axis=0)
-    return result
+    for name, prefixes in roles or []:
+        members[name] = []
+        for prefix in prefixes:
+            found = [d for d in added if prefix in d.lower()]
+            if not found:
+                raise MeasurementError(f"role '{name}': {prefix} has no noise vector")
+            members[name] += found
+
+    # Double counting
+    owner: dict[str, str] = {}
+    for name, devices in members.items():
+        for device in devices:
+            if owner.setdefault(device, name) != name:
+                raise MeasurementError(f"device {device} is counted by both "
+                                       f"'{owner[device]}' and '{name}'")
+    return {name: np.sum([added[d] for d in dict.fromkeys(devices)], axis=0)
+            for name, devices in members.items()}
 
 
 def figures(
@@ -159,8 +215,9 @@ def figures(
     groups: list[tuple[str, list[str]]] | None = None,
     t0: float = T0,
     rs: float = RS,
+    roles: list[tuple[str, list[str]]] | None = None,
 ) -> dict[str, float]:
-    """Printed figures by name."""
+    """Printed figures by name, with each role given by its noise-name prefixes."""
     if t0 <= 0 or rs <= 0:
         raise MeasurementError(f"T0 = {t0} K and Rs = {rs} ohm must be positive")
 
@@ -175,8 +232,8 @@ def figures(
         "nf_db": float(nf_db[indices[1]]),
     }
 
-    # Device groups at the spots
-    for name, values in group_factors(added, groups or []).items():
+    # Device groups and roles at the spots
+    for name, values in group_factors(added, groups or [], roles).items():
         for f, i in zip(spots, indices):
             result[f"f_{name}_{freq_label(f)}"] = float(values[i])
     return result
@@ -197,13 +254,17 @@ def measure(
     rs: float = RS,
     file: str = FILE,
     lg_file: str | None = None,
+    roles: list[tuple[str, list[tuple[str, str]]]] | None = None,
 ) -> dict[str, float]:
     """Figures of the high-gain noise file and its low-gain partner in folder.
 
-    The device groups are taken from the high-gain file only.
+    The device groups and roles are taken from the high-gain file only. Roles
+    select devices of lna_core in the cells.spice beside that file.
     """
     folder = Path(folder)
-    result = figures(read_noise(folder / file), band, freq, groups, t0, rs)
+    path = folder / file
+    prefixes = role_prefixes(path.parent / CELLS, roles) if roles else None
+    result = figures(read_noise(path), band, freq, groups, t0, rs, prefixes)
 
     # Low gain
     low = read_noise(folder / (lg_file or lg_name(file)))
@@ -231,16 +292,20 @@ def _parser() -> argparse.ArgumentParser:
                         help="source resistance in ohm (default 50)")
     result.add_argument("--group", action="append", default=[], metavar="NAME=SUB[,SUB...]",
                         help="device group by name substrings, case-insensitive (repeatable)")
+    result.add_argument("--role", action="append", default=[], metavar="NAME=KEY:NET[,...]",
+                        help="lna_core devices by terminal nets (d, g, s, b) and model, "
+                        "for example m1=g:g (repeatable)")
     return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:
     groups = [parse_group(g) for g in args.group]
-    names = [n for n, _ in groups]
+    roles = [parse_role(r) for r in args.role]
+    names = [n for n, _ in groups + roles]
     if len(set(names)) != len(names):
-        raise MeasurementError(f"--group names repeat: {', '.join(names)}")
+        raise MeasurementError(f"--group and --role names repeat: {', '.join(names)}")
     return measure(run_dir(args.dir), tuple(args.band), args.freq, groups, args.t0, args.rs,
-                   args.file, args.lg_file)
+                   args.file, args.lg_file, roles)
 
 
 def main(argv: list[str] | None = None) -> int:
