@@ -22,7 +22,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist gds layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings clean
+.PHONY: all venv netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv
 
@@ -52,6 +52,10 @@ build/gds/lna_core.gds: layout/lna_core.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl </dev/null
 	test -s $@
 	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# Extracted core for the design runs outside sign-off
+extract: netlist gds
+	signoff extract $(CORE_CONFIG) lna_core
 
 # Picture of the drawn core for the README
 layout-png: gds
@@ -93,9 +97,13 @@ ci: netlist venv test gds kit-rules oneshot pending signoff
 lf-sweep: netlist venv
 	$(VPY) scripts/lf_sweep.py
 
-# Passives against transistors, outside the sign-off corners
-crossings: netlist venv
+# Passives against transistors, outside the sign-off corners, on the extracted core
+crossings: extract venv
 	$(VPY) scripts/crossings.py
+
+# Estimated route inductances at the cascode gates and S, on the extracted core
+route-inductance: extract venv
+	$(VPY) scripts/route_inductance.py
 
 clean:
 	rm -rf build

@@ -2,8 +2,10 @@
 .include netlist/gracewake_lna.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
-* 0.3 dB low at 10 ps steps.
-.option method=trap
+* 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
+* step, not the truncation error, sets the step: five times fewer points, and the
+* settled gain moved by 0.04 dB against reltol=1e-4 on the extracted core at tt.
+.option method=trap reltol=1e-3
 
 vdd vdd 0 {vdd}
 

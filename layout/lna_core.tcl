@@ -20,8 +20,8 @@ set mb_l 0.13
 set mb_nf 1
 
 # cap_cmim sides
-set cex_side 9.76
-set cf_side 13.47
+set cex_side 8.76
+set cf_side 17.43
 set cg_side 30.0
 set cd_side 18.2
 

@@ -6,14 +6,14 @@ xcore G NF S D EN LG IREF VDD VSS lna_core
 
 * input match
 xcblk RFIN GI cap_cmim w=36.5e-6 l=36.5e-6
-xlg GI G coil l=2.85n
-xls S VSS coil l=0.213n
+xlg GI G coil l=2.77n
+xls S VSS coil l=0.212n
 
 * neutralisation coil, Cf is in the core
-xlf G NF coil l=23.9n
+xlf G NF coil l=17.0n
 
 * output L-section; Rd lowers the drain Q so S22 holds across the band
-xld VDD D coil l=2.53n
-xrd VDD D VSS rppd w=1e-6 l=5.52e-6 m=1 b=0
-xcout D RFOUT cap_cmim w=12.48e-6 l=12.48e-6
+xld VDD D coil l=2.28n
+xrd VDD D VSS rppd w=1e-6 l=2.63e-6 m=1 b=0
+xcout D RFOUT cap_cmim w=13.4e-6 l=13.4e-6
 .ends gracewake_lna

@@ -9,7 +9,8 @@ PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 MODELS = PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/models"
 
 
-def header(process: str, passives: str, temp: float, vdd: float) -> str:
+def header(process: str, passives: str, temp: float, vdd: float, netlist: str | None = None) -> str:
+    netlist = netlist or f"{ROOT}/build/netlist/lna_core.spice"
     return f"""* {process} devices, {passives} passives, {vdd} V, {temp} C
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
 .lib {MODELS}/cornerRES.lib res_{passives}
@@ -17,7 +18,7 @@ def header(process: str, passives: str, temp: float, vdd: float) -> str:
 .option reltol=1e-4
 .temp {temp}
 .param vdd={vdd}
-.include {ROOT}/build/netlist/lna_core.spice
+.include {netlist}
 """
 
 

@@ -169,16 +169,16 @@ C {devices/lab_pin.sym} 980 -170 0 1 {name=p53 lab=X}
 C {devices/lab_pin.sym} 980 -200 0 1 {name=p54 lab=VSS}
 C {sg13g2_pr/cap_cmim.sym} 40 340 0 0 {name=Cex
 model=cap_cmim
-w=9.76e-6
-l=9.76e-6
+w=8.76e-6
+l=8.76e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 40 310 0 0 {name=p55 lab=G}
 C {devices/lab_pin.sym} 40 370 0 0 {name=p56 lab=S}
 C {sg13g2_pr/cap_cmim.sym} 320 340 0 0 {name=Cf
 model=cap_cmim
-w=13.47e-6
-l=13.47e-6
+w=17.43e-6
+l=17.43e-6
 m=1
 spiceprefix=X}
 C {devices/lab_pin.sym} 320 310 0 0 {name=p57 lab=X}
