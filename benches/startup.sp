@@ -2,11 +2,14 @@
 .include netlist/gracewake_lna.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
-* 0.3 dB low at 10 ps steps.
-.option method=trap trtol=2
+* 0.3 dB low at 10 ps steps. A short ramp runs on 10 ps steps throughout, with
+* reltol loosened so that the maximum step sets them (as in the wake-up deck). A
+* 10 us ramp cannot afford 10 ps steps, so there the truncation error alone sets
+* the steps, and trtol = 2 keeps them within a tenth of a cycle under the tone.
+.option method=trap
 
 .param tramp = {ramp_us*1u}
-.param tstop = {ramp_us*1u + 400n}
+.param tstop = {ramp_us*1u + 250n}
 
 * VDD, the reference supply, its current and EN all rise from 0 V together. A fixed
 * 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
@@ -29,16 +32,22 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
-* stop time for the control block, where braces are not expanded
+* stop time and ramp for the control block, where braces are not expanded
 .csparam tstop = {tstop}
+.csparam ramp = {ramp_us}
 
 .control
 set wr_vecnames
 set wr_singlescale
 
-* No maximum step, so the ramp runs on 1 ns steps. Under the tone the truncation
-* error alone sets the steps, and trtol = 2 keeps them within a tenth of a cycle.
-tran 1n $&tstop 0
+if ramp < 1
+  option reltol=1e-3
+  let tmax = 10p
+else
+  option trtol=2
+  let tmax = 1n
+end
+tran 1n $&tstop 0 $&tmax
 let src = v(src)
 let out = v(rfout)
 let g = v(xdut.g)
