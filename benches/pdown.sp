@@ -1,6 +1,8 @@
 * gracewake_lna power-down supply current, EN low, with LG low and then high
 .include netlist/gracewake_lna.spice
-.option method=gear
+.option method=gear reltol=1e-3
+* reltol 1e-3: with the RF card's NQS devices, 1e-4 set steps of a few picoseconds
+* for no change in the averaged currents or the pulse timing
 
 vdd vdd 0 {vdd}
 

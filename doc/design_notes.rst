@@ -2,9 +2,12 @@ Design notes
 ============
 
 These notes keep the failures met while building gracewake_lna, each with its
-cause and the fix. Figures are from the schematic (the xschem netlist of
-lna_core with its estimated wire loads, the hand-written top and the Q = 10
-coils) unless a note says otherwise.
+cause and the fix. The notes of the first cut, up to and including its recorded
+runs, are from the first schematic (M1 and M2 on the plain MOS model, estimated
+wire loads). The second cut, from "RF transistors" on, is judged on the
+extracted core: Magic's capacitance extraction of lna_core with the hand-written
+top, the Q = 10 coils and the DC blocks around it. Every figure there is from the
+extracted core unless it says schematic.
 
 First cut of the RF core
 ------------------------
@@ -174,3 +177,187 @@ With slow devices and fast passives PRE ends 25 to 40 ns before G is within
 5 mV of its bias. The gain is already within 1 dB when PRE ends, and the rest
 settles through Riso, so the wake still takes 33 ns. Every row holds at these
 crossings (S12 at most -50.4 dB, K at least 1.77), so nothing was mended.
+
+RF transistors
+--------------
+
+M1, MB and the three cascode groups are the kit's RF MOS (the sg13_lv_rf_nmos
+symbol, rfmode=1). Sign-off simulates the extracted core finger by finger: Magic
+writes one ng=1 device for each finger, and signoff gives it rfmode=1 and
+pre_layout=0. That view takes the RF card's branch for fewer than three fingers
+and drops the pre-layout overlap and fringe terms, so it reads differently from
+the schematic's PCells.
+
+The first cut's 2 um fingers would have made 160 RF devices for M1 and M2
+alone, and the NQS model is slow in transients. We tried the finger view in a
+scratch loop at tt before drawing (S-parameters and .noise, every finger its own
+rfmode=1, pre_layout=0 device): with 4, 5, 8 and 10 um fingers S21, NF and S12
+stayed within 0.5 dB of each other, while the input match moved down in
+frequency as the fingers widened. A 30 ns slice of the mode deck took 6.2 s with
+the PCells, 19.0 s with 68 fingers and 8.3 s with 31. So M1 is four PCells of
+four 10 um fingers and every cascode PCell is four 10 um fingers at L = 0.2 um:
+45 RF devices in the extracted core, 16 of them on G.
+
+MB is one 2.3 um finger, not one of M1's fingers, because the mirror ratio must
+stay near 80 with 100 uA of reference current. A 2 um finger copied about 96
+times into M1's 10 um fingers (9.65 mA in the finger view), since the narrow
+finger has the higher threshold, so MB was widened to 2.3 um. The core draws
+8.44 mA at tt (``signoff sim signoff/gracewake_lna.toml power --corner tt``,
+extracted).
+
+Low-gain mode
+-------------
+
+The cascode is three groups with their sources on X: M2A (one PCell, always on
+while enabled), M2B (three PCells, drain D, on in high gain) and M2C (three
+PCells, drain VDD, on in low gain). lna_mode drives their gates with CGA = EN,
+CGB = EN and not LG, CGC = EN and LG. The drivers are an inverter and two NOR
+gates from ENB, so every cascode gate is low in power-down whatever LG is. Each
+gate has a 1.4 pF cap_cmim RF ground against its own group. M1, its bias and X
+stay the same in both modes, so the match and the neutralisation hold.
+
+At tt the mode bench reads 16.22 dB in high gain and 4.13 dB in low gain, a
+12.09 dB step, and each change settles within 1 dB in 1.7 ns (to low gain) and
+1.2 ns (back), from ``signoff sim signoff/gracewake_lna.toml mode --corner tt``.
+The low-gain NF is 5.7 dB at tt (noise bench), since three quarters of the
+signal current is thrown away after M1.
+
+The drawn core
+--------------
+
+``layout/lna_core.tcl`` draws the core in Magic from the kit's device
+generators, 142 x 82 um. The bias, mode and one-shot devices sit in a column on
+the left, each block an NMOS row on a hand-drawn substrate tie, a routing
+channel and a PMOS row under an n-tap. The RF rows are on the right: M1's four
+PCells in the lower row with MB and a dummy at the row's left end, and the
+cascode groups above them (C, B, A from the left) on a shared X strap. G leaves
+at the bottom edge and D at the top edge, with X, the guard rings and VSS
+between them. Cgc, Cgb and Cga sit against their groups' gate straps, and Cex
+and Cf under the G strap. The script keeps every size in one block at its top,
+and redrawing after a change of Cex and Cf took about 2 s.
+
+Extracted capacitance after the last tuning
+(``signoff extract signoff/lna_core.toml lna_core``), against the wire loads
+that the first schematic assumed:
+
+=====  ============  ==================  ==================
+Net    Estimate      Extracted, to VSS   Extracted, all wire
+=====  ============  ==================  ==================
+G      20 fF         43.6 fF             92.1 fF
+X      10 fF         7.8 fF              164.5 fF
+S      15 fF         5.6 fF              67.1 fF
+D      20 fF         10.1 fF             74.9 fF
+NF     10 fF         4.2 fF              6.6 fF
+=====  ============  ==================  ==================
+
+"All wire" adds the coupling to other nets. The largest couplings are S to X
+(52 fF), D to X (41 fF), G to X (21 fF, the X strap over M1's gate bars), D to
+CGB (17 fF) and G to S (8.6 fF). The coupling from D to G is 0.001 fF, well
+under the 0.3 fF that the floorplan aimed at. The extracted netlist has 16
+rfmode=1 devices on G, one for each finger of M1, and 45 in all.
+
+Tuning on the extracted core
+----------------------------
+
+The values tuned on the finger view before drawing (Lg 2.85 nH, Ls 0.213 nH,
+Lf 23.9 nH, Ld 2.53 nH, Cout 0.25 pF, Rd 1.49 kOhm, Cex 0.14 pF, Cf 0.28 pF)
+missed three rows on the extracted core, because the G to X wiring adds to
+Cgd1 and the gate wiring moves the match. We re-tuned with a Nelder-Mead search
+over the five corners on the extracted core (scratch runs, not committed), with
+Cex and Cf redrawn afterwards. The result is Lg 2.77 nH, Ls 0.212 nH,
+Lf 17.0 nH, Ld 2.28 nH, Cout 0.29 pF (13.4 um), Rd 750 Ohm (rppd 1 x 2.63 um),
+Cex 8.76 um and Cf 17.43 um square.
+
+==========  ================  ==============  ==================  ================
+Corner      S21 least before  after           S11 largest before  after
+==========  ================  ==============  ==================  ================
+tt          14.33 dB          14.85 dB        -8.12 dB            -11.20 dB
+ss_cold     13.88 dB          14.48 dB        -7.37 dB            -10.36 dB
+ss_hot      12.49 dB          13.21 dB        -7.08 dB            -9.89 dB
+ff_cold     15.68 dB          15.94 dB        -9.07 dB            -10.46 dB
+ff_hot      14.42 dB          14.84 dB        -8.92 dB            -9.78 dB
+==========  ================  ==============  ==================  ================
+
+S12 at 5.5 GHz went from -38.4 to -40.4 dB before to -44.6 to -45.3 dB after.
+"After" is from ``signoff sim signoff/gracewake_lna.toml sparam --corner C`` on
+the redrawn core.
+
+The output section ended with Rd at 750 Ohm rather than the 1.6 kOhm of the
+plan. With the extracted D node the section needed the lower Q to hold S22 near
+-8 dB at both band edges at every corner, and the gain still kept 1.2 dB over
+its limit at ss_hot. S22 reads -12.9 to -30.8 dB at 5.5 GHz and -7.3 dB at the
+worst band edge (ss_cold and ss_hot at 6.0 GHz, ff_cold at 5.0 GHz).
+
+The schematic as a second view
+------------------------------
+
+The same rows on the schematic's PCells (``signoff sim
+signoff/gracewake_lna.toml BENCH --corner C --schematic``), with the values
+tuned on the extracted core:
+
+=========  =========  ===========  =========  ======  ======
+Corner     S21 least  S11 largest  S12        K       NF
+=========  =========  ===========  =========  ======  ======
+tt         14.95 dB   -7.96 dB     -44.8 dB   2.94    2.27 dB
+ss_cold    14.79 dB   -9.15 dB     -45.2 dB   3.47    1.81 dB
+ss_hot     13.62 dB   -8.69 dB     -45.1 dB   3.47    2.69 dB
+ff_cold    15.34 dB   -7.42 dB     -44.4 dB   2.73    1.83 dB
+ff_hot     14.38 dB   -7.09 dB     -44.3 dB   2.59    2.71 dB
+=========  =========  ===========  =========  ======  ======
+
+The schematic reads S11 up to 1.3 dB worse at 5.0 GHz, because the PCells carry
+the pre-layout overlap and fringe capacitance that the extracted fingers drop,
+and no wiring. The rows are judged on the extracted core, so the schematic
+misses on S11 are not design misses, but they show how far the two views sit
+apart.
+
+Transient CPU time on the extracted core
+----------------------------------------
+
+The whole wakeup deck took 12 min 7 s at tt on the extracted core
+(``signoff sim signoff/gracewake_lna.toml wakeup --corner tt``, with other runs
+sharing the machine), with 264,000 time points, against about 93,000 that its
+10 ps maximum step alone would need. The truncation error was setting the step
+near 3.5 ps. With reltol loosened from 1e-4 to 1e-3 in the tone decks, a 120 ns
+slice took 12,151 points and 38 s instead of 82,309 points and 208 s, and the
+gain of the slice moved by 0.04 dB. The wake-up and mode decks now carry that
+option, and the wake script still fails a run whose settled gain is more than
+0.3 dB from the deck's own AC gain.
+
+The start-up deck cannot use the 10 ps maximum step during a 10 us ramp (a
+million points). Loosening reltol alone let the steps under the tone grow to
+24 ps, which the envelope code refuses, and tightening trtol instead drove the
+median step below 0.3 ps. ngspice also ignores an ``option`` changed between a
+``stop`` and a ``resume``, and the netlist's ``.if`` on the ramp parameter did
+not select the branch we expected. The deck now decides in its control block:
+the 10 ns ramp runs on 10 ps steps with reltol = 1e-3, and the 10 us ramp keeps
+reltol = 1e-4 with trtol = 2. The tone window is 250 ns instead of 400 ns. At tt
+the startup bench then took 8 min 43 s for both ramps, against more than 15 min
+for the 10 ns ramp alone before.
+
+Failures met on the way
+-----------------------
+
+Wire loads in the drawn schematic. The first LVS of the drawn core failed with
+"the schematic holds ideal elements", the cap_cpara wire loads. They left
+lna_core.sch when the core was drawn.
+
+Kit name from the shell. ``make gds`` wrote no GDS from a shell whose PDK named
+another kit, because the Makefile took PDK from the environment and Magic loaded
+that kit's technology. The Makefile now overrides PDK.
+
+Noise groups on the extracted core. The noise script summed device shares by
+name (``xcascode.xm1``), and Magic renumbers every device of the extracted core,
+so the bench failed with a group that matched nothing. The script now also
+selects devices by role from their nets in the simulated netlist (M1 is every
+MOS whose gate is on G). A first role for M1 that also asked for the drain on X
+caught only 8 of the 16 fingers, because Magic takes drain and source from the
+layout, so roles select by gate only.
+
+Symbol path in a new HOME. The review found that a second netlisting in an
+empty HOME lost our three leaves. Here it did not repeat with HOME alone, but a
+bare environment without PWD lost them on the first run, because the kit's
+xschemrc reads PWD and stops before our own library path is appended. The
+project's xschemrc now sets PWD when it is missing, and the Makefile runs
+xschem with a HOME of its own under build/, so no per-user file takes part.
+CI netlists twice in one empty HOME and fails on a missing symbol.

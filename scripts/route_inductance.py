@@ -15,7 +15,13 @@ CORNERS = {
     "ff_cold": ("ff", "bcs", -40, 1.32),
 }
 # series inductance in each cascode gate's RF ground, and added to the S strap
-CASES = {"none": (0.0, 0.0), "gate 0.1 nH": (0.1e-9, 0.035e-9), "gate 0.3 nH": (0.3e-9, 0.035e-9)}
+CASES = {
+    "none": (0.0, 0.0),
+    "gate 20 pH": (20e-12, 35e-12),
+    "gate 50 pH": (50e-12, 35e-12),
+    "gate 0.1 nH": (0.1e-9, 35e-12),
+    "gate 0.3 nH": (0.3e-9, 35e-12),
+}
 
 
 def core_with_routes(gate_l: float) -> str:
