@@ -9,7 +9,7 @@
 .option method=trap
 
 .param tramp = {ramp_us*1u}
-.param tstop = {ramp_us*1u + 250n}
+.param tstop = {ramp_us*1u + 220n}
 
 * VDD, the reference supply, its current and EN all rise from 0 V together. A fixed
 * 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
