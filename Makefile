@@ -76,7 +76,8 @@ tt: netlist venv
 	done
 
 # The one-shot bench carries no locked row, so signoff run skips it. This runs it at
-# every corner and prints the precharge length against the gate's ready time.
+# every corner and prints the precharge length against the gate's ready time. It is
+# a design run outside CI: on the extracted core one corner can take 20 minutes.
 oneshot: netlist venv
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) oneshot --corner $$corner | grep '^oneshot' || exit 1; \
@@ -91,7 +92,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: netlist venv test gds kit-rules oneshot pending signoff
+ci: netlist venv test gds kit-rules pending signoff
 
 # Neutralisation coil sweep at tt
 lf-sweep: netlist venv

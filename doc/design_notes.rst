@@ -305,7 +305,7 @@ ff_cold    15.34 dB   -7.42 dB     -44.4 dB   2.73    1.83 dB
 ff_hot     14.38 dB   -7.09 dB     -44.3 dB   2.59    2.71 dB
 =========  =========  ===========  =========  ======  ======
 
-The schematic reads S11 up to 1.3 dB worse at 5.0 GHz, because the PCells carry
+The schematic reads S11 up to 3.2 dB worse at 5.0 GHz, because the PCells carry
 the pre-layout overlap and fringe capacitance that the extracted fingers drop,
 and no wiring. The rows are judged on the extracted core, so the schematic
 misses on S11 are not design misses, but they show how far the two views sit
@@ -361,3 +361,58 @@ xschemrc reads PWD and stops before our own library path is appended. The
 project's xschemrc now sets PWD when it is missing, and the Makefile runs
 xschem with a HOME of its own under build/, so no per-user file takes part.
 CI netlists twice in one empty HOME and fails on a missing symbol.
+
+Corners on the extracted core
+-----------------------------
+
+The sign-off run (``signoff run signoff/gracewake_lna.toml``, extracted) holds
+every locked row at every corner. Wake-up and the one-shot at each corner:
+
+=========  ========  ==========  ========  ============
+Corner     PRE       Gate ready  Margin    Wake (worse)
+=========  ========  ==========  ========  ============
+tt         43.2 ns   38.5 ns     4.7 ns    42.8 ns
+ss_cold    52.3 ns   50.1 ns     2.2 ns    52.6 ns
+ss_hot     52.7 ns   49.4 ns     3.3 ns    52.0 ns
+ff_cold    35.2 ns   30.3 ns     5.0 ns    34.8 ns
+ff_hot     36.2 ns   30.2 ns     6.0 ns    35.5 ns
+=========  ========  ==========  ========  ============
+
+PRE and the ready time are from ``make oneshot``, the wake from the sign-off
+run. The extracted gate node is slower than the schematic's, and PRE now ends
+after the gate is ready at every corner, but the wake at the slow corners is
+52.6 ns, so the 50 ns stretch row is missed by 2.6 ns. The plan's answer is a
+stronger precharge (a wider diode leg switched in by PRE), not a longer pulse;
+it is not built, and the miss stands on the pending list.
+
+Over ten mismatch seeds at tt the active power spreads from 9.82 to 11.14 mW
+(10.26 mW nominal, -4 % to +9 %) and the least S21 from 14.75 to 15.12 dB. The
+power-down current is worst at ff_hot, 0.35 uA.
+
+Route inductance at the cascode gates
+-------------------------------------
+
+``make route-inductance`` adds a series inductance between each cascode gate
+and its RF ground capacitor in the extracted netlist, and 35 pH in series with
+the S strap, then runs the sparam bench at tt, ss_cold and ff_cold.
+
+===============  =========  =========  =========
+Gate route       K, tt      K, ss_cold K, ff_cold
+===============  =========  =========  =========
+none             2.67       2.24       2.27
+20 pH            2.00       1.47       1.59
+50 pH            0.14       -0.57      -0.16
+0.1 nH           -2.11      -2.53      -1.88
+0.3 nH           -2.14      -2.48      -1.62
+===============  =========  =========  =========
+
+The low-gain K stays above 6 in every case, and the least S21 moves by at most
+0.3 dB. The hazard is sharper than the plan's estimate: K falls below 1 near
+35 pH, where the plan expected 0.1 nH to be safe. The drawn routes are 2.8 um
+wide TopMetal1 links of about 5 um from each gate strap to its capacitor's
+corner, plus the gate strap along its group, which we estimate at 5 to 15 pH,
+so K holds on the drawing as estimated, with little margin. A scratch run with
+a resistor in series with each gate capacitor showed the fix: 10 Ohm kept K at
+1.48 (tt) and 1.19 (ff_cold) with 0.1 nH, but only 0.90 at ss_cold, and 20 Ohm
+kept it above 1 with 0.3 nH at tt and ff_cold. The damping resistor is not
+built yet and stands on the pending list.

@@ -4,9 +4,10 @@ Design review
 The plan was reviewed before any circuit existed, by reviewers who saw only the
 requirements and the plan and worked concrete cases through it by hand. A second
 round read the plan and the specification again. This table keeps each finding
-with the test or run that now covers it and its state on the schematic. Figures
-name the run that made them. "Sign-off run" is ``signoff run
-signoff/gracewake_lna.toml`` on the lna_core schematic at all five corners.
+with the test or run that now covers it and its state. Figures name the run
+that made them. "Sign-off run" is ``signoff run signoff/gracewake_lna.toml`` on
+the extracted core at all five corners; a state that names the first schematic
+was run on the first cut and not repeated.
 
 First round
 -----------
@@ -29,9 +30,9 @@ First round
      - sparam bench prints ``s11_5g0_db`` and ``s11_6g0_db`` at every corner; the
        noise bench prints the added noise factor of Lg, Lf, Riso and M1 at 5.0,
        5.5 and 6.0 GHz.
-     - Met. Worst S11 is -9.25 dB (ff_hot, 5.0 GHz) in the sign-off run. At
-       ss_hot, 6.0 GHz, Lg adds 0.24, the Lf branch 0.09, Riso 0.02 and M1 0.37
-       to the noise factor, for NF 2.61 dB.
+     - Met. Worst S11 is -9.78 dB (ff_hot, 5.0 GHz) and worst NF 2.58 dB
+       (ss_hot) in the sign-off run. At tt, 6.0 GHz, Lg adds 0.20, the Lf
+       branch 0.05, Riso 0.02 and M1 0.21 to the noise factor (``make tt``).
    * - R2
      - A leak from the drain through gds2, gds1 and Ls sets S12 near -40 dB even
        with Cgd1 cancelled.
@@ -39,26 +40,27 @@ First round
      - M2 at L = 0.2 um, Lf sized by an S12 sweep on the whole circuit.
      - ``make lf-sweep``: Lf at 0.8, 0.9, 1.0 and 1.1 of nominal at tt, with S12,
        band-edge S11 and gm, gds of M1 and M2.
-     - Run, recorded in the design notes. S12 is -53.2 dB at nominal, the best of
-       the four, and gds2/gm2 is 0.054.
+     - Run on the first schematic, recorded in the design notes (S12 best at
+       nominal Lf, gds2/gm2 0.054). On the extracted core Lf was re-tuned to
+       17.0 nH by a search over the five corners, and S12 is -44.6 dB at worst.
    * - R3
      - At ss_cold a wake that falls back on Riso alone takes about 235 ns.
      - risks wake
      - Riso of 11 kOhm (rhigh).
      - wakeup at ss_cold with the bypass held off, outside CI
        (``scripts/variant_run.sh tests/cases/bypass_off.patch wakeup ss_cold``).
-     - Run. With the bypass held off the wake takes 166 ns at ss_cold, inside
-       200 ns, and the gain settles at 17.2 dB.
+     - Run on the first schematic. With the bypass held off the wake took
+       166 ns at ss_cold. Not repeated on the extracted core.
    * - R4
      - An rhigh delay spreads 2.7 to 1 over corners, so PRE cannot hold 30 to
        60 ns and the wake equals PRE's length.
      - wastes margin
      - Delay resistor in rppd, PRE of 32 to 48 ns over corners.
-     - ``make oneshot`` (in CI) prints ``pre_ns``, ``ready_ns`` and their
+     - ``make oneshot`` (outside CI) prints ``pre_ns``, ``ready_ns`` and their
        difference at every corner; the wake_fast stretch row.
-     - Run. PRE lasts 32.5 to 48.4 ns and the margin over the gate's ready time
-       is -0.3 ns at ss_cold and up to 3.0 ns elsewhere. The stretch row holds
-       (48.2 ns worst).
+     - Run on the extracted core. PRE lasts 35.2 to 52.7 ns and ends 2.2 to
+       6.0 ns after the gate is ready. The stretch row is missed at the slow
+       corners (52.6 ns), see V4.
    * - R5
      - A 10x slip in the one-shot capacitor or a stuck PRE gives a flat gain a few
        dB low that a drift-only check takes as final.
@@ -79,24 +81,26 @@ First round
        wake (``wake1_ns``, ``wake2_ns``); outside CI, the second wake after 10
        and 75 ns at ss_cold (``tests/cases/wakeup_pdown_10ns.patch`` and
        ``wakeup_pdown_75ns.patch`` through ``scripts/variant_run.sh``).
-     - Met. The two wakes differ by under 0.03 ns at every corner. At ss_cold
-       the second wake takes 47.07 ns after 10, 40 and 75 ns of power-down.
+     - Met. In the sign-off run the two wakes differ by under 0.07 ns at every
+       corner. The 10 and 75 ns power-downs were run on the first schematic
+       (47.07 ns at ss_cold) and not repeated.
    * - R7
      - At ss_cold an NMOS bypass passes almost nothing near VB = 0.69 V.
      - risks wake at ss_cold
      - Transmission gate whose PMOS well sits on VB.
      - DC sweep of the switch resistance at ss_cold, outside CI
        (``signoff sim signoff/gracewake_lna.toml bypass --corner ss_cold``).
-     - Run. With VB held at its operating point (0.773 V) the gate stays under
-       1.39 kOhm for G from 0 to VB + 50 mV.
+     - Run on the first schematic: under 1.39 kOhm for G from 0 to VB + 50 mV.
+       The bypass gate is unchanged since.
    * - R8
      - The 10 us start-up ramp at 10 ps steps needs about a million points.
      - risks the CI time
      - No maximum step during the ramp, the tone after it, fine steps only under
        the tone.
      - startup at tt for both ramps, ngspice's rusage in the bench log.
-     - Run. 27.6 s (10 ns ramp) and 27.3 s (10 us ramp) of analysis time at tt,
-       from ``signoff sim signoff/gracewake_lna.toml startup --corner tt``.
+     - Run. On the extracted core the NQS RF devices made the 10 us ramp the
+       longest run of CI (8 min 43 s for both ramps at tt); the 10 ns ramp now
+       runs on 10 ps steps, and the bench has 30 minutes (design notes).
    * - R9
      - The 6 dB pad reads 6.13 dB when simulated at 27 C and referred to 290 K.
      - test definition
@@ -108,9 +112,9 @@ First round
      - budget
      - M1 of 80 fingers, MB one finger.
      - power bench and its mismatch row.
-     - Met. The ratio is exactly 80 in geometry. The core draws 7.2 mA at tt (see
-       the design notes), and power is 8.74 mW at tt and at most 9.22 mW over ten
-       seeds.
+     - Met. With 10 um fingers in M1, MB is one 2.3 um RF finger and the core
+       draws 8.44 mA at tt. Power is 10.26 mW at tt and at most 11.14 mW over
+       ten seeds in the sign-off run.
 
 Second round
 ------------
@@ -135,3 +139,88 @@ Second round
        a run whose bias is up at t = 0, which must fail.
      - Fixed. The case held for the plan: the first deck started with VB and G
        at 0.69 V.
+   * - V1
+     - M1 and M2 on the plain MOS model, with no gate resistance or substrate
+       network; on the RF model the first sizes missed S11 and S21.
+     - blocks s11, risks s21, nf, s12
+     - M1 and the three cascode groups on the kit's RF MOS, in the PCells the
+       layout draws (four of four 10 um fingers each), match re-tuned on the
+       extracted core.
+     - every row at every corner on the extracted core; the extracted netlist
+       counted for rfmode=1 devices.
+     - Met. The sign-off run holds every row (S21 13.21 dB, S11 -9.78 dB, NF
+       2.58 dB, S12 -44.6 dB at worst). The extracted netlist has 45 rfmode=1
+       devices, 16 on G.
+   * - V2
+     - The output L-section sat at 5.75 GHz with a high Q (S22 -3.2 dB at
+       5.0 GHz).
+     - not a row; fails the purpose
+     - Rd across Ld, section re-centred (see W5).
+     - sparam prints S22 at 5.0, 5.5 and 6.0 GHz in both modes.
+     - Run. S22 is -12.9 to -30.8 dB at 5.5 GHz and -7.3 dB at the worst band
+       edge (``signoff sim ... sparam`` at each corner, extracted).
+   * - V3
+     - A second netlisting in an empty HOME lost the project's symbols.
+     - breaks a second build
+     - xschem runs with a HOME of its own under build/, and the project rc
+       sets PWD when it is missing.
+     - ``.ci/run`` netlists twice in one empty HOME and fails on a missing
+       symbol.
+     - Fixed. The reported case did not repeat here, but a bare environment
+       lost the symbols on the first run; both pass now (design notes).
+   * - V4
+     - PRE ended before the gate was ready at ss_cold, and the stretch wake
+       had 1.8 ns to spare before extraction.
+     - risks the stretch row
+     - a stronger precharge if the extracted wake passes 50 ns.
+     - ``make oneshot`` and the wakeup bench at every corner, extracted.
+     - Open. PRE now ends after the gate is ready at every corner, but the
+       extracted wake is 52.6 ns at ss_cold; the stronger precharge is not
+       built and is on the pending list.
+   * - W1
+     - The finger-by-finger view that sign-off simulates reads worse than the
+       PCell schematic.
+     - blocks s11 and s21
+     - core drawn early and tuned on the extracted view; schematic kept as a
+       second view.
+     - every row on the extracted core; the same rows with ``--schematic``.
+     - Met on the extracted core. On the schematic view S11 reads up to 3.2 dB
+       worse at tt and -7.09 dB at ff_hot, recorded in the design notes.
+   * - W2
+     - A D-to-G coupling of 1 fF moves S12 by about 10 dB.
+     - blocks s12 unless shielded
+     - D at the top edge, G at the bottom, X and VSS between.
+     - extracted D-to-G coupling; S12 at every corner.
+     - Met. The extracted coupling is 0.001 fF and S12 is -44.6 dB at worst.
+   * - W3
+     - A route inductance in series with a cascode gate's RF ground gives
+       negative conductance into D, unseen by a capacitance-only extraction.
+     - risks the K row on silicon
+     - each gate capacitor against its own group; S strap counted.
+     - ``make route-inductance``, outside CI.
+     - Run, margin thin. K holds with 20 pH (1.47 at ss_cold) and falls below
+       1 at 50 pH; the drawn routes are estimated at 5 to 15 pH. A damping
+       resistor is not built and is on the pending list.
+   * - W4
+     - The NF split had no line for the RF model's gate and substrate
+       resistance, the third cascode group or the output resistor.
+     - wastes margin
+     - split rebuilt from the RF model's run.
+     - the noise bench prints the shares of Lg, Lf, Rd, Riso, M1, M2A, M2B and
+       M2C, picking the core's devices by their nets.
+     - Run. At tt, 6.0 GHz: Lg 0.20, M1 0.21, Lf 0.05, M2B 0.03, Riso 0.02,
+       Rd 0.014, M2A 0.011 (``make tt``).
+   * - W5
+     - No pair of Ld and Cout holds -10 dB at the centre and better than
+       -6 dB at the edges.
+     - wastes effort
+     - rppd across Ld.
+     - as V2.
+     - Met with Rd of 750 Ohm; see V2.
+   * - W6
+     - A +-15 % budget on the core current over ten seeds is exceeded with
+       probability 0.47.
+     - budget
+     - budget +-24 %.
+     - power_mismatch row.
+     - Met. Power spreads -4 % to +9 % around 10.26 mW over ten seeds.

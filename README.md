@@ -4,27 +4,32 @@ gracewake_lna is a 5.5 GHz low-noise amplifier IP for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
 from 5 to 6 GHz and returns from power-down in well under 200 ns, so the
 receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
-85 C on sg13_lv devices, with no trim.
+85 C on sg13_lv devices, with no trim. A low-gain mode, selected by the LG pin,
+lowers the gain by about 12 dB for strong signals.
 
-The core is an inductively degenerated cascode. A series Lf-Cf branch from the
-input gate to the cascode node cancels the gate-drain capacitance of the input
-device, which sets the reverse isolation and keeps the stage stable. A mirror
-biases the gate through an 11 kOhm rhigh resistor, and a self-timed one-shot
-bypasses that resistor for about 40 ns after enable rises, so the gate slews to
-its bias at once instead of settling through the resistor.
+The core is an inductively degenerated cascode on the kit's RF MOS. A series
+Lf-Cf branch from the input gate to the cascode node cancels the gate-drain
+capacitance of the input device, which sets the reverse isolation and keeps the
+stage stable. A mirror biases the gate through an 11 kOhm rhigh resistor, and a
+self-timed one-shot bypasses that resistor for about 40 ns after enable rises,
+so the gate slews to its bias at once instead of settling through the resistor.
+The cascode is split in three groups: in low gain three quarters of M1's signal
+current is steered to VDD instead of the load, while M1, its bias and the input
+match stay as they are.
 
 ```
-            VDD ──────────────┬──────────────────────┐
-                              Ld (coil)              │
-  RFIN ─┤├─ Lg ──┬── G ┌──────┴───────── lna_core ───┼────────────┐
-       Cblk      │     │   D ── M2 (gate CG, Ccg)    │            │
-                 Lf    │        │ X                  │ D ──┤├── RFOUT
-                 │     │   Cf ──┤                    │    Cout
-                 NF ───┤        M1 (gate G, Cex G-S) │
-                       │        │ S ── Ls ── VSS     │
+            VDD ──────────────┬──────────────────────────┐
+                              Ld ‖ Rd                    │
+  RFIN ─┤├─ Lg ──┬── G ┌──────┴─────────── lna_core ─────┼────────────┐
+       Cblk      │     │   D ── M2A (CGA), M2B (CGB)      │            │
+                 Lf    │        │ X   M2C (CGC) → VDD     │ D ──┤├── RFOUT
+                 │     │   Cf ──┤                        │    Cout
+                 NF ───┤        M1 (gate G, Cex G-S)     │
+                       │        │ S ── Ls ── VSS         │
   IREF ────────────────┤ lna_bias: MB, Riso, bypass gate, pull-downs
   EN ──────────────────┤ lna_oneshot: EN → ENB, PRE
-                       └─────────────────────────────┘
+  LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
+                       └─────────────────────────────────┘
 ```
 
 ## Ports
@@ -34,42 +39,59 @@ its bias at once instead of settling through the resistor.
 | RFIN | in | 50 ohm RF input, DC-blocked by Cblk |
 | RFOUT | out | 50 ohm RF output, DC-blocked by Cout |
 | EN | in | enable, CMOS level, active high; low is power-down |
+| LG | in | gain select, CMOS level; high selects the low-gain mode, ignored in power-down |
 | IREF | in | 100 uA reference current sunk by the IP, pulled to VSS in power-down |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
-## Results at the typical corner
+LG may change while the IP is enabled. The gain settles within 1 dB of the new
+mode in about 2 ns, and the input match and stability hold in both modes.
 
-tt, 1.2 V, 27 C, from the schematic (the xschem netlist of lna_core with
-estimated wire loads, the four Q = 10 coils and the DC blocks). Every figure
-comes from `make tt`, which runs each bench once with `signoff sim` at tt on
-nominal devices. The five-corner figures are in the sign-off table that
-`signoff run` writes to build/signoff/gracewake_lna/spec/table.md.
+![lna_core as drawn](doc/lna_core_layout.png)
 
-| Figure | Value at tt | Limit | Run |
-|---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 17.64 dB | at least 12 dB | make tt, wakeup bench, schematic |
-| Least S21, 5.0 to 6.0 GHz | 15.45 dB | at least 12 dB | make tt, sparam bench, schematic |
-| S21 at 5.5 GHz | 17.61 dB | | make tt, sparam bench, schematic |
-| Largest NF, 5.0 to 6.0 GHz | 1.98 dB | at most 4.0 dB | make tt, noise bench, schematic |
-| Largest S11, 5.0 to 6.0 GHz | -11.42 dB | at most -8 dB | make tt, sparam bench, schematic |
-| S12 at 5.5 GHz | -53.24 dB | at most -40 dB | make tt, sparam bench, schematic |
-| Largest S22, 5.0 to 6.0 GHz | -3.21 dB | | make tt, sparam bench, schematic |
-| Least Rollett K, 0.1 to 30 GHz | 1.92 | above 1 | make tt, sparam bench, schematic |
-| Largest \|delta\|, 0.1 to 30 GHz | 0.996 | below 1 | make tt, sparam bench, schematic |
-| Wake-up, enable to gain within 1 dB (worse of two wakes) | 39.7 ns | at most 200 ns (stretch 50 ns) | make tt, wakeup bench, schematic |
-| Active power, mirror branch included | 8.74 mW | at most 13 mW | make tt, power bench, schematic |
-| Core current | 7.18 mA | | make tt, power bench, schematic |
-| Power-down supply current | 0.003 uA | at most 2 uA at ff_hot | make tt, pdown bench, schematic |
-| Gain after a supply ramp of 10 ns and of 10 us | 17.63 dB | at least 12 dB | make tt, startup bench, schematic |
-| Precharge pulse, gate ready time | 39.9 ns, 37.8 ns | | make tt, oneshot bench, schematic |
+The drawn core (142 x 82 um, rendered from the GDS by `make layout-png`). The
+bias, mode and one-shot column is on the left, the RF rows with the cascode gate
+capacitors on the right. G leaves at the bottom edge and D at the top.
 
-The power-down row is judged at ff_hot, where the sign-off run reads 0.19 uA.
-Over the five corners the sign-off run (`make ci`, schematic) gives at worst 14.28 dB of S21
-(ff_hot), 2.61 dB of NF (ss_hot), -9.25 dB of S11 (ff_hot), -50.3 dB of S12
-(ss_cold), K of 1.59 (ff_hot) and a 48.2 ns wake (ss_hot).
+## Results
 
-The Verilog-A model is not written yet, so no figure here comes from a model,
-and lna_core is not drawn yet, so none comes from an extracted layout.
+Every row is judged on the extracted core: Magic's capacitance extraction of
+lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
+and the DC blocks around it. The worst-corner figures come from the sign-off run
+(`make signoff`, which runs `signoff run signoff/gracewake_lna.toml`), whose
+table is build/signoff/gracewake_lna/spec/table.md. Figures at tt alone come
+from `make tt`, which runs each bench once with `signoff sim` at tt. No figure
+here comes from a model, since the Verilog-A model is not written yet.
+
+| Figure | Worst corner | At tt | Limit | Run, view |
+|---|---|---|---|---|
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.78 dB (ss_hot) | 16.22 dB | at least 12 dB | sign-off, wakeup, extracted |
+| Least S21, 5.0 to 6.0 GHz | 13.21 dB (ss_hot) | 14.85 dB | at least 12 dB | sign-off, sparam, extracted |
+| Least S21 over ten mismatch seeds | 14.75 dB | | at least 12 dB | sign-off, sparam, extracted |
+| Largest NF, 5.0 to 6.0 GHz | 2.58 dB (ss_hot) | 1.98 dB | at most 4.0 dB | sign-off, noise, extracted |
+| Largest S11, 5.0 to 6.0 GHz, worse mode | -9.78 dB (ff_hot) | -11.20 dB | at most -8 dB | sign-off, sparam, extracted |
+| S12 at 5.5 GHz | -44.64 dB (ff_hot) | -45.11 dB | at most -40 dB | sign-off, sparam, extracted |
+| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.24 (ss_cold) | 2.67 | above 1 | sign-off, sparam, extracted |
+| Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
+| Wake-up, enable to gain within 1 dB (worse of two wakes) | 52.6 ns (ss_cold) | 42.8 ns | at most 200 ns (stretch 50 ns, missed) | sign-off, wakeup, extracted |
+| Power-down supply current, worse mode | 0.35 uA (ff_hot) | 0.005 uA | at most 2 uA | sign-off, pdown, extracted |
+| Active power, mirror branch included, worse mode | | 10.26 mW | at most 13 mW | sign-off, power, extracted |
+| Active power over ten mismatch seeds | 11.14 mW | | at most 13 mW | sign-off, power, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | | 16.22 / 16.32 dB | at least 12 dB | make tt, startup, extracted |
+| S22 at 5.5 GHz, high gain | -12.9 dB (ss_hot) | -19.1 dB | | make tt and `signoff sim sparam` at each corner, extracted |
+| S22 at the band edges, high gain | -7.3 dB (ss_cold, 6.0 GHz) | -9.0 dB | | as above |
+| Low-gain step at 5.5 GHz | 12.00 to 12.22 dB | 12.12 dB | our own goal, 10 to 14 dB | as above |
+| Largest S11 in low gain | -9.78 dB (ff_hot) | -11.20 dB | our own goal, at most -8 dB | as above |
+| Least K in low gain | 16.6 (ff_cold) | 17.7 | our own goal, above 1 | as above |
+| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.5 dB (ff_hot) | -10.2 dB | | as above |
+| NF in low gain, largest over the band | | 5.67 dB | | make tt, noise, extracted |
+| Gain in high and low gain, mode change | | 16.22 and 4.13 dB | | make tt, mode, extracted |
+| Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | make tt, mode, extracted |
+| Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | make oneshot, extracted |
+
+The core draws 8.44 mA at tt, and the mirror branch 0.10 mA. The 50 ns stretch
+row for the wake-up is missed at the slow corners by 2.6 ns. The schematic with
+the kit's RF PCells reads the same rows differently, S11 up to 3.2 dB worse at
+5.0 GHz; the design notes keep that second view at every corner.
 
 ## Using it
 
@@ -83,13 +105,19 @@ runs, through `.ci/run`):
     make ci
 
 Design runs outside sign-off are `make lf-sweep` (the neutralisation coil at
-tt) and `make crossings` (slow devices against fast passives and the reverse).
-Their results are kept in doc/design_notes.rst.
+tt, on the schematic), `make crossings` (slow devices against fast passives and
+the reverse, on the extracted core, both gain modes) and `make route-inductance`
+(K with estimated route inductances at the cascode gates) and `make oneshot`
+(the precharge pulse against the gate's ready time at every corner). Their results are
+kept in doc/design_notes.rst. `make gds` draws the core, `make extract` writes
+its extracted netlist and `make kit-rules` measures LU.b and the wide-metal
+spacing rules on it with our own script.
 
 `make ci` builds the netlists from the schematics, makes a Python environment
-in `.venv` (numpy, scipy and scikit-rf from PyPI), runs the pytest suite, runs
-the one-shot bench at every corner, prints the open items in `signoff/pending`
-and then runs `signoff run signoff/gracewake_lna.toml`.
+in `.venv` (numpy, scipy, scikit-rf and klayout from PyPI), runs the pytest
+suite, draws the core and measures our two kit rules on it, prints the open items in `signoff/pending` and then runs
+`signoff run` on signoff/gracewake_lna.toml (every locked row, on the extracted
+core) and on signoff/lna_core.toml (DRC, LVS and the drawn core's own row).
 
 ## Sign-off
 
@@ -97,17 +125,19 @@ The project needs the `signoff` command, which judges the benches against the
 specification's limits at every corner and mismatch sample. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failing item is on the pending list in `signoff/pending`. The tools used
-besides it are ngspice 45, xschem and the IHP SG13G2 kit under `$PDK_ROOT`.
+besides it are ngspice 45, xschem, Magic, netgen, KLayout with its Python
+module and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
-| xschem/ | lna_cascode, lna_bias and lna_oneshot leaves and the lna_core schematic |
+| xschem/ | lna_cascode, lna_bias, lna_mode and lna_oneshot leaves and the lna_core schematic |
+| layout/ | the Magic script that draws lna_core, its GDS fix-up and the picture generator |
 | netlist/ | the coil model and the hand-written top level |
 | benches/ | one ngspice deck for each bench |
 | python/gracewake/ | measurement code: S-parameters, K, noise figure, wake-up and start-up |
 | tests/ | pytest suite, its decks in tests/cases and the deliberate test bugs in tests/faults |
-| scripts/ | design runs outside sign-off: the Lf sweep, the crossings and the runner for patched copies |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | design notes and the design review table |
+| scripts/ | our kit-rule script, and design runs outside sign-off: the Lf sweep, the crossings, the route inductances and the runner for patched copies |
+| signoff/ | the two sign-off configurations, the locked limits and the pending list |
+| doc/ | design notes, the design review table and the layout picture |
