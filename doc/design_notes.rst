@@ -416,3 +416,27 @@ a resistor in series with each gate capacitor showed the fix: 10 Ohm kept K at
 1.48 (tt) and 1.19 (ff_cold) with 0.1 nH, but only 0.90 at ss_cold, and 20 Ohm
 kept it above 1 with 0.3 nH at tt and ff_cold. The damping resistor is not
 built yet and stands on the pending list.
+
+Our kit-rule script on the drawn core
+-------------------------------------
+
+``make kit-rules`` runs ``scripts/kit_rules.py`` on build/gds/lna_core.gds. It
+reads the layer numbers from the kit's layer properties and measures LU.b (the
+largest distance of any N+ point outside an NWell from a substrate tie) and the
+wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR. On the drawn core
+the largest LU.b distance is 3.58 um against 20 um, and no wide-metal space is
+violated. Writing it showed two gaps in the kit's own deck, which we only
+record: its wide-metal checks do not flag two wide lines facing each other
+(two 1 um Metal2 lines 0.22 um apart passed), and its LU.b check flags an N+
+shape only when the whole shape misses the tie area (a stripe reaching 39 um
+from a tie passed). Our script catches both.
+
+Crossings on the extracted core
+-------------------------------
+
+``make crossings`` now runs the one-shot, the S-parameters in both modes, the
+wake-up and the mode change on the extracted core at the four crossings of
+slow devices with best-case passives and the reverse. It was not run in this
+cut: one extracted one-shot run at ss_cold alone took over 15 minutes, and the
+session ran out of time. The crossings on record are still the first
+schematic's, and the open run is on the pending list.
