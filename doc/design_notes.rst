@@ -440,3 +440,15 @@ slow devices with best-case passives and the reverse. It was not run in this
 cut: one extracted one-shot run at ss_cold alone took over 15 minutes, and the
 session ran out of time. The crossings on record are still the first
 schematic's, and the open run is on the pending list.
+
+Start-up at the cold corners
+----------------------------
+
+In the clean-clone CI run the 10 us ramp of the startup bench did not finish
+within the bench's 30 minutes at ss_cold and ff_cold, while it took about
+9 minutes at tt. The runs that finished read 14.79 to 17.04 dB after the 10 ns
+ramp at every corner and 14.87 to 16.32 dB after the 10 us ramp at tt, ss_hot
+and ff_hot. The cost is the tone window after the long ramp, where the
+truncation error sets picosecond steps on the NQS devices, and we have not found
+a way to change the maximum step in the middle of one ngspice transient. The
+row stays on the pending list until the long ramp runs within its time.

@@ -100,7 +100,8 @@ First round
      - startup at tt for both ramps, ngspice's rusage in the bench log.
      - Run. On the extracted core the NQS RF devices made the 10 us ramp the
        longest run of CI (8 min 43 s for both ramps at tt); the 10 ns ramp now
-       runs on 10 ps steps, and the bench has 30 minutes (design notes).
+       runs on 10 ps steps. The 10 us ramp still times out at 30 minutes at the
+       cold corners, and the row is on the pending list (design notes).
    * - R9
      - The 6 dB pad reads 6.13 dB when simulated at 27 C and referred to 290 K.
      - test definition
