@@ -14,6 +14,6 @@ xlf G NF coil l=17.0n
 
 * output L-section; Rd lowers the drain Q so S22 holds across the band
 xld VDD D coil l=2.28n
-xrd VDD D VSS rppd w=1e-6 l=2.63e-6 m=1 b=0
+xrd VDD D VSS rppd w=1e-6 l=2.63e-6 b=0
 xcout D RFOUT cap_cmim w=13.4e-6 l=13.4e-6
 .ends gracewake_lna
