@@ -2,10 +2,12 @@
 .include netlist/gracewake_lna.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
-* 0.3 dB low at 10 ps steps. A short ramp runs on 10 ps steps throughout, with
-* reltol loosened so that the maximum step sets them (as in the wake-up deck). A
-* 10 us ramp cannot afford 10 ps steps, so there the truncation error alone sets
-* the steps, and trtol = 2 keeps them within a tenth of a cycle under the tone.
+* 0.3 dB low at 10 ps steps. reltol is loosened so that the step limits below,
+* not the truncation error of the NQS devices, set the steps under the tone (as
+* in the wake-up deck; the gain moves by under 0.1 dB). A short ramp runs on
+* 10 ps steps throughout. A 10 us ramp cannot afford 10 ps steps, so it runs on
+* steps up to 1 ns, and the pacing capacitor below holds the steps under the tone
+* to about 10 ps.
 .option method=trap
 
 .param tramp = {ramp_us*1u}
@@ -32,6 +34,13 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
+* Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from the tone's
+* start. Its truncation error keeps every step under the tone below about 10 ps
+* (a tenth of a tone cycle is 18 ps) without breakpoints, which would drop the
+* integration to first order at each one. It has no node in common with the LNA.
+vpace pace 0 sin(0 1 17g {tramp})
+cpace pace 0 1p
+
 * stop time and ramp for the control block, where braces are not expanded
 .csparam tstop = {tstop}
 .csparam ramp = {ramp_us}
@@ -40,11 +49,10 @@ xdut rfin rfout en lg iref vdd 0 gracewake_lna
 set wr_vecnames
 set wr_singlescale
 
+option reltol=1e-3
 if ramp < 1
-  option reltol=1e-3
   let tmax = 10p
 else
-  option trtol=2
   let tmax = 1n
 end
 tran 1n $&tstop 0 $&tmax
