@@ -31,6 +31,9 @@ set riso_l 3.61
 set rd_w 0.5
 set rd_l 192.0
 set rd_segments 8
+# Damping resistors in series with the cascode gates' RF grounds: one 20 ohm rppd bar each
+set rg_w 10.0
+set rg_l 0.5
 
 # Small MOS: name type total_width length fingers drain gate source
 set oneshot_pmos {
@@ -58,19 +61,19 @@ set bias_nmos {
 }
 set mode_pmos {
     {Mlgp pmos 2.0 0.13 1 LGB LG VDD}
-    {Mpa pmos 20.0 0.13 8 CGA ENB VDD}
+    {Mpa pmos 20.0 0.13 8 CAPA ENB VDD}
     {Mpb1 pmos 20.0 0.13 8 NB ENB VDD}
-    {Mpb2 pmos 20.0 0.13 8 CGB LG NB}
+    {Mpb2 pmos 20.0 0.13 8 CAPB LG NB}
     {Mpc1 pmos 20.0 0.13 8 NC ENB VDD}
-    {Mpc2 pmos 20.0 0.13 8 CGC LGB NC}
+    {Mpc2 pmos 20.0 0.13 8 CAPC LGB NC}
 }
 set mode_nmos {
     {Mlgn nmos 1.0 0.13 1 LGB LG VSS}
-    {Mna nmos 2.0 0.13 1 CGA ENB VSS}
-    {Mnb1 nmos 2.0 0.13 1 CGB ENB VSS}
-    {Mnb2 nmos 2.0 0.13 1 CGB LG VSS}
-    {Mnc1 nmos 2.0 0.13 1 CGC ENB VSS}
-    {Mnc2 nmos 2.0 0.13 1 CGC LGB VSS}
+    {Mna nmos 2.0 0.13 1 CAPA ENB VSS}
+    {Mnb1 nmos 2.0 0.13 1 CAPB ENB VSS}
+    {Mnb2 nmos 2.0 0.13 1 CAPB LG VSS}
+    {Mnc1 nmos 2.0 0.13 1 CAPC ENB VSS}
+    {Mnc2 nmos 2.0 0.13 1 CAPC LGB VSS}
 }
 
 # Drawing helpers
@@ -110,6 +113,28 @@ proc place {name device params x y} {
     magic::gencell sg13g2::$device $name {*}$params
     select clear
     return [instance list abutment $name]
+}
+
+# Places a PCell turned by 90 degrees with the lower left corner of its abutment box at x y
+proc place_turned {name device params x y} {
+    box values [snap $x]um [snap $y]um [snap $x]um [snap $y]um
+    magic::gencell sg13g2::$device $name {*}$params
+    select clear
+    select cell $name
+    rotate 90
+    lassign [instance list abutment $name] ax0 ay0
+    lassign [box values] bx0 by0
+    move to [snap [expr {$x - ($ax0 - $bx0)}]]um [snap [expr {$y - ($ay0 - $by0)}]]um
+    select clear
+    return [instance list abutment $name]
+}
+
+# Via1 along a resistor head of a turned bar (vertical) or an upright bar (horizontal), with
+# Metal2 over it, so that the head's whole length carries current
+proc head_vias {x0 y0 x1 y1} {
+    rect metal1 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
+    rect via1 $x0 $y0 $x1 $y1
+    rect metal2 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
 }
 
 proc rf_width {nf l} {
@@ -158,7 +183,7 @@ proc cap_cell {side} {
 # spine in the bus at the right of the column. Blocks reach the spines on Metal2 tracks
 # and Metal3 rails, and the RF side on Metal5, so nothing crosses on a shared layer.
 
-set spine_nets {VDD VB VSS G ENB PRE PREB DLY END CGC CGB CGA}
+set spine_nets {VDD VB VSS G ENB PRE PREB DLY END CAPC CAPB CAPA}
 set spine_reach [dict create]
 
 proc spine_x {net} {
@@ -398,7 +423,7 @@ proc mos_block {x0 y0 prail pdevices ndevices} {
 
 set port_tracks [dict create EN EN LG LG VB IREF]
 set bus_x0 31.0
-set stack_x0 [expr {[spine_x CGA] + 1.0}]
+set stack_x0 [expr {[spine_x CAPA] + 1.0}]
 set stack_x1 [expr {$stack_x0 + 1.0}]
 set column_x1 [expr {$stack_x1 + 0.5}]
 
@@ -413,7 +438,7 @@ set cf_cell [cap_cell $cf_side]
 set cd_cell [cap_cell $cd_side]
 
 set cgc_x0 [expr {$column_x1 + 1.0}]
-set a [expr {$cgc_x0 + $cg_cell + 3.5}]
+set a [expr {$cgc_x0 + $cg_cell + 6.5}]
 set cy1 [expr {1.0 + max($cf_cell, $cex_cell) + 2.91 + $h1 / 2.0}]
 set ring1_bottom [expr {$cy1 - $h1 / 2.0}]
 set cy2 [expr {$cy1 + $h1 / 2.0 + 0.9 + $h2 / 2.0}]
@@ -514,30 +539,69 @@ rect metal2 [expr {$cx2(0) - $bar2}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2
 rect metal2 [expr {$cx2(6) - $bar2}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$a + 7 * $w2 + 2.7}] $bottom2
 rect metal2 [expr {$cx2(3) - $bar2}] $top2 [expr {$cx2(5) + $bar2}] [expr {$ring2_top + 2.01}]
 set cgc_line [list [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cy2 - $h2 / 2.0 - 0.0}]]
-rect metal2 $stack_x0 [lindex $cgc_line 0] [expr {$cx2(0)}] [lindex $cgc_line 1]
 set cgb_line [list [expr {$ring2_top + 1.51}] [expr {$ring2_top + 2.01}]]
-rect metal2 $stack_x0 [lindex $cgb_line 0] [expr {$cx2(3)}] [lindex $cgb_line 1]
 
 # Gate caps, each against its own group
 set cgc_y1 [expr {$ring2_top + 0.15}]
 place xmode_Cgc cap_cmim [list w $cg_side l $cg_side] $cgc_x0 [expr {$cgc_y1 - $cg_cell}]
-set cgc_stack [list [expr {$a - 2.6}] [expr {$cy2 - $h2 / 2.0 - 0.55}] [expr {$a - 0.8}] [expr {$cy2 - $h2 / 2.0 + 0.35}]]
-rect metal2 [expr {$a - 2.8}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2(0)}] [expr {$cy2 - $h2 / 2.0 + 0.4}]
-stack {*}$cgc_stack 2 6
-rect metal6 [expr {$cgc_x0 + $cg_cell - 3.0}] [expr {$cy2 - $h2 / 2.0 - 0.95}] [expr {$a - 0.4}] [expr {$cy2 - $h2 / 2.0 + 0.75}]
+# Rgc, turned, in the gap between Cgc and the rows: the left head to Cgc, the right head to
+# the C strap. The driver line (CAPC) ends on the left head.
+set cgc_x1 [expr {$cgc_x0 + $cg_cell}]
+set box [place_turned xmode_Rgc rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$cgc_x1 + 2.6}] [expr {$cy2 - 9.21}]]
+lassign $box rgc_x0 rgc_y0 rgc_x1 rgc_y1
+set rgc_cap [expr {$rgc_x0 + 0.71}]
+set rgc_gate [expr {$rgc_x0 + 1.77}]
+head_vias [expr {$rgc_cap - 0.1}] [expr {$rgc_y0 + 0.7}] [expr {$rgc_cap + 0.1}] [expr {$rgc_y1 - 0.7}]
+head_vias [expr {$rgc_gate - 0.1}] [expr {$rgc_y0 + 0.7}] [expr {$rgc_gate + 0.1}] [expr {$rgc_y1 - 0.7}]
+rect metal2 $stack_x0 [lindex $cgc_line 0] [expr {$rgc_cap + 0.16}] [lindex $cgc_line 1]
+rect metal2 [expr {$rgc_gate - 0.16}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2(0)}] [expr {$cy2 - $h2 / 2.0 + 0.4}]
+stack [expr {$cgc_x1 + 1.0}] [expr {$cy2 - 4.21}] [expr {$cgc_x1 + 1.9}] [expr {$cy2 - 0.71}] 2 6
+rect metal2 [expr {$cgc_x1 + 0.94}] [expr {$cy2 - 4.27}] [expr {$rgc_cap + 0.16}] [expr {$cy2 - 0.65}]
+rect metal6 [expr {$cgc_x1 - 3.0}] [expr {$cy2 - 4.61}] [expr {$cgc_x1 + 2.3}] [expr {$cy2 - 0.31}]
+# ring to the rows' guard ring
+rect metal1 [expr {$rgc_x1 - 0.08}] [expr {$cy2 - 2.91}] [expr {$a + 0.08}] [expr {$cy2 - 2.31}]
 
 set cga_x0 [expr {$row2_x1 + 3.4}]
 set cga_y0 [expr {$cy2 - 3.0}]
 place xmode_Cga cap_cmim [list w $cg_side l $cg_side] $cga_x0 $cga_y0
-set cga_stack [list [expr {$row2_x1 + 0.8}] [expr {$cy2 - $h2 / 2.0 - 0.55}] [expr {$row2_x1 + 2.5}] [expr {$cy2 - $h2 / 2.0 + 0.35}]]
-stack {*}$cga_stack 2 6
-rect metal6 [expr {$row2_x1 + 0.4}] [expr {$cy2 - $h2 / 2.0 - 0.95}] [expr {$cga_x0 + 3.0}] [expr {$cga_y0 + 3.0}]
+# Rga, turned, right of the cascode row under the VSS pad: the left head on the A strap,
+# the right head up to Cga, which the driver line (CAPA) reaches over the top
+set box [place_turned xmode_Rga rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$row2_x1 + 1.5}] [expr {$cy2 - 14.71}]]
+lassign $box rga_x0 rga_y0 rga_x1 rga_y1
+set rga_gate [expr {$rga_x0 + 0.71}]
+set rga_cap [expr {$rga_x0 + 1.77}]
+head_vias [expr {$rga_gate - 0.1}] [expr {$rga_y0 + 0.7}] [expr {$rga_gate + 0.1}] [expr {$rga_y1 - 0.7}]
+head_vias [expr {$rga_cap - 0.1}] [expr {$rga_y0 + 0.7}] [expr {$rga_cap + 0.1}] [expr {$rga_y1 - 0.7}]
+stack [expr {$row2_x1 + 4.6}] [expr {$cy2 - 13.21}] [expr {$row2_x1 + 5.5}] [expr {$cy2 - 10.21}] 2 6
+rect metal2 [expr {$rga_cap - 0.16}] [expr {$cy2 - 13.27}] [expr {$row2_x1 + 4.54}] [expr {$cy2 - 10.15}]
+rect metal6 [expr {$row2_x1 + 4.2}] [expr {$cy2 - 13.61}] [expr {$cga_x0 + 3.0}] [expr {$cga_y0 + 3.0}]
+# ring to the VSS pad above
+rect metal1 [expr {$rga_x0 - 0.08}] [expr {$rga_y1 - 0.1}] [expr {$row2_x1 + 2.6}] [expr {$cy2 - 2.3}]
 
-set cgb_y0 [expr {$ring2_top + 2.31}]
+set cgb_y0 [expr {$ring2_top + 5.81}]
 set cgb_x1 [expr {$split_x + 3 * $w2 - 0.3}]
 place xmode_Cgb cap_cmim [list w $cg_side l $cg_side] [expr {$cgb_x1 - $cg_cell}] $cgb_y0
-stack [expr {$cx2(4) - 1.0}] [expr {$ring2_top + 0.41}] [expr {$cx2(4) + 1.0}] [expr {$ring2_top + 1.36}] 2 6
-rect metal6 [expr {$cx2(4) - 1.4}] [expr {$ring2_top + 0.01}] [expr {$cx2(4) + 1.4}] [expr {$cgb_y0 + 3.0}]
+# Rgb, upright, between the B strap and the raised Cgb: the lower head on the strap, the
+# upper head up to Cgb and to the driver line (CAPB), which climbs on Metal3 before the strap
+set box [place xmode_Rgb rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$cx2(4) - 5.56}] [expr {$ring2_top + 2.6}]]
+lassign $box rgb_x0 rgb_y0 rgb_x1 rgb_y1
+set rgb_gate [expr {$rgb_y0 + 0.71}]
+set rgb_cap [expr {$rgb_y0 + 1.77}]
+head_vias [expr {$rgb_x0 + 0.7}] [expr {$rgb_gate - 0.1}] [expr {$rgb_x1 - 0.7}] [expr {$rgb_gate + 0.1}]
+head_vias [expr {$rgb_x0 + 0.7}] [expr {$rgb_cap - 0.1}] [expr {$rgb_x1 - 0.7}] [expr {$rgb_cap + 0.1}]
+rect metal2 [expr {$cx2(4) - 3.0}] [expr {$ring2_top + 1.5}] [expr {$cx2(4) + 3.0}] [expr {$rgb_gate + 0.16}]
+stack [expr {$cx2(4) - 4.0}] [expr {$rgb_cap}] [expr {$cx2(4) + 4.0}] [expr {$rgb_cap + 0.9}] 2 6
+rect metal6 [expr {$cx2(4) - 4.4}] [expr {$rgb_cap - 0.4}] [expr {$cx2(4) + 4.4}] [expr {$cgb_y0 + 3.0}]
+# ring to the bottom-plate link at cx2(2)
+rect metal1 [expr {$rgb_x0 - 0.8}] [expr {$rgb_y0 + 0.2}] [expr {$rgb_x0 + 0.08}] [expr {$rgb_y0 + 1.1}]
+stack [expr {$rgb_x0 - 0.7}] [expr {$rgb_y0 + 0.3}] [expr {$rgb_x0 - 0.25}] [expr {$rgb_y0 + 1.0}] 1 5
+rect metal5 [expr {$cx2(2)}] [expr {$rgb_y0 + 0.24}] [expr {$rgb_x0 - 0.19}] [expr {$rgb_y0 + 1.06}]
+# driver line: Metal2 stops short of the strap, Metal3 climbs to the upper head's stack
+set cgb_jog [expr {$rgb_x0 - 1.6}]
+rect metal2 $stack_x0 [lindex $cgb_line 0] [expr {$cgb_jog + 0.16}] [lindex $cgb_line 1]
+rect via2 [expr {$cgb_jog - 0.1}] [expr {[lindex $cgb_line 0] + 0.15}] [expr {$cgb_jog + 0.1}] [expr {[lindex $cgb_line 1] - 0.15}]
+rect metal3 [expr {$cgb_jog - 0.16}] [expr {[lindex $cgb_line 0] + 0.09}] [expr {$cgb_jog + 0.16}] [expr {$rgb_cap + 0.96}]
+rect metal3 [expr {$cgb_jog - 0.16}] [expr {$rgb_cap + 0.3}] [expr {$cx2(4) - 3.9}] [expr {$rgb_cap + 0.96}]
 
 # Cap bottom plates to the guard rings
 foreach i {0 2} {
@@ -664,7 +728,7 @@ puts "column top $top"
 
 foreach {net layer range} [list \
         G 2 $g_line VSS 2 [list [expr {$cy1 - 0.4}] [expr {$cy1 + 0.4}]] VB 3 $vb_line \
-        CGC 2 $cgc_line VDD 3 $vdd_line CGB 2 $cgb_line END 2 $end_line DLY 3 $dly_line \
+        CAPC 2 $cgc_line VDD 3 $vdd_line CAPB 2 $cgb_line END 2 $end_line DLY 3 $dly_line \
         VB 2 $riso_vb_line G 3 $riso_g_line] {
     lassign $range y0 y1
     stack [expr {$stack_x0 + 0.1}] [expr {$y0 + 0.06}] [expr {$stack_x1 - 0.1}] [expr {$y1 - 0.06}] $layer 5
@@ -677,10 +741,10 @@ pin VSS metal5 0 [lindex $vss_line 0] 0.4 [lindex $vss_line 1]
 rect metal5 0 [lindex $vdd_line 0] $stack_x1 [lindex $vdd_line 1]
 pin VDD metal5 0 [lindex $vdd_line 0] 0.4 [lindex $vdd_line 1]
 
-# CGA over the top to Cga
-set xs [spine_x CGA]
+# CAPA over the top to Cga
+set xs [spine_x CAPA]
 set yc [expr {([lindex $cga_line 0] + [lindex $cga_line 1]) / 2.0}]
-spine_touch CGA $yc
+spine_touch CAPA $yc
 stack [expr {$xs - 0.2}] [expr {$yc - 0.4}] [expr {$xs + 0.6}] [expr {$yc + 0.4}] 4 6
 rect metal6 [expr {$xs - 0.6}] [lindex $cga_line 0] [expr {$cga_x0 + 3.0}] [lindex $cga_line 1]
 rect metal6 [expr {$cga_x0 + 1.0}] [expr {$cga_y0 + $cg_cell - 3.0}] [expr {$cga_x0 + 3.0}] [lindex $cga_line 1]

@@ -12,8 +12,10 @@ xls S VSS coil l=0.212n
 * neutralisation coil, Cf is in the core
 xlf G NF coil l=17.0n
 
-* output L-section; Rd lowers the drain Q so S22 holds across the band
-xld VDD D coil l=2.28n
+* output L-section; Rd lowers the drain Q so S22 holds across the band. Ld and Cout
+* (0.30 pF) set the match's centre, placed so that the slow corners (centre low) and the
+* fast corners (centre high) reach the same S22 at the band edges
+xld VDD D coil l=2.20n
 xrd VDD D VSS rppd w=1e-6 l=2.63e-6 b=0
-xcout D RFOUT cap_cmim w=13.4e-6 l=13.4e-6
+xcout D RFOUT cap_cmim w=13.6e-6 l=13.6e-6
 .ends gracewake_lna

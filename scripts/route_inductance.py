@@ -21,17 +21,24 @@ CASES = {
     "gate 50 pH": (50e-12, 35e-12),
     "gate 0.1 nH": (0.1e-9, 35e-12),
     "gate 0.3 nH": (0.3e-9, 35e-12),
+    "gate 0.5 nH": (0.5e-9, 35e-12),
 }
 
 
-def core_with_routes(gate_l: float) -> str:
+def core_with_routes(route_l: float) -> str:
+    """The extracted core with route_l in series with each cascode gate's RF ground capacitor.
+
+    The capacitor sits between its driver node (xmode_capa, b, c) and VSS, and the damping
+    resistor joins that node to the gates, so the inductance is in the same series loop
+    wherever it is put.
+    """
     text = EXTRACTED.read_text()
-    for gate in ("cga", "cgb", "cgc"):
-        pattern = rf"^(X\S+) {gate} VSS cap_cmim"
+    for node in ("xmode_capa", "xmode_capb", "xmode_capc"):
+        pattern = rf"^(X\S+) {node} VSS cap_cmim"
         if not re.search(pattern, text, re.M | re.I):
-            raise RuntimeError(f"no RF ground cap on {gate} in {EXTRACTED}")
-        text = re.sub(pattern, rf"\1 {gate}_cap VSS cap_cmim", text, flags=re.M | re.I)
-        text = text.replace(".ends", f"lroute_{gate} {gate} {gate}_cap {gate_l or 1e-15}\n.ends", 1)
+            raise RuntimeError(f"no RF ground cap on {node} in {EXTRACTED}")
+        text = re.sub(pattern, rf"\1 {node}_l VSS cap_cmim", text, flags=re.M | re.I)
+        text = text.replace(".ends", f"lroute_{node} {node} {node}_l {route_l or 1e-15}\n.ends", 1)
     return text
 
 
@@ -56,7 +63,7 @@ def main() -> int:
     with ThreadPoolExecutor(max_workers=6) as pool:
         results = list(pool.map(run, items))
     lines = [f"{corner:8s} {case:12s} k_min={f['k_min']:.3f} lg_k_min={f['lg_k_min']:.3f} "
-             f"s21_min_db={f['s21_min_db']:.2f} s22_max_db={f['s22_max_db']:.2f}"
+             f"s21_min_db={f['s21_min_db']:.2f} s11_max_db={f['s11_max_db']:.2f} s22_max_db={f['s22_max_db']:.2f}"
              for corner, case, f in results]
     report = "\n".join(lines)
     (OUT / "route_inductance.txt").write_text(report + "\n")
