@@ -226,33 +226,34 @@ The drawn core
 --------------
 
 ``layout/lna_core.tcl`` draws the core in Magic from the kit's device
-generators, 142 x 82 um. The bias, mode and one-shot devices sit in a column on
+generators, 145 x 86 um. The bias, mode and one-shot devices sit in a column on
 the left, each block an NMOS row on a hand-drawn substrate tie, a routing
 channel and a PMOS row under an n-tap. The RF rows are on the right: M1's four
 PCells in the lower row with MB and a dummy at the row's left end, and the
 cascode groups above them (C, B, A from the left) on a shared X strap. G leaves
 at the bottom edge and D at the top edge, with X, the guard rings and VSS
-between them. Cgc, Cgb and Cga sit against their groups' gate straps, and Cex
-and Cf under the G strap. The script keeps every size in one block at its top,
+between them. Cgc, Cgb and Cga sit against their groups' gate straps, each
+with its 20 Ohm damping resistor between strap and capacitor, and Cex and Cf
+under the G strap. The script keeps every size in one block at its top,
 and redrawing after a change of Cex and Cf took about 2 s.
 
-Extracted capacitance after the last tuning
+Extracted capacitance of the core with the damping resistors
 (``signoff extract signoff/lna_core.toml lna_core``), against the wire loads
 that the first schematic assumed:
 
 =====  ============  ==================  ==================
 Net    Estimate      Extracted, to VSS   Extracted, all wire
 =====  ============  ==================  ==================
-G      20 fF         43.6 fF             92.1 fF
-X      10 fF         7.8 fF              164.5 fF
+G      20 fF         43.8 fF             92.2 fF
+X      10 fF         7.6 fF              164.3 fF
 S      15 fF         5.6 fF              67.1 fF
-D      20 fF         10.1 fF             74.9 fF
+D      20 fF         10.3 fF             75.2 fF
 NF     10 fF         4.2 fF              6.6 fF
 =====  ============  ==================  ==================
 
 "All wire" adds the coupling to other nets. The largest couplings are S to X
-(52 fF), D to X (41 fF), G to X (21 fF, the X strap over M1's gate bars), D to
-CGB (17 fF) and G to S (8.6 fF). The coupling from D to G is 0.001 fF, well
+(52 fF), D to X (42 fF), G to X (21 fF, the X strap over M1's gate bars), D to
+CGB (16 fF) and G to S (8.6 fF). The coupling from D to G is 0.001 fF, well
 under the 0.3 fF that the floorplan aimed at. The extracted netlist has 16
 rfmode=1 devices on G, one for each finger of M1, and 45 in all.
 
@@ -329,11 +330,8 @@ million points). Loosening reltol alone let the steps under the tone grow to
 24 ps, which the envelope code refuses, and tightening trtol instead drove the
 median step below 0.3 ps. ngspice also ignores an ``option`` changed between a
 ``stop`` and a ``resume``, and the netlist's ``.if`` on the ramp parameter did
-not select the branch we expected. The deck now decides in its control block:
-the 10 ns ramp runs on 10 ps steps with reltol = 1e-3, and the 10 us ramp keeps
-reltol = 1e-4 with trtol = 2. The tone window is 250 ns instead of 400 ns. At tt
-the startup bench then took 8 min 43 s for both ramps, against more than 15 min
-for the 10 ns ramp alone before.
+not select the branch we expected. How the deck now paces its steps is under
+"Start-up steps after the long ramp" below.
 
 Failures met on the way
 -----------------------
@@ -411,11 +409,36 @@ The low-gain K stays above 6 in every case, and the least S21 moves by at most
 35 pH, where the plan expected 0.1 nH to be safe. The drawn routes are 2.8 um
 wide TopMetal1 links of about 5 um from each gate strap to its capacitor's
 corner, plus the gate strap along its group, which we estimate at 5 to 15 pH,
-so K holds on the drawing as estimated, with little margin. A scratch run with
-a resistor in series with each gate capacitor showed the fix: 10 Ohm kept K at
-1.48 (tt) and 1.19 (ff_cold) with 0.1 nH, but only 0.90 at ss_cold, and 20 Ohm
-kept it above 1 with 0.3 nH at tt and ff_cold. The damping resistor is not
-built yet and stands on the pending list.
+so K held on the drawing as estimated, but with little margin.
+
+Damping resistor. A scratch sweep with an ideal resistor in series with each
+gate capacitor of the extracted core (0.1 nH in the route) read K of 1.48, 0.89
+and 1.19 at tt, ss_cold and ff_cold with 10 Ohm, and 2.38, 1.88 and 2.01 with
+20 Ohm. 20 Ohm moved the least S21 by under 0.1 dB, the high-gain NF by
+0.03 dB (tt) and 0.04 dB (ss_hot), and S11 at ss_hot from -9.89 to -9.61 dB;
+40 Ohm cost S11 another 0.25 dB at ss_hot and ss_cold, and the low-gain NF rose
+by 0.45 dB with 20 Ohm. Each cascode gate now reaches its RF ground through a
+20 Ohm rppd (one bar 10 um wide and 0.5 um long, Rga, Rgb and Rgc in
+lna_mode), drawn beside its capacitor. The driver charges the capacitor, and
+the resistor joins it to the gate strap, so the drivers' routes are unchanged
+where they met a capacitor (A) and moved onto the capacitor's side where they
+met a strap (B and C). The core grew from 142 x 82 to 145 x 86 um. The same
+sweep on the redrawn core (``make route-inductance``, extracted):
+
+===============  =========  =========  =========
+Gate route       K, tt      K, ss_cold K, ff_cold
+===============  =========  =========  =========
+none             2.78       2.59       2.59
+20 pH            2.66       2.25       2.31
+50 pH            2.43       2.01       2.08
+0.1 nH           1.95       1.54       1.60
+0.3 nH           0.43       0.07       0.41
+0.5 nH           -0.12      -0.47      0.07
+===============  =========  =========  =========
+
+K now holds to between 0.1 and 0.3 nH, about ten times the estimated drawn
+routes. Across that sweep the least S21 moves by at most 0.35 dB, mostly from
+the 35 pH added to the S strap, and S11 stays under -9.9 dB.
 
 Our kit-rule script on the drawn core
 -------------------------------------
@@ -441,14 +464,24 @@ cut: one extracted one-shot run at ss_cold alone took over 15 minutes, and the
 session ran out of time. The crossings on record are still the first
 schematic's, and the open run is on the pending list.
 
-Start-up at the cold corners
-----------------------------
+Start-up steps after the long ramp
+----------------------------------
 
-In the clean-clone CI run the 10 us ramp of the startup bench did not finish
-within the bench's 30 minutes at ss_cold and ff_cold, while it took about
-9 minutes at tt. The runs that finished read 14.79 to 17.04 dB after the 10 ns
-ramp at every corner and 14.87 to 16.32 dB after the 10 us ramp at tt, ss_hot
-and ff_hot. The cost is the tone window after the long ramp, where the
-truncation error sets picosecond steps on the NQS devices, and we have not found
-a way to change the maximum step in the middle of one ngspice transient. The
-row stays on the pending list until the long ramp runs within its time.
+Failure: in the clean-clone CI run of the second cut, the 10 us ramp of the
+startup bench did not finish within the bench's 30 minutes at ss_cold and
+ff_cold, and took about 9 minutes at tt. That deck ran the long ramp with
+trtol = 2 and reltol = 1e-4, so that the truncation error, not a maximum step,
+kept the steps under the tone below a tenth of a cycle. On the extracted core
+the NQS devices then drove the steps under the tone to about a picosecond
+(201,000 time points at tt, against 26,000 for the 10 ns ramp).
+
+Fix: a step pacer apart from the circuit, a 17 GHz sine source across a 1 pF
+capacitor that starts with the tone. Its own truncation error holds every step
+under the tone below about 15 ps (a tenth of a cycle is 18 ps) while the ramp
+runs on steps up to 1 ns, and, unlike a breakpoint train, it does not drop the
+integration to first order at each step. Both ramps now run with reltol = 1e-3
+and default trtol. On the extracted core (scratch copies of the sign-off decks)
+the 10 us ramp took 141 s at tt with 49,900 time points and 125 s at ss_cold,
+with the largest step under the tone 14.6 ps and 13.4 ps. The gain after it
+read 16.26 dB at tt, against 16.32 dB with the old deck and 16.26 dB after the
+10 ns ramp, and 16.04 dB at ss_cold.
