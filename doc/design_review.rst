@@ -98,10 +98,11 @@ First round
      - No maximum step during the ramp, the tone after it, fine steps only under
        the tone.
      - startup at tt for both ramps, ngspice's rusage in the bench log.
-     - Run. On the extracted core the NQS RF devices made the 10 us ramp the
-       longest run of CI (8 min 43 s for both ramps at tt); the 10 ns ramp now
-       runs on 10 ps steps. The 10 us ramp still times out at 30 minutes at the
-       cold corners, and the row is on the pending list (design notes).
+     - Run. On the extracted core the NQS RF devices first made the 10 us
+       ramp time out at 30 minutes at the cold corners. The deck now paces its
+       steps under the tone with a separate 17 GHz source and runs the ramp on
+       steps up to 1 ns: about 2 minutes for the 10 us ramp at tt and ss_cold
+       (design notes, "Start-up steps after the long ramp").
    * - R9
      - The 6 dB pad reads 6.13 dB when simulated at 27 C and referred to 290 K.
      - test definition
@@ -197,11 +198,14 @@ Second round
      - A route inductance in series with a cascode gate's RF ground gives
        negative conductance into D, unseen by a capacitance-only extraction.
      - risks the K row on silicon
-     - each gate capacitor against its own group; S strap counted.
+     - each gate capacitor against its own group, with a 20 Ohm damping
+       resistor in series; S strap counted.
      - ``make route-inductance``, outside CI.
-     - Run, margin thin. K holds with 20 pH (1.47 at ss_cold) and falls below
-       1 at 50 pH; the drawn routes are estimated at 5 to 15 pH. A damping
-       resistor is not built and is on the pending list.
+     - Met with a damping resistor. Without it K fell below 1 near 35 pH,
+       against drawn routes estimated at 5 to 15 pH. A 20 Ohm rppd now sits in
+       series with each gate capacitor, and K stays at 1.54 or more with
+       0.1 nH at tt, ss_cold and ff_cold (``make route-inductance``,
+       extracted).
    * - W4
      - The NF split had no line for the RF model's gate and substrate
        resistance, the third cascode group or the output resistor.
