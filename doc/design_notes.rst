@@ -267,7 +267,11 @@ Cgd1 and the gate wiring moves the match. We re-tuned with a Nelder-Mead search
 over the five corners on the extracted core (scratch runs, not committed), with
 Cex and Cf redrawn afterwards. The result is Lg 2.77 nH, Ls 0.212 nH,
 Lf 17.0 nH, Ld 2.28 nH, Cout 0.29 pF (13.4 um), Rd 750 Ohm (rppd 1 x 2.63 um),
-Cex 8.76 um and Cf 17.43 um square.
+Cex 8.76 um and Cf 17.43 um square. After the damping resistors were drawn,
+Ld and Cout moved to 2.20 nH and 13.6 um (0.30 pF), which balances S22 at the
+band edges between the slow corners (centre low) and the fast corners (centre
+high): the worst band-edge S22 went from -6.70 to -7.04 dB in scratch sparam
+runs on the extracted core.
 
 ==========  ================  ==============  ==================  ================
 Corner      S21 least before  after           S11 largest before  after
@@ -286,24 +290,26 @@ the redrawn core.
 The output section ended with Rd at 750 Ohm rather than the 1.6 kOhm of the
 plan. With the extracted D node the section needed the lower Q to hold S22 near
 -8 dB at both band edges at every corner, and the gain still kept 1.2 dB over
-its limit at ss_hot. S22 reads -12.9 to -30.8 dB at 5.5 GHz and -7.3 dB at the
-worst band edge (ss_cold and ss_hot at 6.0 GHz, ff_cold at 5.0 GHz).
+its limit at ss_hot. In the sign-off run with the damping resistors and the
+re-centred section, S22 reads -12.2 to -27.3 dB at 5.5 GHz and -7.0 dB at the
+worst band edge (ff_cold at 5.0 GHz; ss_cold and ss_hot -7.1 dB at 6.0 GHz),
+short of the -8 dB that the plan aimed at by 1 dB. S22 is not a locked row.
 
 The schematic as a second view
 ------------------------------
 
 The same rows on the schematic's PCells (``signoff sim
 signoff/gracewake_lna.toml BENCH --corner C --schematic``), with the values
-tuned on the extracted core:
+tuned on the extracted core and the damping resistors in:
 
 =========  =========  ===========  =========  ======  ======
 Corner     S21 least  S11 largest  S12        K       NF
 =========  =========  ===========  =========  ======  ======
-tt         14.95 dB   -7.96 dB     -44.8 dB   2.94    2.27 dB
-ss_cold    14.79 dB   -9.15 dB     -45.2 dB   3.47    1.81 dB
-ss_hot     13.62 dB   -8.69 dB     -45.1 dB   3.47    2.69 dB
-ff_cold    15.34 dB   -7.42 dB     -44.4 dB   2.73    1.83 dB
-ff_hot     14.38 dB   -7.09 dB     -44.3 dB   2.59    2.71 dB
+tt         14.93 dB   -7.98 dB     -43.3 dB   3.07    2.28 dB
+ss_cold    14.77 dB   -9.18 dB     -43.3 dB   3.56    1.82 dB
+ss_hot     13.57 dB   -8.72 dB     -43.6 dB   3.61    2.72 dB
+ff_cold    15.20 dB   -7.45 dB     -42.9 dB   2.83    1.84 dB
+ff_hot     14.22 dB   -7.12 dB     -43.2 dB   2.73    2.71 dB
 =========  =========  ===========  =========  ======  ======
 
 The schematic reads S11 up to 3.2 dB worse at 5.0 GHz, because the PCells carry
@@ -376,15 +382,19 @@ ff_cold    35.2 ns   30.3 ns     5.0 ns    34.8 ns
 ff_hot     36.2 ns   30.2 ns     6.0 ns    35.5 ns
 =========  ========  ==========  ========  ============
 
-PRE and the ready time are from ``make oneshot``, the wake from the sign-off
-run. The extracted gate node is slower than the schematic's, and PRE now ends
+PRE and the ready time are from ``make oneshot`` on the core before the
+damping resistors were drawn (tt repeated after them: 43.2 and 38.5 ns, the
+same), the wake from the sign-off run with them. The extracted gate node is slower than the schematic's, and PRE now ends
 after the gate is ready at every corner, but the wake at the slow corners is
 52.6 ns, so the 50 ns stretch row is missed by 2.6 ns. The plan's answer is a
 stronger precharge (a wider diode leg switched in by PRE), not a longer pulse;
 it is not built, and the miss stands on the pending list.
 
-Over ten mismatch seeds at tt the active power spreads from 9.82 to 11.14 mW
-(10.26 mW nominal, -4 % to +9 %) and the least S21 from 14.75 to 15.12 dB. The
+Over ten mismatch seeds at tt the active power spreads from 9.51 to 11.65 mW
+(10.26 mW nominal, -7 % to +14 %, inside the +-24 % budget) and the least S21
+from 14.67 to 15.23 dB. The seeds draw different numbers since the damping
+resistors were added (9.82 to 11.14 mW before), so the two spreads are two
+samples of the same mismatch, not a change in the design. The
 power-down current is worst at ff_hot, 0.35 uA.
 
 Route inductance at the cascode gates

@@ -48,45 +48,49 @@ mode in about 2 ns, and the input match and stability hold in both modes.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
-The drawn core (142 x 82 um, rendered from the GDS by `make layout-png`). The
+The drawn core (145 x 86 um, rendered from the GDS by `make layout-png`). The
 bias, mode and one-shot column is on the left, the RF rows with the cascode gate
-capacitors on the right. G leaves at the bottom edge and D at the top.
+capacitors and their 20 ohm damping resistors on the right. G leaves at the
+bottom edge and D at the top.
 
 ## Results
 
 Every row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
-and the DC blocks around it. The worst-corner figures come from the sign-off run
-(`make signoff`, which runs `signoff run signoff/gracewake_lna.toml`), whose
-table is build/signoff/gracewake_lna/spec/table.md. Figures at tt alone come
-from `make tt`, which runs each bench once with `signoff sim` at tt. No figure
-here comes from a model, since the Verilog-A model is not written yet.
+and the DC blocks around it. The worst-corner figures and those at tt come from
+one sign-off run in the work tree (`signoff run signoff/gracewake_lna.toml`,
+which `make signoff` runs), whose table is
+build/signoff/gracewake_lna/spec/table.md; S22 and the low-gain figures are
+printed by the same run's sparam and noise benches. The mode change and the
+precharge, which carry no row, come from `signoff sim` of the mode and oneshot
+benches at tt (as in `make tt`). No figure here comes from a model, since the
+Verilog-A model is not written yet.
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.78 dB (ss_hot) | 16.22 dB | at least 12 dB | sign-off, wakeup, extracted |
-| Least S21, 5.0 to 6.0 GHz | 13.21 dB (ss_hot) | 14.85 dB | at least 12 dB | sign-off, sparam, extracted |
-| Least S21 over ten mismatch seeds | 14.75 dB | | at least 12 dB | sign-off, sparam, extracted |
-| Largest NF, 5.0 to 6.0 GHz | 2.58 dB (ss_hot) | 1.98 dB | at most 4.0 dB | sign-off, noise, extracted |
-| Largest S11, 5.0 to 6.0 GHz, worse mode | -9.78 dB (ff_hot) | -11.20 dB | at most -8 dB | sign-off, sparam, extracted |
-| S12 at 5.5 GHz | -44.64 dB (ff_hot) | -45.11 dB | at most -40 dB | sign-off, sparam, extracted |
-| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.24 (ss_cold) | 2.67 | above 1 | sign-off, sparam, extracted |
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.79 dB (ss_hot) | 16.24 dB | at least 12 dB | sign-off, wakeup, extracted |
+| Least S21, 5.0 to 6.0 GHz | 13.21 dB (ss_hot) | 14.88 dB | at least 12 dB | sign-off, sparam, extracted |
+| Least S21 over ten mismatch seeds | 14.67 dB | | at least 12 dB | sign-off, sparam, extracted |
+| Largest NF, 5.0 to 6.0 GHz | 2.63 dB (ss_hot) | 2.02 dB | at most 4.0 dB | sign-off, noise, extracted |
+| Largest S11, 5.0 to 6.0 GHz, worse mode | -9.53 dB (ss_hot) | -11.21 dB | at most -8 dB | sign-off, sparam, extracted |
+| S12 at 5.5 GHz | -43.43 dB (ss_hot) | -43.74 dB | at most -40 dB | sign-off, sparam, extracted |
+| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.50 (ff_hot) | 2.85 | above 1 | sign-off, sparam, extracted |
 | Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
 | Wake-up, enable to gain within 1 dB (worse of two wakes) | 52.6 ns (ss_cold) | 42.8 ns | at most 200 ns (stretch 50 ns, missed) | sign-off, wakeup, extracted |
 | Power-down supply current, worse mode | 0.35 uA (ff_hot) | 0.005 uA | at most 2 uA | sign-off, pdown, extracted |
 | Active power, mirror branch included, worse mode | | 10.26 mW | at most 13 mW | sign-off, power, extracted |
-| Active power over ten mismatch seeds | 11.14 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | | 16.22 / 16.32 dB | at least 12 dB | make tt, startup, extracted |
-| S22 at 5.5 GHz, high gain | -12.9 dB (ss_hot) | -19.1 dB | | make tt and `signoff sim sparam` at each corner, extracted |
-| S22 at the band edges, high gain | -7.3 dB (ss_cold, 6.0 GHz) | -9.0 dB | | as above |
-| Low-gain step at 5.5 GHz | 12.00 to 12.22 dB | 12.12 dB | our own goal, 10 to 14 dB | as above |
-| Largest S11 in low gain | -9.78 dB (ff_hot) | -11.20 dB | our own goal, at most -8 dB | as above |
-| Least K in low gain | 16.6 (ff_cold) | 17.7 | our own goal, above 1 | as above |
-| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.5 dB (ff_hot) | -10.2 dB | | as above |
-| NF in low gain, largest over the band | | 5.67 dB | | make tt, noise, extracted |
-| Gain in high and low gain, mode change | | 16.22 and 4.13 dB | | make tt, mode, extracted |
-| Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | make tt, mode, extracted |
-| Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | make oneshot, extracted |
+| Active power over ten mismatch seeds | 11.65 mW | | at most 13 mW | sign-off, power, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | 14.83 / 14.84 dB (ss_hot) | 16.27 / 16.27 dB | at least 12 dB | sign-off, startup, extracted |
+| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.6 dB | | sign-off, sparam, extracted |
+| S22 at the band edges, high gain | -7.0 dB (ff_cold, 5.0 GHz) | -8.8 dB | | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz | 12.08 to 12.33 dB | 12.22 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
+| Largest S11 in low gain | -9.80 dB (ff_hot) | -11.21 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
+| Least K in low gain | 19.8 (ff_cold) | 21.6 | our own goal, above 1 | sign-off, sparam, extracted |
+| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
+| NF in low gain, largest over the band | 7.31 dB (ss_hot) | 6.18 dB | | sign-off, noise, extracted |
+| Gain in high and low gain, mode change | | 16.24 and 4.04 dB | | `signoff sim` mode at tt, extracted |
+| Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | `signoff sim` mode at tt, extracted |
+| Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | `signoff sim` oneshot at tt, extracted |
 
 The core draws 8.44 mA at tt, and the mirror branch 0.10 mA. The 50 ns stretch
 row for the wake-up is missed at the slow corners by 2.6 ns. The schematic with
