@@ -42,7 +42,8 @@ First round
        band-edge S11 and gm, gds of M1 and M2.
      - Run on the first schematic, recorded in the design notes (S12 best at
        nominal Lf, gds2/gm2 0.054). On the extracted core Lf was re-tuned to
-       17.0 nH by a search over the five corners, and S12 is -44.6 dB at worst.
+       17.0 nH by a search over the five corners, and S12 is -43.4 dB at worst
+       in the sign-off run with the damping resistors.
    * - R3
      - At ss_cold a wake that falls back on Riso alone takes about 235 ns.
      - risks wake
@@ -150,8 +151,8 @@ Second round
        extracted core.
      - every row at every corner on the extracted core; the extracted netlist
        counted for rfmode=1 devices.
-     - Met. The sign-off run holds every row (S21 13.21 dB, S11 -9.78 dB, NF
-       2.58 dB, S12 -44.6 dB at worst). The extracted netlist has 45 rfmode=1
+     - Met. The sign-off run holds every row (S21 13.21 dB, S11 -9.53 dB, NF
+       2.63 dB, S12 -43.4 dB at worst). The extracted netlist has 45 rfmode=1
        devices, 16 on G.
    * - V2
      - The output L-section sat at 5.75 GHz with a high Q (S22 -3.2 dB at
@@ -159,8 +160,9 @@ Second round
      - not a row; fails the purpose
      - Rd across Ld, section re-centred (see W5).
      - sparam prints S22 at 5.0, 5.5 and 6.0 GHz in both modes.
-     - Run. S22 is -12.9 to -30.8 dB at 5.5 GHz and -7.3 dB at the worst band
-       edge (``signoff sim ... sparam`` at each corner, extracted).
+     - Run. S22 is -12.2 to -27.3 dB at 5.5 GHz and -7.0 dB at the worst band
+       edge, 1 dB short of the -8 dB aimed at (sign-off run, sparam,
+       extracted).
    * - V3
      - A second netlisting in an empty HOME lost the project's symbols.
      - breaks a second build
@@ -187,13 +189,13 @@ Second round
        second view.
      - every row on the extracted core; the same rows with ``--schematic``.
      - Met on the extracted core. On the schematic view S11 reads up to 3.2 dB
-       worse at tt and -7.09 dB at ff_hot, recorded in the design notes.
+       worse at tt and -7.12 dB at ff_hot, recorded in the design notes.
    * - W2
      - A D-to-G coupling of 1 fF moves S12 by about 10 dB.
      - blocks s12 unless shielded
      - D at the top edge, G at the bottom, X and VSS between.
      - extracted D-to-G coupling; S12 at every corner.
-     - Met. The extracted coupling is 0.001 fF and S12 is -44.6 dB at worst.
+     - Met. The extracted coupling is 0.001 fF and S12 is -43.4 dB at worst.
    * - W3
      - A route inductance in series with a cascode gate's RF ground gives
        negative conductance into D, unseen by a capacitance-only extraction.
@@ -214,7 +216,8 @@ Second round
      - the noise bench prints the shares of Lg, Lf, Rd, Riso, M1, M2A, M2B and
        M2C, picking the core's devices by their nets.
      - Run. At tt, 6.0 GHz: Lg 0.20, M1 0.21, Lf 0.05, M2B 0.03, Riso 0.02,
-       Rd 0.014, M2A 0.011 (``make tt``).
+       Rd 0.014, M2A 0.012 (sign-off run, extracted, with the damping
+       resistors).
    * - W5
      - No pair of Ld and Cout holds -10 dB at the centre and better than
        -6 dB at the edges.
@@ -228,4 +231,5 @@ Second round
      - budget
      - budget +-24 %.
      - power_mismatch row.
-     - Met. Power spreads -4 % to +9 % around 10.26 mW over ten seeds.
+     - Met. Power spreads -7 % to +14 % around 10.26 mW over ten seeds
+       (sign-off run, extracted).
