@@ -35,8 +35,11 @@ meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_pre_on when v(xdut.xcore.pre)=$&vhalf rise=1
 meas tran t_pre_off when v(xdut.xcore.pre)=$&vhalf fall=1
 meas tran g_final find v(xdut.g) at=400n
-let g_ready = g_final - 5m
-meas tran t_ready when v(xdut.g)=$&g_ready cross=last
+* ready: the last time G is more than 5 mV from its final value, on either side,
+* since the boost can carry G past its final value before it settles
+let gtime = time
+let away = abs(v(xdut.g) - g_final) gt 5m
+let t_ready = vecmax(gtime * away)
 let pre_ns = (t_pre_off - t_en)*1e9
 let ready_ns = (t_ready - t_en)*1e9
 let margin_ns = pre_ns - ready_ns

@@ -387,8 +387,46 @@ damping resistors were drawn (tt repeated after them: 43.2 and 38.5 ns, the
 same), the wake from the sign-off run with them. The extracted gate node is slower than the schematic's, and PRE now ends
 after the gate is ready at every corner, but the wake at the slow corners is
 52.6 ns, so the 50 ns stretch row is missed by 2.6 ns. The plan's answer is a
-stronger precharge (a wider diode leg switched in by PRE), not a longer pulse;
-it is not built, and the miss stands on the pending list.
+stronger precharge (a wider diode leg switched in by PRE), not a longer pulse.
+
+Stronger precharge, three attempts (scratch copies of the schematic netlist,
+one-shot bench at each corner, not committed). Each adds a boost pulse, BOOST,
+that ends at about half of PRE (a second NOR on the delay node, skewed to a
+low threshold), and shortens the delay resistor to 0.85 of its length so that
+PRE, and with it the wake, ends earlier. The one-shot bench now takes the
+ready time as the last time G is more than 5 mV from its final value on either
+side, since a boost can carry G past it; with the present circuit, where G
+approaches from below, it reads as before (37.6 ns on the schematic at tt).
+
+1. An NMOS follower from VDD into G, gate on BOOST. At tt it carried G under
+   5 mV past its final value and G was within 5 mV 11 ns after EN, but it
+   stops near VDD minus its threshold,
+   about 0.44 V at ss_cold against a final 0.755 V. There the last 0.3 V again
+   came from IREF through the bypass gate, and PRE (40.8 ns) ended before G was
+   ready; the wake read 41.0 ns at ss_cold and 34.3 ns at tt.
+2. A PMOS switch and an rppd from VDD into G. It charged G in 6 ns at tt, but
+   carried it 170 mV past its final value (the mirror diode carries the boost
+   current at a higher VGS), and G had not come back when PRE ended: ready
+   74 ns at tt against a PRE of 34.6 ns.
+3. The plan's diode leg: the same PMOS and rppd (2.75 kOhm), with a diode of
+   twice MB's width switched in while BOOST is high, so that the boost current
+   meets its own diode. Fed into VB, the bypass gate limited G at ss_cold
+   (ready 38.1 ns against a PRE of 40.8 ns). Fed into G, with the diode on G,
+   the margin of PRE over the ready time was 3.4 to 15.5 ns at all five
+   corners and at the crossings of slow devices with best-case passives
+   (3.4 ns, against -46.7 ns for the present circuit there) and the reverse.
+   That result depends on the slow falling edge of BOOST, which opens the
+   diode before the PMOS turns off and tops G up: with both edges sharpened by
+   a buffer, G sat 37 mV below its final value at ss_cold when the diode left
+   and was ready only after 107 ns. The boost current follows VDD minus G through a
+   resistor while the diode wants twice IREF, so the two agree only near tt.
+
+The first two fail at some corners, and the third holds only through an edge
+order that was not designed and that a buffer removes, so none was drawn. A boost current that tracks IREF (for example a PMOS copy of the
+reference, which this mirror, fed by a sunk current, does not offer) would let
+the diode leg hold VB at its final value as the plan intends. The wake row
+(200 ns) holds with a wide margin; the 50 ns stretch row stays missed at
+52.6 ns (ss_cold) and stands on the pending list.
 
 Over ten mismatch seeds at tt the active power spreads from 9.51 to 11.65 mW
 (10.26 mW nominal, -7 % to +14 %, inside the +-24 % budget) and the least S21

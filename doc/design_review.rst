@@ -179,8 +179,9 @@ Second round
      - a stronger precharge if the extracted wake passes 50 ns.
      - ``make oneshot`` and the wakeup bench at every corner, extracted.
      - Open. PRE now ends after the gate is ready at every corner, but the
-       extracted wake is 52.6 ns at ss_cold; the stronger precharge is not
-       built and is on the pending list.
+       extracted wake is 52.6 ns at ss_cold. Three attempts at a stronger
+       precharge on the schematic are recorded in the design notes; none was
+       drawn, and the stretch row is on the pending list.
    * - W1
      - The finger-by-finger view that sign-off simulates reads worse than the
        PCell schematic.
