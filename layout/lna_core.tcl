@@ -137,6 +137,19 @@ proc head_vias {x0 y0 x1 y1} {
     rect metal2 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
 }
 
+# A damping bar (rg_w by rg_l rppd) turned upright with its abutment's lower left at x y, Via1
+# down both heads. Returns the abutment box and the x of the left and right heads.
+proc turned_bar {name x y} {
+    global rg_w rg_l
+    lassign [place_turned $name rppd [list w $rg_w l $rg_l bar 0 vias 0] $x $y] x0 y0 x1 y1
+    set left [expr {$x0 + 0.71}]
+    set right [expr {$x0 + 1.77}]
+    foreach head [list $left $right] {
+        head_vias [expr {$head - 0.1}] [expr {$y0 + 0.7}] [expr {$head + 0.1}] [expr {$y1 - 0.7}]
+    }
+    return [list $x0 $y0 $x1 $y1 $left $right]
+}
+
 proc rf_width {nf l} {
     return [expr {$nf * ($l + 0.38) + 1.54}]
 }
@@ -547,12 +560,7 @@ place xmode_Cgc cap_cmim [list w $cg_side l $cg_side] $cgc_x0 [expr {$cgc_y1 - $
 # Rgc, turned, in the gap between Cgc and the rows: the left head to Cgc, the right head to
 # the C strap. The driver line (CAPC) ends on the left head.
 set cgc_x1 [expr {$cgc_x0 + $cg_cell}]
-set box [place_turned xmode_Rgc rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$cgc_x1 + 2.6}] [expr {$cy2 - 9.21}]]
-lassign $box rgc_x0 rgc_y0 rgc_x1 rgc_y1
-set rgc_cap [expr {$rgc_x0 + 0.71}]
-set rgc_gate [expr {$rgc_x0 + 1.77}]
-head_vias [expr {$rgc_cap - 0.1}] [expr {$rgc_y0 + 0.7}] [expr {$rgc_cap + 0.1}] [expr {$rgc_y1 - 0.7}]
-head_vias [expr {$rgc_gate - 0.1}] [expr {$rgc_y0 + 0.7}] [expr {$rgc_gate + 0.1}] [expr {$rgc_y1 - 0.7}]
+lassign [turned_bar xmode_Rgc [expr {$cgc_x1 + 2.6}] [expr {$cy2 - 9.21}]] rgc_x0 rgc_y0 rgc_x1 rgc_y1 rgc_cap rgc_gate
 rect metal2 $stack_x0 [lindex $cgc_line 0] [expr {$rgc_cap + 0.16}] [lindex $cgc_line 1]
 rect metal2 [expr {$rgc_gate - 0.16}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2(0)}] [expr {$cy2 - $h2 / 2.0 + 0.4}]
 stack [expr {$cgc_x1 + 1.0}] [expr {$cy2 - 4.21}] [expr {$cgc_x1 + 1.9}] [expr {$cy2 - 0.71}] 2 6
@@ -566,12 +574,7 @@ set cga_y0 [expr {$cy2 - 3.0}]
 place xmode_Cga cap_cmim [list w $cg_side l $cg_side] $cga_x0 $cga_y0
 # Rga, turned, right of the cascode row under the VSS pad: the left head on the A strap,
 # the right head up to Cga, which the driver line (CAPA) reaches over the top
-set box [place_turned xmode_Rga rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$row2_x1 + 1.5}] [expr {$cy2 - 14.71}]]
-lassign $box rga_x0 rga_y0 rga_x1 rga_y1
-set rga_gate [expr {$rga_x0 + 0.71}]
-set rga_cap [expr {$rga_x0 + 1.77}]
-head_vias [expr {$rga_gate - 0.1}] [expr {$rga_y0 + 0.7}] [expr {$rga_gate + 0.1}] [expr {$rga_y1 - 0.7}]
-head_vias [expr {$rga_cap - 0.1}] [expr {$rga_y0 + 0.7}] [expr {$rga_cap + 0.1}] [expr {$rga_y1 - 0.7}]
+lassign [turned_bar xmode_Rga [expr {$row2_x1 + 1.5}] [expr {$cy2 - 14.71}]] rga_x0 rga_y0 rga_x1 rga_y1 rga_gate rga_cap
 stack [expr {$row2_x1 + 4.6}] [expr {$cy2 - 13.21}] [expr {$row2_x1 + 5.5}] [expr {$cy2 - 10.21}] 2 6
 rect metal2 [expr {$rga_cap - 0.16}] [expr {$cy2 - 13.27}] [expr {$row2_x1 + 4.54}] [expr {$cy2 - 10.15}]
 rect metal6 [expr {$row2_x1 + 4.2}] [expr {$cy2 - 13.61}] [expr {$cga_x0 + 3.0}] [expr {$cga_y0 + 3.0}]

@@ -29,7 +29,7 @@ def run(item: tuple[str, str]) -> tuple[str, str, dict]:
     process, passives, temp, vdd = CROSSINGS[crossing]
     folder = OUT / crossing / bench
     deck = kitdeck.header(process, passives, temp, vdd, netlist=str(EXTRACTED)) + supply_parameter(kitdeck.bench(bench), vdd)
-    output = kitdeck.run(folder, deck)
+    output = kitdeck.run(folder, deck, timeout=3600)
     if bench == "sparam":
         return crossing, bench, sparam.measure(folder)
     if bench == "wakeup":

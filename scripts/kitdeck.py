@@ -29,16 +29,18 @@ def bench(name: str, top: str | None = None) -> str:
     return body.replace(".include netlist/gracewake_lna.spice", include)
 
 
-def run(folder: Path, deck: str, files: dict | None = None) -> str:
-    """Run deck in a fresh folder beside files and return ngspice's output; a failed run raises."""
+def run(folder: Path, deck: str, files: dict | None = None, timeout: int = 1200) -> str:
+    """Run deck in a fresh folder beside files and return ngspice's output; a failed or timed-out run raises."""
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "run.sp").write_text(deck)
     for name, text in (files or {}).items():
         (folder / name).write_text(text)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    # the kit's own init (model paths, OSDI), with one thread per run
+    init = (PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + init)
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=1200)
+                            env=dict(os.environ, PDK="ihp-sg13g2"), timeout=timeout)
     (folder / "run.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0 or "rror" in result.stdout + result.stderr:
         raise RuntimeError(f"ngspice failed in {folder}, see run.log")
