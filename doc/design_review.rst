@@ -181,7 +181,10 @@ Second round
      - Open. PRE now ends after the gate is ready at every corner, but the
        extracted wake is 52.6 ns at ss_cold. Three attempts at a stronger
        precharge on the schematic are recorded in the design notes; none was
-       drawn, and the stretch row is on the pending list.
+       drawn, and the stretch row is on the pending list. At the crossings
+       (``make crossings``, extracted) PRE ends up to 27 ns before the gate is
+       ready with slow devices and best-case passives, and the wake still
+       reads 37.4 ns there.
    * - W1
      - The finger-by-finger view that sign-off simulates reads worse than the
        PCell schematic.
