@@ -366,6 +366,18 @@ project's xschemrc now sets PWD when it is missing, and the Makefile runs
 xschem with a HOME of its own under build/, so no per-user file takes part.
 CI netlists twice in one empty HOME and fails on a missing symbol.
 
+Damping resistors in the drawing. The first draw of Rgb failed LVS with CAPB
+joined to VSS: the Metal3 climb of the CAPB driver line crossed the Metal3 pad
+of the stack that ties Rgb's substrate ring to VSS. The climb now sits 1.6 um
+left of the bar, clear of that stack. The same draw left a 0.18 um Metal1 notch
+between Rga's ring and its link to the VSS pad (M1.b), closed by starting the
+link on the ring's outer edge.
+
+Crossings against the time limit. The first ``make crossings`` on the extracted
+core stopped when the one-shot and wake-up runs at ss_bcs_cold passed the
+design scripts' 20-minute limit per run, and a stopped run gives no figure.
+The crossings now allow an hour a run.
+
 Corners on the extracted core
 -----------------------------
 
