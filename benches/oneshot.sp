@@ -36,7 +36,7 @@ meas tran t_pre_on when v(xdut.xcore.pre)=$&vhalf rise=1
 meas tran t_pre_off when v(xdut.xcore.pre)=$&vhalf fall=1
 meas tran g_final find v(xdut.g) at=400n
 * ready: the last time G is more than 5 mV from its final value, on either side,
-* since the boost can carry G past its final value before it settles
+* so that a gate settling from above its final value is timed as well
 let gtime = time
 let away = abs(v(xdut.g) - g_final) gt 5m
 let t_ready = vecmax(gtime * away)

@@ -7,7 +7,7 @@
 * in the wake-up deck; the gain moves by under 0.1 dB). A short ramp runs on
 * 10 ps steps throughout. A 10 us ramp cannot afford 10 ps steps, so it runs on
 * steps up to 1 ns, and the pacing capacitor below holds the steps under the tone
-* to about 10 ps.
+* below about 15 ps.
 .option method=trap
 
 .param tramp = {ramp_us*1u}
@@ -35,8 +35,9 @@ rload rfout 0 50
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
 * Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from the tone's
-* start. Its truncation error keeps every step under the tone below about 10 ps
-* (a tenth of a tone cycle is 18 ps) without breakpoints, which would drop the
+* start. Its truncation error keeps every step under the tone below about 15 ps
+* (14.6 ps at tt on the extracted core; a tenth of a tone cycle is 18 ps), and
+* the script refuses coarser ones. It sets no breakpoints, which would drop the
 * integration to first order at each one. It has no node in common with the LNA.
 vpace pace 0 sin(0 1 17g {tramp})
 cpace pace 0 1p
