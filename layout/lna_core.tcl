@@ -137,17 +137,30 @@ proc head_vias {x0 y0 x1 y1} {
     rect metal2 [expr {$x0 - 0.06}] [expr {$y0 - 0.06}] [expr {$x1 + 0.06}] [expr {$y1 + 0.06}]
 }
 
-# A damping bar (rg_w by rg_l rppd) turned upright with its abutment's lower left at x y, Via1
-# down both heads. Returns the abutment box and the x of the left and right heads.
-proc turned_bar {name x y} {
+# A damping bar (rg_w by rg_l rppd) with its abutment's lower left at x y, upright (heads
+# across x) or turned (heads across y), with Via1 down both heads. Its heads sit rg_l / 2 +
+# 0.28 either side of the abutment's centre. Returns the abutment box and the coordinate of
+# the lower (upright) or left (turned) head, then the other.
+proc damping_bar {name x y turned} {
     global rg_w rg_l
-    lassign [place_turned $name rppd [list w $rg_w l $rg_l bar 0 vias 0] $x $y] x0 y0 x1 y1
-    set left [expr {$x0 + 0.71}]
-    set right [expr {$x0 + 1.77}]
-    foreach head [list $left $right] {
-        head_vias [expr {$head - 0.1}] [expr {$y0 + 0.7}] [expr {$head + 0.1}] [expr {$y1 - 0.7}]
+    set params [list w $rg_w l $rg_l bar 0 vias 0]
+    if {$turned} {
+        lassign [place_turned $name rppd $params $x $y] x0 y0 x1 y1
+        set centre [expr {($x0 + $x1) / 2.0}]
+    } else {
+        lassign [place $name rppd $params $x $y] x0 y0 x1 y1
+        set centre [expr {($y0 + $y1) / 2.0}]
     }
-    return [list $x0 $y0 $x1 $y1 $left $right]
+    set offset [expr {$rg_l / 2.0 + 0.28}]
+    set heads [list [expr {$centre - $offset}] [expr {$centre + $offset}]]
+    foreach head $heads {
+        if {$turned} {
+            head_vias [expr {$head - 0.1}] [expr {$y0 + 0.7}] [expr {$head + 0.1}] [expr {$y1 - 0.7}]
+        } else {
+            head_vias [expr {$x0 + 0.7}] [expr {$head - 0.1}] [expr {$x1 - 0.7}] [expr {$head + 0.1}]
+        }
+    }
+    return [list $x0 $y0 $x1 $y1 {*}$heads]
 }
 
 proc rf_width {nf l} {
@@ -560,7 +573,7 @@ place xmode_Cgc cap_cmim [list w $cg_side l $cg_side] $cgc_x0 [expr {$cgc_y1 - $
 # Rgc, turned, in the gap between Cgc and the rows: the left head to Cgc, the right head to
 # the C strap. The driver line (CAPC) ends on the left head.
 set cgc_x1 [expr {$cgc_x0 + $cg_cell}]
-lassign [turned_bar xmode_Rgc [expr {$cgc_x1 + 2.6}] [expr {$cy2 - 9.21}]] rgc_x0 rgc_y0 rgc_x1 rgc_y1 rgc_cap rgc_gate
+lassign [damping_bar xmode_Rgc [expr {$cgc_x1 + 2.6}] [expr {$cy2 - 9.21}] 1] rgc_x0 rgc_y0 rgc_x1 rgc_y1 rgc_cap rgc_gate
 rect metal2 $stack_x0 [lindex $cgc_line 0] [expr {$rgc_cap + 0.16}] [lindex $cgc_line 1]
 rect metal2 [expr {$rgc_gate - 0.16}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2(0)}] [expr {$cy2 - $h2 / 2.0 + 0.4}]
 stack [expr {$cgc_x1 + 1.0}] [expr {$cy2 - 4.21}] [expr {$cgc_x1 + 1.9}] [expr {$cy2 - 0.71}] 2 6
@@ -574,7 +587,7 @@ set cga_y0 [expr {$cy2 - 3.0}]
 place xmode_Cga cap_cmim [list w $cg_side l $cg_side] $cga_x0 $cga_y0
 # Rga, turned, right of the cascode row under the VSS pad: the left head on the A strap,
 # the right head up to Cga, which the driver line (CAPA) reaches over the top
-lassign [turned_bar xmode_Rga [expr {$row2_x1 + 1.5}] [expr {$cy2 - 14.71}]] rga_x0 rga_y0 rga_x1 rga_y1 rga_gate rga_cap
+lassign [damping_bar xmode_Rga [expr {$row2_x1 + 1.5}] [expr {$cy2 - 14.71}] 1] rga_x0 rga_y0 rga_x1 rga_y1 rga_gate rga_cap
 stack [expr {$row2_x1 + 4.6}] [expr {$cy2 - 13.21}] [expr {$row2_x1 + 5.5}] [expr {$cy2 - 10.21}] 2 6
 rect metal2 [expr {$rga_cap - 0.16}] [expr {$cy2 - 13.27}] [expr {$row2_x1 + 4.54}] [expr {$cy2 - 10.15}]
 rect metal6 [expr {$row2_x1 + 4.2}] [expr {$cy2 - 13.61}] [expr {$cga_x0 + 3.0}] [expr {$cga_y0 + 3.0}]
@@ -586,12 +599,7 @@ set cgb_x1 [expr {$split_x + 3 * $w2 - 0.3}]
 place xmode_Cgb cap_cmim [list w $cg_side l $cg_side] [expr {$cgb_x1 - $cg_cell}] $cgb_y0
 # Rgb, upright, between the B strap and the raised Cgb: the lower head on the strap, the
 # upper head up to Cgb and to the driver line (CAPB), which climbs on Metal3 before the strap
-set box [place xmode_Rgb rppd [list w $rg_w l $rg_l bar 0 vias 0] [expr {$cx2(4) - 5.56}] [expr {$ring2_top + 2.6}]]
-lassign $box rgb_x0 rgb_y0 rgb_x1 rgb_y1
-set rgb_gate [expr {$rgb_y0 + 0.71}]
-set rgb_cap [expr {$rgb_y0 + 1.77}]
-head_vias [expr {$rgb_x0 + 0.7}] [expr {$rgb_gate - 0.1}] [expr {$rgb_x1 - 0.7}] [expr {$rgb_gate + 0.1}]
-head_vias [expr {$rgb_x0 + 0.7}] [expr {$rgb_cap - 0.1}] [expr {$rgb_x1 - 0.7}] [expr {$rgb_cap + 0.1}]
+lassign [damping_bar xmode_Rgb [expr {$cx2(4) - 5.56}] [expr {$ring2_top + 2.6}] 0] rgb_x0 rgb_y0 rgb_x1 rgb_y1 rgb_gate rgb_cap
 rect metal2 [expr {$cx2(4) - 3.0}] [expr {$ring2_top + 1.5}] [expr {$cx2(4) + 3.0}] [expr {$rgb_gate + 0.16}]
 stack [expr {$cx2(4) - 4.0}] [expr {$rgb_cap}] [expr {$cx2(4) + 4.0}] [expr {$rgb_cap + 0.9}] 2 6
 rect metal6 [expr {$cx2(4) - 4.4}] [expr {$rgb_cap - 0.4}] [expr {$cx2(4) + 4.4}] [expr {$cgb_y0 + 3.0}]
