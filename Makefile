@@ -22,9 +22,9 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
-all: netlist venv
+all: netlist venv model
 
 # Python environment
 $(VENV)/.done: pyproject.toml
@@ -34,6 +34,13 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 venv: $(VENV)/.done
+
+# Verilog-A model
+model: build/model/gracewake_lna.osdi
+
+build/model/gracewake_lna.osdi: model/gracewake_lna.va
+	mkdir -p build/model
+	openvaf $< -o $@
 
 # Netlists from the schematics
 netlist: build/netlist/lna_core.spice
@@ -84,7 +91,7 @@ oneshot: netlist venv
 	done
 
 # Sign-off, every corner and mismatch sample
-signoff: netlist gds venv
+signoff: netlist gds venv model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
@@ -92,7 +99,7 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-ci: netlist venv test gds kit-rules pending signoff
+ci: netlist venv model test gds kit-rules pending signoff
 
 # Neutralisation coil sweep at tt
 lf-sweep: netlist venv

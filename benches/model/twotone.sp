@@ -1,0 +1,50 @@
+* gracewake_lna two tones around 5.5 GHz, -30 dBm each, EN high, in both gain modes
+.include netlist/gracewake_lna.spice
+
+* 5.49 and 5.51 GHz repeat every 100 ns, which the window spans after 5 ns to settle
+.param f1=5.49e9 f2=5.51e9 level=0.02 tsettle=5e-9 twindow=100e-9
+.param tstop={tsettle+twindow} tstep={twindow/40000}
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref iref 100u
+rref vref iref 200k
+cref vref iref 0.5p
+
+* enable held high
+ven enable 0 {vdd}
+ren enable en 200
+
+* gain select, high gain first
+vlg gainsel 0 0
+rlg gainsel lg 200
+
+vtone1 src tone2 dc 0 sin(0 {level} {f1})
+vtone2 tone2 0 dc 0 sin(0 {level} {f2})
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.option method=trap
+.csparam vsupply = {vdd}
+.csparam tstop = {tstop}
+.csparam tstep = {tstep}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option reltol=1e-4
+
+tran $&tstep $&tstop 0 $&tstep
+linearize v(src) v(rfout)
+wrdata twotone.dat v(src) v(rfout)
+
+alter vlg dc = $&vsupply
+tran $&tstep $&tstop 0 $&tstep
+linearize v(src) v(rfout)
+wrdata twotone_lg.dat v(src) v(rfout)
+.endc
+.end

@@ -1,0 +1,57 @@
+* gracewake_lna wake-up with a -40 dBm 5.5 GHz tone and supply current, in both gain modes
+.include netlist/gracewake_lna.spice
+
+.param f0=5.5e9 ten=5e-9 tstop=105e-9
+
+vdd vdd 0 {vdd}
+
+* reference current
+vref vref 0 {vdd}
+iref vref irefpin 100u
+rref vref irefpin 200k
+cref vref irefpin 0.5p
+viref irefpin iref dc 0
+
+* enable rises with a 20 ps edge; its DC value is high for the small-signal gain
+ven enable 0 dc {vdd} pwl(0 0 {ten} 0 {ten+20e-12} {vdd})
+ren enable en 200
+
+* gain select, high gain first
+vlg gainsel 0 0
+rlg gainsel lg 200
+
+* -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
+vsrc src 0 dc 0 ac 1 sin(0 6.325m {f0})
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en lg iref vdd 0 gracewake_lna
+
+.option method=trap
+.csparam vsupply = {vdd}
+.csparam tstop = {tstop}
+.csparam f0 = {f0}
+
+.control
+set wr_vecnames
+set wr_singlescale
+option reltol=1e-3
+
+ac lin 1 $&f0 $&f0
+let src = v(src)
+let out = v(rfout)
+wrdata wake_ac.dat src out
+tran 10p $&tstop 0 10p
+let idd = -i(vdd)
+wrdata wake.dat v(src) v(rfout) v(en) idd v(iref) i(viref)
+
+alter vlg dc = $&vsupply
+ac lin 1 $&f0 $&f0
+let src = v(src)
+let out = v(rfout)
+wrdata wake_lg_ac.dat src out
+tran 10p $&tstop 0 10p
+let idd = -i(vdd)
+wrdata wake_lg.dat v(src) v(rfout) v(en) idd v(iref) i(viref)
+.endc
+.end

@@ -1,0 +1,265 @@
+"""Model bench: transistor block runs, the Verilog-A model's fit, and the model's own runs."""
+
+from __future__ import annotations
+
+import argparse
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from . import envelope, fit, noise, rawdata, sparam, wake
+from .common import MeasurementError, crossings, db20, index_of, main_frame, parser
+
+ROOT = Path(__file__).resolve().parents[2]
+OSDI = ROOT / "build/model/gracewake_lna.osdi"
+TOP = ".include netlist/gracewake_lna.spice"
+DECKS = {
+    "sparam": ROOT / "benches/sparam.sp",
+    "noise": ROOT / "benches/noise.sp",
+    "tone": ROOT / "benches/model/tone.sp",
+    "wake": ROOT / "benches/model/wake.sp",
+    "twotone": ROOT / "benches/model/twotone.sp",
+}
+MODES = {"hg": "", "lg": "_lg"}
+F0 = 5.5e9
+RS = 50.0
+SETTLE_PERIODS = 8
+TIMEOUT = 1800
+# the model's runs carry the trapezoidal error of a few nodes only
+MODEL_TIMEOUT = 600
+
+
+def deck_params(path: Path) -> dict[str, float]:
+    """Plain numbers of a deck's .param lines (expressions in braces are skipped)."""
+    result = {}
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*([^\s{}]+)(?=\s|$)", line[6:]):
+                try:
+                    result[name] = float(value)
+                except ValueError:
+                    raise MeasurementError(f"{path}: .param {name}={value} is not a plain number")
+    return result
+
+
+def compose(deck: Path, title: str, header: str, netlists: list[str]) -> str:
+    """A bench deck with the corner's header and the given netlists in place of the top level."""
+    lines = deck.read_text().splitlines()
+    if TOP not in lines:
+        raise MeasurementError(f"{deck}: no '{TOP}' line to replace")
+    body = "\n".join(lines[1:]).replace(TOP, "\n".join(f".include {n}" for n in netlists))
+    return f"* {title}\n.include {header}\n{body}\n"
+
+
+def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = TIMEOUT) -> None:
+    """Run deck in folder with the kit's init and one thread; a failed run raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "run.sp").write_text(deck)
+    pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
+    init = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
+    extra = f"osdi '{osdi}'\n" if osdi else ""
+    (folder / ".spiceinit").write_text("set num_threads=1\n" + init + extra)
+    try:
+        result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                                text=True, timeout=timeout,
+                                env=dict(os.environ, PDK="ihp-sg13g2"))
+    except subprocess.TimeoutExpired:
+        raise MeasurementError(f"ngspice in {folder} ran past {timeout} s") from None
+    output = result.stdout + result.stderr
+    (folder / "run.log").write_text(output)
+    if result.returncode != 0 or re.search(r"^\s*error|no simulations run", output, re.I | re.M):
+        raise MeasurementError(f"ngspice failed in {folder}, see run.log")
+
+
+def gate_gain(folder: Path, params: dict[str, dict[str, float]]) -> dict[str, float]:
+    """Cubic term of each mode from the single-tone levels."""
+    values = deck_params(DECKS["tone"])
+    f0, segment = values["f0"], values["tseg"]
+    levels = sorted(k for k in values if re.fullmatch(r"level\d+", k))
+    result = {}
+    for mode, suffix in MODES.items():
+        table = rawdata.read(folder / f"tone{suffix}.dat", require=("v(src)", "v(rfin)", "v(rfout)"))
+        time = table.scale
+        gains, inputs = [], []
+        for n in range(len(levels)):
+            start, stop = n * segment + SETTLE_PERIODS / f0, (n + 1) * segment
+            v_in = fit.tone_phasor(time, table.real("v(rfin)"), f0, start, stop)
+            v_out = fit.tone_phasor(time, table.real("v(rfout)"), f0, start, stop)
+            inputs.append(abs(v_in))
+            gains.append(abs(v_out / v_in))
+        amplitude = fit.gate_amplitude(np.array(inputs), params[mode], f0)
+        _, result[mode] = fit.cubic(amplitude, np.array(gains))
+    return result
+
+
+def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
+    """Time constant, supply currents and reference load of each mode from the wake runs."""
+    f0 = deck_params(DECKS["wake"])["f0"]
+    result = {}
+    for mode, suffix in MODES.items():
+        table = rawdata.read(folder / f"wake{suffix}.dat",
+                             require=("v(src)", "v(rfout)", "v(en)", "idd", "v(iref)", "i(viref)"))
+        time = table.scale
+        rise, _ = crossings(time, table.real("v(en)"), 0.5 * vdd)
+        if rise.size != 1:
+            raise MeasurementError(f"wake{suffix}.dat: EN rises {rise.size} times, not once")
+        start = float(rise[0])
+
+        # 1 dB point against the small-signal gain
+        final = wake.small_signal_gain(folder / f"wake{suffix}_ac.dat", f0)
+        env = envelope.gain(time, table.real("v(src)"), table.real("v(rfout)"), f0, start, time[-1])
+        settle = envelope.settle_time(env, start, final, 1.0)
+        if start + settle > env.time[-1] - envelope.FINAL_SPAN:
+            raise MeasurementError(f"wake{suffix}.dat: the gain is not within 1 dB of "
+                                   f"{final:.3f} dB for the last 20 ns of the run")
+
+        # currents before enable and at the end
+        idd = table.real("idd")
+        before = time < start
+        if np.count_nonzero(before) < 2:
+            raise MeasurementError(f"wake{suffix}.dat: no samples before EN rises")
+        current = envelope.dc_level(time, table.real("i(viref)"), f0)
+        if current <= 0:
+            raise MeasurementError(f"wake{suffix}.dat: no current into IREF")
+        result[mode] = {
+            "tau": fit.time_constant(settle),
+            "idd_on": envelope.dc_level(time, idd, f0),
+            "idd_off": max(float(np.mean(idd[before])), 0.0),
+            "r_ref": envelope.dc_level(time, table.real("v(iref)"), f0) / current,
+            "wake": settle,
+        }
+    return result
+
+
+def nf_at(folder: Path, f0: float) -> dict[str, float]:
+    """Noise figure of each mode at f0 from a noise run."""
+    result = {}
+    for mode, suffix in MODES.items():
+        data = noise.read_noise(folder / f"noise{suffix}.raw")
+        i = index_of(data.freq, f0, "noise")
+        result[mode] = float(10 * np.log10(1 + noise.excess(data)[i]))
+    return result
+
+
+def s_at(folder: Path, f0: float) -> dict[str, sparam.SParams]:
+    """S-parameters of each mode."""
+    return {"hg": sparam.read_sparams(folder, sparam.FILES),
+            "lg": sparam.read_sparams(folder, sparam.LG_FILES)}
+
+
+def model_card(corner: str, params: dict[str, dict[str, float]], f0: float) -> str:
+    """The fitted model as a drop-in gracewake_lna subcircuit."""
+    lines = [f"* gracewake_lna model fitted at {corner}, written by python -m gracewake.model",
+             ".subckt gracewake_lna RFIN RFOUT EN LG IREF VDD VSS",
+             "nmodel RFIN RFOUT EN LG IREF VDD VSS gracewake_lna_fit",
+             ".model gracewake_lna_fit gracewake_lna_model",
+             f"+ f0={f0:.9g}"]
+    for mode in MODES:
+        for name, value in params[mode].items():
+            lines.append(f"+ {name}_{mode}={value:.9g}")
+    lines.append(".ends gracewake_lna")
+    return "\n".join(lines) + "\n"
+
+
+def two_tone(folder: Path) -> dict[str, float]:
+    """IIP3 of each mode from the two-tone run, the worse of the two third-order lines."""
+    values = deck_params(DECKS["twotone"])
+    f1, f2, level = values["f1"], values["f2"], values["level"]
+    start, stop = values["tsettle"], values["tsettle"] + values["twindow"]
+    p_in = 10 * np.log10(level**2 / (8 * RS) / 1e-3)
+    result = {}
+    for mode, suffix in MODES.items():
+        table = rawdata.read(folder / f"twotone{suffix}.dat", require=("v(src)", "v(rfout)"))
+        out = table.real("v(rfout)")
+        lines = {f: fit.line_amplitude(table.scale, out, f, start, stop)
+                 for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
+        result[mode] = min(fit.iip3_dbm(p_in, lines[f1], lines[2 * f1 - f2]),
+                           fit.iip3_dbm(p_in, lines[f2], lines[2 * f2 - f1]))
+    return result
+
+
+def env_value(name: str) -> str:
+    value = os.environ.get(name, "")
+    if not value:
+        raise MeasurementError(f"${name} is not set: run this bench through signoff")
+    return value
+
+
+def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) -> dict[str, float]:
+    """Every block run, the fit and the model's runs in folder; the printed figures."""
+    if not OSDI.is_file():
+        raise MeasurementError(f"{OSDI} is missing: run make model first")
+    top = str(ROOT / "netlist/gracewake_lna.spice")
+
+    # transistor block runs
+    for name in ("sparam", "noise", "tone", "wake"):
+        simulate(folder / name, compose(DECKS[name], f"{name} at {corner}, transistors",
+                                        header, [netlist, top]))
+    s_tr = s_at(folder / "sparam", F0)
+    nf_tr = nf_at(folder / "noise", F0)
+    params = {mode: fit.two_port(s_tr[mode].freq, s_tr[mode].s, F0) for mode in MODES}
+    cubic = gate_gain(folder / "tone", params)
+    wakes = wake_fit(folder / "wake", vdd)
+    for mode in MODES:
+        params[mode]["a3"] = cubic[mode]
+        params[mode]["noise_in"] = fit.noise_density(nf_tr[mode])
+        params[mode].update({k: v for k, v in wakes[mode].items() if k != "wake"})
+
+    # the model in the same decks
+    card = folder / "model.spice"
+    card.write_text(model_card(corner, params, F0))
+    for name in ("sparam", "noise", "twotone"):
+        simulate(folder / f"model_{name}", compose(DECKS[name], f"{name} at {corner}, model",
+                                                   header, [str(card)]),
+                 osdi=OSDI, timeout=MODEL_TIMEOUT)
+    s_model = s_at(folder / "model_sparam", F0)
+    nf_model = nf_at(folder / "model_noise", F0)
+    iip3 = two_tone(folder / "model_twotone")
+
+    # figures
+    def at(sp: sparam.SParams, row: int, col: int) -> float:
+        return float(db20(sp.s[index_of(sp.freq, F0, "S-parameters"), row, col]))
+
+    s21_tr = {mode: at(s_tr[mode], 1, 0) for mode in MODES}
+    s21_model = {mode: at(s_model[mode], 1, 0) for mode in MODES}
+    error, _ = fit.worst_error(s21_tr, s21_model)
+    figures = {"s21_error_db": error, "iip3_dbm": iip3["hg"], "lg_iip3_dbm": iip3["lg"]}
+    for mode, prefix in (("hg", ""), ("lg", "lg_")):
+        figures.update({
+            f"{prefix}s21_db": s21_tr[mode],
+            f"model_{prefix}s21_db": s21_model[mode],
+            f"model_{prefix}s11_db": at(s_model[mode], 0, 0),
+            f"model_{prefix}s12_db": at(s_model[mode], 0, 1),
+            f"{prefix}nf_db": nf_tr[mode],
+            f"model_{prefix}nf_db": nf_model[mode],
+            f"{prefix}a3_per_v2": params[mode]["a3"],
+            f"{prefix}tau_ns": params[mode]["tau"] * 1e9,
+            f"{prefix}wake_ns": wakes[mode]["wake"] * 1e9,
+        })
+    return figures
+
+
+def _parser() -> argparse.ArgumentParser:
+    return parser("gracewake.model", "block runs, fit and runs of the Verilog-A model at "
+                  "the corner that signoff sets")
+
+
+def _measure(args: argparse.Namespace) -> dict[str, float]:
+    folder = Path(args.dir or env_value("SIGNOFF_DIR"))
+    try:
+        vdd = float(env_value("SIGNOFF_VDD"))
+    except ValueError:
+        raise MeasurementError("$SIGNOFF_VDD is not a number") from None
+    return measure(folder, env_value("SIGNOFF_CORNER"), vdd, env_value("SIGNOFF_HEADER"),
+                   env_value("SIGNOFF_NETLIST"))
+
+
+def main(argv: list[str] | None = None) -> int:
+    return main_frame("gracewake.model", _parser, _measure, argv)
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())
