@@ -22,7 +22,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model plots s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -112,6 +112,16 @@ crossings: extract venv
 # Estimated route inductances at the cascode gates and S, on the extracted core
 route-inductance: extract venv
 	$(VPY) scripts/route_inductance.py
+
+# Datasheet curves from the last sign-off run and the mode bench at tt
+plots: venv
+	signoff sim $(CONFIG) mode --corner tt | grep -v '^Not a sign-off'
+	$(VPY) scripts/datasheet_plots.py build/signoff/gracewake_lna build/signoff/gracewake_lna.sim.mode doc
+
+# Touchstone files of every corner in both modes, for system simulation
+s2p: netlist venv
+	signoff sim $(CONFIG) sparam --samples 0 | grep -v '^Not a sign-off'
+	$(VPY) scripts/touchstone.py build/signoff/gracewake_lna.sim.sparam/spec/sparam build/s2p
 
 clean:
 	rm -rf build
