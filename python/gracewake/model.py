@@ -13,15 +13,16 @@ import numpy as np
 from . import envelope, fit, noise, rawdata, sparam, wake
 from .common import MeasurementError, crossings, db20, index_of, main_frame, parser
 
-ROOT = Path(__file__).resolve().parents[2]
-OSDI = ROOT / "build/model/gracewake_lna.osdi"
+# Paths are the project's, from the folder that the bench starts in, so that a
+# patched copy of the project simulates its own netlist.
+OSDI = Path("build/model/gracewake_lna.osdi")
 TOP = ".include netlist/gracewake_lna.spice"
 DECKS = {
-    "sparam": ROOT / "benches/sparam.sp",
-    "noise": ROOT / "benches/noise.sp",
-    "tone": ROOT / "benches/model/tone.sp",
-    "wake": ROOT / "benches/model/wake.sp",
-    "twotone": ROOT / "benches/model/twotone.sp",
+    "sparam": Path("benches/sparam.sp"),
+    "noise": Path("benches/noise.sp"),
+    "tone": Path("benches/model/tone.sp"),
+    "wake": Path("benches/model/wake.sp"),
+    "twotone": Path("benches/model/twotone.sp"),
 }
 MODES = {"hg": "", "lg": "_lg"}
 F0 = 5.5e9
@@ -60,7 +61,7 @@ def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = T
     (folder / "run.sp").write_text(deck)
     pdk_root = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
     init = (pdk_root / "ihp-sg13g2/libs.tech/ngspice/.spiceinit").read_text()
-    extra = f"osdi '{osdi}'\n" if osdi else ""
+    extra = f"osdi '{osdi.resolve()}'\n" if osdi else ""
     (folder / ".spiceinit").write_text("set num_threads=1\n" + init + extra)
     try:
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
@@ -192,7 +193,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
     """Every block run, the fit and the model's runs in folder; the printed figures."""
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is missing: run make model first")
-    top = str(ROOT / "netlist/gracewake_lna.spice")
+    top = str(Path("netlist/gracewake_lna.spice").resolve())
 
     # transistor block runs
     for name in ("sparam", "noise", "tone", "wake"):
@@ -209,7 +210,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
         params[mode].update({k: v for k, v in wakes[mode].items() if k != "wake"})
 
     # the model in the same decks
-    card = folder / "model.spice"
+    card = (folder / "model.spice").resolve()
     card.write_text(model_card(corner, params, F0))
     for name in ("sparam", "noise", "twotone"):
         simulate(folder / f"model_{name}", compose(DECKS[name], f"{name} at {corner}, model",
