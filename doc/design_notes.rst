@@ -545,181 +545,6 @@ passives PRE is the longest, and the wake follows it to 50.4 and 51.3 ns,
 past the 50 ns of the stretch row, which the sign-off corners already miss at
 ss_cold and ss_hot.
 
-Start-up steps after the long ramp" below.
-
-Failures met on the way
------------------------
-
-Wire loads in the drawn schematic. The first LVS of the drawn core failed with
-"the schematic holds ideal elements", the cap_cpara wire loads. They left
-lna_core.sch when the core was drawn.
-
-Kit name from the shell. ``make gds`` wrote no GDS from a shell whose PDK named
-another kit, because the Makefile took PDK from the environment and Magic loaded
-that kit's technology. The Makefile now overrides PDK.
-
-Noise groups on the extracted core. The noise script summed device shares by
-name (``xcascode.xm1``), and Magic renumbers every device of the extracted core,
-so the bench failed with a group that matched nothing. The script now also
-selects devices by role from their nets in the simulated netlist (M1 is every
-MOS whose gate is on G). A first role for M1 that also asked for the drain on X
-caught only 8 of the 16 fingers, because Magic takes drain and source from the
-layout, so roles select by gate only.
-
-Symbol path in a new HOME. The review found that a second netlisting in an
-empty HOME lost our three leaves. Here it did not repeat with HOME alone, but a
-bare environment without PWD lost them on the first run, because the kit's
-xschemrc reads PWD and stops before our own library path is appended. The
-project's xschemrc now sets PWD when it is missing, and the Makefile runs
-xschem with a HOME of its own under build/, so no per-user file takes part.
-CI netlists twice in one empty HOME and fails on a missing symbol.
-
-Corners on the extracted core
------------------------------
-
-The sign-off run (``signoff run signoff/gracewake_lna.toml``, extracted) holds
-every locked row at every corner. Wake-up and the one-shot at each corner:
-
-=========  ========  ==========  ========  ============
-Corner     PRE       Gate ready  Margin    Wake (worse)
-=========  ========  ==========  ========  ============
-tt         43.2 ns   38.5 ns     4.7 ns    42.8 ns
-ss_cold    52.3 ns   50.1 ns     2.2 ns    52.6 ns
-ss_hot     52.7 ns   49.4 ns     3.3 ns    52.0 ns
-ff_cold    35.2 ns   30.3 ns     5.0 ns    34.8 ns
-ff_hot     36.2 ns   30.2 ns     6.0 ns    35.5 ns
-=========  ========  ==========  ========  ============
-
-PRE and the ready time are from ``make oneshot`` on the core before the
-damping resistors were drawn (tt repeated after them: 43.2 and 38.5 ns, the
-same), the wake from the sign-off run with them. The extracted gate node is slower than the schematic's, and PRE now ends
-after the gate is ready at every corner, but the wake at the slow corners is
-52.6 ns, so the 50 ns stretch row is missed by 2.6 ns. The plan's answer is a
-stronger precharge (a wider diode leg switched in by PRE), not a longer pulse.
-
-Stronger precharge, three attempts (scratch copies of the schematic netlist,
-one-shot bench at each corner, not committed). Each adds a boost pulse, BOOST,
-that ends at about half of PRE (a second NOR on the delay node, skewed to a
-low threshold), and shortens the delay resistor to 0.85 of its length so that
-PRE, and with it the wake, ends earlier. The one-shot bench now takes the
-ready time as the last time G is more than 5 mV from its final value on either
-side, since a boost can carry G past it; with the present circuit, where G
-approaches from below, it reads as before (37.6 ns on the schematic at tt).
-
-1. An NMOS follower from VDD into G, gate on BOOST. At tt it carried G under
-   5 mV past its final value and G was within 5 mV 11 ns after EN, but it
-   stops near VDD minus its threshold,
-   about 0.44 V at ss_cold against a final 0.755 V. There the last 0.3 V again
-   came from IREF through the bypass gate, and PRE (40.8 ns) ended before G was
-   ready; the wake read 41.0 ns at ss_cold and 34.3 ns at tt.
-2. A PMOS switch and an rppd from VDD into G. It charged G in 6 ns at tt, but
-   carried it 170 mV past its final value (the mirror diode carries the boost
-   current at a higher VGS), and G had not come back when PRE ended: ready
-   74 ns at tt against a PRE of 34.6 ns.
-3. The plan's diode leg: the same PMOS and rppd (2.75 kOhm), with a diode of
-   twice MB's width switched in while BOOST is high, so that the boost current
-   meets its own diode. Fed into VB, the bypass gate limited G at ss_cold
-   (ready 38.1 ns against a PRE of 40.8 ns). Fed into G, with the diode on G,
-   the margin of PRE over the ready time was 3.4 to 15.5 ns at all five
-   corners and at the crossings of slow devices with best-case passives
-   (3.4 ns, against -46.7 ns for the present circuit there) and the reverse.
-   That result depends on the slow falling edge of BOOST, which opens the
-   diode before the PMOS turns off and tops G up: with both edges sharpened by
-   a buffer, G sat 37 mV below its final value at ss_cold when the diode left
-   and was ready only after 107 ns. The boost current follows VDD minus G through a
-   resistor while the diode wants twice IREF, so the two agree only near tt.
-
-The first two fail at some corners, and the third holds only through an edge
-order that was not designed and that a buffer removes, so none was drawn. A boost current that tracks IREF (for example a PMOS copy of the
-reference, which this mirror, fed by a sunk current, does not offer) would let
-the diode leg hold VB at its final value as the plan intends. The wake row
-(200 ns) holds with a wide margin; the 50 ns stretch row stays missed at
-52.6 ns (ss_cold) and stands on the pending list.
-
-Over ten mismatch seeds at tt the active power spreads from 9.51 to 11.65 mW
-(10.26 mW nominal, -7 % to +14 %, inside the +-24 % budget) and the least S21
-from 14.67 to 15.23 dB. The seeds draw different numbers since the damping
-resistors were added (9.82 to 11.14 mW before), so the two spreads are two
-samples of the same mismatch, not a change in the design. The
-power-down current is worst at ff_hot, 0.35 uA.
-
-Route inductance at the cascode gates
--------------------------------------
-
-``make route-inductance`` adds a series inductance between each cascode gate
-and its RF ground capacitor in the extracted netlist, and 35 pH in series with
-the S strap, then runs the sparam bench at tt, ss_cold and ff_cold.
-
-===============  =========  =========  =========
-Gate route       K, tt      K, ss_cold K, ff_cold
-===============  =========  =========  =========
-none             2.67       2.24       2.27
-20 pH            2.00       1.47       1.59
-50 pH            0.14       -0.57      -0.16
-0.1 nH           -2.11      -2.53      -1.88
-0.3 nH           -2.14      -2.48      -1.62
-===============  =========  =========  =========
-
-The low-gain K stays above 6 in every case, and the least S21 moves by at most
-0.3 dB. The hazard is sharper than the plan's estimate: K falls below 1 near
-35 pH, where the plan expected 0.1 nH to be safe. The drawn routes are 2.8 um
-wide TopMetal1 links of about 5 um from each gate strap to its capacitor's
-corner, plus the gate strap along its group, which we estimate at 5 to 15 pH,
-so K held on the drawing as estimated, but with little margin.
-
-Damping resistor. A scratch sweep with an ideal resistor in series with each
-gate capacitor of the extracted core (0.1 nH in the route) read K of 1.48, 0.89
-and 1.19 at tt, ss_cold and ff_cold with 10 Ohm, and 2.38, 1.88 and 2.01 with
-20 Ohm. 20 Ohm moved the least S21 by under 0.1 dB, the high-gain NF by
-0.03 dB (tt) and 0.04 dB (ss_hot), and S11 at ss_hot from -9.89 to -9.61 dB;
-40 Ohm cost S11 another 0.25 dB at ss_hot and ss_cold, and the low-gain NF rose
-by 0.45 dB with 20 Ohm. Each cascode gate now reaches its RF ground through a
-20 Ohm rppd (one bar 10 um wide and 0.5 um long, Rga, Rgb and Rgc in
-lna_mode), drawn beside its capacitor. The driver charges the capacitor, and
-the resistor joins it to the gate strap, so the drivers' routes are unchanged
-where they met a capacitor (A) and moved onto the capacitor's side where they
-met a strap (B and C). The core grew from 142 x 82 to 145 x 86 um. The same
-sweep on the redrawn core (``make route-inductance``, extracted):
-
-===============  =========  =========  =========
-Gate route       K, tt      K, ss_cold K, ff_cold
-===============  =========  =========  =========
-none             2.78       2.59       2.59
-20 pH            2.66       2.25       2.31
-50 pH            2.43       2.01       2.08
-0.1 nH           1.95       1.54       1.60
-0.3 nH           0.43       0.07       0.41
-0.5 nH           -0.12      -0.47      0.07
-===============  =========  =========  =========
-
-K now holds to between 0.1 and 0.3 nH, about ten times the estimated drawn
-routes. Across that sweep the least S21 moves by at most 0.35 dB, mostly from
-the 35 pH added to the S strap, and S11 stays under -9.9 dB.
-
-Our kit-rule script on the drawn core
--------------------------------------
-
-``make kit-rules`` runs ``scripts/kit_rules.py`` on build/gds/lna_core.gds. It
-reads the layer numbers from the kit's layer properties and measures LU.b (the
-largest distance of any N+ point outside an NWell from a substrate tie) and the
-wide-metal spacing rules M1.e, M1.f, M2.e to M5.f and TM2.bR. On the drawn core
-the largest LU.b distance is 3.58 um against 20 um, and no wide-metal space is
-violated. Writing it showed two gaps in the kit's own deck, which we only
-record: its wide-metal checks do not flag two wide lines facing each other
-(two 1 um Metal2 lines 0.22 um apart passed), and its LU.b check flags an N+
-shape only when the whole shape misses the tie area (a stripe reaching 39 um
-from a tie passed). Our script catches both.
-
-Crossings on the extracted core
--------------------------------
-
-``make crossings`` now runs the one-shot, the S-parameters in both modes, the
-wake-up and the mode change on the extracted core at the four crossings of
-slow devices with best-case passives and the reverse. It was not run in this
-cut: one extracted one-shot run at ss_cold alone took over 15 minutes, and the
-session ran out of time. The crossings on record are still the first
-schematic's, and the open run is on the pending list.
-
 Start-up steps after the long ramp
 ----------------------------------
 
