@@ -22,7 +22,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model plots s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check plots s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -112,6 +112,12 @@ crossings: extract venv
 # Estimated route inductances at the cascode gates and S, on the extracted core
 route-inductance: extract venv
 	$(VPY) scripts/route_inductance.py
+
+# The model against the extracted transistors at tt over the band, and a two-tone
+# run on the transistors in both modes: a design run outside CI
+model-check: netlist gds venv model
+	signoff sim $(CONFIG) model --corner tt | grep -v '^Not a sign-off'
+	$(VPY) scripts/model_check.py build/signoff/gracewake_lna.sim.model/spec/model/tt build/model_check
 
 # Datasheet curves from the last sign-off run and the mode bench at tt
 plots: venv

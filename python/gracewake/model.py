@@ -165,10 +165,14 @@ def model_card(corner: str, params: dict[str, dict[str, float]], f0: float) -> s
     return "\n".join(lines) + "\n"
 
 
-def two_tone(folder: Path) -> dict[str, float]:
-    """IIP3 of each mode from the two-tone run, the worse of the two third-order lines."""
+def two_tone(folder: Path, level: float | None = None) -> dict[str, float]:
+    """IIP3 of each mode from the two-tone run, the worse of the two third-order lines.
+
+    level is the EMF of each tone where the run did not use the deck's own.
+    """
     values = deck_params(DECKS["twotone"])
-    f1, f2, level = values["f1"], values["f2"], values["level"]
+    f1, f2 = values["f1"], values["f2"]
+    level = level or values["level"]
     start, stop = values["tsettle"], values["tsettle"] + values["twindow"]
     p_in = 10 * np.log10(level**2 / (8 * RS) / 1e-3)
     result = {}

@@ -1,0 +1,66 @@
+"""Model against the extracted transistors at one corner: band table and two-tone IIP3."""
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from gracewake import model, noise, sparam
+from gracewake.common import MeasurementError
+
+BAND = np.arange(5.0e9, 6.0e9 + 1, 0.25e9)
+LEVELS = (0.02, 0.04)
+
+
+def band_table(run: Path) -> list[str]:
+    rows = ["| mode | GHz | S21 tr. | S21 model | S11 tr. | S11 model | NF tr. | NF model |",
+            "|---|---|---|---|---|---|---|---|"]
+    for mode, suffix in model.MODES.items():
+        files = sparam.FILES if mode == "hg" else sparam.LG_FILES
+        s_tr = sparam.read_sparams(run / "sparam", files)
+        s_model = sparam.read_sparams(run / "model_sparam", files)
+        n_tr = noise.read_noise(run / f"noise/noise{suffix}.raw")
+        n_model = noise.read_noise(run / f"model_noise/noise{suffix}.raw")
+        for f in BAND:
+            i = int(np.argmin(abs(s_tr.freq - f)))
+            j = int(np.argmin(abs(n_tr.freq - f)))
+            cells = [20 * np.log10(abs(s.s[i, row, 0])) for row in (1, 0) for s in (s_tr, s_model)]
+            cells += [10 * np.log10(1 + noise.excess(n)[j]) for n in (n_tr, n_model)]
+            rows.append(f"| {mode} | {f / 1e9:.2f} | " + " | ".join(f"{c:.2f}" for c in cells) + " |")
+    return rows
+
+
+def transistor_iip3(run: Path, out: Path) -> list[str]:
+    rows = []
+    netlist = str(Path("netlist/gracewake_lna.spice").resolve())
+    for level in LEVELS:
+        deck = model.compose(model.DECKS["twotone"], f"two tones of {level} V, transistors",
+                             str(run / "header.spice"), [str(run / "cells.spice"), netlist])
+        deck = deck.replace(f"level={LEVELS[0]} ", f"level={level} ")
+        folder = out / f"twotone_{level}"
+        model.simulate(folder, deck, timeout=3600)
+        if f"level={level} " not in (folder / "run.sp").read_text():
+            raise MeasurementError(f"level {level} did not reach the deck")
+        found = model.two_tone(folder, level)
+        rows.append(f"transistors, {level * 1e3:.0f} mV EMF per tone: "
+                    f"IIP3 {found['hg']:.2f} dBm high gain, {found['lg']:.2f} dBm low gain")
+    return rows
+
+
+def main() -> int:
+    args = argparse.ArgumentParser(description=__doc__)
+    args.add_argument("run", type=Path, help="the model bench's run folder at the corner")
+    args.add_argument("out", type=Path, help="folder for the transistor two-tone runs")
+    options = args.parse_args()
+    try:
+        lines = band_table(options.run)
+        lines += transistor_iip3(options.run, options.out)
+    except (MeasurementError, OSError) as error:
+        print(f"model_check: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
