@@ -24,11 +24,11 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
   parameter real c_in_hg = 0.25e-12 from (0:inf);
   parameter real c_in_lg = 0.25e-12 from (0:inf);
 
-  // forward transconductance at f0 (a1) and its cubic term (a3 relative to a1, 1/V^2)
-  parameter real gm_re_hg = 0.05;
-  parameter real gm_re_lg = 0.01;
-  parameter real gm_im_hg = 0;
-  parameter real gm_im_lg = 0;
+  // forward voltage gain at f0 (a1) and its cubic term (a3 relative to a1, 1/V^2)
+  parameter real av_re_hg = 3;
+  parameter real av_re_lg = 0.7;
+  parameter real av_im_hg = 0;
+  parameter real av_im_lg = 0;
   parameter real a3_hg = 0;
   parameter real a3_lg = 0;
 
@@ -61,7 +61,7 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
   parameter real r_ref_lg = 7e3 from (0:inf);
 
   real omega0, lg, enable, vgs, drive;
-  real a3, c_in, c_out, gm_im, gm_re, idd_off, idd_on, l_in, l_out, noise_in, r_in, r_out, r_ref, tau, y12_im, y12_re;
+  real a3, av_im, av_re, c_in, c_out, idd_off, idd_on, l_in, l_out, noise_in, r_in, r_out, r_ref, tau, y12_im, y12_re;
 
   analog begin
     omega0 = 2 * `M_PI * f0;
@@ -72,10 +72,10 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
 
     // parameters of the selected mode
     a3 = `MIX(a3_hg, a3_lg);
+    av_im = `MIX(av_im_hg, av_im_lg);
+    av_re = `MIX(av_re_hg, av_re_lg);
     c_in = `MIX(c_in_hg, c_in_lg);
     c_out = `MIX(c_out_hg, c_out_lg);
-    gm_im = `MIX(gm_im_hg, gm_im_lg);
-    gm_re = `MIX(gm_re_hg, gm_re_lg);
     idd_off = `MIX(idd_off_hg, idd_off_lg);
     idd_on = `MIX(idd_on_hg, idd_on_lg);
     l_in = `MIX(l_in_hg, l_in_lg);
@@ -96,16 +96,17 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
     I(gate, VSS) <+ c_in * ddt(V(gate, VSS));
     I(RFIN, VSS) <+ white_noise(noise_in, "input");
 
-    // forward transconductance: gm (v + a3 v^3), scaled by the wake state
+    // forward: av (v + a3 v^3) across the input capacitor, scaled by the wake state,
+    // drives the output from behind the output impedance
     vgs = V(gate, VSS);
     drive = V(wake) * (vgs + a3 * vgs * vgs * vgs);
-    I(RFOUT, VSS) <+ gm_re * drive + gm_im / omega0 * ddt(drive);
 
     // reverse transadmittance
     I(RFIN, VSS) <+ y12_re * V(RFOUT, VSS) + y12_im / omega0 * ddt(V(RFOUT, VSS));
 
-    // output admittance
-    V(output_branch) <+ r_out * I(output_branch) + l_out * ddt(I(output_branch));
+    // output admittance and the forward source in series
+    V(output_branch) <+ r_out * I(output_branch) + l_out * ddt(I(output_branch))
+                        - (av_re * drive + av_im / omega0 * ddt(drive));
     I(drain, VSS) <+ c_out * ddt(V(drain, VSS));
 
     // supply and reference pins

@@ -51,10 +51,13 @@ def main() -> int:
     args = argparse.ArgumentParser(description=__doc__)
     args.add_argument("run", type=Path, help="the model bench's run folder at the corner")
     args.add_argument("out", type=Path, help="folder for the transistor two-tone runs")
+    args.add_argument("--band-only", action="store_true", help="skip the two-tone runs")
     options = args.parse_args()
+    options.run = options.run.resolve()
     try:
         lines = band_table(options.run)
-        lines += transistor_iip3(options.run, options.out)
+        if not options.band_only:
+            lines += transistor_iip3(options.run, options.out)
     except (MeasurementError, OSError) as error:
         print(f"model_check: error: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,7 @@ F0 = 5.5e9
 FREQ = np.arange(5.0e9, 6.0e9 + 1, 50e6)
 KNOWN = {
     "r_in": 42.0, "l_in": 3.6e-9, "c_in": 0.24e-12,
-    "gm_re": -0.031, "gm_im": 0.052,
+    "av_re": 2.9, "av_im": 3.9,
     "y12_re": 7e-5, "y12_im": -2.9e-4,
     "r_out": 44.0, "l_out": 5.7e-9, "c_out": 0.16e-12,
 }
@@ -21,8 +21,8 @@ def model_y(freq, p):
     w = 2 * np.pi * freq
     y11 = 1 / (p["r_in"] + 1j * w * p["l_in"] + 1 / (1j * w * p["c_in"]))
     y22 = 1 / (p["r_out"] + 1j * w * p["l_out"] + 1 / (1j * w * p["c_out"]))
-    gm = p["gm_re"] + 1j * p["gm_im"] * freq / F0
-    y21 = gm * y11 / (1j * w * p["c_in"])
+    av = p["av_re"] + 1j * p["av_im"] * freq / F0
+    y21 = av * y22 * y11 / (1j * w * p["c_in"])
     y12 = p["y12_re"] + 1j * p["y12_im"] * freq / F0
     return np.array([[y11, y12], [y21, y22]]).transpose(2, 0, 1)
 

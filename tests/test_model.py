@@ -11,7 +11,7 @@ from gracewake import MeasurementError, fit, model, sparam
 from test_fit import F0, KNOWN, model_y, y_to_s
 
 ROOT = Path(__file__).resolve().parent.parent
-LOW = dict(KNOWN, gm_re=-0.008, gm_im=0.011, y12_re=2e-5, y12_im=-5e-5, r_in=45.0)
+LOW = dict(KNOWN, av_re=0.7, av_im=0.9, y12_re=2e-5, y12_im=-5e-5, r_in=45.0)
 MODE_PARAMS = {"a3": -3.7, "noise_in": fit.noise_density(2.0), "tau": 20e-9,
                "idd_on": 8.4e-3, "idd_off": 1.6e-8, "r_ref": 6.8e3}
 LOW_MODE = dict(MODE_PARAMS, a3=-0.7, noise_in=fit.noise_density(5.5))
@@ -72,17 +72,18 @@ def test_model_noise_figure(tmp_path, card, osdi):
 def gate_and_output(freq, params):
     """Input-capacitor amplitude per volt of EMF, and output volts per volt of drive.
 
-    The gate amplitude already holds the return through y12. A drive made at
-    the output returns through y12 too, so it sees the output admittance of
-    the terminated two-port.
+    The drive is a source av in series with the output branch, which pushes a
+    current av y22 into the port. The gate amplitude already holds the return
+    through y12. A drive made at the output returns through y12 too, so it sees
+    the output admittance of the terminated two-port.
     """
     y = model_y(np.array([freq]), params)[0]
     load = y[1, 1] + 1 / 50
     v_in = 1 / (1 + 50 * (y[0, 0] - y[0, 1] * y[1, 0] / load))
     w = 2 * np.pi * freq
     gate = abs(v_in * y[0, 0] / (1j * w * params["c_in"]))
-    gm = params["gm_re"] + 1j * params["gm_im"] * freq / F0
-    return gate, abs(gm / load), abs(gm / (load - y[0, 1] * y[1, 0] / (y[0, 0] + 1 / 50)))
+    current = (params["av_re"] + 1j * params["av_im"] * freq / F0) * y[1, 1]
+    return gate, abs(current / load), abs(current / (load - y[0, 1] * y[1, 0] / (y[0, 0] + 1 / 50)))
 
 
 def test_model_intercept(tmp_path, card, osdi):

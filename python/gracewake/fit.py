@@ -55,19 +55,21 @@ def series_branch(freq: np.ndarray, y: np.ndarray, f0: float) -> tuple[float, fl
 def two_port(freq: np.ndarray, s: np.ndarray, f0: float) -> dict[str, float]:
     """Linear parameters of one gain mode from its S-parameters.
 
-    The input and output are series RLC branches. The forward source acts on
-    the voltage across the input capacitor, so gm = y21 jw0 C_in / y11, and the
-    reverse source is y21's counterpart y12 at f0.
+    The input and output are series RLC branches. The forward source is a
+    voltage av times the voltage across the input capacitor, in series with the
+    output branch, so y21 = av y22 y11 / (jw C_in). The output's resonance then
+    shapes y21 across the band as it does in the circuit. The reverse source is
+    y12 at f0.
     """
     y = s_to_y(s)
     i = index_of(freq, f0, "two-port")
     w0 = 2 * np.pi * f0
     r_in, l_in, c_in = series_branch(freq, y[:, 0, 0], f0)
     r_out, l_out, c_out = series_branch(freq, y[:, 1, 1], f0)
-    gm = y[i, 1, 0] * 1j * w0 * c_in / y[i, 0, 0]
+    av = y[i, 1, 0] * 1j * w0 * c_in / (y[i, 0, 0] * y[i, 1, 1])
     return {
         "r_in": r_in, "l_in": l_in, "c_in": c_in,
-        "gm_re": float(gm.real), "gm_im": float(gm.imag),
+        "av_re": float(av.real), "av_im": float(av.imag),
         "y12_re": float(y[i, 0, 1].real), "y12_im": float(y[i, 0, 1].imag),
         "r_out": r_out, "l_out": l_out, "c_out": c_out,
     }
