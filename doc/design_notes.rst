@@ -454,15 +454,15 @@ Route inductance at the cascode gates
 and its RF ground capacitor in the extracted netlist, and 35 pH in series with
 the S strap, then runs the sparam bench at tt, ss_cold and ff_cold.
 
-===============  =========  =========  =========
-Gate route       K, tt      K, ss_cold K, ff_cold
-===============  =========  =========  =========
-none             2.67       2.24       2.27
-20 pH            2.00       1.47       1.59
-50 pH            0.14       -0.57      -0.16
-0.1 nH           -2.11      -2.53      -1.88
-0.3 nH           -2.14      -2.48      -1.62
-===============  =========  =========  =========
+==========  =====  ==========  ==========
+Gate route  K, tt  K, ss_cold  K, ff_cold
+==========  =====  ==========  ==========
+none        2.67   2.24        2.27
+20 pH       2.00   1.47        1.59
+50 pH       0.14   -0.57       -0.16
+0.1 nH      -2.11  -2.53       -1.88
+0.3 nH      -2.14  -2.48       -1.62
+==========  =====  ==========  ==========
 
 The low-gain K stays above 6 in every case, and the least S21 moves by at most
 0.3 dB. The hazard is sharper than the plan's estimate: K falls below 1 near
@@ -485,16 +485,16 @@ where they met a capacitor (A) and moved onto the capacitor's side where they
 met a strap (B and C). The core grew from 142 x 82 to 145 x 86 um. The same
 sweep on the redrawn core (``make route-inductance``, extracted):
 
-===============  =========  =========  =========
-Gate route       K, tt      K, ss_cold K, ff_cold
-===============  =========  =========  =========
-none             2.78       2.59       2.59
-20 pH            2.66       2.25       2.31
-50 pH            2.43       2.01       2.08
-0.1 nH           1.95       1.54       1.60
-0.3 nH           0.43       0.07       0.41
-0.5 nH           -0.12      -0.47      0.07
-===============  =========  =========  =========
+==========  =====  ==========  ==========
+Gate route  K, tt  K, ss_cold  K, ff_cold
+==========  =====  ==========  ==========
+none        2.78   2.59        2.59
+20 pH       2.66   2.25        2.31
+50 pH       2.43   2.01        2.08
+0.1 nH      1.95   1.54        1.60
+0.3 nH      0.43   0.07        0.41
+0.5 nH      -0.12  -0.47       0.07
+==========  =====  ==========  ==========
 
 K now holds to between 0.1 and 0.3 nH, about ten times the estimated drawn
 routes. Across that sweep the least S21 moves by at most 0.35 dB, mostly from
@@ -524,14 +524,14 @@ The longest run, the one-shot at ss_bcs_cold, took about 24 minutes, so the
 script now allows each run an hour. These runs used ngspice's default thread
 count; the design scripts now set one thread per run.
 
-===========  =========  ===========  =========  =====  =======  ========  =======  =====  ======
-Crossing     S21 least  S11 largest  S12        K      Gain     Wake      PRE      Ready  LG step
-===========  =========  ===========  =========  =====  =======  ========  =======  =====  ======
-ss_bcs_cold  15.12 dB   -10.38 dB    -43.6 dB   2.90   16.26 dB 37.4 ns   36.8 ns  63.4   12.20
-ss_bcs_hot   13.84 dB   -9.54 dB     -43.7 dB   3.21   15.02 dB 36.7 ns   36.7 ns  56.5   12.08
-ff_wcs_cold  15.39 dB   -10.65 dB    -43.6 dB   2.38   16.86 dB 50.4 ns   51.2 ns  35.0   12.27
-ff_wcs_hot   14.28 dB   -10.36 dB    -43.4 dB   2.58   15.83 dB 51.3 ns   52.6 ns  34.9   12.15
-===========  =========  ===========  =========  =====  =======  ========  =======  =====  ======
+===========  =========  ===========  ========  ====  ========  =======  =======  =====  =======
+Crossing     S21 least  S11 largest  S12       K     Gain      Wake     PRE      Ready  LG step
+===========  =========  ===========  ========  ====  ========  =======  =======  =====  =======
+ss_bcs_cold  15.12 dB   -10.38 dB    -43.6 dB  2.90  16.26 dB  37.4 ns  36.8 ns  63.4   12.20
+ss_bcs_hot   13.84 dB   -9.54 dB     -43.7 dB  3.21  15.02 dB  36.7 ns  36.7 ns  56.5   12.08
+ff_wcs_cold  15.39 dB   -10.65 dB    -43.6 dB  2.38  16.86 dB  50.4 ns  51.2 ns  35.0   12.27
+ff_wcs_hot   14.28 dB   -10.36 dB    -43.4 dB  2.58  15.83 dB  51.3 ns  52.6 ns  34.9   12.15
+===========  =========  ===========  ========  ====  ========  =======  =======  =====  =======
 
 S11 is the worse mode; the ready time is in ns after EN. In low gain S11 stays
 at -9.54 dB or better and K at 18.9 or more, and the mode change settles in
@@ -566,3 +566,137 @@ the 10 us ramp took 141 s at tt with 49,900 time points and 125 s at ss_cold,
 with the largest step under the tone 14.6 ps and 13.4 ps. The gain after it
 read 16.26 dB at tt, against 16.32 dB with the old deck and 16.26 dB after the
 10 ns ramp, and 16.04 dB at ss_cold.
+
+Verilog-A model
+---------------
+
+model/gracewake_lna.va is a narrow-band two-port around 5.5 GHz with the IP's
+pins, so it drops into the same benches as the transistors. Every parameter
+has a high-gain and a low-gain value (suffixes ``_hg`` and ``_lg``), and LG
+blends between them through a 20 mV tanh step at half supply.
+
+* Input: a series ``r_in``, ``l_in``, ``c_in`` from RFIN to VSS. The voltage
+  across ``c_in`` plays the part of M1's gate-source voltage v.
+* Forward: a source ``av (v + a3 v^3)`` in series with the output branch,
+  scaled by the wake state. With the source behind the output impedance,
+  y21 = av y22 y11 / (jw c_in), so the output resonance shapes the gain across
+  the band as it does in the circuit.
+* Output: a series ``r_out``, ``l_out``, ``c_out`` from RFOUT to VSS.
+* Reverse: a current y12 V(RFOUT) into RFIN, with y12 taken at 5.5 GHz.
+* Noise: a white current at RFIN. A current there is a source EMF of i Rs, so
+  ``noise_in`` = (F - 1) 4kT0/Rs gives the transistors' NF at 5.5 GHz from 50 ohm.
+* Wake: a state w that follows EN with the time constant ``tau``. The supply
+  draws ``idd_off + w (idd_on - idd_off)`` and IREF is a resistor ``r_ref``.
+
+The model bench (``python -m gracewake.model``, one command bench in
+signoff/gracewake_lna.toml) fits these at each corner from block runs on the
+netlist that sign-off simulates, the extracted core with the top level:
+
+1. the S-parameter bench: each series branch from 1/y11 and 1/y22 at 5.5 GHz and
+   the slope of their reactance between 5.45 and 5.55 GHz, then av and y12 at
+   5.5 GHz. A port that is not a series resonance near 5.5 GHz fails the fit;
+2. the noise bench: the NF at 5.5 GHz in each mode;
+3. benches/model/tone.sp: one tone whose EMF steps through 10, 20, 40 and
+   80 mV, 16 periods each, read over the last 8 periods with a Hann window.
+   The gain against the amplitude across ``c_in`` is fitted to
+   g0 (1 + 3/4 a3 A^2 + b A^4), so that the fifth order lands in b and a3 is
+   the small-signal cubic;
+4. benches/model/wake.sp: EN rises under a -40 dBm tone and the run ends
+   100 ns later. The time to the last point more than 1 dB from the AC gain is
+   t1dB, and tau = t1dB / 2.22, so the model's gain is within 1 dB at the same
+   time. The supply current before EN and at the end, and the IREF pin, give
+   the rest.
+
+It then runs the model in the S-parameter and noise benches and in
+benches/model/twotone.sp (5.49 and 5.51 GHz, -30 dBm each, read over 100 ns),
+and prints the S21 error at 5.5 GHz (the worse mode) and the IIP3 (the worse of
+the two third-order lines). The linear part meets the transistors' Y-parameters
+at 5.5 GHz exactly by construction, so the model_s21 row checks that the fitted
+card and the compiled model carry them into ngspice. The transistor runs take
+about 90 s a corner at tt, the wake run most of it.
+
+Model bench at every corner (``signoff sim signoff/gracewake_lna.toml model
+--samples 0``, model fitted to the extracted core):
+
+=========  =========  ==========  =========  =========  ==========  ======  ======
+Corner     S21 error  IIP3 high   IIP3 low   NF, high   a3, high    tau     t1dB
+=========  =========  ==========  =========  =========  ==========  ======  ======
+tt         2e-8 dB    -2.49 dBm   4.39 dBm   1.85 dB    -3.66 /V2   19.3    42.9
+ss_cold    1e-8 dB    -1.06 dBm   3.58 dBm   1.52 dB    -3.45 /V2   23.7    52.7
+ss_hot     2e-8 dB    -2.74 dBm   2.60 dBm   2.34 dB    -4.36 /V2   23.7    52.5
+ff_cold    2e-8 dB    -2.86 dBm   4.25 dBm   1.42 dB    -2.83 /V2   15.7    34.8
+ff_hot     3e-9 dB    -5.56 dBm   0.74 dBm   2.16 dB    -5.27 /V2   16.0    35.5
+=========  =========  ==========  =========  =========  ==========  ======  ======
+
+tau and t1dB are in ns, high gain (low gain is within 0.1 ns).
+
+Model against transistors at tt (``make model-check``: the model bench at tt,
+then scripts/model_check.py on its run folder):
+
+====  =====  ========  ========  ========  ========  ======  ======
+Mode  GHz    S21 tr.   S21 mod.  S11 tr.   S11 mod.  NF tr.  NF mod.
+====  =====  ========  ========  ========  ========  ======  ======
+high  5.00   16.26     16.58     -11.50    -11.15    1.81    1.85
+high  5.25   16.56     16.68     -16.08    -15.41    1.81    1.85
+high  5.50   16.35     16.35     -18.87    -18.87    1.85    1.85
+high  5.75   15.74     15.67     -14.91    -15.78    1.91    1.85
+high  6.00   14.88     14.77     -11.36    -12.02    2.02    1.85
+low   5.00   4.02      3.91      -11.21    -10.79    5.22    5.54
+low   5.25   4.27      4.18      -15.52    -14.90    5.33    5.54
+low   5.50   4.12      4.12      -19.68    -19.68    5.54    5.54
+low   5.75   3.65      3.79      -16.63    -17.39    5.82    5.54
+low   6.00   2.94      3.22      -12.61    -13.02    6.18    5.54
+====  =====  ========  ========  ========  ========  ======  ======
+
+All figures are in dB. Over the band S21 stays within 0.32 dB of the
+transistors, S11 within 0.9 dB, and the white noise source misses the NF's
+slope by up to 0.64 dB at 6.0 GHz in low gain.
+
+The same target ran benches/model/twotone.sp on the extracted transistors at
+tt (about 4.5 minutes a mode and level). At -30 dBm per tone the transistors'
+IIP3 is -5.56 dBm in high gain and 2.77 dBm in low gain, against the model's
+-2.49 and 4.39 dBm, so the model reads 3.1 and 1.6 dB high. At -24 dBm per tone
+the transistors read -7.57 and 2.55 dBm: their third-order lines grow faster
+than the cube of the level there, which a cubic taken from single-tone
+compression cannot follow. Both still meet the -10 dBm of the stretch row.
+Treat the model's IIP3 as about 3 dB optimistic in high gain.
+
+What the model leaves out: the input match does not change in power-down,
+the cubic has no AM-PM (the tone run shows 4 degrees at -18 dBm in high gain),
+a mode change is as fast as the LG edge, and the wake-up is first order. The
+model's gain therefore rises from EN at once, while the transistors' supply
+current is still under 6 % of its final value 10 ns after EN; only the 1 dB
+time agrees. Outside 5 to 6 GHz use the
+Touchstone files (``make s2p``).
+
+Fault that moves the model. tests/faults/ls_decimal_slip.patch types Ls as
+2.12 nH instead of 0.212 nH. The sign-off fault run catches it on the s21 row.
+The model bench on a patched copy at tt:
+
+================  ==========  ==========
+Figure            As drawn    Ls 2.12 nH
+================  ==========  ==========
+S21, 5.5 GHz      16.35 dB    5.11 dB
+Model S21         16.35 dB    5.11 dB
+Model S11         -18.87 dB   -4.19 dB
+Model NF          1.85 dB     3.55 dB
+Model IIP3, high  -2.49 dBm   17.92 dBm 
+a3, high          -3.66 /V2   -0.056 /V2
+================  ==========  ==========
+
+Failures met on the way to the model:
+
+* The first forward source was a current at RFOUT with a fixed complex gm.
+  It met S21 at 5.5 GHz exactly but read 2.7 dB high at 6.0 GHz in high gain,
+  because y21 carries the output resonance and the current source did not.
+  The source now sits in series with the output branch.
+* The first time constant came from the core current, which is within 10.9 %
+  of its final value 30.3 ns after EN at tt while the gain needs 42.9 ns to
+  come within 1 dB. The wake run now carries the tone and times the gain.
+* The tone window's check for uniform steps refused ngspice's own linearized
+  output, whose 9-digit times vary by a few parts in a million. It now allows
+  one part in a thousand.
+* The model bench first took its paths from the installed package, which
+  points at the working checkout, so a patched copy of the project would have
+  simulated the unpatched top level. Paths now come from the folder that
+  signoff starts the bench in.
