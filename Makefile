@@ -22,7 +22,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check plots s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -119,10 +119,12 @@ model-check: netlist gds venv model
 	signoff sim $(CONFIG) model --corner tt | grep -v '^Not a sign-off'
 	$(VPY) scripts/model_check.py build/signoff/gracewake_lna.sim.model/spec/model/tt build/model_check
 
-# Datasheet curves from the last sign-off run and the mode bench at tt
-plots: venv
+# Datasheet curves and table from the last sign-off run (make signoff) and the
+# mode bench at tt
+datasheet: venv
 	signoff sim $(CONFIG) mode --corner tt | grep -v '^Not a sign-off'
 	$(VPY) scripts/datasheet_plots.py build/signoff/gracewake_lna build/signoff/gracewake_lna.sim.mode doc
+	$(VPY) scripts/datasheet_table.py build/signoff/gracewake_lna/spec/values.csv doc/datasheet_table.rst
 
 # Touchstone files of every corner in both modes, for system simulation
 s2p: netlist venv

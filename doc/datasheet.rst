@@ -1,0 +1,166 @@
+gracewake_lna datasheet
+=======================
+
+gracewake_lna is a 5.5 GHz low-noise amplifier for the receive path of a
+duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
+from 5 to 6 GHz at every corner, untrimmed, and comes back from power-down
+within about 53 ns, so the receiver can sleep between beacons. A low-gain mode
+lowers the gain by about 12 dB for strong signals while the input stays
+matched.
+
+The core is an inductively degenerated cascode on the kit's RF MOS, with a
+series Lf-Cf branch from the input gate to the cascode node that cancels the
+input device's gate-drain capacitance. A mirror biases the gate through an
+rhigh resistor, and a self-timed one-shot bypasses that resistor for about
+40 ns after EN rises, so the gate reaches its bias at once. The cascode is
+split in three groups, and in low gain two of them steer three quarters of the
+signal current to VDD.
+
+Block diagram
+-------------
+
+::
+
+              VDD ──────────────┬──────────────────────────┐
+                                Ld ‖ Rd                    │
+    RFIN ─┤├─ Lg ──┬── G ┌──────┴─────────── lna_core ─────┼────────────┐
+         Cblk      │     │   D ── M2A (CGA), M2B (CGB)      │            │
+                   Lf    │        │ X   M2C (CGC) → VDD     │ D ──┤├── RFOUT
+                   │     │   Cf ──┤                        │    Cout
+                   NF ───┤        M1 (gate G, Cex G-S)     │
+                         │        │ S ── Ls ── VSS         │
+    IREF ────────────────┤ lna_bias: MB, Riso, bypass gate, pull-downs
+    EN ──────────────────┤ lna_oneshot: EN → ENB, PRE
+    LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
+                         └─────────────────────────────────┘
+
+The drawn core (lna_core, 145 x 86 um) holds the cascode, Cf, Cex, the bias
+mirror, the isolation resistor, the one-shot and the mode drivers with their
+RF grounds. Lg, Ls, Lf and Ld are coils outside it (modelled with a Q of 10),
+as are the output resistor Rd and the DC blocks Cblk and Cout.
+
+.. image:: lna_core_layout.png
+   :alt: lna_core as drawn
+
+Ports
+-----
+
+======  =========  ==============================================================
+Port    Direction  Description
+======  =========  ==============================================================
+RFIN    in         50 ohm RF input, DC-blocked by Cblk
+RFOUT   out        50 ohm RF output, DC-blocked by Cout
+EN      in         enable, CMOS level, high is active, low is power-down
+LG      in         gain select, CMOS level, high selects low gain
+IREF    in         100 uA reference current into the IP, pulled to VSS in power-down
+VDD     supply     1.08 to 1.32 V
+VSS     supply     ground
+======  =========  ==============================================================
+
+Operating conditions
+--------------------
+
+============================  ==========================================
+Supply                        1.08 to 1.32 V
+Temperature                   -40 to 85 C
+Reference current             100 uA, from a source of 200 kOhm or more
+Source and load               50 ohm
+EN and LG edges               20 ps or slower
+Devices                       sg13_lv, no trim
+============================  ==========================================
+
+Operation
+---------
+
+With EN low the IP draws well under 1 uA and its gates are pulled to VSS.
+When EN rises the one-shot precharges the bias node, and the gain is within
+1 dB of its final value after 42.8 ns at tt and 52.6 ns at the slowest corner
+(ss_cold). The wake-up curve below shows the gain under a -40 dBm tone with EN
+and the precharge pulse PRE. At ss_cold the gain sits about 1.2 dB below final
+until PRE ends, which sets the wake time there.
+
+.. image:: datasheet_wakeup.png
+   :alt: gain, EN and PRE after enable
+
+LG selects the mode. In high gain (LG low) the IP gives about 16 dB at tt, in
+low gain (LG high) about 4 dB, and the input match and stability hold in both
+modes. LG may change while the IP is
+enabled. The gain settles within 1 dB of the new mode in 1.7 ns (to low gain)
+and 1.2 ns (to high gain) at tt. Right after LG falls the output dips for
+about a nanosecond before high gain is reached. LG has no effect in
+power-down. Low gain is meant for strong signals: in high gain the IIP3 is
+-5.6 dBm at tt (two-tone run on the transistors), in low gain 2.8 dBm.
+
+.. image:: datasheet_mode.png
+   :alt: gain through a mode change at tt
+
+Performance
+-----------
+
+The table gives every row and goal of the sign-off configuration at its worst
+corner and at tt, with the limit and the view that made it. "Extracted" means
+the Magic extraction of lna_core with the top level around it, and "model"
+means the Verilog-A model fitted at the same corner to the extracted core.
+Every figure comes from one sign-off run (``signoff run
+signoff/gracewake_lna.toml``), whose values.csv the table is generated from by
+``make datasheet``. Rows marked stretch bind nothing, and a goal is our own
+bound on a stretch row.
+
+.. include:: datasheet_table.rst
+
+The wake-up stretch row (50 ns) is missed at ss_cold and ss_hot. Three
+attempts at a stronger precharge are recorded in the design notes.
+
+Figures that carry no row come from the same run's benches unless noted.
+
+=======================================  ==========================  ==========
+Figure                                   Worst corner                At tt
+=======================================  ==========================  ==========
+S22 at 5.5 GHz, high gain                -12.2 dB (ss_cold)          -17.6 dB
+S22 at the band edges, high gain         -7.0 dB (ff_cold, 5.0 GHz)  -8.8 dB
+NF in low gain, largest in band          7.31 dB (ss_hot)            6.18 dB
+Largest S22 in low gain, in band         -7.2 dB (ff_hot)            -9.8 dB
+IIP3 from a transistor two-tone run      (not run at the corners)    -5.56 dBm
+IIP3 in low gain, same run               (not run at the corners)    2.77 dBm
+IIP3 in low gain, model                  0.74 dBm (ff_hot)           4.39 dBm  
+=======================================  ==========================  ==========
+
+The two-tone transistor runs are ``make model-check`` at tt on the extracted
+core, with -30 dBm per tone at 5.49 and 5.51 GHz. The model reads about 3 dB
+higher in high gain (design notes, Verilog-A model).
+
+S-parameters
+------------
+
+The curves show all five corners, tt drawn bold, on the extracted core.
+
+.. image:: datasheet_sparam_band.png
+   :alt: S-parameters from 4.5 to 6.5 GHz, both modes
+
+.. image:: datasheet_sparam_wide.png
+   :alt: S-parameters from 0.1 to 30 GHz, both modes
+
+.. image:: datasheet_nf.png
+   :alt: noise figure from 5 to 6 GHz, both modes
+
+K stays above 2.5 in high gain and above 19 in low gain from 0.1 to 30 GHz,
+and \|delta\| stays below 0.998.
+
+Models for system simulation
+----------------------------
+
+``make s2p`` writes Touchstone files of the extracted core at every corner in
+both modes (build/s2p/gracewake_lna_CORNER_hg.s2p and _lg.s2p, 0.1 to 30 GHz
+in 50 MHz steps, EN high). Use them for band and out-of-band work.
+
+``make model`` compiles the Verilog-A model (model/gracewake_lna.va) with
+OpenVAF into build/model/gracewake_lna.osdi. The model bench writes the fitted
+card of each corner as model.spice in its run folder
+(build/signoff/gracewake_lna/spec/model/CORNER/). The card defines a
+subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
+.osdi and includes the card uses the model in place of the transistors. The
+model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
+compression and IIP3, the wake-up time to within 1 dB, and the supply
+current. It tracks the transistors' S21 within 0.32 dB over 5 to 6 GHz at tt.
+It does not change its input match in power-down, has no AM-PM, switches
+mode as fast as LG moves, and reads IIP3 about 3 dB high in high gain.

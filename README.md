@@ -55,7 +55,7 @@ bottom edge and D at the top.
 
 ## Results
 
-Every row is judged on the extracted core: Magic's capacitance extraction of
+Every transistor row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
 one sign-off run in the work tree (`signoff run signoff/gracewake_lna.toml`,
@@ -63,8 +63,10 @@ which `make signoff` runs), whose table is
 build/signoff/gracewake_lna/spec/table.md; S22 and the low-gain figures are
 printed by the same run's sparam and noise benches. The mode change and the
 precharge, which carry no row, come from `signoff sim` of the mode and oneshot
-benches at tt (as in `make tt`). No figure here comes from a model, since the
-Verilog-A model is not written yet.
+benches at tt (as in `make tt`). The model rows come from the model bench of
+the same run: the Verilog-A model fitted at each corner to the extracted core
+and simulated in the same decks. doc/datasheet.rst gives the same figures with
+the curves.
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
@@ -88,6 +90,9 @@ Verilog-A model is not written yet.
 | Least K in low gain | 19.8 (ff_cold) | 21.6 | our own goal, above 1 | sign-off, sparam, extracted |
 | Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
 | NF in low gain, largest over the band | 7.31 dB (ss_hot) | 6.18 dB | | sign-off, noise, extracted |
+| Model S21 error at 5.5 GHz, worse mode | under 1e-7 dB at every corner | 1.7e-8 dB | at most 1 dB | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain | -5.56 dBm (ff_hot) | -2.49 dBm | at least -10 dBm (stretch) | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain, two-tone on transistors | | -5.56 dBm | | `make model-check` at tt, extracted |
 | Gain in high and low gain, mode change | | 16.24 and 4.04 dB | | `signoff sim` mode at tt, extracted |
 | Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | `signoff sim` mode at tt, extracted |
 | Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | `signoff sim` oneshot at tt, extracted |
@@ -108,17 +113,24 @@ runs, through `.ci/run`):
 
     make ci
 
+`make datasheet` draws the datasheet's curves and table from the last sign-off
+run, `make s2p` writes Touchstone files of every corner in both modes to
+build/s2p, and `make model` compiles the Verilog-A model with OpenVAF.
+
 Design runs outside sign-off are `make lf-sweep` (the neutralisation coil at
 tt, on the schematic), `make crossings` (slow devices against fast passives and
 the reverse, on the extracted core, both gain modes) and `make route-inductance`
 (K with estimated route inductances at the cascode gates) and `make oneshot`
-(the precharge pulse against the gate's ready time at every corner). Their results are
+(the precharge pulse against the gate's ready time at every corner) and `make
+model-check` (the model against a two-tone run on the transistors and over the
+band at tt). Their results are
 kept in doc/design_notes.rst. `make gds` draws the core, `make extract` writes
 its extracted netlist and `make kit-rules` measures LU.b and the wide-metal
 spacing rules on it with our own script.
 
 `make ci` builds the netlists from the schematics, makes a Python environment
-in `.venv` (numpy, scipy, scikit-rf and klayout from PyPI), runs the pytest
+in `.venv` (numpy, scipy, scikit-rf, klayout, matplotlib and pillow from PyPI),
+compiles the model, runs the pytest
 suite, draws the core and measures our two kit rules on it, prints the open items in `signoff/pending` and then runs
 `signoff run` on signoff/gracewake_lna.toml (every locked row, on the extracted
 core) and on signoff/lna_core.toml (DRC, LVS and the drawn core's own row).
@@ -129,8 +141,8 @@ The project needs the `signoff` command, which judges the benches against the
 specification's limits at every corner and mismatch sample. Its last line is
 the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means every
 failing item is on the pending list in `signoff/pending`. The tools used
-besides it are ngspice 45, xschem, Magic, netgen, KLayout with its Python
-module and the IHP SG13G2 kit under `$PDK_ROOT`.
+besides it are ngspice 45, OpenVAF, xschem, Magic, netgen, KLayout with its
+Python module and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 ## Layout of the repository
 
@@ -139,9 +151,10 @@ module and the IHP SG13G2 kit under `$PDK_ROOT`.
 | xschem/ | lna_cascode, lna_bias, lna_mode and lna_oneshot leaves and the lna_core schematic |
 | layout/ | the Magic script that draws lna_core, its GDS fix-up and the picture generator |
 | netlist/ | the coil model and the hand-written top level |
-| benches/ | one ngspice deck for each bench |
-| python/gracewake/ | measurement code: S-parameters, K, noise figure, wake-up and start-up |
+| model/ | the Verilog-A model |
+| benches/ | one ngspice deck for each bench, and the model bench's own decks in benches/model |
+| python/gracewake/ | measurement code (S-parameters, K, noise figure, wake-up and start-up) and the model bench with its fit |
 | tests/ | pytest suite, its decks in tests/cases and the deliberate test bugs in tests/faults |
-| scripts/ | our kit-rule script, and design runs outside sign-off: the Lf sweep, the crossings, the route inductances and the runner for patched copies |
+| scripts/ | our kit-rule script, the datasheet and Touchstone generators, and design runs outside sign-off: the Lf sweep, the crossings, the route inductances, the model check and the runner for patched copies |
 | signoff/ | the two sign-off configurations, the locked limits and the pending list |
-| doc/ | design notes, the design review table and the layout picture |
+| doc/ | the datasheet with its curves, design notes, the design review table and the layout picture |
