@@ -32,7 +32,7 @@ def main() -> None:
     for (corner, key), net in networks.items():
         name = f"gracewake_lna_{corner}_{key}"
         net.frequency.unit = "GHz"
-        net.comments = f" gracewake_lna at {corner}, {MODES[key][1]}, EN high, 50 ohm ports"
+        net.comments = f" gracewake_lna at {corner}, extracted core, {MODES[key][1]}, EN high, 50 ohm ports"
         net.write_touchstone(filename=name, dir=out, form="ri")
         print(out / f"{name}.s2p")
 
