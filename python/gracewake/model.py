@@ -29,7 +29,7 @@ F0 = 5.5e9
 RS = 50.0
 SETTLE_PERIODS = 8
 TIMEOUT = 1800
-# the model's runs carry the trapezoidal error of a few nodes only
+# the model's own runs have a handful of nodes and take seconds
 MODEL_TIMEOUT = 600
 
 
@@ -145,7 +145,7 @@ def nf_at(folder: Path, f0: float) -> dict[str, float]:
     return result
 
 
-def s_at(folder: Path, f0: float) -> dict[str, sparam.SParams]:
+def s_at(folder: Path) -> dict[str, sparam.SParams]:
     """S-parameters of each mode."""
     return {"hg": sparam.read_sparams(folder, sparam.FILES),
             "lg": sparam.read_sparams(folder, sparam.LG_FILES)}
@@ -203,7 +203,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
     for name in ("sparam", "noise", "tone", "wake"):
         simulate(folder / name, compose(DECKS[name], f"{name} at {corner}, transistors",
                                         header, [netlist, top]))
-    s_tr = s_at(folder / "sparam", F0)
+    s_tr = s_at(folder / "sparam")
     nf_tr = nf_at(folder / "noise", F0)
     params = {mode: fit.two_port(s_tr[mode].freq, s_tr[mode].s, F0) for mode in MODES}
     cubic = gate_gain(folder / "tone", params)
@@ -220,7 +220,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
         simulate(folder / f"model_{name}", compose(DECKS[name], f"{name} at {corner}, model",
                                                    header, [str(card)]),
                  osdi=OSDI, timeout=MODEL_TIMEOUT)
-    s_model = s_at(folder / "model_sparam", F0)
+    s_model = s_at(folder / "model_sparam")
     nf_model = nf_at(folder / "model_noise", F0)
     iip3 = two_tone(folder / "model_twotone")
 
