@@ -4,7 +4,8 @@ gracewake_lna datasheet
 gracewake_lna is a 5.5 GHz low-noise amplifier for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
 from 5 to 6 GHz at every corner, untrimmed, and comes back from power-down
-within about 53 ns, so the receiver can sleep between beacons. A low-gain mode
+within 52.6 ns at the slowest corner (sign-off run, extracted), so the
+receiver can sleep between beacons. A low-gain mode
 lowers the gain by about 12 dB for strong signals while the input stays
 matched.
 
@@ -72,24 +73,25 @@ Devices                       sg13_lv, no trim
 Operation
 ---------
 
-With EN low the IP draws well under 1 uA and its gates are pulled to VSS.
-When EN rises the one-shot precharges the bias node, and the gain is within
-1 dB of its final value after 42.8 ns at tt and 52.6 ns at the slowest corner
-(ss_cold). The wake-up curve below shows the gain under a -40 dBm tone with EN
+With EN low the IP draws at most 0.35 uA (ff_hot) and its gates are pulled to
+VSS. When EN rises the one-shot precharges the bias node, and the gain is
+within 1 dB of its final value after 42.8 ns at tt and 52.6 ns at the slowest
+corner, ss_cold (sign-off run, pdown and wakeup benches, extracted). The wake-up curve below shows the gain under a -40 dBm tone with EN
 and the precharge pulse PRE. At ss_cold the gain sits about 1.2 dB below final
 until PRE ends, which sets the wake time there.
 
 .. image:: datasheet_wakeup.png
    :alt: gain, EN and PRE after enable
 
-LG selects the mode. In high gain (LG low) the IP gives about 16 dB at tt, in
-low gain (LG high) about 4 dB, and the input match and stability hold in both
-modes. LG may change while the IP is
-enabled. The gain settles within 1 dB of the new mode in 1.7 ns (to low gain)
-and 1.2 ns (to high gain) at tt. Right after LG falls the output dips for
-about a nanosecond before high gain is reached. LG has no effect in
-power-down. Low gain is meant for strong signals: in high gain the IIP3 is
--5.6 dBm at tt (two-tone run on the transistors), in low gain 2.8 dBm.
+LG selects the mode. In high gain (LG low) the IP gives 16.24 dB at tt, in
+low gain (LG high) 4.04 dB, and the input match and stability hold in both
+modes. LG may change while the IP is enabled. The gain settles within 1 dB of
+the new mode in 1.7 ns (to low gain) and 1.2 ns (to high gain) at tt, and
+right after LG falls the output dips for about a nanosecond before high gain
+is reached (mode bench at tt, run by ``make datasheet``, extracted). LG has no
+effect in power-down. Low gain is meant for strong signals: in high gain the
+IIP3 is -5.6 dBm at tt, in low gain 2.8 dBm (two-tone run of ``make
+model-check``, extracted).
 
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
@@ -111,23 +113,22 @@ bound on a stretch row.
 The wake-up stretch row (50 ns) is missed at ss_cold and ss_hot. Three
 attempts at a stronger precharge are recorded in the design notes.
 
-Figures that carry no row come from the same run's benches unless noted.
+Figures that carry no row:
 
-=======================================  ==========================  ==========
-Figure                                   Worst corner                At tt
-=======================================  ==========================  ==========
-S22 at 5.5 GHz, high gain                -12.2 dB (ss_cold)          -17.6 dB
-S22 at the band edges, high gain         -7.0 dB (ff_cold, 5.0 GHz)  -8.8 dB
-NF in low gain, largest in band          7.31 dB (ss_hot)            6.18 dB
-Largest S22 in low gain, in band         -7.2 dB (ff_hot)            -9.8 dB
-IIP3 from a transistor two-tone run      (not run at the corners)    -5.56 dBm
-IIP3 in low gain, same run               (not run at the corners)    2.77 dBm
-IIP3 in low gain, model                  0.74 dBm (ff_hot)           4.39 dBm  
-=======================================  ==========================  ==========
+=================================  =====================  ==========  =======================================
+Figure                             Worst corner           At tt       Run, view
+=================================  =====================  ==========  =======================================
+S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.6 dB    sign-off, sparam, extracted
+S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.8 dB     sign-off, sparam, extracted
+NF in low gain, largest in band    7.31 dB (ss_hot)       6.18 dB     sign-off, noise, extracted
+Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
+IIP3, high gain                    not run                -5.56 dBm   ``make model-check`` two-tone, extracted
+IIP3, low gain                     not run                2.77 dBm    ``make model-check`` two-tone, extracted
+IIP3, low gain                     0.74 dBm (ff_hot)      4.39 dBm    sign-off, model bench, model
+=================================  =====================  ==========  =======================================
 
-The two-tone transistor runs are ``make model-check`` at tt on the extracted
-core, with -30 dBm per tone at 5.49 and 5.51 GHz. The model reads about 3 dB
-higher in high gain (design notes, Verilog-A model).
+The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
+model reads about 3 dB higher in high gain (design notes, Verilog-A model).
 
 S-parameters
 ------------
@@ -144,7 +145,7 @@ The curves show all five corners, tt drawn bold, on the extracted core.
    :alt: noise figure from 5 to 6 GHz, both modes
 
 K stays above 2.5 in high gain and above 19 in low gain from 0.1 to 30 GHz,
-and \|delta\| stays below 0.998.
+and \|delta\| stays below 0.998 (sign-off run, sparam, extracted).
 
 Models for system simulation
 ----------------------------
@@ -161,6 +162,7 @@ subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
 .osdi and includes the card uses the model in place of the transistors. The
 model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
-current. It tracks the transistors' S21 within 0.32 dB over 5 to 6 GHz at tt.
+current. It tracks the extracted transistors' S21 within 0.32 dB over 5 to
+6 GHz at tt (``make model-check``).
 It does not change its input match in power-down, has no AM-PM, switches
 mode as fast as LG moves, and reads IIP3 about 3 dB high in high gain.

@@ -700,3 +700,10 @@ Failures met on the way to the model:
   points at the working checkout, so a patched copy of the project would have
   simulated the unpatched top level. Paths now come from the folder that
   signoff starts the bench in.
+* The first ``make model-check`` stopped before its two-tone runs: it passed
+  the run folder on as a relative path, which ngspice could not find from the
+  run's own folder. The script now resolves it first.
+* The first test of the model's IIP3 missed its closed form by 0.17 dB, because
+  the closed form left out the fundamental's own compression and the return of
+  the third-order line through y12. The closed form now carries the return, and
+  the compression (0.05 dB) stays inside the test's tolerance.

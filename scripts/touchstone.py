@@ -8,6 +8,12 @@ from gracewake.common import MeasurementError
 MODES = {"hg": (sparam.FILES, "high gain, LG low"), "lg": (sparam.LG_FILES, "low gain, LG high")}
 
 
+def view(folder: Path) -> str:
+    """Which core the run simulated, from the cells file that signoff writes beside it."""
+    text = (folder / "cells.spice").read_text()
+    return "extracted core" if "extracted by Magic" in text else "schematic core"
+
+
 def main() -> None:
     if len(sys.argv) != 3:
         sys.exit("usage: touchstone.py SPARAM_DIR OUTDIR")
@@ -18,7 +24,8 @@ def main() -> None:
     if not corners:
         sys.exit(f"touchstone: {source} holds no corner folder")
     for folder in corners:
-        missing = [f for files, _ in MODES.values() for f in files if not (folder / f).is_file()]
+        needed = [f for files, _ in MODES.values() for f in files] + ["cells.spice"]
+        missing = [f for f in needed if not (folder / f).is_file()]
         if missing:
             sys.exit(f"touchstone: {folder} lacks {', '.join(missing)}")
 
@@ -32,7 +39,8 @@ def main() -> None:
     for (corner, key), net in networks.items():
         name = f"gracewake_lna_{corner}_{key}"
         net.frequency.unit = "GHz"
-        net.comments = f" gracewake_lna at {corner}, extracted core, {MODES[key][1]}, EN high, 50 ohm ports"
+        net.comments = (f" gracewake_lna at {corner}, {view(source / corner)}, {MODES[key][1]}, "
+                        "EN high, 50 ohm ports")
         net.write_touchstone(filename=name, dir=out, form="ri")
         print(out / f"{name}.s2p")
 

@@ -44,7 +44,8 @@ match stay as they are.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 LG may change while the IP is enabled. The gain settles within 1 dB of the new
-mode in about 2 ns, and the input match and stability hold in both modes.
+mode in 1.7 ns or less at tt (mode bench, extracted), and the input match and
+stability hold in both modes.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
@@ -97,8 +98,9 @@ the curves.
 | Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | `signoff sim` mode at tt, extracted |
 | Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | `signoff sim` oneshot at tt, extracted |
 
-The core draws 8.44 mA at tt, and the mirror branch 0.10 mA. The 50 ns stretch
-row for the wake-up is missed at the slow corners by 2.6 ns. The schematic with
+The core draws 8.44 mA at tt, and the mirror branch 0.10 mA (sign-off run,
+power bench, extracted). The 50 ns stretch row for the wake-up is missed at the
+slow corners by 2.6 ns (sign-off run, wakeup, extracted). The schematic with
 the kit's RF PCells reads the same rows differently, S11 up to 3.2 dB worse at
 5.0 GHz; the design notes keep that second view at every corner.
 
