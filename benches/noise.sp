@@ -1,13 +1,16 @@
 * gracewake_lna noise figure, 5 to 6 GHz, EN high, in both gain modes
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 * enable held high
 ven enable 0 {vdd}

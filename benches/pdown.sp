@@ -1,16 +1,19 @@
 * gracewake_lna power-down supply current, EN low, with LG low and then high
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 .option method=gear reltol=1e-3
 * reltol 1e-3: with the RF card's NQS devices, 1e-4 set steps of a few picoseconds
 * for no change in the averaged currents or the pulse timing
 
 vdd vdd 0 {vdd}
 
-* reference current, still live in power-down
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 ven enable 0 0
 ren enable en 200

@@ -1,16 +1,19 @@
 * gracewake_lna active power at EN high, mirror branch included, in both gain modes
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 .option method=gear reltol=1e-3
 * reltol 1e-3: with the RF card's NQS devices, 1e-4 set steps of a few picoseconds
 * for no change in the averaged currents or the pulse timing
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 ven enable 0 pwl(0 0 10n 0 10.02n {vdd})
 ren enable en 200
@@ -30,17 +33,17 @@ xdut rfin rfout en lg iref vdd 0 gracewake_lna
 .control
 tran 0.1n 600n
 meas tran idd_hg avg i(vdd) from=400n to=600n
-meas tran iref_hg avg i(vref) from=400n to=600n
+meas tran iref_hg avg i(vpin) from=400n to=600n
 
 alter vlg dc = $&vsupply
 tran 0.1n 600n
 meas tran idd_lg avg i(vdd) from=400n to=600n
-meas tran iref_lg avg i(vref) from=400n to=600n
+meas tran iref_lg avg i(vpin) from=400n to=600n
 
-let p_hg_mw = -vsupply*(tran1.idd_hg + tran1.iref_hg)*1e3
-let p_lg_mw = -vsupply*(tran2.idd_lg + tran2.iref_lg)*1e3
+let p_hg_mw = vsupply*(tran1.iref_hg - tran1.idd_hg)*1e3
+let p_lg_mw = vsupply*(tran2.iref_lg - tran2.idd_lg)*1e3
 let idd_ma = -tran1.idd_hg*1e3
-let iref_ua = -tran1.iref_hg*1e6
+let iref_ua = tran1.iref_hg*1e6
 let p_mw = p_hg_mw*(p_hg_mw ge p_lg_mw) + p_lg_mw*(p_lg_mw gt p_hg_mw)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"

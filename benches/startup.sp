@@ -1,5 +1,6 @@
 * gracewake_lna start-up: supplies ramp from 0 V over {ramp_us} with EN following, then a -40 dBm tone
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
 * 0.3 dB low at 10 ps steps. reltol is loosened so that the step limits below,
@@ -17,9 +18,10 @@
 * 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
 vdd vdd 0 pwl(0 0 {tramp} {vdd})
 vref vref 0 pwl(0 0 {tramp} {vdd})
-iref vref iref pwl(0 0 {tramp} 100u)
-rref vref iref 200k
-cref vref iref 0.5p
+iset nset 0 pwl(0 0 {tramp} 100u)
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 ven enable 0 pwl(0 0 {tramp} {vdd})
 ren enable en 200
 
@@ -60,7 +62,7 @@ tran 1n $&tstop 0 $&tmax
 let src = v(src)
 let out = v(rfout)
 let g = v(xdut.g)
-let vb = v(iref)
+let vb = v(xdut.xcore.xbias.vb)
 let supply = v(vdd)
 wrdata startup_tran.dat src out g vb supply
 rusage totiter traniter tranpoints time

@@ -1,5 +1,6 @@
 * gracewake_lna wake-up from power-down with a -40 dBm 5.5 GHz tone
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
 * 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
@@ -9,11 +10,13 @@
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 * enable: rises at 10 ns from a long power-down, drops for 40 ns at 450 ns and rises again
 * The DC value is EN high, for the operating point and the small-signal gain.

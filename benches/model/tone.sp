@@ -1,5 +1,6 @@
 * gracewake_lna single 5.5 GHz tone at three levels, EN high, in both gain modes
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 * tone and levels: EMF amplitudes of 10, 20, 40 and 80 mV (-36, -30, -24 and -18 dBm
 * available), each held for 16 periods
@@ -8,11 +9,13 @@
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 * enable held high
 ven enable 0 {vdd}

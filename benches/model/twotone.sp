@@ -1,5 +1,6 @@
 * gracewake_lna two tones around 5.5 GHz, -30 dBm each, EN high, in both gain modes
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 * 5.49 and 5.51 GHz repeat every 100 ns, which the window spans after 5 ns to settle
 .param f1=5.49e9 f2=5.51e9 level=0.02 tsettle=5e-9 twindow=100e-9
@@ -7,11 +8,13 @@
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref iref 100u
-rref vref iref 200k
-cref vref iref 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
 
 * enable held high
 ven enable 0 {vdd}

@@ -1,16 +1,18 @@
 * gracewake_lna wake-up with a -40 dBm 5.5 GHz tone and supply current, in both gain modes
 .include netlist/gracewake_lna.spice
+.include benches/reference.spice
 
 .param f0=5.5e9 ten=5e-9 tstop=105e-9
 
 vdd vdd 0 {vdd}
 
-* reference current
 vref vref 0 {vdd}
-iref vref irefpin 100u
-rref vref irefpin 200k
-cref vref irefpin 0.5p
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefpin vref iref_mirror
 viref irefpin iref dc 0
+cpin iref 0 0.5p
 
 * enable rises with a 20 ps edge; its DC value is high for the small-signal gain
 ven enable 0 dc {vdd} pwl(0 0 {ten} 0 {ten+20e-12} {vdd})
