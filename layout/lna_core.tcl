@@ -39,25 +39,52 @@ set rg_l 0.5
 set oneshot_pmos {
     {Mi1p pmos 4.0 0.13 2 ENB EN VDD}
     {Mi2p pmos 2.0 0.13 1 END ENB VDD}
-    {Mp1 pmos 4.0 0.13 2 NOR1 ENB VDD}
-    {Mp2 pmos 4.0 0.13 2 PRE DLY NOR1}
+    {Mp1 pmos 4.0 0.13 2 NOR1 DLYB2 VDD}
+    {Mp5 pmos 4.0 0.13 2 NOR2 BOOST NOR1}
+    {Mp2 pmos 4.0 0.13 2 PRE DLY NOR2}
     {Mi3p pmos 2.0 0.13 1 PREB PRE VDD}
+    {Mi4p pmos 3.0 0.13 1 DLYB2 DLY2 VDD}
+    {Mp6 pmos 2.0 0.13 1 BOOSTB END VDD}
+    {Mp7 pmos 2.0 0.13 1 BOOSTB DLYB2 VDD}
+    {Mi5p pmos 4.0 0.13 2 BOOST BOOSTB VDD}
+    {Mi6p pmos 2.0 0.13 1 BOOSTD BOOST VDD}
+    {Mi7p pmos 4.0 0.13 2 BOOSTL BOOSTD VDD}
 }
 set oneshot_nmos {
     {Mi1n nmos 2.0 0.13 1 ENB EN VSS}
     {Mi2n nmos 1.0 0.13 1 END ENB VSS}
     {Mrst nmos 2.0 0.13 1 DLY ENB VSS}
-    {Mn1 nmos 1.0 0.13 1 PRE ENB VSS}
+    {Mn1 nmos 1.0 0.13 1 PRE DLYB2 VSS}
     {Mn2 nmos 1.0 0.13 1 PRE DLY VSS}
+    {Mn5 nmos 1.0 0.13 1 PRE BOOST VSS}
     {Mi3n nmos 1.0 0.13 1 PREB PRE VSS}
+    {Mrst2 nmos 2.0 0.13 1 DLY2 ENB VSS}
+    {Mi4n nmos 1.0 0.13 1 DLYB2 DLY2 VSS}
+    {Mn6 nmos 2.0 0.13 1 BOOSTB END N6}
+    {Mn7 nmos 2.0 0.13 1 N6 DLYB2 VSS}
+    {Mi5n nmos 2.0 0.13 1 BOOST BOOSTB VSS}
+    {Mi6n nmos 1.0 0.13 1 BOOSTD BOOST VSS}
+    {Mi7n nmos 2.0 0.13 1 BOOSTL BOOSTD VSS}
 }
 set bias_pmos {
-    {Mbp pmos 10.0 0.13 4 G PREB VB}
+    {Mbp pmos 10.0 0.13 4 G PREB GB}
 }
 set bias_nmos {
     {Mpdvb nmos 4.0 0.13 2 VB ENB VSS}
-    {Mbn nmos 5.0 0.13 2 VB PRE G}
+    {Mbn nmos 5.0 0.13 2 GB PRE G}
     {Mpdg nmos 4.0 0.13 2 G ENB VSS}
+}
+set boost_pmos {
+    {Msw pmos 20.0 0.13 4 VB ENB IREF}
+    {Mpu pmos 4.0 0.13 2 PD BOOST VDD}
+    {Mc pmos 10.0 0.13 2 PD VSS PDQ}
+    {Mpd pmos 64.0 0.35 8 PDQ PD VDD}
+    {Mpo pmos 64.0 0.35 8 G PD VDD}
+}
+set boost_nmos {
+    {Mbs nmos 8.0 0.35 2 PD VB SB}
+    {Mbsw nmos 20.0 0.13 4 SB BOOST VSS}
+    {Mlsw nmos 20.0 0.13 4 SL BOOSTL VSS}
 }
 set mode_pmos {
     {Mlgp pmos 2.0 0.13 1 LGB LG VDD}
@@ -209,7 +236,7 @@ proc cap_cell {side} {
 # spine in the bus at the right of the column. Blocks reach the spines on Metal2 tracks
 # and Metal3 rails, and the RF side on Metal5, so nothing crosses on a shared layer.
 
-set spine_nets {VDD VB VSS G ENB PRE PREB DLY END CAPC CAPB CAPA}
+set spine_nets {VDD VB VSS G GB SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END CAPC CAPB CAPA}
 set spine_reach [dict create]
 
 proc spine_x {net} {
@@ -447,7 +474,7 @@ proc mos_block {x0 y0 prail pdevices ndevices} {
 
 # Floorplan
 
-set port_tracks [dict create EN EN LG LG VB IREF]
+set port_tracks [dict create EN EN LG LG IREF IREF]
 set bus_x0 31.0
 set stack_x0 [expr {[spine_x CAPA] + 1.0}]
 set stack_x1 [expr {$stack_x0 + 1.0}]
@@ -729,10 +756,97 @@ rect metal5 [expr {$ri_x1 + 0.19}] [expr {$cd_y0 + $cd_cell - 1.0}] [expr {$ri_x
 
 lassign [mos_block 1.0 1.0 VDD $mode_pmos $mode_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "mode block reaches the bus" }
+puts "mode block: top $top right $x1"
 lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $oneshot_pmos $oneshot_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "one-shot block reaches the bus" }
+puts "one-shot block: top $top right $x1"
 lassign [mos_block 1.0 [expr {$top + 1.0}] VB $bias_pmos $bias_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "bias block reaches the bus" }
+puts "bias block: top $top right $x1"
+lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $boost_pmos $boost_nmos] top x1
+if {$x1 > $bus_x0 - 0.5} { error "boost block reaches the bus" }
+puts "boost block: top $top right $x1"
+
+# Boost leg: an rfnmos with its gate strap below and both outer strips on G above, the
+# middle strip to SL below, and the guard ring to VSS
+set leg_w 4.0
+set leg_l 0.35
+set leg_nf 2
+set leg_cx [expr {1.0 + [rf_width $leg_nf $leg_l] / 2.0 + 1.5}]
+set leg_cy [expr {$top + 2.0 + [rf_height $leg_w] / 2.0}]
+rf_place xbias_Mleg $leg_w $leg_l $leg_nf $leg_cx $leg_cy
+rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 0 upper
+rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 1 lower
+set leg_bar [expr {$leg_nf * ($leg_l + 0.38) / 2.0}]
+set leg_x0 [expr {$leg_cx - [rf_width $leg_nf $leg_l] / 2.0}]
+set leg_x1 [expr {$leg_cx + [rf_width $leg_nf $leg_l] / 2.0}]
+set leg_gate_y0 [expr {$leg_cy - $leg_w / 2.0 - 0.55}]
+set leg_gate_y1 [expr {$leg_cy - $leg_w / 2.0 - 0.12}]
+rect metal2 [expr {$leg_x0 - 1.0}] $leg_gate_y0 [expr {$leg_cx + $leg_bar}] $leg_gate_y1
+rect via2 [expr {$leg_x0 - 0.9}] [expr {$leg_gate_y0 + 0.1}] [expr {$leg_x0 - 0.6}] [expr {$leg_gate_y1 - 0.1}]
+rect metal3 [expr {$leg_x0 - 0.96}] [expr {$leg_gate_y0 + 0.04}] [expr {$leg_x0 - 0.54}] [expr {$leg_cy + 2.0}]
+rect metal3 [expr {$leg_x0 - 0.96}] [expr {$leg_cy + 0.35}] [expr {$leg_cx + $leg_bar + 0.2}] [expr {$leg_cy + $leg_w / 2.0 - 0.1}]
+rect metal3 [expr {$leg_cx - $leg_bar - 0.2}] [expr {$leg_cy - $leg_w / 2.0 + 0.1}] [expr {$leg_cx + $leg_bar + 0.2}] [expr {$leg_cy - 0.35}]
+spine_line G 3 $leg_cx [expr {$leg_cy + 1.0}] [expr {$leg_cy + 1.6}]
+spine_line SL 3 $leg_cx [expr {$leg_cy - 1.6}] [expr {$leg_cy - 1.0}]
+rect metal1 [expr {$leg_x1 - 0.08}] [expr {$leg_cy - 0.4}] [expr {$leg_x1 + 0.6}] [expr {$leg_cy + 0.4}]
+spine_line VSS 1 [expr {$leg_x1 + 0.5}] [expr {$leg_cy - 0.4}] [expr {$leg_cy + 0.4}]
+set top [expr {$leg_cy + [rf_height $leg_w] / 2.0}]
+
+# Rbs, upright, from VB at its upper head to GB at its lower head
+set rbs_l 5.0
+set box [place xbias_Rbs rppd [list w 0.5 l $rbs_l bar 0 vias 0] 2.0 [expr {$top + 1.5}]]
+lassign $box rb_x0 rb_y0 rb_x1 rb_y1
+set rb_cx [expr {($rb_x0 + $rb_x1) / 2.0}]
+set rb_cy [expr {($rb_y0 + $rb_y1) / 2.0}]
+set head [expr {$rbs_l / 2.0 + 0.28}]
+foreach {net y} [list VB [expr {$rb_cy + $head}] GB [expr {$rb_cy - $head}]] {
+    stack [expr {$rb_cx - 0.1}] [expr {$y - 0.1}] [expr {$rb_cx + 0.1}] [expr {$y + 0.1}] 1 2
+    spine_line $net 2 $rb_cx [expr {$y - 0.16}] [expr {$y + 0.16}]
+}
+rect metal1 [expr {$rb_x0 - 0.8}] [expr {$rb_cy - 1.0}] [expr {$rb_x0 + 0.08}] [expr {$rb_cy + 1.0}]
+rect metal1 [expr {$rb_x0 - 0.8}] [expr {$rb_y1 + 0.3}] [expr {$rb_x0 + 0.08}] [expr {$rb_cy + 1.0}]
+spine_line VSS 1 [expr {$rb_x0 - 0.7}] [expr {$rb_y1 + 0.3}] [expr {$rb_y1 + 0.9}]
+set top [expr {$rb_y1 + 0.9}]
+
+# Short delay: Rd2 as eight bars in series beside Cd2
+set rd2_segments 8
+set rd2_seg_l [expr {96.0 / $rd2_segments}]
+set box [place xoneshot_Rd2 rppd [list w 0.5 l $rd2_seg_l nx $rd2_segments bar 0 vias 0] 2.0 [expr {$top + 2.5}]]
+lassign $box r2_x0 r2_y0 r2_x1 r2_y1
+set r2_cx [expr {($r2_x0 + $r2_x1) / 2.0}]
+set r2_cy [expr {($r2_y0 + $r2_y1) / 2.0}]
+set head [expr {$rd2_seg_l / 2.0 + 0.28}]
+for {set k 0} {$k < $rd2_segments} {incr k} {
+    set r2_seg($k) [expr {$r2_cx + ($k - ($rd2_segments - 1) / 2.0) * 0.98}]
+}
+for {set k 0} {$k < $rd2_segments - 1} {incr k} {
+    set y [expr {$k % 2 == 0 ? $r2_cy + $head : $r2_cy - $head}]
+    rect metal1 [expr {$r2_seg($k) - 0.23}] [expr {$y - 0.13}] [expr {$r2_seg([expr {$k + 1}]) + 0.23}] [expr {$y + 0.13}]
+}
+set last [expr {$rd2_segments - 1}]
+set y_end [expr {$r2_cy - $head}]
+set y_dly [expr {$last % 2 == 0 ? $r2_cy + $head : $r2_cy - $head}]
+stack [expr {$r2_seg(0) - 0.1}] [expr {$y_end - 0.1}] [expr {$r2_seg(0) + 0.1}] [expr {$y_end + 0.1}] 1 2
+rect metal2 [expr {$r2_seg(0) - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_seg(0) + 0.16}] [expr {$y_end + 0.16}]
+spine_line END 2 [expr {$r2_seg(0) - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_y0 - 0.5}]
+stack [expr {$r2_seg($last) - 0.1}] [expr {$y_dly - 0.1}] [expr {$r2_seg($last) + 0.1}] [expr {$y_dly + 0.1}] 1 2
+spine_line DLY2 2 $r2_seg($last) [expr {$y_dly - 0.16}] [expr {$y_dly + 0.16}]
+rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_cy - 1.5}] [expr {$r2_x0 + 0.08}] [expr {$r2_cy + 1.5}]
+rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_y0 - 2.0}] [expr {$r2_x0 + 0.08}] [expr {$r2_cy - 1.5}]
+spine_line VSS 1 [expr {$r2_x0 - 0.7}] [expr {$r2_y0 - 2.0}] [expr {$r2_y0 - 1.4}]
+
+set cd2_side 10.4
+set cd2_x0 [expr {$r2_x1 + 2.0}]
+set cd2_y0 [expr {$r2_cy - ([cap_cell $cd2_side] / 2.0)}]
+place xoneshot_Cd2 cap_cmim [list w $cd2_side l $cd2_side] $cd2_x0 $cd2_y0
+stack [expr {$cd2_x0 + 3.0}] [expr {$cd2_y0 - 1.04}] [expr {$cd2_x0 + 4.0}] [expr {$cd2_y0 - 0.36}] 3 6
+rect metal6 [expr {$cd2_x0 + 2.6}] [expr {$cd2_y0 - 1.44}] [expr {$cd2_x0 + 4.4}] [expr {$cd2_y0 + 3.0}]
+spine_line DLY2 3 [expr {$cd2_x0 + 3.5}] [expr {$cd2_y0 - 1.0}] [expr {$cd2_y0 - 0.4}]
+rect metal5 [expr {$cd2_x0 + 6.0}] [expr {$cd2_y0 - 2.4}] [expr {$cd2_x0 + 9.0}] [expr {$cd2_y0 + 1.0}]
+stack [expr {$cd2_x0 + 6.2}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_x0 + 8.8}] [expr {$cd2_y0 - 1.6}] 3 5
+spine_line VSS 3 [expr {$cd2_x0 + 7.0}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_y0 - 1.6}]
+set top [expr {max($r2_y1, $cd2_y0 + [cap_cell $cd2_side])}]
 puts "column top $top"
 
 # Lines from the RF side onto the spines, over Metal5 across the bus

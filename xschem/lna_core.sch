@@ -19,7 +19,9 @@ C {devices/lab_pin.sym} 100 -40 0 1 {name=p11 lab=ENB}
 C {devices/lab_pin.sym} 100 0 0 1 {name=p12 lab=PRE}
 C {devices/lab_pin.sym} 100 40 0 1 {name=p13 lab=PREB}
 C {devices/lab_pin.sym} 0 -100 0 0 {name=p14 lab=VDD}
-C {devices/lab_pin.sym} 0 100 0 0 {name=p15 lab=VSS}
+C {devices/lab_pin.sym} 0 180 0 0 {name=p15 lab=VSS}
+C {devices/lab_pin.sym} 100 80 0 1 {name=p40 lab=BOOST}
+C {devices/lab_pin.sym} 100 120 0 1 {name=p41 lab=BOOSTL}
 C {lna_bias.sym} 400 0 0 0 {name=xbias}
 C {devices/lab_pin.sym} 300 -60 0 0 {name=p16 lab=IREF}
 C {devices/lab_pin.sym} 500 20 0 1 {name=p17 lab=G}
@@ -27,7 +29,9 @@ C {devices/lab_pin.sym} 300 -20 0 0 {name=p18 lab=ENB}
 C {devices/lab_pin.sym} 300 20 0 0 {name=p19 lab=PRE}
 C {devices/lab_pin.sym} 300 60 0 0 {name=p20 lab=PREB}
 C {devices/lab_pin.sym} 400 -120 0 0 {name=p21 lab=VDD}
-C {devices/lab_pin.sym} 400 120 0 0 {name=p22 lab=VSS}
+C {devices/lab_pin.sym} 400 200 0 0 {name=p22 lab=VSS}
+C {devices/lab_pin.sym} 300 100 0 0 {name=p42 lab=BOOST}
+C {devices/lab_pin.sym} 300 140 0 0 {name=p43 lab=BOOSTL}
 C {lna_mode.sym} 400 -400 0 0 {name=xmode}
 C {devices/lab_pin.sym} 300 -420 0 0 {name=p23 lab=ENB}
 C {devices/lab_pin.sym} 300 -380 0 0 {name=p24 lab=LG}

@@ -13,7 +13,8 @@ T {0.5 pF: PRE about
 40 ns at tt} 755 205 0 0 0.2 0.2 {}
 T {empties Cd in under 2 ns
 after a short power-down} 950 215 0 0 0.2 0.2 {}
-T {NOR: PRE = EN and not DLY} 1450 160 0 0 0.2 0.2 {}
+T {NOR: PRE from the end of BOOST
+until DLY crosses} 1450 160 0 0 0.2 0.2 {}
 T {PREB for the bypass PMOS} 1990 125 0 0 0.2 0.2 {}
 N 20 -110 20 -140 {lab=VDD}
 N 20 -80 100 -80 {lab=VDD}
@@ -58,7 +59,6 @@ N 1440 80 1520 80 {lab=VSS}
 N 1680 110 1680 140 {lab=VSS}
 N 1680 80 1760 80 {lab=VSS}
 N 1440 -150 1440 -130 {lab=NOR1}
-N 1440 -130 1440 -110 {lab=NOR1}
 N 1440 -50 1440 0 {lab=PRE}
 N 1440 0 1440 50 {lab=PRE}
 N 1440 0 1680 0 {lab=PRE}
@@ -238,13 +238,13 @@ sig_type=std_logic
 lab=NOR1}
 C {devices/lab_pin.sym} 1400 -180 0 0 {name=p30
 sig_type=std_logic
-lab=ENB}
+lab=DLYB2}
 C {devices/lab_pin.sym} 1400 -80 0 0 {name=p31
 sig_type=std_logic
 lab=DLY}
 C {devices/lab_pin.sym} 1400 80 0 0 {name=p32
 sig_type=std_logic
-lab=ENB}
+lab=DLYB2}
 C {devices/lab_pin.sym} 1640 80 0 0 {name=p33
 sig_type=std_logic
 lab=DLY}
@@ -277,3 +277,335 @@ lab=VSS}
 C {devices/lab_pin.sym} 1840 0 0 0 {name=p38
 sig_type=std_logic
 lab=PRE}
+C {devices/lab_pin.sym} 1440 -110 2 0 {name=p39
+sig_type=std_logic
+lab=NOR2}
+C {devices/opin.sym} 2200 60 0 0 {name=p40
+lab=BOOST}
+C {devices/opin.sym} 2200 100 0 0 {name=p41
+lab=BOOSTL}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1420 -400 0 0 {name=Mp5
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1440 -430 2 0 {name=p42
+sig_type=std_logic
+lab=NOR1}
+C {devices/lab_pin.sym} 1440 -370 2 0 {name=p43
+sig_type=std_logic
+lab=NOR2}
+C {devices/lab_pin.sym} 1400 -400 0 0 {name=p44
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 1440 -400 2 0 {name=p45
+sig_type=std_logic
+lab=VDD}
+T {keeps the bypass open
+while BOOST is high} 1360 -350 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1680 -400 0 0 {name=Mn5
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1700 -430 2 0 {name=p46
+sig_type=std_logic
+lab=PRE}
+C {devices/lab_pin.sym} 1700 -370 2 0 {name=p47
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1660 -400 0 0 {name=p48
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 1700 -400 2 0 {name=p49
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/rppd.sym} 620 500 0 0 {name=Rd2
+w=0.5e-6
+l=96e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 620 470 2 0 {name=p50
+sig_type=std_logic
+lab=END}
+C {devices/lab_pin.sym} 620 530 2 0 {name=p51
+sig_type=std_logic
+lab=DLY2}
+T {50 kOhm} 640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 740 620 0 0 {name=Cd2
+model=cap_cmim
+w=10.4e-6
+l=10.4e-6
+spiceprefix=X
+m=1}
+C {devices/lab_pin.sym} 740 590 2 0 {name=p52
+sig_type=std_logic
+lab=DLY2}
+C {devices/lab_pin.sym} 740 650 2 0 {name=p53
+sig_type=std_logic
+lab=VSS}
+T {0.17 pF: BOOST about
+8 ns at tt} 760 660 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 920 620 0 0 {name=Mrst2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 940 590 2 0 {name=p54
+sig_type=std_logic
+lab=DLY2}
+C {devices/lab_pin.sym} 940 650 2 0 {name=p55
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 900 620 0 0 {name=p56
+sig_type=std_logic
+lab=ENB}
+C {devices/lab_pin.sym} 940 620 2 0 {name=p57
+sig_type=std_logic
+lab=VSS}
+T {empties Cd2 in power-down} 860 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 420 0 0 {name=Mi4p
+l=0.13u
+w=3u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 390 2 0 {name=p58
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1120 450 2 0 {name=p59
+sig_type=std_logic
+lab=DLYB2}
+C {devices/lab_pin.sym} 1080 420 0 0 {name=p60
+sig_type=std_logic
+lab=DLY2}
+C {devices/lab_pin.sym} 1120 420 2 0 {name=p61
+sig_type=std_logic
+lab=VDD}
+T {narrow NMOS: trips at
+about 0.55 VDD} 1040 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 580 0 0 {name=Mi4n
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 550 2 0 {name=p62
+sig_type=std_logic
+lab=DLYB2}
+C {devices/lab_pin.sym} 1120 610 2 0 {name=p63
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1080 580 0 0 {name=p64
+sig_type=std_logic
+lab=DLY2}
+C {devices/lab_pin.sym} 1120 580 2 0 {name=p65
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 420 0 0 {name=Mp6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 390 2 0 {name=p66
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1420 450 2 0 {name=p67
+sig_type=std_logic
+lab=BOOSTB}
+C {devices/lab_pin.sym} 1380 420 0 0 {name=p68
+sig_type=std_logic
+lab=END}
+C {devices/lab_pin.sym} 1420 420 2 0 {name=p69
+sig_type=std_logic
+lab=VDD}
+T {NAND: BOOST from EN until
+DLY2 crosses} 1340 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1560 420 0 0 {name=Mp7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1580 390 2 0 {name=p70
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1580 450 2 0 {name=p71
+sig_type=std_logic
+lab=BOOSTB}
+C {devices/lab_pin.sym} 1540 420 0 0 {name=p72
+sig_type=std_logic
+lab=DLYB2}
+C {devices/lab_pin.sym} 1580 420 2 0 {name=p73
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 580 0 0 {name=Mn6
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 550 2 0 {name=p74
+sig_type=std_logic
+lab=BOOSTB}
+C {devices/lab_pin.sym} 1420 610 2 0 {name=p75
+sig_type=std_logic
+lab=N6}
+C {devices/lab_pin.sym} 1380 580 0 0 {name=p76
+sig_type=std_logic
+lab=END}
+C {devices/lab_pin.sym} 1420 580 2 0 {name=p77
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 720 0 0 {name=Mn7
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1420 690 2 0 {name=p78
+sig_type=std_logic
+lab=N6}
+C {devices/lab_pin.sym} 1420 750 2 0 {name=p79
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1380 720 0 0 {name=p80
+sig_type=std_logic
+lab=DLYB2}
+C {devices/lab_pin.sym} 1420 720 2 0 {name=p81
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1800 420 0 0 {name=Mi5p
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 390 2 0 {name=p82
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1820 450 2 0 {name=p83
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 1780 420 0 0 {name=p84
+sig_type=std_logic
+lab=BOOSTB}
+C {devices/lab_pin.sym} 1820 420 2 0 {name=p85
+sig_type=std_logic
+lab=VDD}
+T {drives Mbsw and Mpu} 1740 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1800 580 0 0 {name=Mi5n
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1820 550 2 0 {name=p86
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 1820 610 2 0 {name=p87
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1780 580 0 0 {name=p88
+sig_type=std_logic
+lab=BOOSTB}
+C {devices/lab_pin.sym} 1820 580 2 0 {name=p89
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 420 0 0 {name=Mi6p
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 390 2 0 {name=p90
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 2020 450 2 0 {name=p91
+sig_type=std_logic
+lab=BOOSTD}
+C {devices/lab_pin.sym} 1980 420 0 0 {name=p92
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 2020 420 2 0 {name=p93
+sig_type=std_logic
+lab=VDD}
+T {two stages: the leg opens
+after the source} 1940 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 580 0 0 {name=Mi6n
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2020 550 2 0 {name=p94
+sig_type=std_logic
+lab=BOOSTD}
+C {devices/lab_pin.sym} 2020 610 2 0 {name=p95
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1980 580 0 0 {name=p96
+sig_type=std_logic
+lab=BOOST}
+C {devices/lab_pin.sym} 2020 580 2 0 {name=p97
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2200 420 0 0 {name=Mi7p
+l=0.13u
+w=4u
+ng=2
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 390 2 0 {name=p98
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 2220 450 2 0 {name=p99
+sig_type=std_logic
+lab=BOOSTL}
+C {devices/lab_pin.sym} 2180 420 0 0 {name=p100
+sig_type=std_logic
+lab=BOOSTD}
+C {devices/lab_pin.sym} 2220 420 2 0 {name=p101
+sig_type=std_logic
+lab=VDD}
+T {drives Mlsw} 2140 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2200 580 0 0 {name=Mi7n
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 2220 550 2 0 {name=p102
+sig_type=std_logic
+lab=BOOSTL}
+C {devices/lab_pin.sym} 2220 610 2 0 {name=p103
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 2180 580 0 0 {name=p104
+sig_type=std_logic
+lab=BOOSTD}
+C {devices/lab_pin.sym} 2220 580 2 0 {name=p105
+sig_type=std_logic
+lab=VSS}
