@@ -1,5 +1,6 @@
 """The compiled Verilog-A model against its own equations, and the model bench's inputs."""
 
+import os
 import subprocess
 from pathlib import Path
 
@@ -31,8 +32,10 @@ def card(tmp_path_factory) -> tuple[Path, Path]:
     params = {"hg": dict(KNOWN, **MODE_PARAMS), "lg": dict(LOW, **LOW_MODE)}
     path = folder / "model.spice"
     path.write_text(model.model_card("test", params, F0))
+    # the bench reference's mirror is kit PMOS
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = folder / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
+    header.write_text(f".lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
     return path, header
 
 
@@ -128,6 +131,19 @@ def test_compose_needs_the_top_include(tmp_path):
     deck.write_text("* bare\nr1 a 0 50\n.end\n")
     with pytest.raises(MeasurementError, match="no '.include netlist"):
         model.compose(deck, "bare", "header.spice", ["cells.spice"])
+
+
+def test_compose_includes_from_the_root(tmp_path):
+    deck = model.compose(model.DECKS["sparam"], "sparam", "header.spice", ["cells.spice"])
+    assert f".include {ROOT / 'benches/reference.spice'}\n" in deck
+    assert ".include cells.spice\n" in deck
+
+
+def test_compose_include_missing(tmp_path):
+    deck = tmp_path / "stray.sp"
+    deck.write_text(f"* stray\n{model.TOP}\n.include benches/none.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="benches/none.spice is missing"):
+        model.compose(deck, "stray", "header.spice", ["cells.spice"])
 
 
 def test_missing_tone_file(tmp_path):

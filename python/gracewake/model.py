@@ -47,12 +47,27 @@ def deck_params(path: Path) -> dict[str, float]:
 
 
 def compose(deck: Path, title: str, header: str, netlists: list[str]) -> str:
-    """A bench deck with the corner's header and the given netlists in place of the top level."""
+    """A bench deck with the corner's header and the given netlists in place of the top level.
+
+    The deck's other includes name files from the project root, the folder the
+    bench starts in, and are made absolute because ngspice runs elsewhere.
+    """
     lines = deck.read_text().splitlines()
     if TOP not in lines:
         raise MeasurementError(f"{deck}: no '{TOP}' line to replace")
-    body = "\n".join(lines[1:]).replace(TOP, "\n".join(f".include {n}" for n in netlists))
-    return f"* {title}\n.include {header}\n{body}\n"
+    body = []
+    for line in lines[1:]:
+        if line == TOP:
+            body += [f".include {n}" for n in netlists]
+            continue
+        found = re.fullmatch(r"\.include\s+(\S+)\s*", line, re.I)
+        if found and not Path(found[1]).is_absolute():
+            path = Path(found[1]).resolve()
+            if not path.is_file():
+                raise MeasurementError(f"{deck}: included file {found[1]} is missing")
+            line = f".include {path}"
+        body.append(line)
+    return f"* {title}\n.include {header}\n" + "\n".join(body) + "\n"
 
 
 def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = TIMEOUT) -> None:
