@@ -1,4 +1,4 @@
-// gracewake_lna behavioural model: a narrow-band two-port at f0 in both gain modes
+// gracewake_lna behavioural model: a two-port around 5.5 GHz in both gain modes
 `include "disciplines.vams"
 `include "constants.vams"
 
@@ -11,40 +11,41 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
   electrical gate, drain, wake;
 
   branch (RFIN, gate) input_branch;
-  branch (RFOUT, drain) output_branch;
+  branch (drain, VSS) drain_coil;
 
   parameter real f0 = 5.5e9 from (0:inf);
   parameter real vswitch = 0.02 from (0:inf);
 
-  // input: series R, L and C, with the drive taken across C
-  parameter real r_in_hg = 40 from (0:inf);
-  parameter real r_in_lg = 40 from (0:inf);
-  parameter real l_in_hg = 3.5e-9 from [0:inf);
+  // input: series R and L into the gate node, and C from the gate to VSS
+  parameter real r_in_hg = 42 from (0:inf);
+  parameter real r_in_lg = 41 from (0:inf);
+  parameter real l_in_hg = 3.7e-9 from [0:inf);
   parameter real l_in_lg = 3.5e-9 from [0:inf);
-  parameter real c_in_hg = 0.25e-12 from (0:inf);
-  parameter real c_in_lg = 0.25e-12 from (0:inf);
+  parameter real c_in_hg = 0.22e-12 from (0:inf);
+  parameter real c_in_lg = 0.23e-12 from (0:inf);
 
-  // forward voltage gain at f0 (a1) and its cubic term (a3 relative to a1, 1/V^2)
-  parameter real av_re_hg = 3;
-  parameter real av_re_lg = 0.7;
-  parameter real av_im_hg = 0;
-  parameter real av_im_lg = 0;
+  // transadmittances at f0: forward from the gate into the drain (its cubic term a3
+  // relative to the linear one, 1/V^2) and reverse from the drain into the gate
+  parameter real gm_re_hg = 30e-3;
+  parameter real gm_re_lg = 8e-3;
+  parameter real gm_im_hg = -14e-3;
+  parameter real gm_im_lg = -3e-3;
   parameter real a3_hg = 0;
   parameter real a3_lg = 0;
+  parameter real yr_re_hg = 0;
+  parameter real yr_re_lg = 0;
+  parameter real yr_im_hg = 0;
+  parameter real yr_im_lg = 0;
 
-  // reverse transadmittance at f0
-  parameter real y12_re_hg = 0;
-  parameter real y12_re_lg = 0;
-  parameter real y12_im_hg = 0;
-  parameter real y12_im_lg = 0;
-
-  // output: series R, L and C
-  parameter real r_out_hg = 45 from (0:inf);
-  parameter real r_out_lg = 45 from (0:inf);
-  parameter real l_out_hg = 5e-9 from [0:inf);
-  parameter real l_out_lg = 5e-9 from [0:inf);
-  parameter real c_out_hg = 0.15e-12 from (0:inf);
-  parameter real c_out_lg = 0.15e-12 from (0:inf);
+  // output: a parallel R, L and C at the drain, and a series C to RFOUT
+  parameter real r_d_hg = 390 from (0:inf);
+  parameter real r_d_lg = 375 from (0:inf);
+  parameter real l_d_hg = 2.2e-9 from (0:inf);
+  parameter real l_d_lg = 2.8e-9 from (0:inf);
+  parameter real c_d_hg = 0.18e-12 from [0:inf);
+  parameter real c_d_lg = 0.1e-12 from [0:inf);
+  parameter real c_out_hg = 0.26e-12 from (0:inf);
+  parameter real c_out_lg = 0.24e-12 from (0:inf);
 
   // input noise current density, A^2/Hz
   parameter real noise_in_hg = 0 from [0:inf);
@@ -60,8 +61,9 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
   parameter real r_ref_hg = 7e3 from (0:inf);
   parameter real r_ref_lg = 7e3 from (0:inf);
 
-  real omega0, lg, enable, vgs, drive;
-  real a3, av_im, av_re, c_in, c_out, idd_off, idd_on, l_in, l_out, noise_in, r_in, r_out, r_ref, tau, y12_im, y12_re;
+  real omega0, lg, enable, vgs, vds, drive;
+  real a3, c_d, c_in, c_out, gm_im, gm_re, idd_off, idd_on, l_d, l_in, noise_in;
+  real r_d, r_in, r_ref, tau, yr_im, yr_re;
 
   analog begin
     omega0 = 2 * `M_PI * f0;
@@ -72,42 +74,44 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
 
     // parameters of the selected mode
     a3 = `MIX(a3_hg, a3_lg);
-    av_im = `MIX(av_im_hg, av_im_lg);
-    av_re = `MIX(av_re_hg, av_re_lg);
+    c_d = `MIX(c_d_hg, c_d_lg);
     c_in = `MIX(c_in_hg, c_in_lg);
     c_out = `MIX(c_out_hg, c_out_lg);
+    gm_im = `MIX(gm_im_hg, gm_im_lg);
+    gm_re = `MIX(gm_re_hg, gm_re_lg);
     idd_off = `MIX(idd_off_hg, idd_off_lg);
     idd_on = `MIX(idd_on_hg, idd_on_lg);
+    l_d = `MIX(l_d_hg, l_d_lg);
     l_in = `MIX(l_in_hg, l_in_lg);
-    l_out = `MIX(l_out_hg, l_out_lg);
     noise_in = `MIX(noise_in_hg, noise_in_lg);
+    r_d = `MIX(r_d_hg, r_d_lg);
     r_in = `MIX(r_in_hg, r_in_lg);
-    r_out = `MIX(r_out_hg, r_out_lg);
     r_ref = `MIX(r_ref_hg, r_ref_lg);
     tau = `MIX(tau_hg, tau_lg);
-    y12_im = `MIX(y12_im_hg, y12_im_lg);
-    y12_re = `MIX(y12_re_hg, y12_re_lg);
+    yr_im = `MIX(yr_im_hg, yr_im_lg);
+    yr_re = `MIX(yr_re_hg, yr_re_lg);
 
     // wake state: first order towards enable
     I(wake) <+ tau * ddt(V(wake)) + V(wake) - enable;
 
-    // input admittance
+    // input
     V(input_branch) <+ r_in * I(input_branch) + l_in * ddt(I(input_branch));
     I(gate, VSS) <+ c_in * ddt(V(gate, VSS));
     I(RFIN, VSS) <+ white_noise(noise_in, "input");
 
-    // forward: av (v + a3 v^3) across the input capacitor, scaled by the wake state,
-    // drives the output from behind the output impedance
+    // reverse
+    vds = V(drain, VSS);
+    I(gate, VSS) <+ yr_re * vds + yr_im / omega0 * ddt(vds);
+
+    // forward: gm (v + a3 v^3) of the gate voltage, scaled by the wake state
     vgs = V(gate, VSS);
     drive = V(wake) * (vgs + a3 * vgs * vgs * vgs);
+    I(drain, VSS) <+ gm_re * drive + gm_im / omega0 * ddt(drive);
 
-    // reverse transadmittance
-    I(RFIN, VSS) <+ y12_re * V(RFOUT, VSS) + y12_im / omega0 * ddt(V(RFOUT, VSS));
-
-    // output admittance and the forward source in series
-    V(output_branch) <+ r_out * I(output_branch) + l_out * ddt(I(output_branch))
-                        - (av_re * drive + av_im / omega0 * ddt(drive));
-    I(drain, VSS) <+ c_out * ddt(V(drain, VSS));
+    // output
+    I(drain, VSS) <+ vds / r_d + c_d * ddt(vds);
+    V(drain_coil) <+ l_d * ddt(I(drain_coil));
+    I(drain, RFOUT) <+ c_out * ddt(V(drain, RFOUT));
 
     // supply and reference pins
     I(VDD, VSS) <+ idd_off + V(wake) * (idd_on - idd_off);

@@ -9,22 +9,14 @@ from gracewake import MeasurementError, fit
 F0 = 5.5e9
 FREQ = np.arange(5.0e9, 6.0e9 + 1, 50e6)
 KNOWN = {
-    "r_in": 42.0, "l_in": 3.6e-9, "c_in": 0.24e-12,
-    "av_re": 2.9, "av_im": 3.9,
-    "y12_re": 7e-5, "y12_im": -2.9e-4,
-    "r_out": 44.0, "l_out": 5.7e-9, "c_out": 0.16e-12,
+    "r_in": 42.0, "l_in": 3.7e-9, "c_in": 0.22e-12,
+    "gm_re": 0.03, "gm_im": -0.014, "yr_re": 2.4e-5, "yr_im": -2.1e-5,
+    "r_d": 390.0, "l_d": 2.5e-9, "c_d": 0.12e-12, "c_out": 0.26e-12,
 }
 
 
-def model_y(freq, p):
-    """Y-parameters of the model's equations at freq."""
-    w = 2 * np.pi * freq
-    y11 = 1 / (p["r_in"] + 1j * w * p["l_in"] + 1 / (1j * w * p["c_in"]))
-    y22 = 1 / (p["r_out"] + 1j * w * p["l_out"] + 1 / (1j * w * p["c_out"]))
-    av = p["av_re"] + 1j * p["av_im"] * freq / F0
-    y21 = av * y22 * y11 / (1j * w * p["c_in"])
-    y12 = p["y12_re"] + 1j * p["y12_im"] * freq / F0
-    return np.array([[y11, y12], [y21, y22]]).transpose(2, 0, 1)
+def model_y(freq, params):
+    return fit.model_y(freq, params, F0)
 
 
 def y_to_s(y, z0=50.0):
@@ -39,36 +31,55 @@ def test_s_to_y_round_trip():
     assert np.allclose(fit.s_to_y(y_to_s(y)), y, rtol=1e-12, atol=1e-15)
 
 
+def test_model_y_by_hand():
+    # With yr = 0 the two-port is unilateral and y21 is gm times the gate's
+    # share of the input voltage times the drain tank's share of the output current.
+    params = dict(KNOWN, yr_re=0.0, yr_im=0.0)
+    w = 2 * np.pi * F0
+    series = params["r_in"] + 1j * w * params["l_in"]
+    gate = 1 / (1j * w * params["c_in"])
+    drain = 1 / (1 / params["r_d"] + 1 / (1j * w * params["l_d"]) + 1j * w * params["c_d"])
+    output = drain + 1 / (1j * w * params["c_out"])
+    gm = params["gm_re"] + 1j * params["gm_im"]
+    y = model_y(np.array([F0]), params)[0]
+    assert y[0, 0] == pytest.approx(1 / (series + gate), rel=1e-12)
+    assert y[1, 1] == pytest.approx(1 / output, rel=1e-12)
+    assert y[1, 0] == pytest.approx(gm * gate / (series + gate) * drain / output, rel=1e-12)
+    assert abs(y[0, 1]) < 1e-15
+
+
 def test_known_two_port():
     params = fit.two_port(FREQ, y_to_s(model_y(FREQ, KNOWN)), F0)
     assert list(params) == list(KNOWN)
     for name, value in KNOWN.items():
-        assert params[name] == pytest.approx(value, rel=2e-3), name
+        assert params[name] == pytest.approx(value, rel=1e-3, abs=1e-9), name
 
 
-def test_exact_at_f0():
-    # A port that is no series RLC is still met exactly at f0.
+def test_points_near_f0_unused():
+    # Whatever the two-port does within 0.25 GHz of f0, the fit is the same.
     y = model_y(FREQ, KNOWN)
-    y[:, 0, 0] *= 1 + 0.2 * (FREQ - F0) / 1e9
+    near = np.abs(FREQ - F0) < 0.25e9 - 1
+    y[near] *= 1.5 + 0.5j
     params = fit.two_port(FREQ, y_to_s(y), F0)
-    i = int(np.argmin(abs(FREQ - F0)))
-    assert np.allclose(model_y(FREQ, params)[i], y[i], rtol=1e-9)
+    for name, value in KNOWN.items():
+        assert params[name] == pytest.approx(value, rel=1e-3, abs=1e-9), name
 
 
 def test_not_a_series_resonance():
     # A shunt capacitor has a reactance that falls with frequency.
     y = model_y(FREQ, KNOWN)
-    y[:, 1, 1] = 0.02 + 1j * 2 * np.pi * FREQ * 0.3e-12
+    y[:, 0, 0] = 0.02 + 1j * 2 * np.pi * FREQ * 0.3e-12
     with pytest.raises(MeasurementError, match="not a series resonance"):
         fit.two_port(FREQ, y_to_s(y), F0)
 
 
-def test_f0_off_grid_or_at_edge():
+def test_too_few_points_on_a_side():
     s = y_to_s(model_y(FREQ, KNOWN))
-    with pytest.raises(MeasurementError, match="no point at exactly"):
-        fit.two_port(FREQ, s, 5.52e9)
-    with pytest.raises(MeasurementError, match="both sides"):
+    with pytest.raises(MeasurementError, match="0 grid points above"):
         fit.two_port(FREQ, s, 6.0e9)
+    coarse = np.array([5.0e9, 5.25e9, 5.75e9, 5.9e9, 6.0e9])
+    with pytest.raises(MeasurementError, match="2 grid points below"):
+        fit.two_port(coarse, y_to_s(model_y(coarse, KNOWN)), F0)
 
 
 def test_garbled_s():
@@ -115,8 +126,8 @@ def test_cubic_bad_input(amplitude, gain, match):
 
 
 def test_gate_amplitude():
-    # At resonance of the input branch the capacitor sees Q times the input.
-    params = dict(KNOWN, l_in=1 / ((2 * np.pi * F0) ** 2 * KNOWN["c_in"]))
+    # Unilateral and with the input branch at resonance, the gate sees Q times the input.
+    params = dict(KNOWN, yr_re=0.0, yr_im=0.0, l_in=1 / ((2 * np.pi * F0) ** 2 * KNOWN["c_in"]))
     q = 1 / (2 * np.pi * F0 * KNOWN["c_in"] * KNOWN["r_in"])
     assert fit.gate_amplitude(0.01, params, F0) == pytest.approx(0.01 * q, rel=1e-12)
 

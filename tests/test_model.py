@@ -12,7 +12,8 @@ from gracewake import MeasurementError, fit, model, sparam
 from test_fit import F0, KNOWN, model_y, y_to_s
 
 ROOT = Path(__file__).resolve().parent.parent
-LOW = dict(KNOWN, av_re=0.7, av_im=0.9, y12_re=2e-5, y12_im=-5e-5, r_in=45.0)
+LOW = dict(KNOWN, r_in=41.0, l_in=3.5e-9, c_in=0.233e-12, gm_re=0.008, gm_im=-0.003,
+           yr_re=1.1e-5, yr_im=-2.8e-6, r_d=375.0, l_d=2.8e-9, c_d=0.09e-12, c_out=0.243e-12)
 MODE_PARAMS = {"a3": -3.7, "noise_in": fit.noise_density(2.0), "tau": 20e-9,
                "idd_on": 8.4e-3, "idd_off": 1.6e-8, "r_ref": 6.8e3}
 LOW_MODE = dict(MODE_PARAMS, a3=-0.7, noise_in=fit.noise_density(5.5))
@@ -26,17 +27,21 @@ def osdi(tmp_path_factory) -> Path:
     return path
 
 
-@pytest.fixture(scope="session")
-def card(tmp_path_factory) -> tuple[Path, Path]:
-    folder = tmp_path_factory.mktemp("card")
-    params = {"hg": dict(KNOWN, **MODE_PARAMS), "lg": dict(LOW, **LOW_MODE)}
+def write_card(folder: Path, high: dict, low: dict) -> tuple[Path, Path]:
+    """Model card of both modes and a corner header in folder."""
     path = folder / "model.spice"
-    path.write_text(model.model_card("test", params, F0))
+    path.write_text(model.model_card("test", {"hg": dict(high, **MODE_PARAMS),
+                                              "lg": dict(low, **LOW_MODE)}, F0))
     # the bench reference's mirror is kit PMOS
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = folder / "header.spice"
     header.write_text(f".lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
     return path, header
+
+
+@pytest.fixture(scope="session")
+def card(tmp_path_factory) -> tuple[Path, Path]:
+    return write_card(tmp_path_factory.mktemp("card"), KNOWN, LOW)
 
 
 def run_model(name: str, folder: Path, card, osdi) -> Path:
@@ -66,33 +71,63 @@ def test_model_refit(tmp_path, card, osdi):
         assert params[name] == pytest.approx(value, rel=2e-3), name
 
 
+def test_s21_error_is_a_prediction(tmp_path, osdi):
+    # Transistors that follow the model's equations except for a bump in y21 that
+    # is zero from 0.25 GHz off f0 outwards and 12 % at f0. The fit sees only the
+    # equations, so the model misses the bump. With no reverse path y12 is 0 and
+    # S21 = -2 Z0 y21 / ((1 + Z0 y11)(1 + Z0 y22)), so the transistors' S21 at f0
+    # is 1.12 times the model's: an error of 20 log10(1.12) = 0.984 dB in high
+    # gain. Low gain has no bump and reads 0.
+    freq = np.arange(5.0e9, 6.0e9 + 1, 50e6)
+    high = dict(KNOWN, yr_re=0.0, yr_im=0.0)
+    low = dict(LOW, yr_re=0.0, yr_im=0.0)
+    bump = np.where(np.abs(freq - F0) < 0.25e9, 0.12 * np.cos(np.pi * (freq - F0) / 0.5e9) ** 2, 0)
+    y = model_y(freq, high)
+    y[:, 1, 0] *= 1 + bump
+    transistors = {"hg": sparam.SParams(freq, y_to_s(y)),
+                   "lg": sparam.SParams(freq, y_to_s(model_y(freq, low)))}
+
+    fitted = {mode: fit.two_port(freq, sp.s, F0) for mode, sp in transistors.items()}
+    folder = run_model("sparam", tmp_path, write_card(tmp_path, fitted["hg"], fitted["lg"]), osdi)
+    error = model.s21_error(transistors, model.s_at(folder))
+    assert error == pytest.approx(20 * np.log10(1.12), abs=1e-3)
+    assert error == pytest.approx(0.984, abs=1e-3)
+
+
 def test_model_noise_figure(tmp_path, card, osdi):
     folder = run_model("noise", tmp_path, card, osdi)
     assert model.nf_at(folder, F0) == {"hg": pytest.approx(2.0, abs=1e-3),
                                        "lg": pytest.approx(5.5, abs=1e-3)}
 
 
-def gate_and_output(freq, params):
-    """Input-capacitor amplitude per volt of EMF, and output volts per volt of drive.
+def terminated(freq, params, emf=0.0, current=0.0):
+    """Gate and RFOUT phasors of the model between two 50 ohm ports.
 
-    The drive is a source av in series with the output branch, which pushes a
-    current av y22 into the port. The gate amplitude already holds the return
-    through y12. A drive made at the output returns through y12 too, so it sees
-    the output admittance of the terminated two-port.
+    emf drives RFIN through 50 ohm and current is pushed into the drain node.
+    The nodes are RFIN, the gate, the drain and RFOUT.
     """
-    y = model_y(np.array([freq]), params)[0]
-    load = y[1, 1] + 1 / 50
-    v_in = 1 / (1 + 50 * (y[0, 0] - y[0, 1] * y[1, 0] / load))
-    w = 2 * np.pi * freq
-    gate = abs(v_in * y[0, 0] / (1j * w * params["c_in"]))
-    current = (params["av_re"] + 1j * params["av_im"] * freq / F0) * y[1, 1]
-    return gate, abs(current / load), abs(current / (load - y[0, 1] * y[1, 0] / (y[0, 0] + 1 / 50)))
+    s = 2j * np.pi * freq
+    x = freq / F0
+    series = 1 / (params["r_in"] + s * params["l_in"])
+    gate = s * params["c_in"]
+    reverse = params["yr_re"] + 1j * params["yr_im"] * x
+    forward = params["gm_re"] + 1j * params["gm_im"] * x
+    drain = 1 / params["r_d"] + 1 / (s * params["l_d"]) + s * params["c_d"]
+    output = s * params["c_out"]
+    port = 1 / 50
+    nodes = np.array([[port + series, -series, 0, 0],
+                      [-series, series + gate, reverse, 0],
+                      [0, forward, drain + output, -output],
+                      [0, 0, -output, output + port]])
+    v = np.linalg.solve(nodes, np.array([emf * port, 0, current, 0]))
+    return v[1], v[3]
 
 
 def test_model_intercept(tmp_path, card, osdi):
-    # Each third-order line is 3/4 |a3| A1^2 A2 at the input capacitor, carried to
-    # the output at its own frequency, against the fundamental's line. The
-    # fundamental's own compression (9/4 a3 A^2, 0.05 dB) stays in the tolerance.
+    # The drain current gm a3 v^3 holds a third-order line of 3/4 |a3| A1^2 A2 at
+    # 2 f1 - f2 times gm there, with A1 and A2 the gate's tone amplitudes. It reaches
+    # RFOUT as a current pushed into the drain. The fundamental's own compression
+    # (9/4 a3 A^2, 0.05 dB) stays in the tolerance.
     folder = run_model("twotone", tmp_path, card, osdi)
     found = model.two_tone(folder)
     values = model.deck_params(model.DECKS["twotone"])
@@ -101,12 +136,13 @@ def test_model_intercept(tmp_path, card, osdi):
     for mode, params, a3 in (("hg", KNOWN, -3.7), ("lg", LOW, -0.7)):
         sides = []
         for near, far in ((f1, f2), (f2, f1)):
-            gate_near, out_near, _ = gate_and_output(near, params)
-            gate_far, _, _ = gate_and_output(far, params)
-            _, _, out_im3 = gate_and_output(2 * near - far, params)
-            fundamental = out_near * gate_near * level
-            im3 = out_im3 * 0.75 * abs(a3) * (gate_near * level) ** 2 * gate_far * level
-            sides.append(fit.iip3_dbm(p_in, fundamental, im3))
+            gate_near, out_near = terminated(near, params, emf=level)
+            gate_far, _ = terminated(far, params, emf=level)
+            im3 = 2 * near - far
+            gm = params["gm_re"] + 1j * params["gm_im"] * im3 / F0
+            line = abs(gm) * 0.75 * abs(a3) * abs(gate_near) ** 2 * abs(gate_far)
+            _, out_im3 = terminated(im3, params, current=line)
+            sides.append(fit.iip3_dbm(p_in, abs(out_near), abs(out_im3)))
         assert found[mode] == pytest.approx(min(sides), abs=0.05), mode
 
 

@@ -4,11 +4,16 @@ from __future__ import annotations
 
 import numpy as np
 from scipy.constants import k as BOLTZMANN
+from scipy.optimize import least_squares
 
-from .common import MeasurementError, index_of
+from .common import FREQ_RTOL, MeasurementError
 
 T0 = 290.0
 RS = 50.0
+# the linear fit takes the band's points at least GAP from f0
+BAND = (5.0e9, 6.0e9)
+GAP = 0.25e9
+MIN_POINTS = 3
 # the wake state reaches 1 dB below final after this many time constants
 SETTLE_1DB = float(np.log(1 / (1 - 10 ** (-1 / 20))))
 
@@ -22,64 +27,129 @@ def s_to_y(s: np.ndarray, z0: float = RS) -> np.ndarray:
     return np.linalg.solve(unit + s, unit - s) / z0
 
 
+def fit_points(freq: np.ndarray, f0: float) -> np.ndarray:
+    """Grid points of the fit: in BAND and at least GAP from f0, enough on either side."""
+    lower = (freq >= BAND[0] * (1 - FREQ_RTOL)) & (freq <= (f0 - GAP) * (1 + FREQ_RTOL))
+    upper = (freq >= (f0 + GAP) * (1 - FREQ_RTOL)) & (freq <= BAND[1] * (1 + FREQ_RTOL))
+    for side, mask in (("below", lower), ("above", upper)):
+        if np.count_nonzero(mask) < MIN_POINTS:
+            raise MeasurementError(f"two-port fit: {np.count_nonzero(mask)} grid points {side} "
+                                   f"{f0:.9g} Hz, at least {MIN_POINTS} needed")
+    return lower | upper
+
+
+def at_f0(freq: np.ndarray, values: np.ndarray, f0: float) -> tuple[float, float]:
+    """A + jB at f0 of an admittance G + jwC nearest values: A = G and B = w0 C."""
+    x = freq / f0
+    return float(np.mean(values.real)), float(np.sum(values.imag * x) / np.sum(x * x))
+
+
 def series_branch(freq: np.ndarray, y: np.ndarray, f0: float) -> tuple[float, float, float]:
-    """Series R, L and C that match the admittance y at f0 and its reactance slope.
+    """Series R, L and C whose admittance is nearest y."""
+    z = 1 / y
+    x = freq / f0
+    (inductive, capacitive), *_ = np.linalg.lstsq(np.column_stack((x, -1 / x)), z.imag, rcond=None)
+    resistance = float(np.mean(z.real))
+    if resistance <= 0 or inductive <= 0 or capacitive <= 0:
+        raise MeasurementError(f"series branch: R {resistance:.4g} ohm and reactances "
+                               f"{inductive:.4g} and {-capacitive:.4g} ohm at f0 are not a "
+                               "series resonance")
+    w0 = 2 * np.pi * f0
+    return resistance, float(inductive / w0), float(1 / (w0 * capacitive))
 
-    The slope is taken from the grid points on either side of f0. A series LC
-    branch has dX/dw = L + 1/(w^2 C), which must exceed |X|/w; a port that
-    does not look like a series resonance near f0 cannot be fitted.
+
+def tank(freq: np.ndarray, y: np.ndarray, f0: float) -> tuple[float, float, float]:
+    """Parallel R, L and C whose admittance is nearest y."""
+    x = freq / f0
+    (capacitive, inductive), *_ = np.linalg.lstsq(np.column_stack((x, -1 / x)), y.imag, rcond=None)
+    w0 = 2 * np.pi * f0
+    return float(1 / np.mean(y.real)), float(1 / (w0 * inductive)), float(capacitive / w0)
+
+
+def tank_y(freq: np.ndarray, r: float, l: float, c: float) -> np.ndarray:
+    s = 2j * np.pi * freq
+    return 1 / r + 1 / (s * l) + s * c
+
+
+def core(freq: np.ndarray, z: np.ndarray, r_in: float, l_in: float, c_out: float) -> np.ndarray:
+    """Admittance matrices left once the series R and L at port 1 and C at port 2 are taken off z."""
+    s = 2j * np.pi * freq
+    z = z.copy()
+    z[:, 0, 0] -= r_in + s * l_in
+    z[:, 1, 1] -= 1 / (s * c_out)
+    return np.linalg.inv(z)
+
+
+def model_y(freq: np.ndarray, params: dict[str, float], f0: float) -> np.ndarray:
+    """Y-parameters of the model's equations.
+
+    The core between the gate and the drain node has the admittance matrix
+    [[jw c_in, yr], [gm, tank]]. The input's series R and L and the output's
+    series C add to its impedance matrix.
     """
-    i = index_of(freq, f0, "series branch")
-    if i == 0 or i == freq.size - 1:
-        raise MeasurementError(f"series branch: no grid point on both sides of {f0:.9g} Hz")
-    if np.any(y[i - 1:i + 2] == 0):
-        raise MeasurementError("series branch: admittance is zero near f0")
-
-    z = 1 / y[i - 1:i + 2]
-    w = 2 * np.pi * freq[i - 1:i + 2]
-    resistance, reactance = z[1].real, z[1].imag
-    slope = (z[2].imag - z[0].imag) / (w[2] - w[0])
-    if resistance <= 0:
-        raise MeasurementError(f"series branch: resistance {resistance:.4g} ohm at "
-                               f"{f0:.9g} Hz is not positive")
-    if slope <= abs(reactance) / w[1]:
-        raise MeasurementError(
-            f"series branch: reactance slope {slope:.4g} H is below |X|/w = "
-            f"{abs(reactance) / w[1]:.4g} H at {f0:.9g} Hz, not a series resonance")
-
-    inductance = (reactance / w[1] + slope) / 2
-    capacitance = 2 / (w[1] * (w[1] * slope - reactance))
-    return float(resistance), float(inductance), float(capacitance)
+    freq = np.asarray(freq, dtype=float)
+    s = 2j * np.pi * freq
+    x = freq / f0
+    p = params
+    admittance = np.empty((freq.size, 2, 2), dtype=complex)
+    admittance[:, 0, 0] = s * p["c_in"]
+    admittance[:, 0, 1] = p["yr_re"] + 1j * p["yr_im"] * x
+    admittance[:, 1, 0] = p["gm_re"] + 1j * p["gm_im"] * x
+    admittance[:, 1, 1] = tank_y(freq, p["r_d"], p["l_d"], p["c_d"])
+    z = np.linalg.inv(admittance)
+    z[:, 0, 0] += p["r_in"] + s * p["l_in"]
+    z[:, 1, 1] += 1 / (s * p["c_out"])
+    return np.linalg.inv(z)
 
 
 def two_port(freq: np.ndarray, s: np.ndarray, f0: float) -> dict[str, float]:
-    """Linear parameters of one gain mode from its S-parameters.
+    """Linear parameters of one gain mode from its S-parameters away from f0.
 
-    The input and output are series RLC branches. The forward source is a
-    voltage av times the voltage across the input capacitor, in series with the
-    output branch, so y21 = av y22 y11 / (jw C_in). The output's resonance then
-    shapes y21 across the band as it does in the circuit. The reverse source is
-    y12 at f0.
+    Only points at least GAP from f0 are used, so the model's response at f0
+    is a prediction. The series R and L at the input and C at the output are
+    chosen so that the core left between the gate and the drain has a pure
+    capacitance at the gate and a parallel RLC tank at the drain. Series RLC
+    fits of y11 and y22 give the start. The core's two transadmittances are
+    then each a G + jwC fit of their own.
     """
-    y = s_to_y(s)
-    i = index_of(freq, f0, "two-port")
-    w0 = 2 * np.pi * f0
-    r_in, l_in, c_in = series_branch(freq, y[:, 0, 0], f0)
-    r_out, l_out, c_out = series_branch(freq, y[:, 1, 1], f0)
-    av = y[i, 1, 0] * 1j * w0 * c_in / (y[i, 0, 0] * y[i, 1, 1])
-    return {
-        "r_in": r_in, "l_in": l_in, "c_in": c_in,
-        "av_re": float(av.real), "av_im": float(av.imag),
-        "y12_re": float(y[i, 0, 1].real), "y12_im": float(y[i, 0, 1].imag),
-        "r_out": r_out, "l_out": l_out, "c_out": c_out,
+    points = fit_points(freq, f0)
+    freq, y = freq[points], s_to_y(s[points])
+    z = np.linalg.inv(y)
+    x = freq / f0
+    start = np.array([*series_branch(freq, y[:, 0, 0], f0)[:2],
+                      series_branch(freq, y[:, 1, 1], f0)[2]])
+
+    def misfit(scale: np.ndarray) -> np.ndarray:
+        left = core(freq, z, *(start * scale))
+        gate = 1j * at_f0(freq, left[:, 0, 0], f0)[1] * x
+        drain = tank_y(freq, *tank(freq, left[:, 1, 1], f0))
+        error = np.concatenate((gate / left[:, 0, 0], drain / left[:, 1, 1])) - 1
+        return np.concatenate((error.real, error.imag))
+
+    r_in, l_in, c_out = start * least_squares(misfit, np.ones(3), x_scale="jac").x
+    left = core(freq, z, r_in, l_in, c_out)
+    gm_re, gm_im = at_f0(freq, left[:, 1, 0], f0)
+    yr_re, yr_im = at_f0(freq, left[:, 0, 1], f0)
+    r_d, l_d, c_d = tank(freq, left[:, 1, 1], f0)
+    params = {
+        "r_in": float(r_in), "l_in": float(l_in),
+        "c_in": at_f0(freq, left[:, 0, 0], f0)[1] / (2 * np.pi * f0),
+        "gm_re": gm_re, "gm_im": gm_im, "yr_re": yr_re, "yr_im": yr_im,
+        "r_d": r_d, "l_d": l_d, "c_d": c_d, "c_out": float(c_out),
     }
+    for name in ("r_in", "l_in", "c_in", "r_d", "l_d", "c_d", "c_out"):
+        if not params[name] > 0:
+            raise MeasurementError(f"two-port fit: {name} = {params[name]:.4g} is not positive")
+    return params
 
 
 def gate_amplitude(v_in: np.ndarray | float, params: dict[str, float], f0: float) -> np.ndarray:
-    """Amplitude across the fitted input capacitor for an amplitude v_in at RFIN."""
-    w0 = 2 * np.pi * f0
-    z = params["r_in"] + 1j * (w0 * params["l_in"] - 1 / (w0 * params["c_in"]))
-    return np.abs(v_in) / abs(z) / (w0 * params["c_in"])
+    """Amplitude at the model's gate node for an amplitude v_in at RFIN, RFOUT in RS."""
+    y = model_y(np.array([f0]), params, f0)[0]
+    v_out = -y[1, 0] / (y[1, 1] + 1 / RS)
+    current = y[0, 0] + y[0, 1] * v_out
+    gate = 1 - current * (params["r_in"] + 2j * np.pi * f0 * params["l_in"])
+    return np.abs(v_in) * abs(gate)
 
 
 def cubic(amplitude: np.ndarray, gain: np.ndarray) -> tuple[float, float]:

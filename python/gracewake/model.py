@@ -166,6 +166,16 @@ def s_at(folder: Path) -> dict[str, sparam.SParams]:
             "lg": sparam.read_sparams(folder, sparam.LG_FILES)}
 
 
+def s21_error(transistor: dict[str, sparam.SParams], model: dict[str, sparam.SParams]) -> float:
+    """Largest |S21| difference in dB at F0 between the model and the transistors."""
+    def at(sp: sparam.SParams) -> float:
+        return float(db20(sp.s21[index_of(sp.freq, F0, "S-parameters")]))
+
+    error, _ = fit.worst_error({mode: at(sp) for mode, sp in transistor.items()},
+                               {mode: at(sp) for mode, sp in model.items()})
+    return error
+
+
 def model_card(corner: str, params: dict[str, dict[str, float]], f0: float) -> str:
     """The fitted model as a drop-in gracewake_lna subcircuit."""
     lines = [f"* gracewake_lna model fitted at {corner}, written by python -m gracewake.model",
@@ -245,8 +255,8 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
 
     s21_tr = {mode: at(s_tr[mode], 1, 0) for mode in MODES}
     s21_model = {mode: at(s_model[mode], 1, 0) for mode in MODES}
-    error, _ = fit.worst_error(s21_tr, s21_model)
-    figures = {"s21_error_db": error, "iip3_dbm": iip3["hg"], "lg_iip3_dbm": iip3["lg"]}
+    figures = {"s21_error_db": s21_error(s_tr, s_model),
+               "iip3_dbm": iip3["hg"], "lg_iip3_dbm": iip3["lg"]}
     for mode, prefix in (("hg", ""), ("lg", "lg_")):
         figures.update({
             f"{prefix}s21_db": s21_tr[mode],
