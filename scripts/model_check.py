@@ -1,4 +1,4 @@
-"""Model against the extracted transistors at one corner: band table and two-tone IIP3."""
+"""Model against the extracted transistors at the run's corner: band table and two-tone IIP3."""
 import argparse
 import sys
 from pathlib import Path
@@ -30,20 +30,32 @@ def band_table(run: Path) -> list[str]:
     return rows
 
 
-def transistor_iip3(run: Path, out: Path) -> list[str]:
+def run_corner(run: Path) -> str:
+    """Corner named by the title line of the run's header."""
+    title = (run / "header.spice").read_text().splitlines()[:1]
+    if not title or not title[0].startswith("* "):
+        raise MeasurementError(f"{run / 'header.spice'} has no title line naming its corner")
+    return title[0][2:].strip()
+
+
+def transistor_iip3(run: Path, out: Path, corner: str) -> list[str]:
     rows = []
     netlist = str(Path("netlist/gracewake_lna.spice").resolve())
+    modelled = model.two_tone(run / "model_twotone")
     for level in LEVELS:
-        deck = model.compose(model.DECKS["twotone"], f"two tones of {level} V, transistors",
-                             str(run / "header.spice"), [str(run / "cells.spice"), netlist])
+        title = f"two tones of {level} V at {corner}, transistors"
+        deck = model.compose(model.DECKS["twotone"], title, str(run / "header.spice"),
+                             [str(run / "cells.spice"), netlist])
         deck = deck.replace(f"level={LEVELS[0]} ", f"level={level} ")
-        folder = out / f"twotone_{level}"
+        folder = out / corner / f"twotone_{level}"
         model.simulate(folder, deck, timeout=3600)
         if f"level={level} " not in (folder / "run.sp").read_text():
             raise MeasurementError(f"level {level} did not reach the deck")
         found = model.two_tone(folder, level)
-        rows.append(f"transistors, {level * 1e3:.0f} mV EMF per tone: "
-                    f"IIP3 {found['hg']:.2f} dBm high gain, {found['lg']:.2f} dBm low gain")
+        for mode, name in (("hg", "high gain"), ("lg", "low gain")):
+            rows.append(f"{corner}, {name}, {level * 1e3:.0f} mV EMF per tone: IIP3 "
+                        f"{found[mode]:.2f} dBm transistors, {modelled[mode]:.2f} dBm model, "
+                        f"model {modelled[mode] - found[mode]:+.2f} dB")
     return rows
 
 
@@ -51,13 +63,18 @@ def main() -> int:
     args = argparse.ArgumentParser(description=__doc__)
     args.add_argument("run", type=Path, help="the model bench's run folder at the corner")
     args.add_argument("out", type=Path, help="folder for the transistor two-tone runs")
+    args.add_argument("--corner", help="the corner that the run folder must hold (default: "
+                      "whichever its header names)")
     args.add_argument("--band-only", action="store_true", help="skip the two-tone runs")
     options = args.parse_args()
     options.run = options.run.resolve()
     try:
-        lines = band_table(options.run)
+        corner = run_corner(options.run)
+        if options.corner and corner != options.corner:
+            raise MeasurementError(f"{options.run} holds corner {corner}, not {options.corner}")
+        lines = [f"corner {corner}"] + band_table(options.run)
         if not options.band_only:
-            lines += transistor_iip3(options.run, options.out)
+            lines += transistor_iip3(options.run, options.out, corner)
     except (MeasurementError, OSError) as error:
         print(f"model_check: error: {error}", file=sys.stderr)
         return 1

@@ -199,6 +199,43 @@ def test_wake_without_enable(tmp_path):
         model.wake_fit(tmp_path, 1.2)
 
 
+def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> None:
+    """Wake runs of both modes: EN rises at 5 ns and the gain rises with tau to
+    step_db below final, where it steps to final once the precharge ends.
+    """
+    t = np.arange(0, 105e-9, 10e-12)
+    after = np.clip(t - 5e-9, 0, None)
+    final = 10 ** (16 / 20)
+    gain = final * (1 - np.exp(-after / tau)) * np.where(after < precharge, 10 ** (-step_db / 20), 1)
+    gain = np.maximum(gain, 1e-2)
+    src = 6.325e-3 * np.cos(2 * np.pi * F0 * t)
+    columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2),
+               "idd": np.where(t < 5e-9, 1e-8, 8e-3), "v(iref)": np.full_like(t, 0.68),
+               "i(viref)": np.full_like(t, 100e-6)}
+    for suffix in ("", "_lg"):
+        write_wrdata(folder / f"wake{suffix}.dat", "time", t, columns)
+        write_wrdata(folder / f"wake{suffix}_ac.dat", "frequency", np.array([F0]),
+                     {"src": np.array([1 + 0j]), "out": np.array([final / 2 + 0j])})
+
+
+@pytest.mark.parametrize("tau, precharge, settle", [
+    # The gain is within 1 dB of final (0.6 dB of its pre-step level) at
+    # tau ln(1 / (1 - 10^(-0.6/20))) = 2.707 tau, well before the precharge ends.
+    (1.5e-9, 8e-9, 2.707 * 1.5e-9),
+    # At the end of the precharge the gain is 20 log10(0.955 (1 - e^-2.5)) = -1.14 dB
+    # and steps to -0.74 dB, so the wake is the precharge.
+    (2e-9, 5e-9, 5e-9),
+])
+def test_short_wake(tmp_path, tau, precharge, settle):
+    wake_files(tmp_path, tau, precharge, 0.4)
+    found = model.wake_fit(tmp_path, 1.2)
+    for mode in model.MODES:
+        assert found[mode]["wake"] == pytest.approx(settle, abs=0.1e-9)
+        # a first-order state is 1 dB from final after ln(1 / (1 - 10^(-1/20))) = 2.2187 tau
+        assert found[mode]["tau"] == pytest.approx(found[mode]["wake"] / 2.2187, rel=1e-4)
+        assert found[mode]["r_ref"] == pytest.approx(6.8e3, rel=1e-9)
+
+
 def test_noise_file_missing(tmp_path):
     with pytest.raises(MeasurementError):
         model.nf_at(tmp_path, F0)

@@ -72,7 +72,7 @@ def tank_y(freq: np.ndarray, r: float, l: float, c: float) -> np.ndarray:
 
 
 def core(freq: np.ndarray, z: np.ndarray, r_in: float, l_in: float, c_out: float) -> np.ndarray:
-    """Admittance matrices left once the series R and L at port 1 and C at port 2 are taken off z."""
+    """Admittance left once the input's series R and L and the output's C are taken off z."""
     s = 2j * np.pi * freq
     z = z.copy()
     z[:, 0, 0] -= r_in + s * l_in
