@@ -114,7 +114,9 @@ module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
     I(drain, RFOUT) <+ c_out * ddt(V(drain, RFOUT));
 
     // supply and reference pins
+    // IREF follows enable, not the wake state, because the pin's switch closes with EN.
+    // In power-down the pin draws nothing and the reference alone sets its voltage.
     I(VDD, VSS) <+ idd_off + V(wake) * (idd_on - idd_off);
-    I(IREF, VSS) <+ V(IREF, VSS) / r_ref;
+    I(IREF, VSS) <+ enable * V(IREF, VSS) / r_ref;
   end
 endmodule

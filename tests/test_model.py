@@ -1,6 +1,7 @@
 """The compiled Verilog-A model against its own equations, and the model bench's inputs."""
 
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -144,6 +145,26 @@ def test_model_intercept(tmp_path, card, osdi):
             _, out_im3 = terminated(im3, params, current=line)
             sides.append(fit.iip3_dbm(p_in, abs(out_near), abs(out_im3)))
         assert found[mode] == pytest.approx(min(sides), abs=0.05), mode
+
+
+def test_reference_pin_follows_enable(tmp_path, card, osdi):
+    # With IREF held at 0.7 V the pin draws 0.7 V / 6.8 kohm = 102.9 uA with EN high
+    # and nothing with EN low, where the circuit's switch releases the pin.
+    path, _ = card
+    deck = (f"* reference pin\n.include {path}\nvdd vdd 0 1.2\nven en 0 0\nvlg lg 0 0\n"
+            "vref iref 0 0.7\nrsrc rfin 0 50\nrload rfout 0 50\n"
+            "xdut rfin rfout en lg iref vdd 0 gracewake_lna\n"
+            ".control\nop\nlet off = -i(vref)\necho \"off $&off\"\n"
+            "alter ven dc = 1.2\nop\nlet on = -i(vref)\necho \"on $&on\"\n.endc\n.end\n")
+    model.simulate(tmp_path, deck, osdi=osdi, timeout=120)
+    log = (tmp_path / "run.log").read_text()
+    current = {}
+    for state in ("off", "on"):
+        found = re.search(rf"^{state} (\S+)$", log, re.M)
+        assert found, f"no {state} line in the log"
+        current[state] = float(found[1])
+    assert abs(current["off"]) < 1e-9
+    assert current["on"] == pytest.approx(0.7 / 6.8e3, rel=1e-3)
 
 
 # Bench inputs
