@@ -113,11 +113,15 @@ crossings: extract venv
 route-inductance: extract venv
 	$(VPY) scripts/route_inductance.py
 
-# The model against the extracted transistors at tt over the band, and a two-tone
-# run on the transistors in both modes: a design run outside CI
+# The model against the extracted transistors over the band, and a two-tone run on the
+# transistors in both modes, at MODEL_CORNER (make model-check MODEL_CORNER=ff_hot): a
+# design run outside CI. The bench's exit status is kept, so a failed run stops here.
+MODEL_CORNER ?= tt
+MODEL_RUN := build/signoff/model_check.$(MODEL_CORNER)
+
 model-check: netlist gds venv model
-	signoff sim $(CONFIG) model --corner tt | grep -v '^Not a sign-off'
-	$(VPY) scripts/model_check.py build/signoff/gracewake_lna.sim.model/spec/model/tt build/model_check
+	signoff sim $(CONFIG) model --corner $(MODEL_CORNER) -j 1 --out $(MODEL_RUN)
+	$(VPY) scripts/model_check.py $(MODEL_RUN)/spec/model/$(MODEL_CORNER) build/model_check --corner $(MODEL_CORNER)
 
 # Datasheet curves and table from the last sign-off run (make signoff) and the
 # mode bench at tt
