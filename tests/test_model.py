@@ -1,5 +1,7 @@
 """The compiled Verilog-A model against its own equations, and the model bench's inputs."""
 
+import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -11,7 +13,8 @@ from gracewake import MeasurementError, fit, model, sparam
 from test_fit import F0, KNOWN, model_y, y_to_s
 
 ROOT = Path(__file__).resolve().parent.parent
-LOW = dict(KNOWN, av_re=0.7, av_im=0.9, y12_re=2e-5, y12_im=-5e-5, r_in=45.0)
+LOW = dict(KNOWN, r_in=41.0, l_in=3.5e-9, c_in=0.233e-12, gm_re=0.008, gm_im=-0.003,
+           yr_re=1.1e-5, yr_im=-2.8e-6, r_d=375.0, l_d=2.8e-9, c_d=0.09e-12, c_out=0.243e-12)
 MODE_PARAMS = {"a3": -3.7, "noise_in": fit.noise_density(2.0), "tau": 20e-9,
                "idd_on": 8.4e-3, "idd_off": 1.6e-8, "r_ref": 6.8e3}
 LOW_MODE = dict(MODE_PARAMS, a3=-0.7, noise_in=fit.noise_density(5.5))
@@ -25,15 +28,21 @@ def osdi(tmp_path_factory) -> Path:
     return path
 
 
+def write_card(folder: Path, high: dict, low: dict) -> tuple[Path, Path]:
+    """Model card of both modes and a corner header in folder."""
+    path = folder / "model.spice"
+    path.write_text(model.model_card("test", {"hg": dict(high, **MODE_PARAMS),
+                                              "lg": dict(low, **LOW_MODE)}, F0))
+    # the bench reference's mirror is kit PMOS
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    header = folder / "header.spice"
+    header.write_text(f".lib {models / 'cornerMOSlv.lib'} mos_tt\n.temp 27\n.param vdd=1.2\n")
+    return path, header
+
+
 @pytest.fixture(scope="session")
 def card(tmp_path_factory) -> tuple[Path, Path]:
-    folder = tmp_path_factory.mktemp("card")
-    params = {"hg": dict(KNOWN, **MODE_PARAMS), "lg": dict(LOW, **LOW_MODE)}
-    path = folder / "model.spice"
-    path.write_text(model.model_card("test", params, F0))
-    header = folder / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
-    return path, header
+    return write_card(tmp_path_factory.mktemp("card"), KNOWN, LOW)
 
 
 def run_model(name: str, folder: Path, card, osdi) -> Path:
@@ -63,33 +72,63 @@ def test_model_refit(tmp_path, card, osdi):
         assert params[name] == pytest.approx(value, rel=2e-3), name
 
 
+def test_s21_error_is_a_prediction(tmp_path, osdi):
+    # Transistors that follow the model's equations except for a bump in y21 that
+    # is zero from 0.25 GHz off f0 outwards and 12 % at f0. The fit sees only the
+    # equations, so the model misses the bump. With no reverse path y12 is 0 and
+    # S21 = -2 Z0 y21 / ((1 + Z0 y11)(1 + Z0 y22)), so the transistors' S21 at f0
+    # is 1.12 times the model's: an error of 20 log10(1.12) = 0.984 dB in high
+    # gain. Low gain has no bump and reads 0.
+    freq = np.arange(5.0e9, 6.0e9 + 1, 50e6)
+    high = dict(KNOWN, yr_re=0.0, yr_im=0.0)
+    low = dict(LOW, yr_re=0.0, yr_im=0.0)
+    bump = np.where(np.abs(freq - F0) < 0.25e9, 0.12 * np.cos(np.pi * (freq - F0) / 0.5e9) ** 2, 0)
+    y = model_y(freq, high)
+    y[:, 1, 0] *= 1 + bump
+    transistors = {"hg": sparam.SParams(freq, y_to_s(y)),
+                   "lg": sparam.SParams(freq, y_to_s(model_y(freq, low)))}
+
+    fitted = {mode: fit.two_port(freq, sp.s, F0) for mode, sp in transistors.items()}
+    folder = run_model("sparam", tmp_path, write_card(tmp_path, fitted["hg"], fitted["lg"]), osdi)
+    error = model.s21_error(transistors, model.s_at(folder))
+    assert error == pytest.approx(20 * np.log10(1.12), abs=1e-3)
+    assert error == pytest.approx(0.984, abs=1e-3)
+
+
 def test_model_noise_figure(tmp_path, card, osdi):
     folder = run_model("noise", tmp_path, card, osdi)
     assert model.nf_at(folder, F0) == {"hg": pytest.approx(2.0, abs=1e-3),
                                        "lg": pytest.approx(5.5, abs=1e-3)}
 
 
-def gate_and_output(freq, params):
-    """Input-capacitor amplitude per volt of EMF, and output volts per volt of drive.
+def terminated(freq, params, emf=0.0, current=0.0):
+    """Gate and RFOUT phasors of the model between two 50 ohm ports.
 
-    The drive is a source av in series with the output branch, which pushes a
-    current av y22 into the port. The gate amplitude already holds the return
-    through y12. A drive made at the output returns through y12 too, so it sees
-    the output admittance of the terminated two-port.
+    emf drives RFIN through 50 ohm and current is pushed into the drain node.
+    The nodes are RFIN, the gate, the drain and RFOUT.
     """
-    y = model_y(np.array([freq]), params)[0]
-    load = y[1, 1] + 1 / 50
-    v_in = 1 / (1 + 50 * (y[0, 0] - y[0, 1] * y[1, 0] / load))
-    w = 2 * np.pi * freq
-    gate = abs(v_in * y[0, 0] / (1j * w * params["c_in"]))
-    current = (params["av_re"] + 1j * params["av_im"] * freq / F0) * y[1, 1]
-    return gate, abs(current / load), abs(current / (load - y[0, 1] * y[1, 0] / (y[0, 0] + 1 / 50)))
+    s = 2j * np.pi * freq
+    x = freq / F0
+    series = 1 / (params["r_in"] + s * params["l_in"])
+    gate = s * params["c_in"]
+    reverse = params["yr_re"] + 1j * params["yr_im"] * x
+    forward = params["gm_re"] + 1j * params["gm_im"] * x
+    drain = 1 / params["r_d"] + 1 / (s * params["l_d"]) + s * params["c_d"]
+    output = s * params["c_out"]
+    port = 1 / 50
+    nodes = np.array([[port + series, -series, 0, 0],
+                      [-series, series + gate, reverse, 0],
+                      [0, forward, drain + output, -output],
+                      [0, 0, -output, output + port]])
+    v = np.linalg.solve(nodes, np.array([emf * port, 0, current, 0]))
+    return v[1], v[3]
 
 
 def test_model_intercept(tmp_path, card, osdi):
-    # Each third-order line is 3/4 |a3| A1^2 A2 at the input capacitor, carried to
-    # the output at its own frequency, against the fundamental's line. The
-    # fundamental's own compression (9/4 a3 A^2, 0.05 dB) stays in the tolerance.
+    # The drain current gm a3 v^3 holds a third-order line of 3/4 |a3| A1^2 A2 at
+    # 2 f1 - f2 times gm there, with A1 and A2 the gate's tone amplitudes. It reaches
+    # RFOUT as a current pushed into the drain. The fundamental's own compression
+    # (9/4 a3 A^2, 0.05 dB) stays in the tolerance.
     folder = run_model("twotone", tmp_path, card, osdi)
     found = model.two_tone(folder)
     values = model.deck_params(model.DECKS["twotone"])
@@ -98,13 +137,34 @@ def test_model_intercept(tmp_path, card, osdi):
     for mode, params, a3 in (("hg", KNOWN, -3.7), ("lg", LOW, -0.7)):
         sides = []
         for near, far in ((f1, f2), (f2, f1)):
-            gate_near, out_near, _ = gate_and_output(near, params)
-            gate_far, _, _ = gate_and_output(far, params)
-            _, _, out_im3 = gate_and_output(2 * near - far, params)
-            fundamental = out_near * gate_near * level
-            im3 = out_im3 * 0.75 * abs(a3) * (gate_near * level) ** 2 * gate_far * level
-            sides.append(fit.iip3_dbm(p_in, fundamental, im3))
+            gate_near, out_near = terminated(near, params, emf=level)
+            gate_far, _ = terminated(far, params, emf=level)
+            im3 = 2 * near - far
+            gm = params["gm_re"] + 1j * params["gm_im"] * im3 / F0
+            line = abs(gm) * 0.75 * abs(a3) * abs(gate_near) ** 2 * abs(gate_far)
+            _, out_im3 = terminated(im3, params, current=line)
+            sides.append(fit.iip3_dbm(p_in, abs(out_near), abs(out_im3)))
         assert found[mode] == pytest.approx(min(sides), abs=0.05), mode
+
+
+def test_reference_pin_follows_enable(tmp_path, card, osdi):
+    # With IREF held at 0.7 V the pin draws 0.7 V / 6.8 kohm = 102.9 uA with EN high
+    # and nothing with EN low, where the circuit's switch releases the pin.
+    path, _ = card
+    deck = (f"* reference pin\n.include {path}\nvdd vdd 0 1.2\nven en 0 0\nvlg lg 0 0\n"
+            "vref iref 0 0.7\nrsrc rfin 0 50\nrload rfout 0 50\n"
+            "xdut rfin rfout en lg iref vdd 0 gracewake_lna\n"
+            ".control\nop\nlet off = -i(vref)\necho \"off $&off\"\n"
+            "alter ven dc = 1.2\nop\nlet on = -i(vref)\necho \"on $&on\"\n.endc\n.end\n")
+    model.simulate(tmp_path, deck, osdi=osdi, timeout=120)
+    log = (tmp_path / "run.log").read_text()
+    current = {}
+    for state in ("off", "on"):
+        found = re.search(rf"^{state} (\S+)$", log, re.M)
+        assert found, f"no {state} line in the log"
+        current[state] = float(found[1])
+    assert abs(current["off"]) < 1e-9
+    assert current["on"] == pytest.approx(0.7 / 6.8e3, rel=1e-3)
 
 
 # Bench inputs
@@ -130,6 +190,19 @@ def test_compose_needs_the_top_include(tmp_path):
         model.compose(deck, "bare", "header.spice", ["cells.spice"])
 
 
+def test_compose_includes_from_the_root(tmp_path):
+    deck = model.compose(model.DECKS["sparam"], "sparam", "header.spice", ["cells.spice"])
+    assert f".include {ROOT / 'benches/reference.spice'}\n" in deck
+    assert ".include cells.spice\n" in deck
+
+
+def test_compose_include_missing(tmp_path):
+    deck = tmp_path / "stray.sp"
+    deck.write_text(f"* stray\n{model.TOP}\n.include benches/none.spice\n.end\n")
+    with pytest.raises(MeasurementError, match="benches/none.spice is missing"):
+        model.compose(deck, "stray", "header.spice", ["cells.spice"])
+
+
 def test_missing_tone_file(tmp_path):
     params = {"hg": KNOWN, "lg": LOW}
     with pytest.raises(MeasurementError):
@@ -145,6 +218,43 @@ def test_wake_without_enable(tmp_path):
                       "idd": flat, "v(iref)": flat, "i(viref)": flat})
     with pytest.raises(MeasurementError, match="EN rises 0 times"):
         model.wake_fit(tmp_path, 1.2)
+
+
+def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> None:
+    """Wake runs of both modes: EN rises at 5 ns and the gain rises with tau to
+    step_db below final, where it steps to final once the precharge ends.
+    """
+    t = np.arange(0, 105e-9, 10e-12)
+    after = np.clip(t - 5e-9, 0, None)
+    final = 10 ** (16 / 20)
+    gain = final * (1 - np.exp(-after / tau)) * np.where(after < precharge, 10 ** (-step_db / 20), 1)
+    gain = np.maximum(gain, 1e-2)
+    src = 6.325e-3 * np.cos(2 * np.pi * F0 * t)
+    columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2),
+               "idd": np.where(t < 5e-9, 1e-8, 8e-3), "v(iref)": np.full_like(t, 0.68),
+               "i(viref)": np.full_like(t, 100e-6)}
+    for suffix in ("", "_lg"):
+        write_wrdata(folder / f"wake{suffix}.dat", "time", t, columns)
+        write_wrdata(folder / f"wake{suffix}_ac.dat", "frequency", np.array([F0]),
+                     {"src": np.array([1 + 0j]), "out": np.array([final / 2 + 0j])})
+
+
+@pytest.mark.parametrize("tau, precharge, settle", [
+    # The gain is within 1 dB of final (0.6 dB of its pre-step level) at
+    # tau ln(1 / (1 - 10^(-0.6/20))) = 2.707 tau, well before the precharge ends.
+    (1.5e-9, 8e-9, 2.707 * 1.5e-9),
+    # At the end of the precharge the gain is 20 log10(0.955 (1 - e^-2.5)) = -1.14 dB
+    # and steps to -0.74 dB, so the wake is the precharge.
+    (2e-9, 5e-9, 5e-9),
+])
+def test_short_wake(tmp_path, tau, precharge, settle):
+    wake_files(tmp_path, tau, precharge, 0.4)
+    found = model.wake_fit(tmp_path, 1.2)
+    for mode in model.MODES:
+        assert found[mode]["wake"] == pytest.approx(settle, abs=0.1e-9)
+        # a first-order state is 1 dB from final after ln(1 / (1 - 10^(-1/20))) = 2.2187 tau
+        assert found[mode]["tau"] == pytest.approx(found[mode]["wake"] / 2.2187, rel=1e-4)
+        assert found[mode]["r_ref"] == pytest.approx(6.8e3, rel=1e-9)
 
 
 def test_noise_file_missing(tmp_path):
