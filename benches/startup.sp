@@ -16,13 +16,15 @@
 
 * VDD, the reference supply, its current and EN all rise from 0 V together. A fixed
 * 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
-vdd vdd 0 pwl(0 0 {tramp} {vdd})
-vref vref 0 pwl(0 0 {tramp} {vdd})
-iset nset 0 pwl(0 0 {tramp} 100u)
+* The DC values are the final ones: op and ac use them, while the transient starts
+* from the PWL values at time 0.
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+vref vref 0 dc {vdd} pwl(0 0 {tramp} {vdd})
+iset nset 0 dc 100u pwl(0 0 {tramp} 100u)
 xref nset irefo vref iref_mirror
 vpin irefo iref 0
 cpin iref 0 0.5p
-ven enable 0 pwl(0 0 {tramp} {vdd})
+ven enable 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 ren enable en 200
 
 * high gain
@@ -30,7 +32,7 @@ vlg gainsel 0 0
 rlg gainsel lg 200
 
 * the tone starts when the ramp ends
-vsrc src 0 sin(0 6.325m 5.5g {tramp})
+vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g {tramp})
 rsrc src rfin 50
 rload rfout 0 50
 
@@ -51,6 +53,16 @@ cpace pace 0 1p
 .control
 set wr_vecnames
 set wr_singlescale
+
+op
+let g = v(xdut.g)
+let vb = v(xdut.xcore.xbias.vb)
+wrdata startup_op.dat g vb
+
+ac lin 1 5.5e9 5.5e9
+let src = v(src)
+let out = v(rfout)
+wrdata startup_ac.dat src out
 
 option reltol=1e-3
 if ramp < 1

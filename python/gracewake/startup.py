@@ -8,21 +8,25 @@ from pathlib import Path
 
 from . import envelope, rawdata
 from .common import MeasurementError, main_frame, parser, run_dir
+from .wake import G_TOL, SS_TOL_DB, small_signal_gain
 
 FREQ = 5.5e9
-FILE = "startup_tran.dat"
+TRAN, AC, OP = "startup_tran.dat", "startup_ac.dat", "startup_op.dat"
 TONE_MIN = 200e-9
 START_MAX = 0.05
 
 
 def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> dict[str, float]:
-    """Figures of the startup_tran.dat in folder."""
-    tran = rawdata.read(Path(folder) / FILE, require=("src", "out", "g", "vb", "supply"))
+    """Figures of the three start-up files in folder."""
+    folder = Path(folder)
+    tran = rawdata.read(folder / TRAN, require=("src", "out", "g", "vb", "supply"))
     if tran.scale_name != "time":
         raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
     time = tran.scale
     if abs(time[0]) > 1e-15:
         raise MeasurementError(f"{tran.path}: data starts at {time[0]:.6g} s, not at 0")
+    gain_ss = small_signal_gain(folder / AC, freq)
+    op = rawdata.read_op(folder / OP, ("g", "vb"))
 
     # Tone length check
     t_end = float(time[-1])
@@ -48,9 +52,25 @@ def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> 
     if message:
         failures.append(message)
 
+    # Final gain against AC gain
+    if abs(final - gain_ss) > SS_TOL_DB:
+        failures.append(
+            f"small-signal check: final gain {final:.3f} dB is {final - gain_ss:+.3f} dB "
+            f"from the AC gain {gain_ss:.3f} dB (limit {SS_TOL_DB} dB)"
+        )
+
+    # Gate at its operating point
+    g_end = envelope.dc_level(time, tran.real("g"), freq)
+    if abs(g_end - op["g"]) > G_TOL:
+        failures.append(
+            f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
+            f"from its operating point {op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
+        )
+
     if failures:
         raise MeasurementError("; ".join(failures))
-    return {"gain_db": final, "vb_start_v": starts["vb"], "g_start_v": starts["g"]}
+    return {"gain_db": final, "vb_start_v": starts["vb"], "g_start_v": starts["g"],
+            "gain_ss_db": gain_ss, "g_offset_mv": (g_end - op["g"]) * 1e3}
 
 
 def _parser() -> argparse.ArgumentParser:
