@@ -11,7 +11,9 @@ VENV := .venv
 VPY := $(VENV)/bin/python
 CONFIG := signoff/gracewake_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
-BENCHES := sparam noise wakeup mode pdown power startup oneshot
+BENCHES := wakeup startup mode oneshot sparam noise power pdown
+TT_RUNS := $(addprefix tt-,$(BENCHES))
+TT_JOBS ?= $(shell nproc)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
@@ -22,7 +24,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -77,10 +79,19 @@ test: venv
 	$(VPY) -m pytest -q tests
 
 # Every bench at the typical corner, nominal devices only
-tt: netlist venv
-	@for bench in $(BENCHES); do \
-	  signoff sim $(CONFIG) $$bench --corner tt --samples 0 | grep -v '^Not a sign-off' || exit 1; \
-	done
+# The benches run as parallel jobs of a second make, longest first, each ngspice
+# run on one thread, and -O holds each bench's output until the bench ends. A
+# failed bench fails the target once the others have finished. Logs stay in
+# build/tt.
+tt: netlist gds venv model
+	@$(MAKE) --no-print-directory -k -j $(TT_JOBS) -O $(TT_RUNS)
+
+$(TT_RUNS): tt-%:
+	@mkdir -p build/tt
+	@status=0; \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 >build/tt/$*.log 2>&1 || status=$$?; \
+	grep -v '^Not a sign-off' build/tt/$*.log; \
+	exit $$status
 
 # The one-shot bench carries no locked row, so signoff run skips it. This runs it at
 # every corner and prints the precharge length against the gate's ready time. It is
