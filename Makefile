@@ -13,7 +13,7 @@ CONFIG := signoff/gracewake_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := wakeup startup mode oneshot sparam noise power pdown
 TT_RUNS := $(addprefix tt-,$(BENCHES))
-TT_JOBS ?= $(shell nproc)
+SIM_JOBS ?= $(shell nproc)
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
@@ -24,7 +24,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -84,13 +84,43 @@ test: venv
 # failed bench fails the target once the others have finished. Logs stay in
 # build/tt.
 tt: netlist gds venv model
-	@$(MAKE) --no-print-directory -k -j $(TT_JOBS) -O $(TT_RUNS)
+	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) -O $(TT_RUNS)
 
 $(TT_RUNS): tt-%:
 	@mkdir -p build/tt
 	@status=0; \
 	signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 >build/tt/$*.log 2>&1 || status=$$?; \
 	grep -v '^Not a sign-off' build/tt/$*.log; \
+	exit $$status
+
+# Ten fixed-seed mismatch samples at ss_hot, where the least S21 sits: least S21,
+# largest NF and power of each sample, then their spread. A design run outside CI.
+MISMATCH_OUT := build/mismatch_ss_hot
+SAMPLES := 1 2 3 4 5 6 7 8 9 10
+
+mismatch-ss-hot: netlist gds venv
+	@mkdir -p build
+	@status=0; \
+	signoff sim $(CONFIG) sparam noise power --corner ss_hot --samples 10 -j $(SIM_JOBS) \
+	  --out $(MISMATCH_OUT) >$(MISMATCH_OUT).log 2>&1 || status=$$?; \
+	grep '^row ' $(MISMATCH_OUT).log; \
+	figure() { awk -v name=$$1 '$$1 == name && $$2 == "=" { value = $$3 } END { print value }' $$2; }; \
+	for n in $(SAMPLES); do \
+	  run=ss_hot_sample_$$n; \
+	  echo $$n $$(figure s21_min_db $(MISMATCH_OUT)/spec/sparam/$$run/post.log) \
+	    $$(figure nf_max_db $(MISMATCH_OUT)/spec/noise/$$run/post.log) \
+	    $$(figure p_mw $(MISMATCH_OUT)/spec/power/$$run/run.log); \
+	done | awk ' \
+	  BEGIN { printf "%-8s %12s %12s %10s\n", "sample", "S21 min dB", "NF max dB", "P mW" } \
+	  NF != 4 { printf "sample %s: a figure is missing, see $(MISMATCH_OUT).log\n", $$1; bad = 1; next } \
+	  { printf "%-8s %12.3f %12.3f %10.3f\n", $$1, $$2, $$3, $$4; \
+	    for (i = 2; i <= 4; i++) { sum[i] += $$i; if (n == 0 || $$i < low[i]) low[i] = $$i; \
+	      if (n == 0 || $$i > high[i]) high[i] = $$i }; n++ } \
+	  END { if (n == 0) exit 1; \
+	    printf "%-8s %12.3f %12.3f %10.3f\n", "least", low[2], low[3], low[4]; \
+	    printf "%-8s %12.3f %12.3f %10.3f\n", "largest", high[2], high[3], high[4]; \
+	    printf "%-8s %12.3f %12.3f %10.3f\n", "mean", sum[2] / n, sum[3] / n, sum[4] / n; \
+	    exit bad }' || status=1; \
 	exit $$status
 
 # The one-shot bench carries no locked row, so signoff run skips it. This runs it at
