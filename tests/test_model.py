@@ -32,7 +32,8 @@ def card(tmp_path_factory) -> tuple[Path, Path]:
     path = folder / "model.spice"
     path.write_text(model.model_card("test", params, F0))
     header = folder / "header.spice"
-    header.write_text(".temp 27\n.param vdd=1.2\n")
+    # kit MOS models for the bench reference's mirror
+    header.write_text(".temp 27\n.param vdd=1.2\n.lib cornerMOSlv.lib mos_tt\n")
     return path, header
 
 

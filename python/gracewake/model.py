@@ -51,8 +51,18 @@ def compose(deck: Path, title: str, header: str, netlists: list[str]) -> str:
     lines = deck.read_text().splitlines()
     if TOP not in lines:
         raise MeasurementError(f"{deck}: no '{TOP}' line to replace")
-    body = "\n".join(lines[1:]).replace(TOP, "\n".join(f".include {n}" for n in netlists))
-    return f"* {title}\n.include {header}\n{body}\n"
+    body = []
+    for line in lines[1:]:
+        if line == TOP:
+            body += [f".include {n}" for n in netlists]
+        elif line.startswith(".include ") and not Path(line.split(None, 1)[1]).is_absolute():
+            # The run folder is not the project's, so the bench's other files are
+            # named by their full path.
+            body.append(f".include {Path(line.split(None, 1)[1]).resolve()}")
+        else:
+            body.append(line)
+    text = "\n".join(body)
+    return f"* {title}\n.include {header}\n{text}\n"
 
 
 def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = TIMEOUT) -> None:
