@@ -154,11 +154,15 @@ def write_startup(
     tone_start: float = 50e-9,
     gain_db=lambda t: np.full_like(t, 14.0),
     bias_at_zero: float = 0.0,
+    g_op: float = 0.6,
+    vb_op: float = 0.7,
+    gain_ss: float = 14.0,
 ) -> Path:
-    """Write startup_tran.dat of a synthetic start-up.
+    """Write startup_tran.dat, startup_op.dat and startup_ac.dat of a synthetic start-up.
 
     The supply ramps from 0 to 1.2 V in 10 ns and vb and g follow it, starting
-    from bias_at_zero. The tone starts at tone_start.
+    from bias_at_zero. The tone starts at tone_start. The gate ends at 0.6 V,
+    whatever g_op the operating point is given.
     """
     t = time_grid(t_end, seed=2)
     ramp = np.clip(t / 10e-9, 0, 1)
@@ -173,6 +177,13 @@ def write_startup(
         "vb": bias_at_zero + (0.7 - bias_at_zero) * ramp,
         "supply": VDD * ramp,
     }, digits=9)
+    (folder / "startup_op.dat").write_text(
+        f" g               g               vb             \n"
+        f" {g_op:.8e}  {g_op:.8e}  {vb_op:.8e} \n"
+    )
+    ac_out = 0.5 * 10 ** (gain_ss / 20) * np.exp(-0.9j)
+    write_wrdata(folder / "startup_ac.dat", "frequency", [FREQ],
+                 {"src": np.ones(1, complex), "out": np.full(1, ac_out)})
     return folder
 
 
