@@ -21,8 +21,10 @@ cpin iref 0 0.5p
 ven enable 0 {vdd}
 ren enable en 200
 
-* LG: low gain from 80 ns to 160 ns
-vlg gainsel 0 pwl(0 0 80n 0 80.02n {vdd} 160n {vdd} 160.02n 0)
+* LG: low gain from 62 ns to 124 ns
+* Each window is only 2 ns longer than the 60 ns that gracewake.mode needs, to keep
+* the run short, because sign-off runs this deck at every corner.
+vlg gainsel 0 pwl(0 0 62n 0 62.02n {vdd} 124n {vdd} 124.02n 0)
 rlg gainsel lg 200
 
 * -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
@@ -35,11 +37,11 @@ xdut rfin rfout en lg iref vdd 0 gracewake_lna
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 240n 0 10p
+tran 10p 186n 0 10p
 let src = v(src)
 let out = v(rfout)
 let lg = v(lg)
 wrdata mode_tran.dat src out lg
-rusage totiter traniter tranpoints
+rusage totiter traniter tranpoints time
 .endc
 .end

@@ -220,7 +220,7 @@ def test_entry_points(pad_dir, wake_dir, mode_dir, tmp_path):
     assert proc.returncode == 0 and proc.stderr == ""
     got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
     assert list(got) == ["gain_hg_db", "gain_lg_db", "mode_step_db", "gain_hg2_db",
-                         "settle_lg_ns", "settle_hg_ns"]
+                         "settle_lg_ns", "settle_hg_ns", "settle_ns"]
     assert float(got["mode_step_db"]) == pytest.approx(12, abs=0.01)
 
     # Start-up without its file

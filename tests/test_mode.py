@@ -19,7 +19,7 @@ def test_known_switch(tmp_path):
     write_mode(tmp_path, END, EDGES, switched_gain(UP, DOWN))
     figures = mode.measure(tmp_path, vdd=VDD)
     assert list(figures) == ["gain_hg_db", "gain_lg_db", "mode_step_db", "gain_hg2_db",
-                             "settle_lg_ns", "settle_hg_ns"]
+                             "settle_lg_ns", "settle_hg_ns", "settle_ns"]
     assert figures["gain_hg_db"] == pytest.approx(15, abs=0.01)
     assert figures["gain_lg_db"] == pytest.approx(3, abs=0.01)
     assert figures["mode_step_db"] == pytest.approx(12, abs=0.01)
@@ -31,6 +31,15 @@ def test_known_switch(tmp_path):
     # envelope, which moves the 1 dB point by up to 20 ps at 0.5 dB/ns.
     assert figures["settle_lg_ns"] == pytest.approx(settle_lg, abs=0.05)
     assert figures["settle_hg_ns"] == pytest.approx(settle_hg, abs=0.05)
+    assert figures["settle_ns"] == figures["settle_hg_ns"]
+
+
+def test_worse_change_is_the_figure(tmp_path):
+    # The change to low gain is the slower one here.
+    write_mode(tmp_path, END, EDGES, switched_gain(UP, DOWN, tau_up=4e-9, tau_down=1e-9))
+    figures = mode.measure(tmp_path, vdd=VDD)
+    assert figures["settle_lg_ns"] > figures["settle_hg_ns"]
+    assert figures["settle_ns"] == figures["settle_lg_ns"]
 
 
 @pytest.mark.parametrize("high, low, high2", [(15.0, 3.0, 14.5), (8.0, 14.0, 9.0)])

@@ -88,6 +88,7 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
         "gain_hg2_db": finals[2],
         "settle_lg_ns": settles[1] * 1e9,
         "settle_hg_ns": settles[2] * 1e9,
+        "settle_ns": max(settles[1], settles[2]) * 1e9,
     }
 
 
