@@ -102,17 +102,20 @@ def write_wake(
     g_offset: float = 0.0,
     gain_ss: float = 15.0,
     g_op: float = 0.6,
+    g_level=None,
 ) -> Path:
     """Write wake_tran.dat, wake_ac.dat and wake_op.dat of a synthetic wake-up.
 
     The transducer gain follows gain_db(t) and the precharge follows pre(t),
-    which is low by default. The gate carries a 3 mV tone on g_op + g_offset.
+    which is low by default. The gate carries a 3 mV tone on g_level(t), or on
+    g_op + g_offset when no g_level is given.
     """
     t = time_grid(t_end)
     w = 2 * np.pi * FREQ
     src = TONE * np.cos(w * t + 0.3)
     out = 0.5 * TONE * 10 ** (gain_db(t) / 20) * np.cos(w * t + 0.3 + 1.1)
-    g = g_op + g_offset + 3e-3 * np.cos(w * t + 2.0)
+    bias = g_level(t) if g_level is not None else g_op + g_offset
+    g = bias + 3e-3 * np.cos(w * t + 2.0)
     write_wrdata(folder / "wake_tran.dat", "time", t, {
         "src": src,
         "out": out,

@@ -213,7 +213,7 @@ def test_entry_points(pad_dir, wake_dir, mode_dir, tmp_path):
     proc = run_module("wake", [str(wake_dir)], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
-        "gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+        "gain_db", "wake_ns", "wake1_ns", "gain_ss_db", "g_peak_mv"]
 
     # Gain modes
     proc = run_module("mode", [str(mode_dir)], env)

@@ -10,11 +10,13 @@ from gracewake import MeasurementError, envelope, wake
 def test_known_step(wake_dir):
     # 10 dB for 60 ns after EN rises at 100 ns, then 15 dB, as in the AC run.
     figures = wake.measure(wake_dir, vdd=VDD)
-    assert list(figures) == ["gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+    assert list(figures) == ["gain_db", "wake_ns", "wake1_ns", "gain_ss_db", "g_peak_mv"]
     assert figures["wake_ns"] == pytest.approx(60, abs=1)
     assert figures["wake1_ns"] == figures["wake_ns"]
     assert figures["gain_db"] == pytest.approx(15, abs=0.01)
     assert figures["gain_ss_db"] == pytest.approx(15, abs=1e-9)
+    # A flat gate with its 3 mV tone has no peak.
+    assert figures["g_peak_mv"] == pytest.approx(0, abs=0.05)
 
 
 def test_envelope_amplitude():
@@ -64,6 +66,52 @@ def test_worst_window(tmp_path, worse):
     assert figures["wake_ns"] == pytest.approx(80, abs=1)
     assert figures["gain_db"] == pytest.approx(14.8, abs=0.01)
     assert "wake3_ns" not in figures
+
+
+def gate_bumps(rises, falls, heights, level=0.6, rise_time=1e-9, bump_time=10e-9):
+    """Gate level that is 0 in power-down and rises to level with a bump on top.
+
+    The bump in window n peaks heights[n] above level, bump_time after EN rises.
+    """
+
+    def g(t):
+        out = np.zeros_like(t)
+        for rise, fall, height in zip(rises, falls, heights):
+            fall = fall if fall is not None else np.inf
+            x = np.clip(t - rise, 0, None)
+            shape = level * (1 - np.exp(-x / rise_time)) + height * x / bump_time * np.exp(
+                1 - x / bump_time)
+            out = np.where((t >= rise) & (t < fall), shape, out)
+        return out
+
+    return g
+
+
+@pytest.mark.parametrize("heights", [(30e-3, 12e-3), (12e-3, 30e-3), (30e-3, 12e-3, 20e-3),
+                                     (30e-3, 20e-3, 12e-3)])
+def test_gate_peaks(tmp_path, heights):
+    # The first window follows the long power-down; the short figure is the
+    # highest of the later ones.
+    rises = [100e-9, 600e-9, 1100e-9][: len(heights)]
+    falls = [550e-9, 1050e-9][: len(heights) - 1] + [None]
+    t_end = rises[-1] + 500e-9
+    gain = precharged_gain(rises, falls, [60e-9] * len(rises), [15.0] * len(rises))
+    write_wake(tmp_path, t_end, list(zip(rises, falls)), gain,
+               g_level=gate_bumps(rises, falls, heights))
+    figures = wake.measure(tmp_path, vdd=VDD)
+    assert figures["g_peak_mv"] == pytest.approx(heights[0] * 1e3, abs=0.1)
+    assert figures["g_peak_short_mv"] == pytest.approx(max(heights[1:]) * 1e3, abs=0.1)
+
+
+def test_gate_column_missing_fails(wake_dir, tmp_path):
+    for name in ("wake_ac.dat", "wake_op.dat"):
+        (tmp_path / name).write_bytes((wake_dir / name).read_bytes())
+    table = np.loadtxt(wake_dir / "wake_tran.dat", skiprows=1)
+    write_wrdata(tmp_path / "wake_tran.dat", "time", table[:, 0],
+                 {"src": table[:, 1], "out": table[:, 2], "en": table[:, 3],
+                  "pre": table[:, 5]}, digits=9)
+    with pytest.raises(MeasurementError, match="column 'g' missing"):
+        wake.measure(tmp_path, vdd=VDD)
 
 
 def test_settled_from_start(tmp_path):

@@ -88,6 +88,22 @@ def amplitude(
     return middle, 2 * np.hypot(in_phase, quadrature)
 
 
+def level(
+    time: np.ndarray,
+    values: np.ndarray,
+    freq: float,
+    t_start: float,
+    t_stop: float,
+    ppc: int = POINTS_PER_CYCLE,
+) -> tuple[np.ndarray, np.ndarray]:
+    """Mean over each whole tone cycle, with the time of each cycle's middle."""
+    grid = _grid(time, freq, t_start, t_stop, ppc)
+    sums = np.concatenate((np.zeros(1), np.cumsum(np.interp(grid, time, values))))
+    means = (sums[ppc:] - sums[:-ppc]) / ppc
+    middle = grid[: means.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0])
+    return middle, means
+
+
 def gain(
     time: np.ndarray,
     src: np.ndarray,

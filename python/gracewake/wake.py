@@ -1,4 +1,4 @@
-"""Wake-up time and settled gain of the LNA after EN rises."""
+"""Wake-up time, settled gain and gate peak of the LNA after EN rises."""
 
 from __future__ import annotations
 
@@ -57,6 +57,21 @@ def wake_time(env: envelope.Envelope, start: float, final: float) -> float:
     return envelope.settle_time(env, start, final, SETTLE_DB)
 
 
+def g_peak(time: np.ndarray, g: np.ndarray, freq: float, start: float, end: float) -> float:
+    """Highest level of g from start to end less its settled level at end, in V.
+
+    The level is g averaged over each tone cycle, so the tone riding on the gate
+    does not count as overshoot.
+    """
+    middle, means = envelope.level(time, g, freq, start, end)
+    last = middle >= end - envelope.FINAL_SPAN
+    if middle[0] > end - envelope.FINAL_SPAN or not last.any():
+        raise MeasurementError(
+            f"g from {start * 1e9:.3f} ns: shorter than {envelope.FINAL_SPAN * 1e9:.0f} ns"
+        )
+    return float(means.max() - means[last].mean())
+
+
 def small_signal_gain(path: Path, freq: float) -> float:
     """Transducer gain at freq from an AC file, referred to the source EMF."""
     table = rawdata.read(path, require=("src", "out"))
@@ -82,9 +97,9 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
 
     # Gain envelope of each window
     time = tran.scale
-    src, out = tran.real("src"), tran.real("out")
+    src, out, g = tran.real("src"), tran.real("out"), tran.real("g")
     failures = []
-    finals, wakes = [], []
+    finals, wakes, peaks = [], [], []
     for n, (start, end) in enumerate(windows(time, tran.real("en"), vdd), start=1):
         env = envelope.gain(time, src, out, freq, start, end)
         final, drift = envelope.settled(env, end, f"window {n}")
@@ -93,6 +108,7 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
             failures.append(message)
         finals.append(final)
         wakes.append(wake_time(env, start, final))
+        peaks.append(g_peak(time, g, freq, start, end))
 
     # Last window against AC gain
     if abs(finals[-1] - gain_ss) > SS_TOL_DB:
@@ -103,7 +119,7 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
         )
 
     # Gate back at its operating point
-    g_end = envelope.dc_level(time, tran.real("g"), freq)
+    g_end = envelope.dc_level(time, g, freq)
     if abs(g_end - op["g"]) > G_TOL:
         failures.append(
             f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
@@ -126,11 +142,16 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
     for n, wake in enumerate(wakes, start=1):
         figures[f"wake{n}_ns"] = wake * 1e9
     figures["gain_ss_db"] = gain_ss
+
+    # Gate peak after the long power-down, then the worst after a short one
+    figures["g_peak_mv"] = peaks[0] * 1e3
+    if len(peaks) > 1:
+        figures["g_peak_short_mv"] = max(peaks[1:]) * 1e3
     return figures
 
 
 def _parser() -> argparse.ArgumentParser:
-    result = parser("gracewake.wake", "wake-up time and settled gain after EN rises")
+    result = parser("gracewake.wake", "wake-up time, settled gain and gate peak after EN rises")
     result.add_argument("--vdd", type=float, default=None,
                         help="supply in V (default: $SIGNOFF_VDD)")
     result.add_argument("--freq", type=float, default=FREQ,
