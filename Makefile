@@ -13,7 +13,8 @@ CONFIG := signoff/gracewake_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := wakeup startup mode oneshot sparam noise power pdown
 TT_RUNS := $(addprefix tt-,$(BENCHES))
-SIM_JOBS ?= $(shell nproc)
+# parallel ngspice runs of the simulation targets, each on one thread
+SIM_JOBS ?= 2
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
@@ -94,7 +95,8 @@ $(TT_RUNS): tt-%:
 	exit $$status
 
 # Ten fixed-seed mismatch samples at ss_hot, where the least S21 sits: least S21,
-# largest NF and power of each sample, then their spread. A design run outside CI.
+# largest NF and power of each sample, then their spread (sigma with n - 1). A
+# design run outside CI.
 MISMATCH_OUT := build/mismatch_ss_hot
 SAMPLES := 1 2 3 4 5 6 7 8 9 10
 
@@ -114,12 +116,15 @@ mismatch-ss-hot: netlist gds venv
 	  BEGIN { printf "%-8s %12s %12s %10s\n", "sample", "S21 min dB", "NF max dB", "P mW" } \
 	  NF != 4 { printf "sample %s: a figure is missing, see $(MISMATCH_OUT).log\n", $$1; bad = 1; next } \
 	  { printf "%-8s %12.3f %12.3f %10.3f\n", $$1, $$2, $$3, $$4; \
-	    for (i = 2; i <= 4; i++) { sum[i] += $$i; if (n == 0 || $$i < low[i]) low[i] = $$i; \
-	      if (n == 0 || $$i > high[i]) high[i] = $$i }; n++ } \
-	  END { if (n == 0) exit 1; \
+	    for (i = 2; i <= 4; i++) { sum[i] += $$i; square[i] += $$i * $$i; \
+	      if (n == 0 || $$i < low[i]) low[i] = $$i; if (n == 0 || $$i > high[i]) high[i] = $$i }; n++ } \
+	  END { if (n < 2) exit 1; \
+	    for (i = 2; i <= 4; i++) { mean[i] = sum[i] / n; \
+	      spread = (square[i] - n * mean[i] * mean[i]) / (n - 1); sigma[i] = sqrt(spread > 0 ? spread : 0) }; \
 	    printf "%-8s %12.3f %12.3f %10.3f\n", "least", low[2], low[3], low[4]; \
 	    printf "%-8s %12.3f %12.3f %10.3f\n", "largest", high[2], high[3], high[4]; \
-	    printf "%-8s %12.3f %12.3f %10.3f\n", "mean", sum[2] / n, sum[3] / n, sum[4] / n; \
+	    printf "%-8s %12.3f %12.3f %10.3f\n", "mean", mean[2], mean[3], mean[4]; \
+	    printf "%-8s %12.3f %12.3f %10.3f\n", "sigma", sigma[2], sigma[3], sigma[4]; \
 	    exit bad }' || status=1; \
 	exit $$status
 
