@@ -213,14 +213,14 @@ def test_entry_points(pad_dir, wake_dir, mode_dir, tmp_path):
     proc = run_module("wake", [str(wake_dir)], env)
     assert proc.returncode == 0
     assert [line.split()[0] for line in proc.stdout.splitlines()] == [
-        "gain_db", "wake_ns", "wake1_ns", "gain_ss_db"]
+        "gain_db", "wake_ns", "wake1_ns", "gain_ss_db", "g_peak_mv"]
 
     # Gain modes
     proc = run_module("mode", [str(mode_dir)], env)
     assert proc.returncode == 0 and proc.stderr == ""
     got = dict(FIGURE.match(line).groups() for line in proc.stdout.splitlines())
     assert list(got) == ["gain_hg_db", "gain_lg_db", "mode_step_db", "gain_hg2_db",
-                         "settle_lg_ns", "settle_hg_ns"]
+                         "settle_lg_ns", "settle_hg_ns", "settle_ns"]
     assert float(got["mode_step_db"]) == pytest.approx(12, abs=0.01)
 
     # Start-up without its file
