@@ -56,7 +56,7 @@ set wr_singlescale
 
 op
 let g = v(xdut.g)
-let vb = v(xdut.xcore.xbias.vb)
+let vb = v(xdut.xcore.xbias_vb)
 wrdata startup_op.dat g vb
 
 ac lin 1 5.5e9 5.5e9
@@ -74,7 +74,7 @@ tran 1n $&tstop 0 $&tmax
 let src = v(src)
 let out = v(rfout)
 let g = v(xdut.g)
-let vb = v(xdut.xcore.xbias.vb)
+let vb = v(xdut.xcore.xbias_vb)
 let supply = v(vdd)
 wrdata startup_tran.dat src out g vb supply
 rusage totiter traniter tranpoints time

@@ -23,7 +23,7 @@ set mb_nf 1
 set cex_side 8.76
 set cf_side 17.43
 set cg_side 30.0
-set cd_side 18.2
+set cd_side 22.0
 
 # Poly resistors: Rd is drawn as rd_segments equal bars joined in series
 set riso_w 0.5
@@ -67,19 +67,19 @@ set oneshot_nmos {
     {Mi7n nmos 2.0 0.13 1 BOOSTL BOOSTD VSS}
 }
 set bias_pmos {
-    {Mbp pmos 10.0 0.13 4 G PREB GB}
+    {Mbp pmos 4.0 0.13 2 G PREB VB}
 }
 set bias_nmos {
     {Mpdvb nmos 4.0 0.13 2 VB ENB VSS}
-    {Mbn nmos 5.0 0.13 2 GB PRE G}
+    {Mbn nmos 2.0 0.13 1 VB PRE G}
     {Mpdg nmos 4.0 0.13 2 G ENB VSS}
 }
 set boost_pmos {
     {Msw pmos 20.0 0.13 4 VB ENB IREF}
     {Mpu pmos 4.0 0.13 2 PD BOOST VDD}
-    {Mc pmos 10.0 0.13 2 PD VSS PDQ}
-    {Mpd pmos 64.0 0.35 8 PDQ PD VDD}
-    {Mpo pmos 64.0 0.35 8 G PD VDD}
+    {Mc pmos 14.0 0.13 2 PD VSS PDQ}
+    {Mpd pmos 24.0 0.13 4 VDD PD PDQ}
+    {Mpo pmos 24.0 0.13 4 VDD PD G}
 }
 set boost_nmos {
     {Mbs nmos 8.0 0.35 2 PD VB SB}
@@ -236,7 +236,7 @@ proc cap_cell {side} {
 # spine in the bus at the right of the column. Blocks reach the spines on Metal2 tracks
 # and Metal3 rails, and the RF side on Metal5, so nothing crosses on a shared layer.
 
-set spine_nets {VDD VB VSS G GB SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END CAPC CAPB CAPA}
+set spine_nets {VDD VB VSS G SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END CAPC CAPB CAPA}
 set spine_reach [dict create]
 
 proc spine_x {net} {
@@ -760,23 +760,23 @@ puts "mode block: top $top right $x1"
 lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $oneshot_pmos $oneshot_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "one-shot block reaches the bus" }
 puts "one-shot block: top $top right $x1"
-lassign [mos_block 1.0 [expr {$top + 1.0}] VB $bias_pmos $bias_nmos] top x1
-if {$x1 > $bus_x0 - 0.5} { error "bias block reaches the bus" }
-puts "bias block: top $top right $x1"
 lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $boost_pmos $boost_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "boost block reaches the bus" }
 puts "boost block: top $top right $x1"
+lassign [mos_block 1.0 [expr {$top + 1.0}] VB $bias_pmos $bias_nmos] top x1
+if {$x1 > $bus_x0 - 0.5} { error "bias block reaches the bus" }
+puts "bias block: top $top right $x1"
 
-# Boost leg: an rfnmos with its gate strap below and both outer strips on G above, the
-# middle strip to SL below, and the guard ring to VSS
+# Boost leg: an rfnmos with its gate strap below and the middle strip on G above, the
+# outer strips to SL below, and the guard ring to VSS
 set leg_w 4.0
 set leg_l 0.35
 set leg_nf 2
 set leg_cx [expr {1.0 + [rf_width $leg_nf $leg_l] / 2.0 + 1.5}]
 set leg_cy [expr {$top + 2.0 + [rf_height $leg_w] / 2.0}]
 rf_place xbias_Mleg $leg_w $leg_l $leg_nf $leg_cx $leg_cy
-rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 0 upper
-rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 1 lower
+rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 1 upper
+rf_taps $leg_nf $leg_l $leg_w $leg_cx $leg_cy 0 lower
 set leg_bar [expr {$leg_nf * ($leg_l + 0.38) / 2.0}]
 set leg_x0 [expr {$leg_cx - [rf_width $leg_nf $leg_l] / 2.0}]
 set leg_x1 [expr {$leg_cx + [rf_width $leg_nf $leg_l] / 2.0}]
@@ -792,22 +792,6 @@ spine_line SL 3 $leg_cx [expr {$leg_cy - 1.6}] [expr {$leg_cy - 1.0}]
 rect metal1 [expr {$leg_x1 - 0.08}] [expr {$leg_cy - 0.4}] [expr {$leg_x1 + 0.6}] [expr {$leg_cy + 0.4}]
 spine_line VSS 1 [expr {$leg_x1 + 0.5}] [expr {$leg_cy - 0.4}] [expr {$leg_cy + 0.4}]
 set top [expr {$leg_cy + [rf_height $leg_w] / 2.0}]
-
-# Rbs, upright, from VB at its upper head to GB at its lower head
-set rbs_l 5.0
-set box [place xbias_Rbs rppd [list w 0.5 l $rbs_l bar 0 vias 0] 2.0 [expr {$top + 1.5}]]
-lassign $box rb_x0 rb_y0 rb_x1 rb_y1
-set rb_cx [expr {($rb_x0 + $rb_x1) / 2.0}]
-set rb_cy [expr {($rb_y0 + $rb_y1) / 2.0}]
-set head [expr {$rbs_l / 2.0 + 0.28}]
-foreach {net y} [list VB [expr {$rb_cy + $head}] GB [expr {$rb_cy - $head}]] {
-    stack [expr {$rb_cx - 0.1}] [expr {$y - 0.1}] [expr {$rb_cx + 0.1}] [expr {$y + 0.1}] 1 2
-    spine_line $net 2 $rb_cx [expr {$y - 0.16}] [expr {$y + 0.16}]
-}
-rect metal1 [expr {$rb_x0 - 0.8}] [expr {$rb_cy - 1.0}] [expr {$rb_x0 + 0.08}] [expr {$rb_cy + 1.0}]
-rect metal1 [expr {$rb_x0 - 0.8}] [expr {$rb_y1 + 0.3}] [expr {$rb_x0 + 0.08}] [expr {$rb_cy + 1.0}]
-spine_line VSS 1 [expr {$rb_x0 - 0.7}] [expr {$rb_y1 + 0.3}] [expr {$rb_y1 + 0.9}]
-set top [expr {$rb_y1 + 0.9}]
 
 # Short delay: Rd2 as eight bars in series beside Cd2
 set rd2_segments 8

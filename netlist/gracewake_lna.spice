@@ -6,7 +6,7 @@ xcore G NF S D EN LG IREF VDD VSS lna_core
 
 * input match
 xcblk RFIN GI cap_cmim w=36.5e-6 l=36.5e-6
-xlg GI G coil l=2.77n
+xlg GI G coil l=2.45n
 xls S VSS coil l=0.212n
 
 * neutralisation coil, Cf is in the core

@@ -10,8 +10,8 @@ T {holds VB low in power-down,
 behind the open pin switch} 230 85 0 0 0.2 0.2 {}
 T {11 kOhm: gate tau about 35 ns
 if the precharge falls short} 990 80 0 0 0.2 0.2 {}
-T {bypass gate, under 2 kOhm from 0 to VB
-at ss_cold; PMOS well on VB; behind Rbs} 510 80 0 0 0.2 0.2 {}
+T {bypass gate, narrow so that it costs
+under 1 dB while PRE is high; PMOS well on VB} 510 80 0 0 0.2 0.2 {}
 T {holds G low in power-down} 1210 185 0 0 0.2 0.2 {}
 N -220 -60 -120 -60 {lab=VB}
 N -120 -60 -60 -60 {lab=VB}
@@ -25,7 +25,7 @@ N 220 10 220 -60 {lab=VB}
 N 220 70 220 100 {lab=VSS}
 N 220 40 300 40 {lab=VSS}
 N 980 -30 980 -60 {lab=VB}
-N 500 -60 760 -60 {lab=GB}
+N 500 -60 760 -60 {lab=VB}
 N 500 -30 500 -60 {lab=VB}
 N 760 -30 760 -60 {lab=VB}
 N 980 30 980 60 {lab=G}
@@ -96,15 +96,15 @@ b=0
 m=1}
 C {sg13g2_pr/sg13_lv_nmos.sym} 480 0 0 0 {name=Mbn
 l=0.13u
-w=5u
-ng=2
+w=2u
+ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 740 0 0 0 {name=Mbp
 l=0.13u
-w=10u
-ng=4
+w=4u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -144,7 +144,7 @@ sig_type=std_logic
 lab=VB}
 C {devices/lab_pin.sym} 500 -60 0 0 {name=p23
 sig_type=std_logic
-lab=GB}
+lab=VB}
 C {devices/iopin.sym} -220 -400 2 0 {name=p24
 lab=IREF}
 C {devices/ipin.sym} -200 380 0 0 {name=p25
@@ -170,24 +170,8 @@ lab=ENB}
 C {devices/lab_pin.sym} -80 -400 2 0 {name=p30
 sig_type=std_logic
 lab=VDD}
-T {pin switch: 40 mV at 100 uA
+T {pin switch: 37 mV at 100 uA
 at ss_cold; open in power-down} -160 -350 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 360 -240 0 0 {name=Rbs
-w=0.5e-6
-l=5e-6
-model=rppd
-body=VSS
-spiceprefix=X
-b=0
-m=1}
-C {devices/lab_pin.sym} 360 -270 2 0 {name=p31
-sig_type=std_logic
-lab=VB}
-C {devices/lab_pin.sym} 360 -210 2 0 {name=p32
-sig_type=std_logic
-lab=GB}
-T {2.9 kOhm: 0.3 dB while PRE is high;
-cleans G up with tau about 8 ns} 380 -200 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 500 0 0 {name=Mbs
 l=0.35u
 w=8u
@@ -207,7 +191,7 @@ lab=VB}
 C {devices/lab_pin.sym} 120 500 2 0 {name=p36
 sig_type=std_logic
 lab=VSS}
-T {boost source: about 8 IREF,
+T {boost source: several IREF,
 same W and L as Mleg} 40 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 700 0 0 {name=Mbsw
 l=0.13u
@@ -228,11 +212,11 @@ lab=BOOST}
 C {devices/lab_pin.sym} 120 700 2 0 {name=p40
 sig_type=std_logic
 lab=VSS}
-T {source switch, 20 mV drop} 40 750 0 0 0.2 0.2 {}
+T {source switch, opens first} 40 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 500 0 0 {name=Mpd
-l=0.35u
-w=64u
-ng=8
+l=0.13u
+w=24u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -249,11 +233,12 @@ C {devices/lab_pin.sym} 420 500 2 0 {name=p44
 sig_type=std_logic
 lab=VDD}
 T {diode of the boost mirror through Mc;
-W/L for 0.25 V overdrive at 1 mA} 340 550 0 0 0.2 0.2 {}
+short and narrow to keep Mpo's drain
+capacitance off G} 340 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 700 500 0 0 {name=Mpo
-l=0.35u
-w=64u
-ng=8
+l=0.13u
+w=24u
+ng=4
 m=1
 model=sg13_lv_pmos
 spiceprefix=X}
@@ -341,7 +326,7 @@ T {opens after the source,
 on BOOSTL} 940 750 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 900 0 0 {name=Mc
 l=0.13u
-w=10u
+w=14u
 ng=2
 m=1
 model=sg13_lv_pmos

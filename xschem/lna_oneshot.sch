@@ -9,8 +9,8 @@ the pull-down gates} 30 125 0 0 0.2 0.2 {}
 T {delayed-path driver} 330 125 0 0 0.2 0.2 {}
 T {100 kOhm rppd: RC spread
 1.5 to 1 over corners} 445 30 0 0 0.2 0.2 {}
-T {0.5 pF: PRE about
-40 ns at tt} 755 205 0 0 0.2 0.2 {}
+T {0.72 pF: PRE covers BOOST and
+three clean-up time constants} 755 205 0 0 0.2 0.2 {}
 T {empties Cd in under 2 ns
 after a short power-down} 950 215 0 0 0.2 0.2 {}
 T {NOR: PRE from the end of BOOST
@@ -158,8 +158,8 @@ sig_type=std_logic
 lab=END}
 C {sg13g2_pr/cap_cmim.sym} 740 170 0 0 {name=Cd
 model=cap_cmim
-w=18.2e-6
-l=18.2e-6
+w=22e-6
+l=22e-6
 m=1
 spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 170 0 0 {name=Mrst
@@ -351,7 +351,7 @@ lab=DLY2}
 C {devices/lab_pin.sym} 740 650 2 0 {name=p53
 sig_type=std_logic
 lab=VSS}
-T {0.17 pF: BOOST about
+T {0.16 pF: BOOST about
 8 ns at tt} 760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 620 0 0 {name=Mrst2
 l=0.13u
@@ -392,8 +392,8 @@ lab=DLY2}
 C {devices/lab_pin.sym} 1120 420 2 0 {name=p61
 sig_type=std_logic
 lab=VDD}
-T {narrow NMOS: trips at
-about 0.55 VDD} 1040 470 0 0 0.2 0.2 {}
+T {PMOS three times the NMOS:
+trips above half VDD} 1040 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1100 580 0 0 {name=Mi4n
 l=0.13u
 w=1u
