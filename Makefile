@@ -128,12 +128,12 @@ mismatch-ss-hot: netlist gds venv
 	    exit bad }' || status=1; \
 	exit $$status
 
-# The one-shot bench carries no locked row, so signoff run skips it. This runs it at
-# every corner and prints the precharge length against the gate's ready time. It is
-# a design run outside CI: on the extracted core one corner can take 20 minutes.
-oneshot: netlist venv
+# The one-shot bench at every corner: BOOST, PRE, the offset on G when BOOST ends,
+# the clean-up time constant and the margin. Sign-off runs it too, for its rows of
+# our own; this target prints its figures alone and fails when a corner fails.
+oneshot: netlist gds venv
 	@for corner in $(CORNERS); do \
-	  signoff sim $(CONFIG) oneshot --corner $$corner | grep '^oneshot' || exit 1; \
+	  signoff sim $(CONFIG) oneshot --corner $$corner --samples 0 -j 1 --out build/oneshot/$$corner || exit 1; \
 	done
 
 # Sign-off, every corner and mismatch sample

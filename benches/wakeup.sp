@@ -53,8 +53,9 @@ let src = v(src)
 let out = v(rfout)
 let en = v(en)
 let g = v(xdut.g)
+let boost = v(xdut.xcore.boost)
 let pre = v(xdut.xcore.pre)
-wrdata wake_tran.dat src out en g pre
+wrdata wake_tran.dat src out en g boost pre
 rusage totiter traniter tranpoints
 .endc
 .end

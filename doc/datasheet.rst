@@ -4,7 +4,7 @@ gracewake_lna datasheet
 gracewake_lna is a 5.5 GHz low-noise amplifier for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
 from 5 to 6 GHz at every corner, untrimmed, and comes back from power-down
-within 52.6 ns at the slowest corner (sign-off run, extracted), so the
+within 16.4 ns at the slowest corner (sign-off run, extracted), so the
 receiver can sleep between beacons. A low-gain mode
 lowers the gain by about 12 dB for strong signals while the input stays
 matched.
@@ -12,8 +12,10 @@ matched.
 The core is an inductively degenerated cascode on the kit's RF MOS, with a
 series Lf-Cf branch from the input gate to the cascode node that cancels the
 input device's gate-drain capacitance. A mirror biases the gate through an
-rhigh resistor, and a self-timed one-shot bypasses that resistor for about
-40 ns after EN rises, so the gate reaches its bias at once. The cascode is
+rhigh resistor. When EN rises a short boost drives the gate to its bias with a
+copy of several times the reference current against a diode leg, and then a
+narrow bypass gate around the resistor cleans up what the boost left. In
+power-down a switch releases the IREF pin. The cascode is
 split in three groups, and in low gain two of them steer three quarters of the
 signal current to VDD.
 
@@ -30,13 +32,13 @@ Block diagram
                    │     │   Cf ──┤                        │    Cout
                    NF ───┤        M1 (gate G, Cex G-S)     │
                          │        │ S ── Ls ── VSS         │
-    IREF ────────────────┤ lna_bias: MB, Riso, bypass gate, pull-downs
-    EN ──────────────────┤ lna_oneshot: EN → ENB, PRE
+    IREF ────────────────┤ lna_bias: pin switch, MB, Riso, bypass gate, boost, pull-downs
+    EN ──────────────────┤ lna_oneshot: EN → ENB, BOOST, PRE
     LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
                          └─────────────────────────────────┘
 
-The drawn core (lna_core, 145 x 86 um) holds the cascode, Cf, Cex, the bias
-mirror, the isolation resistor, the one-shot and the mode drivers with their
+The drawn core (lna_core, 151 x 103 um) holds the cascode, Cf, Cex, the bias
+mirror with its pin switch and boost, the isolation resistor, the one-shot and the mode drivers with their
 RF grounds. Lg, Ls, Lf and Ld are coils outside it (modelled with a Q of 10),
 as are the output resistor Rd and the DC blocks Cblk and Cout.
 
@@ -53,7 +55,7 @@ RFIN    in         50 ohm RF input, DC-blocked by Cblk
 RFOUT   out        50 ohm RF output, DC-blocked by Cout
 EN      in         enable, CMOS level, high is active, low is power-down
 LG      in         gain select, CMOS level, high selects low gain
-IREF    in         100 uA reference current into the IP, pulled to VSS in power-down
+IREF    in         100 uA reference current into the IP, released in power-down
 VDD     supply     1.08 to 1.32 V
 VSS     supply     ground
 ======  =========  ==============================================================
@@ -64,7 +66,7 @@ Operating conditions
 ============================  ==========================================
 Supply                        1.08 to 1.32 V
 Temperature                   -40 to 85 C
-Reference current             100 uA, from a source of 200 kOhm or more
+Reference current             100 uA, from a source whose compliance is VDD or less
 Source and load               50 ohm
 EN and LG edges               20 ps or slower
 Devices                       sg13_lv, no trim
@@ -73,25 +75,27 @@ Devices                       sg13_lv, no trim
 Operation
 ---------
 
-With EN low the IP draws at most 0.35 uA (ff_hot) and its gates are pulled to
-VSS. When EN rises the one-shot precharges the bias node, and the gain is
-within 1 dB of its final value after 42.8 ns at tt and 52.6 ns at the slowest
-corner, ss_cold (sign-off run, pdown and wakeup benches, extracted). The wake-up curve below shows the gain under a -40 dBm tone with EN
-and the precharge pulse PRE. At ss_cold the gain sits about 1.2 dB below final
-until PRE ends, which sets the wake time there.
+With EN low the IP draws at most 0.43 uA from VDD and 0.067 uA from the
+reference (ff_hot), and its gates are pulled to VSS. When EN rises, BOOST
+(8 to 13 ns) drives the gate to its bias, and PRE then closes the bypass gate
+for 50 to 76 ns to clean up. The gain is within 1 dB of its final value after
+10.6 ns at tt and 16.4 ns at the slowest corner, ss_cold, also after a 40 ns
+power-down (sign-off run, pdown and wakeup benches, extracted). The wake-up
+curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
 
 .. image:: datasheet_wakeup.png
-   :alt: gain, EN and PRE after enable
+   :alt: gain, EN, BOOST and PRE after enable
 
-LG selects the mode. In high gain (LG low) the IP gives 16.24 dB at tt, in
-low gain (LG high) 4.04 dB, and the input match and stability hold in both
+LG selects the mode. In high gain (LG low) the IP gives 15.93 dB at tt, in
+low gain (LG high) 3.73 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
 the new mode in 1.7 ns (to low gain) and 1.2 ns (to high gain) at tt, and
 right after LG falls the output dips for about a nanosecond before high gain
-is reached (mode bench at tt, run by ``make datasheet``, extracted). LG has no
+is reached (mode bench at tt, sign-off run, extracted). LG has no
 effect in power-down. Low gain is meant for strong signals: in high gain the
-IIP3 is -5.6 dBm at tt, in low gain 2.8 dBm (two-tone run of ``make
-model-check``, extracted).
+transistors' IIP3 is -8.75 dBm at ff_hot, in low gain 2.10 dBm (two-tone run of
+``make model-check MODEL_CORNER=ff_hot``, extracted, before the boost was
+drawn).
 
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
@@ -110,25 +114,26 @@ bound on a stretch row.
 
 .. include:: datasheet_table.rst
 
-The wake-up stretch row (50 ns) is missed at ss_cold and ss_hot. Three
-attempts at a stronger precharge are recorded in the design notes.
+The wake-up stretch row (50 ns) is met with 33.6 ns to spare. The boost offset
+goal (15 mV) is missed at ff_cold and ff_hot; the attempts are recorded in the
+design notes.
 
 Figures that carry no row:
 
 =================================  =====================  ==========  =======================================
 Figure                             Worst corner           At tt       Run, view
 =================================  =====================  ==========  =======================================
-S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.6 dB    sign-off, sparam, extracted
-S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.8 dB     sign-off, sparam, extracted
-NF in low gain, largest in band    7.31 dB (ss_hot)       6.18 dB     sign-off, noise, extracted
+S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.5 dB    sign-off, sparam, extracted
+S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.9 dB     sign-off, sparam, extracted
+NF in low gain, largest in band    7.43 dB (ss_hot)       6.28 dB     sign-off, noise, extracted
 Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
-IIP3, high gain                    not run                -5.56 dBm   ``make model-check`` two-tone, extracted
-IIP3, low gain                     not run                2.77 dBm    ``make model-check`` two-tone, extracted
-IIP3, low gain                     0.74 dBm (ff_hot)      4.39 dBm    sign-off, model bench, model
+IIP3, high gain                    -8.75 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted, before the boost
+IIP3, low gain                     2.10 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted, before the boost
 =================================  =====================  ==========  =======================================
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
-model reads about 3 dB higher in high gain (design notes, Verilog-A model).
+model's IIP3 reads 3.25 dB above the transistors in high gain and 0.91 dB in
+low gain at ff_hot, where it is lowest (design notes, Verilog-A model).
 
 S-parameters
 ------------
@@ -144,7 +149,7 @@ The curves show all five corners, tt drawn bold, on the extracted core.
 .. image:: datasheet_nf.png
    :alt: noise figure from 5 to 6 GHz, both modes
 
-K stays above 2.5 in high gain and above 19 in low gain from 0.1 to 30 GHz,
+K stays above 2.5 in high gain and above 21 in low gain from 0.1 to 30 GHz,
 and \|delta\| stays below 0.998 (sign-off run, sparam, extracted).
 
 Models for system simulation
@@ -162,7 +167,9 @@ subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
 .osdi and includes the card uses the model in place of the transistors. The
 model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
-current. It tracks the extracted transistors' S21 within 0.32 dB over 5 to
-6 GHz at tt (``make model-check``).
+current. It is fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz and predicts S21 at
+5.5 GHz within 0.03 dB at every corner (model bench, before the boost was
+drawn; 0.011 dB at tt after it).
 It does not change its input match in power-down, has no AM-PM, switches
-mode as fast as LG moves, and reads IIP3 about 3 dB high in high gain.
+mode as fast as LG moves, and reads IIP3 about 3 dB high in high gain. In power-down its IREF pin draws
+nothing, as the IP's does.

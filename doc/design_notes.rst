@@ -447,6 +447,161 @@ resistors were added (9.82 to 11.14 mW before), so the two spreads are two
 samples of the same mismatch, not a change in the design. The
 power-down current is worst at ff_hot, 0.35 uA.
 
+Fast wake-up
+------------
+
+The wake now rests on three parts drawn in lna_bias and lna_oneshot, and no
+longer on the length of PRE.
+
+* Pin switch. Msw, a 20 um PMOS with its well on VDD, sits in series with the
+  IREF pin and opens on ENB. In power-down the pin then draws only Msw's
+  leakage, and Mpdvb still holds VB low behind it. The switch drops 37 mV at
+  ss_cold and 42 mV at tt (schematic, enabled, 100 uA).
+* Boost. BOOST comes from its own delay, Rd2 (rppd, about 50 kOhm) into Cd2
+  (0.16 pF), reset by ENB and read by an inverter and a NAND, so it runs from
+  EN until DLY2 crosses. While it is high, Mbs (8/0.35 um, gate on VB) carries
+  about eight times IREF, Mpd and Mpo copy it 1:1 into G, and the diode leg
+  Mleg (the same W and L as Mbs, on the RF card because it sits on G) takes it
+  back, so G settles where Mleg's gate voltage equals VB. Mc, a PMOS with its
+  gate on VSS, holds Mpd's drain one source-gate drop above ground, close to
+  VB, so Mpd and Mpo see nearly the same VSD at 1.08 and at 1.32 V. BOOST ends
+  in two steps: Mbsw opens Mbs's source and Mpu pulls PD to VDD, and two
+  inverter delays later Mlsw opens the leg, so the leg always leaves last.
+* Clean-up. PRE is now a three-input NOR of DLYB2, DLY and BOOST, so the
+  bypass gate closes only when BOOST has ended and stays closed until DLY
+  crosses. The bypass gate is narrow (2 and 4 um, 2.5 times narrower than
+  before), so it costs under 1 dB of gain while PRE is high, and it removes what the boost
+  left on G with a time constant of 10 to 18 ns. Cd grew from 0.5 to 0.72 pF
+  so that PRE covers BOOST plus three of those time constants.
+
+One-shot and wake-up at each corner on the extracted core. BOOST, PRE, the
+5 mV ready time, the offset, the clean-up time constant and the margin come
+from ``signoff sim signoff/gracewake_lna.toml oneshot`` at each corner (ns
+after EN, offset in mV 0.2 ns before BOOST falls); the wake (worse of the two
+wakes), G's peak over its final value after EN and the power-down pin current
+come from the sign-off run.
+
+=========  =====  =====  =====  ======  =====  ======  =====  ======  ========
+Corner     BOOST  PRE    Ready  Offset  tau    Margin  Wake   G peak  Pin, PD
+=========  =====  =====  =====  ======  =====  ======  =====  ======  ========
+tt         9.6    61.7   19.5   +9.7    9.2    24.0    10.6   9.7     0.7 nA
+ss_cold    12.8   75.2   34.7   -2.8    10.7   29.5    16.4   0.2     0.3 pA
+ss_hot     12.0   75.9   35.0   -6.5    11.7   27.9    13.6   0.2     0.9 nA
+ff_cold    7.8    49.8   8.4    +23.2   4.5    28.0    9.0    23.1    0.3 nA
+ff_hot     8.0    50.5   15.4   +36.3   5.8    24.8    8.8    36.3    67 nA
+=========  =====  =====  =====  ======  =====  ======  =====  ======  ========
+
+The wake is 16.4 ns at worst (ss_cold), under the 25 ns target at every corner
+and 33.6 ns inside the 50 ns stretch row, which has left the pending list. The
+crossings (``make crossings``) were not run on the drawn fast wake. The
+oneshot figures came from a trapezoidal deck: with gear the ss_cold run took
+27 minutes in the sign-off run, and at the other corners it read BOOST and
+PRE within 0.01 ns of the trapezoidal deck and the margin within 1.4 ns. The ten-seed offset run at
+ss_cold was not run.
+
+The price is in the match. Least S21 is 13.00 dB at ss_hot (14.68 dB at tt)
+and S11 at worst -8.55 dB at ff_hot, against 13.21 dB and -9.53 dB before, and
+the largest NF is 2.63 dB at ss_hot (sign-off run, extracted). The locked rows
+hold; our own -9 dB for S11 is missed at ff_hot and stands on the pending list.
+
+Failures met on the way, on scratch copies of the schematic netlist unless
+named:
+
+* BOOST was first a NOR on the slow ramp of the one-shot's own delay node. Its
+  falling edge took several nanoseconds, which left the source and the leg
+  fighting. BOOST now comes from its own short delay through an inverter and a
+  NAND, and both edges are gate-sharp.
+* With the boost switch in Mbs's drain, its drop put Mbs in triode at the slow
+  corners and the boost fell short. The switch moved to Mbs's source.
+* While BOOST was high the closed bypass gate loaded VB, which sagged and
+  pulled G with it. PRE now waits for BOOST to end (the NOR's third input).
+* A leg switched at its gate rather than its source gave offsets of the wrong
+  sign at the fast corners, because the source then sat near triode. The leg
+  is switched at its source.
+* PRE first took ENB as its enable input and rose for 0.4 ns at every EN edge,
+  before BOOST had risen. It now takes DLYB2, which is high in power-down and
+  falls only when BOOST ends.
+* Mbs on the RF card stopped the ss_cold transient with "timestep too small" on
+  PD as BOOST rose. Mbs is not on an RF node and uses the plain card; the leg
+  keeps the RF card.
+* A leg of 24/1 um cost 0.5 dB of S21 at tt when idle, through its gate area on
+  G. The leg and Mbs are now 8/0.35 um.
+* The kit's PCells at L = 0.5 um put a gate contact strap 0.105 to 0.15 um from
+  the source and drain strips on Metal2 (M2.b), in the plain MOS and in the
+  rfnmos alike; 0.35 um draws clean. Mi4n at 0.7 um left Metal2 islands under
+  the minimum area (M2.d), so the DLY2 inverter is 3 and 1 um.
+* A series rppd (2.9 kOhm) between VB and the bypass gate, drawn, cost 0.8 dB
+  of S21 at 5.5 GHz and moved S11 at 6.0 GHz to -7.4 dB at tt on the extracted
+  core. The node between the resistor and the gate carried 17 fF of wiring
+  coupling to G, and that capacitance through the resistor loaded G. Moving the
+  resistor's spine away from G left 13 fF inside the bias block. The resistor
+  was removed, and the bypass gate itself was made narrow enough to give the
+  same resistance while PRE is high.
+* The PMOS copy of 64/0.35 um hung about 40 fF of drain capacitance on G and
+  cost 0.4 dB of S21 at tt (extracted core, with the copy's fingers taken out
+  of a scratch copy of the netlist). It is now 24/0.13 um with G on its inner
+  strips, the leg has G on its middle strip, and Lg went from 2.77 to 2.45 nH
+  to bring S11 at 6.0 GHz back under -9 dB.
+
+The offset on G when BOOST ends has a target of 15 mV at ss_cold. Recorded
+attempts (oneshot-like deck, schematic, offset in mV at the end of BOOST):
+
+=====================================================  =======  ======  =======  =======  ======
+Attempt                                                ss_cold  ss_hot  tt       ff_cold  ff_hot
+=====================================================  =======  ======  =======  =======  ======
+1. Mbs and leg 48/1 um, copy 96/0.5 um                 -50.7    -40.1   -15.6    -3.5     +5.2
+2. Mbs and leg 24/1 um, Mbs on the plain card          -30.8    -31.3   -10.7    +2.1     +4.0
+3. copy 192/0.5 um                                     -23.0             -6.3              +5.7
+4. Mc level shift (10 um), copy 64/0.35 um             +5.4     -15.3   -0.9     +11.8
+5. Mc 14 um, copy 24/0.13 um (drawn)                   -9.3     -12.5   +6.8     +23.0    +33.5
+=====================================================  =======  ======  =======  =======  ======
+
+The first three fall short at the slow corners because Mpo runs at VDD minus
+VB (0.33 V at ss_cold) while Mpd runs at its own source-gate drop (about
+0.8 V), so Mpo gives less than Mbs takes. Mc equalises the two and met the
+target at ss_cold (attempt 4). The drawn version trades some of that accuracy
+for the capacitance on G: with the short copy the fast corners end BOOST up to
+34 mV high, inside the 43 mV that 1 dB of gain allows, and the clean-up takes
+the rest. The 15 mV goal at every corner stays on the pending list with these
+attempts.
+
+
+Benches and scripts for the fast wake
+-------------------------------------
+
+* Every deck's reference is now a kit PMOS mirror from its own supply, so the
+  released pin stops at VDD. The model bench composes its decks in their own
+  run folders, where the relative include of the reference was not found; it
+  now names the decks' includes by full path and fails on a missing one.
+* Two model benches started together collided on signoff's default output
+  folder. Each corner now gets its own ``--out``, and ``make model-check``
+  runs signoff without a pipe, which had hidden a failed bench.
+* The model's IREF pin drew V/r_ref in power-down while the IP now draws
+  nothing there. The pin's current is scaled by the EN step.
+* The start-up tests failed once the script began reading its op and AC files,
+  because the test data lacked them; the start-up deck read the old VB port,
+  which is internal now, and reads the extracted net ``xbias_vb``.
+* The pdown deck stops with an error on a negative supply or pin current, so a
+  reference that feeds the supply backwards cannot pass the lone maximum.
+* The first sign-off run after the merge read the model with a stale OSDI in
+  the work tree, compiled before the model's equations changed, and every
+  model figure was off (S12 exactly zero). ``make model`` rebuilds it; CI
+  always builds it.
+* The mode deck stopped at ff_hot with a time step too small at its first step,
+  on the node between the reference mirror and its ammeter. The mode and
+  oneshot decks now damp trap with xmu 0.4.
+
+Ten mismatch seeds at ss_hot (``make mismatch-ss-hot SIM_JOBS=2``, extracted,
+before the fast wake was drawn): least S21 12.91 to 13.20 dB (mean 13.09,
+sigma 0.10), largest NF 2.63 to 2.67 dB (sigma 0.014) and power 7.55 to
+8.52 mW (sigma 0.34). Every sample met the mismatch rows. Over ten seeds at tt
+the fast wake's sign-off run reads least S21 14.53 to 14.82 dB and power 9.56
+to 10.30 mW.
+
+``make tt`` in a fresh clone with an empty HOME took 7 min 30 s with two jobs
+(before the fast wake was drawn); every bench passed except startup, whose
+probe of the internal VB came with the pin switch.
+
 Route inductance at the cascode gates
 -------------------------------------
 
@@ -575,26 +730,31 @@ pins, so it drops into the same benches as the transistors. Every parameter
 has a high-gain and a low-gain value (suffixes ``_hg`` and ``_lg``), and LG
 blends between them through a 20 mV tanh step at half supply.
 
-* Input: a series ``r_in``, ``l_in``, ``c_in`` from RFIN to VSS. The voltage
-  across ``c_in`` plays the part of M1's gate-source voltage v.
-* Forward: a source ``av (v + a3 v^3)`` in series with the output branch,
-  scaled by the wake state. With the source behind the output impedance,
-  y21 = av y22 y11 / (jw c_in), so the output resonance shapes the gain across
-  the band as it does in the circuit.
-* Output: a series ``r_out``, ``l_out``, ``c_out`` from RFOUT to VSS.
-* Reverse: a current y12 V(RFOUT) into RFIN, with y12 taken at 5.5 GHz.
+* Input: a series ``r_in`` and ``l_in`` from RFIN to an inner gate node, with
+  ``c_in`` from there to VSS. The voltage on that node plays the part of M1's
+  gate-source voltage v.
+* Forward: a transadmittance ``gm_re + j gm_im`` at f0 from the gate node into
+  an inner drain node, acting on ``v + a3 v^3`` and scaled by the wake state.
+* Output: a parallel ``r_d``, ``l_d`` and ``c_d`` at the drain node, and a
+  series ``c_out`` from there to RFOUT, so the output resonance shapes the gain
+  across the band as it does in the circuit.
+* Reverse: a transadmittance ``yr_re + j yr_im`` at f0 from the drain node back
+  into the gate node.
 * Noise: a white current at RFIN. A current there is a source EMF of i Rs, so
   ``noise_in`` = (F - 1) 4kT0/Rs gives the transistors' NF at 5.5 GHz from 50 ohm.
 * Wake: a state w that follows EN with the time constant ``tau``. The supply
-  draws ``idd_off + w (idd_on - idd_off)`` and IREF is a resistor ``r_ref``.
+  draws ``idd_off + w (idd_on - idd_off)``, and IREF is a resistor ``r_ref``
+  switched by EN, since the pin is released in power-down.
 
 The model bench (``python -m gracewake.model``, one command bench in
 signoff/gracewake_lna.toml) fits these at each corner from block runs on the
 netlist that sign-off simulates, the extracted core with the top level:
 
-1. the S-parameter bench: each series branch from 1/y11 and 1/y22 at 5.5 GHz and
-   the slope of their reactance between 5.45 and 5.55 GHz, then av and y12 at
-   5.5 GHz. A port that is not a series resonance near 5.5 GHz fails the fit;
+1. the S-parameter bench: the input's series R and L and the output's series C,
+   then the core's admittances (c_in, the two transadmittances and the drain
+   tank), fitted on the band's grid points at least 0.25 GHz from 5.5 GHz
+   (5.0 to 5.25 and 5.75 to 6.0 GHz). S21 at 5.5 GHz is then a prediction,
+   and a port that is not a series resonance in the band fails the fit;
 2. the noise bench: the NF at 5.5 GHz in each mode;
 3. benches/model/tone.sp: one tone whose EMF steps through 10, 20, 40 and
    80 mV, 16 periods each, read over the last 8 periods with a Hann window.
@@ -610,27 +770,39 @@ netlist that sign-off simulates, the extracted core with the top level:
 It then runs the model in the S-parameter and noise benches and in
 benches/model/twotone.sp (5.49 and 5.51 GHz, -30 dBm each, read over 100 ns),
 and prints the S21 error at 5.5 GHz (the worse mode) and the IIP3 (the worse of
-the two third-order lines). The linear part meets the transistors' Y-parameters
-at 5.5 GHz exactly by construction, so the model_s21 row checks that the fitted
-card and the compiled model carry them into ngspice. The transistor runs take
+the two third-order lines). Since the fit does not see 5.5 GHz, the model_s21 row reads a real error: a
+test fits a two-port with a bump in y21 at 5.5 GHz, which the band points cannot
+see, and expects the 0.98 dB error it computes by hand. The transistor runs take
 about 90 s a corner at tt, the wake run most of it.
 
 Model bench at every corner (``signoff sim signoff/gracewake_lna.toml model
---samples 0``, model fitted to the extracted core):
+--corner C -j 1``, model fitted off 5.5 GHz to the extracted core before the
+fast wake was drawn):
 
-=========  =========  ==========  =========  =========  ==========  ======  ======
-Corner     S21 error  IIP3 high   IIP3 low   NF, high   a3, high    tau     t1dB
-=========  =========  ==========  =========  =========  ==========  ======  ======
-tt         2e-8 dB    -2.49 dBm   4.39 dBm   1.85 dB    -3.66 /V2   19.3    42.9
-ss_cold    1e-8 dB    -1.06 dBm   3.58 dBm   1.52 dB    -3.45 /V2   23.7    52.7
-ss_hot     2e-8 dB    -2.74 dBm   2.60 dBm   2.34 dB    -4.36 /V2   23.7    52.5
-ff_cold    2e-8 dB    -2.86 dBm   4.25 dBm   1.42 dB    -2.83 /V2   15.7    34.8
-ff_hot     3e-9 dB    -5.56 dBm   0.74 dBm   2.16 dB    -5.27 /V2   16.0    35.5
-=========  =========  ==========  =========  =========  ==========  ======  ======
+=========  =========  ==========  =========  =========  ==========  ======
+Corner     S21 error  IIP3 high   IIP3 low   NF, high   a3, high    t1dB
+=========  =========  ==========  =========  =========  ==========  ======
+tt         0.018 dB   -2.51 dBm   4.32 dBm   1.85 dB    -3.21 /V2   42.9
+ss_cold    0.013 dB   -0.62 dBm   3.56 dBm   1.53 dB    -2.34 /V2   52.6
+ss_hot     0.012 dB   -2.71 dBm   2.76 dBm   2.35 dB    -3.37 /V2   52.5
+ff_cold    0.027 dB   -2.74 dBm   3.98 dBm   1.42 dB    -3.37 /V2   34.8
+ff_hot     0.023 dB   -5.51 dBm   3.00 dBm   2.17 dB    -5.74 /V2   35.5
+=========  =========  ==========  =========  =========  ==========  ======
 
-tau and t1dB are in ns, high gain (low gain is within 0.1 ns).
+t1dB is in ns, high gain. On the drawn fast wake the model bench at tt reads
+an S21 error of 0.011 dB, IIP3 -2.05 dBm in high gain and 4.24 dBm in low gain,
+and t1dB 10.9 ns (``signoff sim`` model at tt, extracted). Across the band
+(``scripts/model_check.py --band-only`` at every corner, before the fast wake)
+S21 stays within 0.24 dB of the transistors and S11 within 2.4 dB.
 
-Model against transistors at tt (``make model-check``: the model bench at tt,
+The transistor two-tone run at ff_hot, where the model's IIP3 is lowest
+(``make model-check MODEL_CORNER=ff_hot``, before the fast wake), reads
+-8.75 dBm in high gain and 2.10 dBm in low gain at -30 dBm per tone, so the
+model reads 3.25 and 0.91 dB high; at -24 dBm per tone the transistors read
+-9.35 and 2.06 dBm. The transistors' high-gain IIP3 at ff_hot is within
+1.25 dB of the -10 dBm stretch row.
+
+With the earlier fit at 5.5 GHz, model against transistors at tt (``make model-check``: the model bench at tt,
 then scripts/model_check.py on its run folder):
 
 ====  =====  ========  ========  ========  ========  ======  ======
@@ -669,7 +841,7 @@ current is still under 6 % of its final value 10 ns after EN; only the 1 dB
 time agrees. Outside 5 to 6 GHz use the
 Touchstone files (``make s2p``).
 
-Fault that moves the model. tests/faults/ls_decimal_slip.patch types Ls as
+Fault that moves the model (recorded with the earlier fit). tests/faults/ls_decimal_slip.patch types Ls as
 2.12 nH instead of 0.212 nH. The sign-off fault run catches it on the s21 row.
 The model bench on a patched copy at tt:
 

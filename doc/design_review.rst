@@ -59,9 +59,9 @@ First round
      - Delay resistor in rppd, PRE of 32 to 48 ns over corners.
      - ``make oneshot`` (outside CI) prints ``pre_ns``, ``ready_ns`` and their
        difference at every corner; the wake_fast stretch row.
-     - Run on the extracted core. PRE lasts 35.2 to 52.7 ns and ends 2.2 to
-       6.0 ns after the gate is ready. The stretch row is missed at the slow
-       corners (52.6 ns), see V4.
+     - Superseded by the fast wake: the wake no longer follows PRE, which
+       now covers BOOST plus three clean-up time constants (oneshot_margin,
+       sign-off run, extracted). See V4 and P3.
    * - R5
      - A 10x slip in the one-shot capacitor or a stuck PRE gives a flat gain a few
        dB low that a drift-only check takes as final.
@@ -178,13 +178,9 @@ Second round
      - risks the stretch row
      - a stronger precharge if the extracted wake passes 50 ns.
      - ``make oneshot`` and the wakeup bench at every corner, extracted.
-     - Open. PRE now ends after the gate is ready at every corner, but the
-       extracted wake is 52.6 ns at ss_cold. Three attempts at a stronger
-       precharge on the schematic are recorded in the design notes; none was
-       drawn, and the stretch row is on the pending list. At the crossings
-       (``make crossings``, extracted) PRE ends up to 27 ns before the gate is
-       ready with slow devices and best-case passives, and the wake still
-       reads 37.4 ns there.
+     - Met with the fast wake (boost, pin switch and narrow bypass gate): the
+       wake_fast stretch row reads 16.4 ns (ss_cold) at worst (sign-off run,
+       extracted), and has left the pending list.
    * - W1
      - The finger-by-finger view that sign-off simulates reads worse than the
        PCell schematic.
@@ -237,3 +233,151 @@ Second round
      - power_mismatch row.
      - Met. Power spreads -7 % to +14 % around 10.26 mW over ten seeds
        (sign-off run, extracted).
+
+Third round
+-----------
+
+The third round read the design as signed off, with its netlists, benches,
+measurement code and model, and measured what sets the wake time on copies of
+the extracted netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 22 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - T1
+     - The model was fitted and compared at 5.5 GHz, so model_s21 read under
+       1e-7 dB whatever the circuit, and its IIP3 read 3.1 dB above the
+       transistors.
+     - the model row checked nothing
+     - linear part fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz only.
+     - model_s21 at every corner; a test with a y21 bump at 5.5 GHz that the
+       band points cannot see expects the 0.98 dB error computed by hand; the
+       transistor two-tone run at ff_hot (``make model-check
+       MODEL_CORNER=ff_hot``).
+     - Met. model_s21 reads 0.011 dB at tt on the drawn fast
+       wake (``signoff sim`` model at tt, extracted), and read 0.012 to 0.027
+       dB at every corner on the design before it. The model's IIP3 reads
+       3.25 dB above the transistors at ff_hot in high gain (-30 dBm per
+       tone, before the fast wake).
+   * - T2
+     - In power-down Mpdvb tied the IREF pin to VSS and the IP sank the
+       reference's 100 uA.
+     - product fault
+     - Msw, a PMOS in series with the pin, opens in power-down; Mpdvb pulls VB
+       low behind it.
+     - pdown prints the pin current at every corner; the pdown_iref row of our
+       own and its goal hold it at 0.1 uA.
+     - Met. The pin draws 67 nA at ff_hot and 0.3 pA to 0.9 nA at the
+       other corners (sign-off run, extracted).
+   * - T3
+     - Mismatch was simulated at tt only, while the least S21 sits at ss_hot.
+     - risks s21 at a corner
+     - none in the circuit.
+     - ``make mismatch-ss-hot``, ten seeds at ss_hot, outside CI.
+     - Run on the design before the fast wake: least S21 12.91 to 13.20 dB
+       (sigma 0.10 dB), NF 2.63 to 2.67 dB, power 7.55 to 8.52 mW, extracted.
+       Not repeated on the drawn fast wake.
+   * - T4
+     - The start-up script checked only that the gain stopped drifting.
+     - false pass of startup
+     - the start-up script holds G within 2 mV of its operating point and the
+       final gain within 0.3 dB of the deck's own AC gain.
+     - tests/test_startup.py feeds a settled envelope 1 dB under the AC gain
+       and expects a failure; the startup row at every corner.
+     - Met. At tt both ramps leave G within 0.06 mV of its operating
+       point and the gain at 15.96 and 15.97 dB against an AC gain of
+       16.03 dB (``signoff sim`` startup at tt, extracted).
+   * - T5
+     - The mode and oneshot benches carried no row, so CI did not run them.
+     - unchecked figures
+     - stretch rows of our own with goals: mode_settle (at most 5 ns),
+       oneshot_margin (PRE ends after G is ready and after BOOST plus three
+       clean-up time constants) and boost_offset (15 mV).
+     - the mode and oneshot benches at every corner in the sign-off run.
+     - mode_settle and oneshot_margin met: the mode change settles in
+       1.1 to 2.4 ns and PRE ends 24.0 to 29.5 ns after the later of the
+       two events (sign-off run and ``signoff sim`` oneshot, extracted).
+       boost_offset is missed at ff_cold and ff_hot and stands on the
+       pending list.
+   * - T6
+     - ``make tt`` in a fresh clone ran no bench and exited 0.
+     - the main command failed silently
+     - ``make tt`` builds the netlist, the GDS and the model, runs its benches
+       side by side, one thread each, and fails when one fails.
+     - ``make tt`` in a fresh clone with an empty HOME.
+     - Met. It took 7 min 30 s with two jobs, and every bench passed except
+       startup, which probed the internal VB that the pin switch now creates
+       (run before the fast wake was drawn). Not repeated on the drawn fast wake.
+
+Review of plan v3
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 22 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - P1
+     - An ideal 100 uA reference with 200 kOhm across it drives a released pin
+       towards 20 V, and its 0.5 pF dumps about 4 pC into VB at wake.
+     - T2's fix could not be verified
+     - every deck's reference is a kit PMOS mirror from its own supply (it
+       stops at VDD), with an ammeter and the pin's 0.5 pF; Msw's well is on
+       VDD; pdown fails on a negative supply or pin current.
+     - pdown at every corner; the wakeup bench prints G's peak after EN in
+       both wakes.
+     - Met. The pin current in power-down is as in T2. G's peak over
+       its final value after EN is at most 36 mV (ff_hot) in both wakes
+       (sign-off run, extracted).
+   * - P2
+     - A diode leg on G loads the RF node while the boost runs, and a BOOST
+       read from the one-shot's delay node spreads 26 to 38 ns at ss_cold.
+     - 25 ns target lost at ss_cold
+     - BOOST from its own rppd and cmim delay, reset by ENB, through an
+       inverter and a NAND.
+     - the oneshot bench prints BOOST's length at every corner.
+     - Met. BOOST lasts 7.8 to 12.8 ns over the corners (``signoff sim``
+       oneshot, extracted). The crossings were not run on the fast wake.
+   * - P3
+     - At 1.08 V the boost's devices run at other VDS than MB and the leg, so
+       G ends BOOST 15 to 45 mV low at ss_cold.
+     - 25 ns target lost at ss_cold
+     - Mc holds the copy's diode at the VSD of its output; the source opens
+       first and the leg two inverter delays later; PRE waits for BOOST and
+       covers BOOST plus three clean-up time constants. The boost's current is
+       switched off at its source rather than steered into a dummy, because
+       the source switch leaves nothing on G when it opens.
+     - the oneshot bench prints the offset at BOOST's end, the clean-up time
+       constant and the margin at every corner.
+     - Met at ss_cold (-2.8 mV), missed at ff_cold and ff_hot (+23 and
+       +36 mV), with five recorded attempts in the design notes and a row on
+       the pending list. The ten-seed run at ss_cold was not run.
+   * - P4
+     - The leg and the boost output hang capacitance on G, and a smaller Cblk
+       costs S11.
+     - risks the s11 row
+     - the leg and the copy are switched off G when idle and kept small, with
+       G on their inner strips; Lg re-tuned from 2.77 to 2.45 nH. Cblk is
+       unchanged, since the wake needs no smaller Cblk.
+     - sparam at every corner in both modes.
+     - The locked rows hold: least S21 13.00 dB (ss_hot), S11 -8.55 dB
+       at worst (ff_hot), NF 2.63 dB (ss_hot), sign-off run, extracted. Our
+       own -9 dB for S11 is missed at ff_hot and stands on the pending list.
+   * - P5
+     - LP moves VB, and G follows through Riso alone.
+     - LP's purpose breaks
+     - an LP edge fires PRE and BOOST.
+     - the mode bench with LP.
+     - Open: the low-power mode is not built yet.

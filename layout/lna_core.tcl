@@ -226,6 +226,27 @@ proc rf_taps {nf l w cx cy parity half} {
     }
 }
 
+# A delay resistor as equal rppd bars joined in series at alternate heads, with the
+# lower left of its abutment at x y. Returns the abutment box, then the x and free-head
+# y of the first bar and of the last.
+proc serpentine {name w length segments x y} {
+    set seg_l [expr {$length / $segments}]
+    lassign [place $name rppd [list w $w l $seg_l nx $segments bar 0 vias 0] $x $y] x0 y0 x1 y1
+    set cx [expr {($x0 + $x1) / 2.0}]
+    set cy [expr {($y0 + $y1) / 2.0}]
+    set head [expr {$seg_l / 2.0 + 0.28}]
+    for {set k 0} {$k < $segments} {incr k} {
+        set seg($k) [expr {$cx + ($k - ($segments - 1) / 2.0) * 0.98}]
+    }
+    for {set k 0} {$k < $segments - 1} {incr k} {
+        set yk [expr {$k % 2 == 0 ? $cy + $head : $cy - $head}]
+        rect metal1 [expr {$seg($k) - 0.23}] [expr {$yk - 0.13}] [expr {$seg([expr {$k + 1}]) + 0.23}] [expr {$yk + 0.13}]
+    }
+    set last [expr {$segments - 1}]
+    set y_last [expr {$last % 2 == 0 ? $cy + $head : $cy - $head}]
+    return [list $x0 $y0 $x1 $y1 $seg(0) [expr {$cy - $head}] $seg($last) $y_last]
+}
+
 proc cap_cell {side} {
     return [expr {$side + 1.2}]
 }
@@ -705,30 +726,16 @@ stack [expr {$cd_x0 + 3.0}] [expr {$ring2_top + 3.37}] [expr {$cd_x0 + 4.0}] [ex
 rect metal6 [expr {$cd_x0 + 2.6}] [expr {$ring2_top + 2.97}] [expr {$cd_x0 + 4.4}] [expr {$cd_y0 + 3.0}]
 rect metal5 [expr {$cd_x0 + 8.0}] [expr {$cgc_y1 - 1.0}] [expr {$cd_x0 + 12.0}] [expr {$cd_y0 + 1.0}]
 
-set rd_seg_l [expr {$rd_l / $rd_segments}]
-set box [place xoneshot_Rd rppd [list w $rd_w l $rd_seg_l nx $rd_segments bar 0 vias 0] \
-    [expr {$cd_x0 + $cd_cell + 1.0}] $cd_y0]
-lassign $box rd_x0 rd_y0 rd_x1 rd_y1
-set rd_cx [expr {($rd_x0 + $rd_x1) / 2.0}]
+lassign [serpentine xoneshot_Rd $rd_w $rd_l $rd_segments [expr {$cd_x0 + $cd_cell + 1.0}] $cd_y0] \
+    rd_x0 rd_y0 rd_x1 rd_y1 rd_first y_end rd_last y_dly
 set rd_cy [expr {($rd_y0 + $rd_y1) / 2.0}]
-set head [expr {$rd_seg_l / 2.0 + 0.28}]
-for {set k 0} {$k < $rd_segments} {incr k} {
-    set rd_seg($k) [expr {$rd_cx + ($k - ($rd_segments - 1) / 2.0) * 0.98}]
-}
-for {set k 0} {$k < $rd_segments - 1} {incr k} {
-    set y [expr {$k % 2 == 0 ? $rd_cy + $head : $rd_cy - $head}]
-    rect metal1 [expr {$rd_seg($k) - 0.23}] [expr {$y - 0.13}] [expr {$rd_seg([expr {$k + 1}]) + 0.23}] [expr {$y + 0.13}]
-}
-set last [expr {$rd_segments - 1}]
-set y_end [expr {$rd_cy - $head}]
-set y_dly [expr {$last % 2 == 0 ? $rd_cy + $head : $rd_cy - $head}]
-stack [expr {$rd_seg(0) - 0.1}] [expr {$y_end - 0.1}] [expr {$rd_seg(0) + 0.1}] [expr {$y_end + 0.1}] 1 2
-rect metal2 [expr {$rd_seg(0) - 0.16}] [lindex $end_line 0] [expr {$rd_seg(0) + 0.16}] [expr {$y_end + 0.16}]
-rect metal2 $stack_x0 [lindex $end_line 0] [expr {$rd_seg(0) + 0.16}] [lindex $end_line 1]
-stack [expr {$rd_seg($last) - 0.1}] [expr {$y_dly - 0.1}] [expr {$rd_seg($last) + 0.1}] [expr {$y_dly + 0.1}] 1 3
-rect metal2 [expr {$rd_seg($last) - 0.2}] [expr {$y_dly - 0.2}] [expr {$rd_seg($last) + 0.2}] [expr {$y_dly + 0.2}]
-rect metal3 [expr {$rd_seg($last) - 0.16}] [lindex $dly_line 0] [expr {$rd_seg($last) + 0.16}] [expr {$y_dly + 0.16}]
-rect metal3 [expr {$cd_x0 + 4.0}] [lindex $dly_line 0] [expr {$rd_seg($last) + 0.16}] [lindex $dly_line 1]
+stack [expr {$rd_first - 0.1}] [expr {$y_end - 0.1}] [expr {$rd_first + 0.1}] [expr {$y_end + 0.1}] 1 2
+rect metal2 [expr {$rd_first - 0.16}] [lindex $end_line 0] [expr {$rd_first + 0.16}] [expr {$y_end + 0.16}]
+rect metal2 $stack_x0 [lindex $end_line 0] [expr {$rd_first + 0.16}] [lindex $end_line 1]
+stack [expr {$rd_last - 0.1}] [expr {$y_dly - 0.1}] [expr {$rd_last + 0.1}] [expr {$y_dly + 0.1}] 1 3
+rect metal2 [expr {$rd_last - 0.2}] [expr {$y_dly - 0.2}] [expr {$rd_last + 0.2}] [expr {$y_dly + 0.2}]
+rect metal3 [expr {$rd_last - 0.16}] [lindex $dly_line 0] [expr {$rd_last + 0.16}] [expr {$y_dly + 0.16}]
+rect metal3 [expr {$cd_x0 + 4.0}] [lindex $dly_line 0] [expr {$rd_last + 0.16}] [lindex $dly_line 1]
 rect metal1 [expr {$rd_x0 - 0.8}] [expr {$rd_cy - 1.5}] [expr {$rd_x0 + 0.08}] [expr {$rd_cy + 1.5}]
 stack [expr {$rd_x0 - 0.7}] [expr {$rd_cy - 1.4}] [expr {$rd_x0 - 0.25}] [expr {$rd_cy + 1.4}] 1 5
 rect metal5 [expr {$cd_x0 + $cd_cell - 1.0}] [expr {$rd_cy - 1.46}] [expr {$rd_x0 - 0.19}] [expr {$rd_cy + 1.46}]
@@ -794,28 +801,14 @@ spine_line VSS 1 [expr {$leg_x1 + 0.5}] [expr {$leg_cy - 0.4}] [expr {$leg_cy + 
 set top [expr {$leg_cy + [rf_height $leg_w] / 2.0}]
 
 # Short delay: Rd2 as eight bars in series beside Cd2
-set rd2_segments 8
-set rd2_seg_l [expr {96.0 / $rd2_segments}]
-set box [place xoneshot_Rd2 rppd [list w 0.5 l $rd2_seg_l nx $rd2_segments bar 0 vias 0] 2.0 [expr {$top + 2.5}]]
-lassign $box r2_x0 r2_y0 r2_x1 r2_y1
-set r2_cx [expr {($r2_x0 + $r2_x1) / 2.0}]
+lassign [serpentine xoneshot_Rd2 0.5 96.0 8 2.0 [expr {$top + 2.5}]] \
+    r2_x0 r2_y0 r2_x1 r2_y1 r2_first y_end r2_last y_dly
 set r2_cy [expr {($r2_y0 + $r2_y1) / 2.0}]
-set head [expr {$rd2_seg_l / 2.0 + 0.28}]
-for {set k 0} {$k < $rd2_segments} {incr k} {
-    set r2_seg($k) [expr {$r2_cx + ($k - ($rd2_segments - 1) / 2.0) * 0.98}]
-}
-for {set k 0} {$k < $rd2_segments - 1} {incr k} {
-    set y [expr {$k % 2 == 0 ? $r2_cy + $head : $r2_cy - $head}]
-    rect metal1 [expr {$r2_seg($k) - 0.23}] [expr {$y - 0.13}] [expr {$r2_seg([expr {$k + 1}]) + 0.23}] [expr {$y + 0.13}]
-}
-set last [expr {$rd2_segments - 1}]
-set y_end [expr {$r2_cy - $head}]
-set y_dly [expr {$last % 2 == 0 ? $r2_cy + $head : $r2_cy - $head}]
-stack [expr {$r2_seg(0) - 0.1}] [expr {$y_end - 0.1}] [expr {$r2_seg(0) + 0.1}] [expr {$y_end + 0.1}] 1 2
-rect metal2 [expr {$r2_seg(0) - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_seg(0) + 0.16}] [expr {$y_end + 0.16}]
-spine_line END 2 [expr {$r2_seg(0) - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_y0 - 0.5}]
-stack [expr {$r2_seg($last) - 0.1}] [expr {$y_dly - 0.1}] [expr {$r2_seg($last) + 0.1}] [expr {$y_dly + 0.1}] 1 2
-spine_line DLY2 2 $r2_seg($last) [expr {$y_dly - 0.16}] [expr {$y_dly + 0.16}]
+stack [expr {$r2_first - 0.1}] [expr {$y_end - 0.1}] [expr {$r2_first + 0.1}] [expr {$y_end + 0.1}] 1 2
+rect metal2 [expr {$r2_first - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_first + 0.16}] [expr {$y_end + 0.16}]
+spine_line END 2 [expr {$r2_first - 0.16}] [expr {$r2_y0 - 1.0}] [expr {$r2_y0 - 0.5}]
+stack [expr {$r2_last - 0.1}] [expr {$y_dly - 0.1}] [expr {$r2_last + 0.1}] [expr {$y_dly + 0.1}] 1 2
+spine_line DLY2 2 $r2_last [expr {$y_dly - 0.16}] [expr {$y_dly + 0.16}]
 rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_cy - 1.5}] [expr {$r2_x0 + 0.08}] [expr {$r2_cy + 1.5}]
 rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_y0 - 2.0}] [expr {$r2_x0 + 0.08}] [expr {$r2_cy - 1.5}]
 spine_line VSS 1 [expr {$r2_x0 - 0.7}] [expr {$r2_y0 - 2.0}] [expr {$r2_y0 - 1.4}]

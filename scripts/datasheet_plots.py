@@ -93,7 +93,7 @@ def wake_figure(spec: Path, slow: str):
     zoom = top.inset_axes((0.33, 0.07, 0.65, 0.45))
     for corner in dict.fromkeys(("tt", slow)):
         table = rawdata.read(spec / "wakeup" / corner / "wake_tran.dat",
-                             require=("src", "out", "en", "pre"))
+                             require=("src", "out", "en", "boost", "pre"))
         time, en, color = table.scale, table.real("en"), COLORS[corner]
 
         # EN and LG are driven to the supply through 200 ohm, and their peaks stand in for vdd
@@ -110,15 +110,17 @@ def wake_figure(spec: Path, slow: str):
             axis.axhspan(final - 1, final + 1, color=color, alpha=0.15, lw=0)
             axis.axvline(settle * 1e9, color=color, ls=":", lw=1)
 
-        # EN and PRE
+        # EN, BOOST and PRE
         raw = (time >= start - WAKE_LEAD) & (time <= start + WAKE_SPAN)
         bottom.plot((time[raw] - start) * 1e9, en[raw], color=color, label=f"EN, {corner}")
+        bottom.plot((time[raw] - start) * 1e9, table.real("boost")[raw], color=color, ls=":",
+                    label=f"BOOST, {corner}")
         bottom.plot((time[raw] - start) * 1e9, table.real("pre")[raw], color=color, ls="--",
                     label=f"PRE, {corner}")
 
     top.set(ylabel="gain (dB)", ylim=(None, 22))
     top.legend(loc="upper right", bbox_to_anchor=(0.98, 0.8), fontsize="small")
-    zoom.set(xlim=(20, 80), ylim=(12, 19))
+    zoom.set(xlim=(0, 40), ylim=(12, 19))
     zoom.tick_params(labelsize="small")
     zoom.set_title("1 dB band", fontsize="small", pad=2)
     bottom.set(xlabel="time from EN rising (ns)", ylabel="voltage (V)",

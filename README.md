@@ -2,17 +2,20 @@
 
 gracewake_lna is a 5.5 GHz low-noise amplifier IP for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
-from 5 to 6 GHz and returns from power-down in well under 200 ns, so the
-receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
+from 5 to 6 GHz and returns from power-down in under 17 ns at every corner, so
+the receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
 85 C on sg13_lv devices, with no trim. A low-gain mode, selected by the LG pin,
 lowers the gain by about 12 dB for strong signals.
 
 The core is an inductively degenerated cascode on the kit's RF MOS. A series
 Lf-Cf branch from the input gate to the cascode node cancels the gate-drain
 capacitance of the input device, which sets the reverse isolation and keeps the
-stage stable. A mirror biases the gate through an 11 kOhm rhigh resistor, and a
-self-timed one-shot bypasses that resistor for about 40 ns after enable rises,
-so the gate slews to its bias at once instead of settling through the resistor.
+stage stable. A mirror biases the gate through an 11 kOhm rhigh resistor. When enable
+rises, a short self-timed boost (8 to 13 ns) drives the gate to its bias with a
+copy of several times the reference current against a diode leg equal to the
+copy's source, and then a narrow bypass gate around the resistor cleans up what
+the boost left, for 50 to 76 ns. In power-down a switch releases the IREF pin,
+so the IP draws nothing from the reference.
 The cascode is split in three groups: in low gain three quarters of M1's signal
 current is steered to VDD instead of the load, while M1, its bias and the input
 match stay as they are.
@@ -26,8 +29,8 @@ match stay as they are.
                  │     │   Cf ──┤                        │    Cout
                  NF ───┤        M1 (gate G, Cex G-S)     │
                        │        │ S ── Ls ── VSS         │
-  IREF ────────────────┤ lna_bias: MB, Riso, bypass gate, pull-downs
-  EN ──────────────────┤ lna_oneshot: EN → ENB, PRE
+  IREF ────────────────┤ lna_bias: pin switch, MB, Riso, bypass gate, boost, pull-downs
+  EN ──────────────────┤ lna_oneshot: EN → ENB, BOOST, PRE
   LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
                        └─────────────────────────────────┘
 ```
@@ -40,7 +43,7 @@ match stay as they are.
 | RFOUT | out | 50 ohm RF output, DC-blocked by Cout |
 | EN | in | enable, CMOS level, active high; low is power-down |
 | LG | in | gain select, CMOS level; high selects the low-gain mode, ignored in power-down |
-| IREF | in | 100 uA reference current sunk by the IP, pulled to VSS in power-down |
+| IREF | in | 100 uA reference current sunk by the IP, released in power-down (the pin then draws under 0.1 uA) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 LG may change while the IP is enabled. The gain settles within 1 dB of the new
@@ -49,8 +52,9 @@ stability hold in both modes.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
-The drawn core (145 x 86 um, rendered from the GDS by `make layout-png`). The
-bias, mode and one-shot column is on the left, the RF rows with the cascode gate
+The drawn core (151 x 103 um, rendered from the GDS by `make layout-png`). The
+mode, one-shot, boost and bias column is on the left, with the boost's leg and
+short delay at its top, the RF rows with the cascode gate
 capacitors and their 20 ohm damping resistors on the right. G leaves at the
 bottom edge and D at the top.
 
@@ -59,50 +63,53 @@ bottom edge and D at the top.
 Every transistor row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
-one sign-off run in the work tree (`signoff run signoff/gracewake_lna.toml`,
+one sign-off run in the work tree, unless a row names another run, (`signoff run signoff/gracewake_lna.toml`,
 which `make signoff` runs), whose table is
 build/signoff/gracewake_lna/spec/table.md; S22 and the low-gain figures are
-printed by the same run's sparam and noise benches. The mode change and the
-precharge, which carry no row, come from `signoff sim` of the mode and oneshot
-benches at tt (as in `make tt`). The model rows come from the model bench of
+printed by the same run's sparam and noise benches. The one-shot figures come from `signoff sim` of the oneshot bench, extracted,
+at each corner. The model rows come from the model bench of
 the same run: the Verilog-A model fitted at each corner to the extracted core
 and simulated in the same decks. doc/datasheet.rst gives the same figures with
 the curves.
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.79 dB (ss_hot) | 16.24 dB | at least 12 dB | sign-off, wakeup, extracted |
-| Least S21, 5.0 to 6.0 GHz | 13.21 dB (ss_hot) | 14.88 dB | at least 12 dB | sign-off, sparam, extracted |
-| Least S21 over ten mismatch seeds | 14.67 dB | | at least 12 dB | sign-off, sparam, extracted |
-| Largest NF, 5.0 to 6.0 GHz | 2.63 dB (ss_hot) | 2.02 dB | at most 4.0 dB | sign-off, noise, extracted |
-| Largest S11, 5.0 to 6.0 GHz, worse mode | -9.53 dB (ss_hot) | -11.21 dB | at most -8 dB | sign-off, sparam, extracted |
-| S12 at 5.5 GHz | -43.43 dB (ss_hot) | -43.74 dB | at most -40 dB | sign-off, sparam, extracted |
-| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.50 (ff_hot) | 2.85 | above 1 | sign-off, sparam, extracted |
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.46 dB (ss_hot) | 15.93 dB | at least 12 dB | sign-off, wakeup, extracted |
+| Least S21, 5.0 to 6.0 GHz | 13.00 dB (ss_hot) | 14.68 dB | at least 12 dB | sign-off, sparam, extracted |
+| Least S21 over ten mismatch seeds | 14.53 dB | | at least 12 dB | sign-off, sparam, extracted |
+| Largest NF, 5.0 to 6.0 GHz | 2.63 dB (ss_hot) | 2.00 dB | at most 4.0 dB | sign-off, noise, extracted |
+| Largest S11, 5.0 to 6.0 GHz, worse mode | -8.55 dB (ff_hot) | -9.49 dB | at most -8 dB | sign-off, sparam, extracted |
+| S12 at 5.5 GHz | -43.85 dB (ss_hot) | -44.02 dB | at most -40 dB | sign-off, sparam, extracted |
+| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.52 (ff_hot) | 2.88 | above 1 | sign-off, sparam, extracted |
 | Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
-| Wake-up, enable to gain within 1 dB (worse of two wakes) | 52.6 ns (ss_cold) | 42.8 ns | at most 200 ns (stretch 50 ns, missed) | sign-off, wakeup, extracted |
-| Power-down supply current, worse mode | 0.35 uA (ff_hot) | 0.005 uA | at most 2 uA | sign-off, pdown, extracted |
-| Active power, mirror branch included, worse mode | | 10.26 mW | at most 13 mW | sign-off, power, extracted |
-| Active power over ten mismatch seeds | 11.65 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | 14.83 / 14.84 dB (ss_hot) | 16.27 / 16.27 dB | at least 12 dB | sign-off, startup, extracted |
-| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.6 dB | | sign-off, sparam, extracted |
-| S22 at the band edges, high gain | -7.0 dB (ff_cold, 5.0 GHz) | -8.8 dB | | sign-off, sparam, extracted |
-| Low-gain step at 5.5 GHz | 12.08 to 12.33 dB | 12.22 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
-| Largest S11 in low gain | -9.80 dB (ff_hot) | -11.21 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
-| Least K in low gain | 19.8 (ff_cold) | 21.6 | our own goal, above 1 | sign-off, sparam, extracted |
+| Wake-up, enable to gain within 1 dB (worse of two wakes) | 16.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
+| G's peak over its final value after enable | 36.3 mV (ff_hot) | 9.7 mV | | sign-off, wakeup, extracted |
+| Power-down supply current, worse mode | 0.43 uA (ff_hot) | 0.007 uA | at most 2 uA | sign-off, pdown, extracted |
+| Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
+| Active power, mirror branch included, worse mode | | 9.98 mW | at most 13 mW | sign-off, power, extracted |
+| Active power over ten mismatch seeds | 10.30 mW | | at most 13 mW | sign-off, power, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | | 15.96 / 15.97 dB | at least 12 dB | `signoff sim` startup at tt, extracted |
+| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.5 dB | | sign-off, sparam, extracted |
+| S22 at the band edges, high gain | -7.0 dB (ff_cold, 5.0 GHz) | -8.9 dB | | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz | 12.10 to 12.34 dB | 12.23 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
+| Largest S11 in low gain | -8.55 dB (ff_hot) | -9.49 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
+| Least K in low gain | 21.7 (ff_cold) | 23.5 | our own goal, above 1 | sign-off, sparam, extracted |
 | Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
-| NF in low gain, largest over the band | 7.31 dB (ss_hot) | 6.18 dB | | sign-off, noise, extracted |
-| Model S21 error at 5.5 GHz, worse mode | under 1e-7 dB at every corner | 1.7e-8 dB | at most 1 dB | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain | -5.56 dBm (ff_hot) | -2.49 dBm | at least -10 dBm (stretch) | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain, two-tone on transistors | | -5.56 dBm | | `make model-check` at tt, extracted |
-| Gain in high and low gain, mode change | | 16.24 and 4.04 dB | | `signoff sim` mode at tt, extracted |
-| Mode change settling to within 1 dB | | 1.7 ns (to low), 1.2 ns (to high) | | `signoff sim` mode at tt, extracted |
-| Precharge pulse and gate ready time | | 43.2 ns and 38.5 ns | | `signoff sim` oneshot at tt, extracted |
+| NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.28 dB | | sign-off, noise, extracted |
+| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.027 dB (ff_cold, before the fast wake) | 0.011 dB | at most 1 dB | `signoff sim` model, model |
+| IIP3 at 5.5 GHz, high gain | -5.51 dBm (ff_hot, before the fast wake) | -2.05 dBm | at least -10 dBm (stretch) | `signoff sim` model, model |
+| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.75 dBm (ff_hot, before the fast wake) | | | `make model-check`, extracted |
+| Gain in high and low gain, mode change | | 15.93 and 3.73 dB | | sign-off, mode, extracted |
+| Mode change settling to within 1 dB | 2.4 ns (ss_cold) | 1.7 ns (to low), 1.2 ns (to high) | our own goal, at most 5 ns | sign-off, mode, extracted |
+| BOOST, PRE and gate within 5 mV, after EN | | 9.6, 61.7 and 19.5 ns | | `signoff sim` oneshot, extracted |
+| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.7 mV | our own goal, at most 15 mV (missed) | `signoff sim` oneshot, extracted |
+| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.0 ns (tt) | 24.0 ns | our own goal, at least 0 | `signoff sim` oneshot, extracted |
 
-The core draws 8.44 mA at tt, and the mirror branch 0.10 mA (sign-off run,
-power bench, extracted). The 50 ns stretch row for the wake-up is missed at the
-slow corners by 2.6 ns (sign-off run, wakeup, extracted). The schematic with
-the kit's RF PCells reads the same rows differently, S11 up to 3.2 dB worse at
-5.0 GHz; the design notes keep that second view at every corner.
+The core draws 8.21 mA at tt, and the mirror branch 0.10 mA (sign-off run,
+power bench, extracted). The model's IIP3 reads 3.25 dB above the transistors'
+two-tone run at ff_hot in high gain, so read it as about 3 dB optimistic. The
+schematic with the kit's RF PCells reads the same rows differently; the design
+notes keep that second view.
 
 ## Using it
 
@@ -122,8 +129,9 @@ build/s2p, and `make model` compiles the Verilog-A model with OpenVAF.
 Design runs outside sign-off are `make lf-sweep` (the neutralisation coil at
 tt, on the schematic), `make crossings` (slow devices against fast passives and
 the reverse, on the extracted core, both gain modes) and `make route-inductance`
-(K with estimated route inductances at the cascode gates) and `make oneshot`
-(the precharge pulse against the gate's ready time at every corner) and `make
+(K with estimated route inductances at the cascode gates), `make mismatch-ss-hot`
+(ten mismatch seeds at ss_hot) and `make oneshot`
+(BOOST, PRE, the offset on G and the margin at every corner) and `make
 model-check` (the model against a two-tone run on the transistors and over the
 band at tt). Their results are
 kept in doc/design_notes.rst. `make gds` draws the core, `make extract` writes
