@@ -6,10 +6,10 @@
 * 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
 * step, not the truncation error, sets the step: five times fewer points, and the
 * settled gain moved by 0.04 dB against reltol=1e-4 on the extracted core at tt.
-.option method=trap reltol=1e-3 xmu=0.4
-* xmu 0.4 damps trap's ringing on the 200 ohm LG input, where plain trap stopped at
-* ff_hot with a time step too small at the first step. The damping reads the gains
-* up to 2 dB low at ff_hot; the deck is judged on the settling and the step only.
+.option method=trap reltol=1e-3 cshunt=1e-17
+* cshunt: without 10 aF on every node plain trap stopped at ff_hot with a time step
+* too small at the first step, on the node between the reference mirror and its
+* ammeter. xmu 0.4 cured that but made the settled gain drift by 0.5 dB at ss_cold.
 
 vdd vdd 0 {vdd}
 

@@ -602,6 +602,28 @@ to 10.30 mW.
 (before the fast wake was drawn); every bench passed except startup, whose
 probe of the internal VB came with the pin switch.
 
+Clean-clone CI on the fast wake
+-------------------------------
+
+``.ci/run`` on a clean clone with an empty HOME (commit "Boost copy kept small
+on G", 30 min 29 s) ended SIGNOFF FAIL for gracewake_lna, with every locked
+row that gave a figure met, the faults caught, and these failures:
+
+* wakeup at ss_cold passed the bench's 15 minutes while eight benches shared
+  the machine. The bench now allows 30 minutes.
+* The model's two-tone run at ss_cold passed the model bench's own 600 s. That
+  limit is now 1800 s.
+* mode at ss_cold: the xmu 0.4 damping made the settled gain drift by 0.5 dB
+  and the drift check refused it. The deck now runs plain trap with cshunt
+  10 aF, which reads ss_cold and ff_hot cleanly (``signoff sim`` mode,
+  extracted: settling 2.4 and 1.2 ns).
+* startup at ss_hot on the 10 us ramp: the first step under the tone is
+  19.2 ps, over the script's tenth of a period (18.2 ps), so the run gives no
+  figure. This stands on the pending list; the step pacer was not re-sized.
+
+These changes came after that CI run, and ``.ci/run`` has not been repeated on
+them.
+
 Route inductance at the cascode gates
 -------------------------------------
 

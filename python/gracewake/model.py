@@ -29,8 +29,9 @@ F0 = 5.5e9
 RS = 50.0
 SETTLE_PERIODS = 8
 TIMEOUT = 1800
-# the model's own runs have a handful of nodes and take seconds
-MODEL_TIMEOUT = 600
+# the model's own runs usually take seconds, but its two-tone run at ss_cold passed
+# 600 s while the whole sign-off shared the machine
+MODEL_TIMEOUT = 1800
 
 
 def deck_params(path: Path) -> dict[str, float]:
