@@ -86,6 +86,11 @@ curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
 .. image:: datasheet_wakeup.png
    :alt: gain, EN, BOOST and PRE after enable
 
+The curve above and the generated table below are still those of the sign-off
+run before the fast wake was drawn (wake 42.8 ns at tt). ``make datasheet``
+was not run again, because no sign-off run of the fast wake has completed
+without errors; the figures in the text are the fast wake's.
+
 LG selects the mode. In high gain (LG low) the IP gives 15.93 dB at tt, in
 low gain (LG high) 3.73 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
