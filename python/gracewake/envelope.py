@@ -78,13 +78,8 @@ def amplitude(
     # whole cycle of a uniform grid cancels DC and every harmonic, which a
     # shorter or uneven window would not.
     phase = 2 * np.pi * freq * grid
-    zero = np.zeros(1)
-    sum_i = np.concatenate((zero, np.cumsum(samples * np.cos(phase))))
-    sum_q = np.concatenate((zero, np.cumsum(samples * np.sin(phase))))
-    in_phase = (sum_i[ppc:] - sum_i[:-ppc]) / ppc
-    quadrature = (sum_q[ppc:] - sum_q[:-ppc]) / ppc
-
-    middle = grid[: in_phase.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0])
+    middle, in_phase = _cycle_means(grid, samples * np.cos(phase), ppc)
+    _, quadrature = _cycle_means(grid, samples * np.sin(phase), ppc)
     return middle, 2 * np.hypot(in_phase, quadrature)
 
 
@@ -98,10 +93,14 @@ def level(
 ) -> tuple[np.ndarray, np.ndarray]:
     """Mean over each whole tone cycle, with the time of each cycle's middle."""
     grid = _grid(time, freq, t_start, t_stop, ppc)
-    sums = np.concatenate((np.zeros(1), np.cumsum(np.interp(grid, time, values))))
+    return _cycle_means(grid, np.interp(grid, time, values), ppc)
+
+
+def _cycle_means(grid: np.ndarray, series: np.ndarray, ppc: int) -> tuple[np.ndarray, np.ndarray]:
+    """Sliding mean of series over one whole cycle of ppc grid points, with each window's middle."""
+    sums = np.concatenate((np.zeros(1), np.cumsum(series)))
     means = (sums[ppc:] - sums[:-ppc]) / ppc
-    middle = grid[: means.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0])
-    return middle, means
+    return grid[: means.size] + 0.5 * (ppc - 1) * (grid[1] - grid[0]), means
 
 
 def gain(
