@@ -172,13 +172,13 @@ model-check: netlist gds venv model
 # Datasheet curves and table from the last sign-off run (make signoff) and the
 # mode bench at tt
 datasheet: venv
-	signoff sim $(CONFIG) mode --corner tt | grep -v '^Not a sign-off'
+	signoff sim $(CONFIG) mode --corner tt
 	$(VPY) scripts/datasheet_plots.py build/signoff/gracewake_lna build/signoff/gracewake_lna.sim.mode doc
 	$(VPY) scripts/datasheet_table.py build/signoff/gracewake_lna/spec/values.csv doc/datasheet_table.rst
 
 # Touchstone files of every corner in both modes, for system simulation
 s2p: netlist venv
-	signoff sim $(CONFIG) sparam --samples 0 | grep -v '^Not a sign-off'
+	signoff sim $(CONFIG) sparam --samples 0
 	$(VPY) scripts/touchstone.py build/signoff/gracewake_lna.sim.sparam/spec/sparam build/s2p
 
 clean:

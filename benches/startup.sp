@@ -38,12 +38,16 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
-* Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from the tone's
-* start. Its truncation error keeps every step under the tone below about 15 ps
-* (14.6 ps at tt on the extracted core; a tenth of a tone cycle is 18 ps), and
-* the script refuses coarser ones. It sets no breakpoints, which would drop the
-* integration to first order at each one. It has no node in common with the LNA.
-vpace pace 0 sin(0 1 17g {tramp})
+* Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from 2 ns before
+* the tone's start. Its truncation error keeps every step under the tone below
+* about 15 ps (14.6 ps at tt on the extracted core; a tenth of a tone cycle is
+* 18 ps), and the script refuses coarser ones. Started with the tone, it let the
+* first step under the tone reach 19.2 ps at ss_hot on the 10 us ramp, as the
+* steps shrink only a few steps after the sine begins; 2 ns ahead, they are
+* already small when the tone starts. It sets no breakpoints, which would drop
+* the integration to first order at each one. It has no node in common with the
+* LNA.
+vpace pace 0 sin(0 1 17g {tramp-2n})
 cpace pace 0 1p
 
 * stop time and ramp for the control block, where braces are not expanded

@@ -278,3 +278,14 @@ def test_failed_run_raises(tmp_path):
     with pytest.raises(MeasurementError, match="ngspice failed"):
         model.simulate(tmp_path, "* broken\nr1 a 0 {undefined_param}\n.op\n.end\n")
 
+
+
+def test_aborted_transient_raises(tmp_path, monkeypatch):
+    # ngspice exits 0 after "Timestep too small" and keeps the points it reached,
+    # as it did at ff_cold in the wake run; the message alone must fail the run
+    log = ('doAnalyses: TRAN:  Timestep too small; time = 5.38284e-09, timestep = 1.25e-23: '
+           'trouble with node "nset"\ntran simulation(s) aborted\n')
+    monkeypatch.setattr(model.subprocess, "run",
+                        lambda *a, **k: subprocess.CompletedProcess(a, 0, stdout=log, stderr=""))
+    with pytest.raises(MeasurementError, match="ngspice failed"):
+        model.simulate(tmp_path, "* any deck\n.end\n")

@@ -2,7 +2,11 @@
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 
-.param f0=5.5e9 ten=5e-9 tstop=105e-9
+* EN rises 10 ns into the power-down, as in the wake-up bench. At 5 ns the
+* transistor run at ff_cold stopped 0.4 ns after the edge on a time step of
+* 1e-23 s (node nset, as BOOST rose), a numerical failure that the later edge
+* does not meet.
+.param f0=5.5e9 ten=10e-9 tstop=110e-9
 
 vdd vdd 0 {vdd}
 

@@ -87,7 +87,9 @@ def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = T
         raise MeasurementError(f"ngspice in {folder} ran past {timeout} s") from None
     output = result.stdout + result.stderr
     (folder / "run.log").write_text(output)
-    if result.returncode != 0 or re.search(r"^\s*error|no simulations run", output, re.I | re.M):
+    # An aborted transient still writes the points it reached, so its message fails the run
+    failed = re.search(r"^\s*error|no simulations run|simulation\(s\) aborted", output, re.I | re.M)
+    if result.returncode != 0 or failed:
         raise MeasurementError(f"ngspice failed in {folder}, see run.log")
 
 
