@@ -25,7 +25,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet s2p netlist gds lef extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -62,6 +62,15 @@ build/gds/lna_core.gds: layout/lna_core.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/lna_core.tcl </dev/null
 	test -s $@
 	$(PYTHON_EXE) layout/fix_gds.py $@
+
+# LEF abstract of the drawn core, pins on their own metal and the rest obstruction
+lef: build/lef/lna_core.lef
+
+build/lef/lna_core.lef: build/gds/lna_core.gds layout/write_lef.tcl
+	mkdir -p build/lef
+	rm -f $@
+	cd build/lef && magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc ../../layout/write_lef.tcl </dev/null
+	test -s $@
 
 # Extracted core for the design runs outside sign-off
 extract: netlist gds
@@ -137,7 +146,7 @@ oneshot: netlist gds venv
 	done
 
 # Sign-off, every corner and mismatch sample
-signoff: netlist gds venv model
+signoff: netlist gds lef venv model
 	signoff run $(CONFIG)
 	signoff run $(CORE_CONFIG)
 
