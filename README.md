@@ -138,6 +138,20 @@ kept in doc/design_notes.rst. `make gds` draws the core, `make extract` writes
 its extracted netlist and `make kit-rules` measures LU.b and the wide-metal
 spacing rules on it with our own script.
 
+Each view of the IP comes from its own target. Outputs under build/ are made
+again by the target and never committed.
+
+| View | Target | Output |
+|---|---|---|
+| Schematic | none, edited in xschem | xschem/lna_core.sch, with the lna_cascode, lna_bias, lna_mode and lna_oneshot leaves (.sch and .sym) |
+| Netlist | `make netlist` | build/netlist/lna_core.spice |
+| GDS | `make gds` | build/gds/lna_core.gds |
+| Extracted netlist | `make extract` | build/extracted/lna_core.spice |
+| LEF | `make lef` | build/lef/lna_core.lef (CLASS BLOCK, pins on their own metal, the rest obstruction) |
+| Verilog-A model | `make model` | build/model/gracewake_lna.osdi, compiled from model/gracewake_lna.va |
+| Touchstone files | `make s2p` | build/s2p/gracewake_lna_CORNER_hg.s2p and gracewake_lna_CORNER_lg.s2p for each of the five corners |
+| Datasheet | `make datasheet` | doc/datasheet_sparam_wide.png, datasheet_sparam_band.png, datasheet_nf.png, datasheet_wakeup.png, datasheet_mode.png and datasheet_table.rst, which doc/datasheet.rst shows |
+
 `make ci` builds the netlists from the schematics, makes a Python environment
 in `.venv` (numpy, scipy, scikit-rf, klayout, matplotlib and pillow from PyPI),
 compiles the model, runs the pytest
