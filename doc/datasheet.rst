@@ -75,9 +75,9 @@ Devices                       sg13_lv, no trim
 Operation
 ---------
 
-With EN low the IP draws at most 0.43 uA from VDD and 0.067 uA from the
+With EN low the IP draws at most 0.49 uA from VDD and 0.067 uA from the
 reference (ff_hot), and its gates are pulled to VSS. When EN rises, BOOST
-(8 to 13 ns) drives the gate to its bias, and PRE then closes the bypass gate
+(7.8 to 12.8 ns) drives the gate to its bias, and PRE then closes the bypass gate
 for 50 to 76 ns to clean up. The gain is within 1 dB of its final value after
 10.6 ns at tt and 16.4 ns at the slowest corner, ss_cold, also after a 40 ns
 power-down (sign-off run, pdown and wakeup benches, extracted). The wake-up
@@ -86,21 +86,15 @@ curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
 .. image:: datasheet_wakeup.png
    :alt: gain, EN, BOOST and PRE after enable
 
-The curve above and the generated table below are still those of the sign-off
-run before the fast wake was drawn (wake 42.8 ns at tt). ``make datasheet``
-was not run again, because no sign-off run of the fast wake has completed
-without errors; the figures in the text are the fast wake's.
-
 LG selects the mode. In high gain (LG low) the IP gives 15.93 dB at tt, in
 low gain (LG high) 3.73 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
-the new mode in 1.7 ns (to low gain) and 1.2 ns (to high gain) at tt, and
+the new mode in 1.7 ns at tt and 2.5 ns at ss_hot (the worse of the two changes), and
 right after LG falls the output dips for about a nanosecond before high gain
 is reached (mode bench at tt, sign-off run, extracted). LG has no
 effect in power-down. Low gain is meant for strong signals: in high gain the
-transistors' IIP3 is -8.75 dBm at ff_hot, in low gain 2.10 dBm (two-tone run of
-``make model-check MODEL_CORNER=ff_hot``, extracted, before the boost was
-drawn).
+transistors' IIP3 is -8.41 dBm at ff_hot, in low gain 2.14 dBm (two-tone run of
+``make model-check MODEL_CORNER=ff_hot``, extracted).
 
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
@@ -113,8 +107,10 @@ corner and at tt, with the limit and the view that made it. "Extracted" means
 the Magic extraction of lna_core with the top level around it, and "model"
 means the Verilog-A model fitted at the same corner to the extracted core.
 Every figure comes from one sign-off run (``signoff run
-signoff/gracewake_lna.toml``), whose values.csv the table is generated from by
-``make datasheet``. Rows marked stretch bind nothing, and a goal is our own
+signoff/gracewake_lna.toml``, in ``.ci/run`` on a clean clone with an empty
+HOME, 25 December 2026), whose values.csv the table is generated from by
+``make datasheet``. The curves come from the same run, except the mode change,
+which ``make datasheet`` runs at tt with ``signoff sim``. Rows marked stretch bind nothing, and a goal is our own
 bound on a stretch row.
 
 .. include:: datasheet_table.rst
@@ -132,12 +128,12 @@ S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.5 dB    sign-off, 
 S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.9 dB     sign-off, sparam, extracted
 NF in low gain, largest in band    7.43 dB (ss_hot)       6.28 dB     sign-off, noise, extracted
 Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
-IIP3, high gain                    -8.75 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted, before the boost
-IIP3, low gain                     2.10 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted, before the boost
+IIP3, high gain                    -8.41 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
+IIP3, low gain                     2.14 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
 =================================  =====================  ==========  =======================================
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
-model's IIP3 reads 3.25 dB above the transistors in high gain and 0.91 dB in
+model's IIP3 reads 3.41 dB above the transistors in high gain and 1.26 dB in
 low gain at ff_hot, where it is lowest (design notes, Verilog-A model).
 
 S-parameters
@@ -173,8 +169,7 @@ subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
 model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
 current. It is fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz and predicts S21 at
-5.5 GHz within 0.03 dB at every corner (model bench, before the boost was
-drawn; 0.011 dB at tt after it).
+5.5 GHz within 0.02 dB at every corner (sign-off run, model bench).
 It does not change its input match in power-down, has no AM-PM, switches
-mode as fast as LG moves, and reads IIP3 about 3 dB high in high gain. In power-down its IREF pin draws
+mode as fast as LG moves, and reads IIP3 about 3.4 dB high in high gain. In power-down its IREF pin draws
 nothing, as the IP's does.

@@ -619,10 +619,40 @@ row that gave a figure met, the faults caught, and these failures:
   extracted: settling 2.4 and 1.2 ns).
 * startup at ss_hot on the 10 us ramp: the first step under the tone is
   19.2 ps, over the script's tenth of a period (18.2 ps), so the run gives no
-  figure. This stands on the pending list; the step pacer was not re-sized.
+  figure. The pacer started with the tone, and its steps shrink only a few
+  steps after its sine begins. It now starts 2 ns ahead of the tone, and the
+  10 us ramp at ss_hot reads 14.51 dB with the tone's steps inside the limit
+  (``signoff sim`` startup at ss_hot, ramp_us=10, extracted, 123 s of
+  analysis).
+* The model's wake run at ff_cold stopped 0.4 ns after EN rose, on a time step
+  of 1e-23 s at the reference mirror's node, as BOOST rose. ngspice printed
+  "tran simulation(s) aborted", exited 0 and wrote the points it had reached,
+  so the script saw a flat gain and reported it as unsettled. The model's deck
+  now raises EN at 10 ns, as the wake-up bench does, and the model script
+  fails a run whose log says a transient was aborted. ``signoff sim`` model at
+  ff_cold then gave a model_s21 error of 0.018 dB and a model IIP3 of
+  -2.11 dBm (extracted).
 
-These changes came after that CI run, and ``.ci/run`` has not been repeated on
-them.
+With both fixes, ``.ci/run`` on a clean clone with an empty HOME took 17 min
+(1017 s, of which the gracewake_lna sign-off's rows took 913 s) and ended
+SIGNOFF OPEN for gracewake_lna, with every locked row met at every corner and
+only the boost offset goal open, and SIGNOFF PASS for lna_core. The
+datasheet's table and curves now come from that run.
+
+Recorded runs on the fast wake
+------------------------------
+
+These runs sit outside CI. Each was run on the extracted core.
+
+Ten mismatch seeds at ss_hot (``make mismatch-ss-hot``): least S21 12.89 to
+13.11 dB (sigma 0.062 dB), largest NF 2.61 to 2.64 dB, power 7.86 to
+8.42 mW. Every seed holds the locked rows.
+
+Ten mismatch seeds of the one-shot at ss_cold (``signoff sim
+signoff/gracewake_lna.toml oneshot --corner ss_cold --samples 10``): G's offset
+when BOOST ends spans -9.8 to +1.0 mV (sigma 3.5 mV), so at most 9.8 mV off
+against our 15 mV. BOOST lasts 12.4 to 13.1 ns and the margin is 27.9 to
+31.3 ns.
 
 Route inductance at the cascode gates
 -------------------------------------
@@ -823,6 +853,14 @@ The transistor two-tone run at ff_hot, where the model's IIP3 is lowest
 model reads 3.25 and 0.91 dB high; at -24 dBm per tone the transistors read
 -9.35 and 2.06 dBm. The transistors' high-gain IIP3 at ff_hot is within
 1.25 dB of the -10 dBm stretch row.
+
+The same run on the drawn fast wake (``make model-check MODEL_CORNER=ff_hot``,
+extracted) reads -8.41 dBm in high gain and 2.14 dBm in low gain at -30 dBm
+per tone, against the model's -4.99 and 3.40 dBm, so the model reads 3.41 and
+1.26 dB high. At -24 dBm per tone the transistors read -9.05 and 2.13 dBm.
+Across the band at ff_hot the model's S21 stays within 0.26 dB of the
+transistors and its S11 within 1.4 dB. The sign-off run's model bench reads an
+S21 error of 0.005 to 0.018 dB over the corners.
 
 With the earlier fit at 5.5 GHz, model against transistors at tt (``make model-check``: the model bench at tt,
 then scripts/model_check.py on its run folder):

@@ -261,11 +261,10 @@ the extracted netlist.
        band points cannot see expects the 0.98 dB error computed by hand; the
        transistor two-tone run at ff_hot (``make model-check
        MODEL_CORNER=ff_hot``).
-     - Met. model_s21 reads 0.011 dB at tt on the drawn fast
-       wake (``signoff sim`` model at tt, extracted), and read 0.012 to 0.027
-       dB at every corner on the design before it. The model's IIP3 reads
-       3.25 dB above the transistors at ff_hot in high gain (-30 dBm per
-       tone, before the fast wake).
+     - Met. model_s21 reads 0.005 to 0.018 dB over the corners (sign-off
+       run, model against the extracted core). The model's IIP3 reads
+       3.41 dB above the transistors at ff_hot in high gain (-30 dBm per
+       tone, ``make model-check MODEL_CORNER=ff_hot``).
    * - T2
      - In power-down Mpdvb tied the IREF pin to VSS and the IP sank the
        reference's 100 uA.
@@ -281,9 +280,8 @@ the extracted netlist.
      - risks s21 at a corner
      - none in the circuit.
      - ``make mismatch-ss-hot``, ten seeds at ss_hot, outside CI.
-     - Run on the design before the fast wake: least S21 12.91 to 13.20 dB
-       (sigma 0.10 dB), NF 2.63 to 2.67 dB, power 7.55 to 8.52 mW, extracted.
-       Not repeated on the drawn fast wake.
+     - Run on the drawn fast wake: least S21 12.89 to 13.11 dB (sigma
+       0.062 dB), NF 2.61 to 2.64 dB, power 7.86 to 8.42 mW, extracted.
    * - T4
      - The start-up script checked only that the gain stopped drifting.
      - false pass of startup
@@ -302,8 +300,8 @@ the extracted netlist.
        clean-up time constants) and boost_offset (15 mV).
      - the mode and oneshot benches at every corner in the sign-off run.
      - mode_settle and oneshot_margin met: the mode change settles in
-       1.1 to 2.4 ns and PRE ends 24.0 to 29.5 ns after the later of the
-       two events (sign-off run and ``signoff sim`` oneshot, extracted).
+       1.1 to 2.5 ns and PRE ends 24.0 to 29.5 ns after the later of the
+       two events (sign-off run, extracted). The clean-clone CI took 17 min.
        boost_offset is missed at ff_cold and ff_hot and stands on the
        pending list.
    * - T6
@@ -361,9 +359,10 @@ Review of plan v3
        the source switch leaves nothing on G when it opens.
      - the oneshot bench prints the offset at BOOST's end, the clean-up time
        constant and the margin at every corner.
-     - Met at ss_cold (-2.8 mV), missed at ff_cold and ff_hot (+23 and
-       +36 mV), with five recorded attempts in the design notes and a row on
-       the pending list. The ten-seed run at ss_cold was not run.
+     - Met at ss_cold: -2.8 mV nominal and at most 9.8 mV off over ten
+       mismatch seeds (``signoff sim`` oneshot at ss_cold, 10 samples,
+       extracted). Missed at ff_cold and ff_hot (+23 and +36 mV), with five
+       recorded attempts in the design notes and a row on the pending list.
    * - P4
      - The leg and the boost output hang capacitance on G, and a smaller Cblk
        costs S11.

@@ -51,7 +51,7 @@ def main() -> int:
     lines = []
     for crossing, bench, figures in results:
         shown = {key: value for key, value in figures.items()
-                 if key in ("pre_ns", "ready_ns", "margin_ns", "s21_min_db", "s11_max_db", "s12_db",
+                 if key in ("boost_ns", "pre_ns", "ready_ns", "offset_mv", "margin_ns", "s21_min_db", "s11_max_db", "s12_db",
                             "k_min", "delta_max", "lg_step_db", "lg_s11_max_db", "lg_k_min",
                             "gain_db", "wake_ns", "mode_step_db", "settle_lg_ns", "settle_hg_ns")}
         lines.append(f"{crossing:12s} {bench:8s} " + "  ".join(f"{k}={v:.4g}" for k, v in shown.items()))

@@ -26,7 +26,8 @@ def bench(name: str, top: str | None = None) -> str:
     """A bench deck without its title, including the top level from the project or from top."""
     body = (ROOT / f"benches/{name}.sp").read_text().split("\n", 1)[1]
     include = f".include {top}" if top else f".include {ROOT}/netlist/gracewake_lna.spice"
-    return body.replace(".include netlist/gracewake_lna.spice", include)
+    body = body.replace(".include netlist/gracewake_lna.spice", include)
+    return body.replace(".include benches/", f".include {ROOT}/benches/")
 
 
 def run(folder: Path, deck: str, files: dict | None = None, timeout: int = 1200) -> str:

@@ -63,11 +63,12 @@ bottom edge and D at the top.
 Every transistor row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
-one sign-off run in the work tree, unless a row names another run, (`signoff run signoff/gracewake_lna.toml`,
-which `make signoff` runs), whose table is
-build/signoff/gracewake_lna/spec/table.md; S22 and the low-gain figures are
-printed by the same run's sparam and noise benches. The one-shot figures come from `signoff sim` of the oneshot bench, extracted,
-at each corner. The model rows come from the model bench of
+the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
+2026, 17 min in all), unless a row names another run. That run is
+`signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
+build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
+one-shot figures are printed by the same run's sparam, noise and oneshot
+benches. The model rows come from the model bench of
 the same run: the Verilog-A model fitted at each corner to the extracted core
 and simulated in the same decks. doc/datasheet.rst gives the same figures with
 the curves.
@@ -84,11 +85,11 @@ the curves.
 | Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
 | Wake-up, enable to gain within 1 dB (worse of two wakes) | 16.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
 | G's peak over its final value after enable | 36.3 mV (ff_hot) | 9.7 mV | | sign-off, wakeup, extracted |
-| Power-down supply current, worse mode | 0.43 uA (ff_hot) | 0.007 uA | at most 2 uA | sign-off, pdown, extracted |
+| Power-down supply current, worse mode | 0.49 uA (ff_hot) | 0.008 uA | at most 2 uA | sign-off, pdown, extracted |
 | Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
 | Active power, mirror branch included, worse mode | | 9.98 mW | at most 13 mW | sign-off, power, extracted |
 | Active power over ten mismatch seeds | 10.30 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | | 15.96 / 15.97 dB | at least 12 dB | `signoff sim` startup at tt, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | 14.51 / 14.51 dB (ss_hot) | 15.96 / 15.97 dB | at least 12 dB | sign-off, startup, extracted |
 | S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.5 dB | | sign-off, sparam, extracted |
 | S22 at the band edges, high gain | -7.0 dB (ff_cold, 5.0 GHz) | -8.9 dB | | sign-off, sparam, extracted |
 | Low-gain step at 5.5 GHz | 12.10 to 12.34 dB | 12.23 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
@@ -96,18 +97,18 @@ the curves.
 | Least K in low gain | 21.7 (ff_cold) | 23.5 | our own goal, above 1 | sign-off, sparam, extracted |
 | Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
 | NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.28 dB | | sign-off, noise, extracted |
-| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.027 dB (ff_cold, before the fast wake) | 0.011 dB | at most 1 dB | `signoff sim` model, model |
-| IIP3 at 5.5 GHz, high gain | -5.51 dBm (ff_hot, before the fast wake) | -2.05 dBm | at least -10 dBm (stretch) | `signoff sim` model, model |
-| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.75 dBm (ff_hot, before the fast wake) | | | `make model-check`, extracted |
+| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.018 dB (ff_cold) | 0.011 dB | at most 1 dB | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain | -4.99 dBm (ff_hot) | -2.05 dBm | at least -10 dBm (stretch) | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.41 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
 | Gain in high and low gain, mode change | | 15.93 and 3.73 dB | | sign-off, mode, extracted |
-| Mode change settling to within 1 dB | 2.4 ns (ss_cold) | 1.7 ns (to low), 1.2 ns (to high) | our own goal, at most 5 ns | sign-off, mode, extracted |
-| BOOST, PRE and gate within 5 mV, after EN | | 9.6, 61.7 and 19.5 ns | | `signoff sim` oneshot, extracted |
-| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.7 mV | our own goal, at most 15 mV (missed) | `signoff sim` oneshot, extracted |
-| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.0 ns (tt) | 24.0 ns | our own goal, at least 0 | `signoff sim` oneshot, extracted |
+| Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns (to low), 1.2 ns (to high) | our own goal, at most 5 ns | sign-off, mode, extracted |
+| BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 75.9 and 35.0 ns (ss_hot) | 9.6, 61.7 and 19.5 ns | | sign-off, oneshot, extracted |
+| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.7 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
+| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.0 ns (tt) | 24.0 ns | our own goal, at least 0 | sign-off, oneshot, extracted |
 
 The core draws 8.21 mA at tt, and the mirror branch 0.10 mA (sign-off run,
-power bench, extracted). The model's IIP3 reads 3.25 dB above the transistors'
-two-tone run at ff_hot in high gain, so read it as about 3 dB optimistic. The
+power bench, extracted). The model's IIP3 reads 3.41 dB above the transistors'
+two-tone run at ff_hot in high gain, so read it as about 3.4 dB optimistic. The
 schematic with the kit's RF PCells reads the same rows differently; the design
 notes keep that second view.
 
