@@ -600,7 +600,9 @@ to 10.30 mW.
 
 ``make tt`` in a fresh clone with an empty HOME took 7 min 30 s with two jobs
 (before the fast wake was drawn); every bench passed except startup, whose
-probe of the internal VB came with the pin switch.
+probe of the internal VB came with the pin switch. On the drawn fast wake it
+took 6 min 19 s with two jobs, while other runs shared the machine, and every
+bench passed.
 
 Clean-clone CI on the fast wake
 -------------------------------
@@ -653,6 +655,11 @@ signoff/gracewake_lna.toml oneshot --corner ss_cold --samples 10``): G's offset
 when BOOST ends spans -9.8 to +1.0 mV (sigma 3.5 mV), so at most 9.8 mV off
 against our 15 mV. BOOST lasts 12.4 to 13.1 ns and the margin is 27.9 to
 31.3 ns.
+
+The wake-up deck at tt, as ``make tt`` configures it, rerun alone in ngspice
+on one thread with ``/usr/bin/time`` while other runs shared the machine:
+320 s of CPU time and 323 s of wall time for 93,221 time points (930 ns on
+10 ps steps).
 
 Route inductance at the cascode gates
 -------------------------------------
@@ -751,6 +758,37 @@ within 1 dB, and Riso removes the rest. With fast devices and worst-case
 passives PRE is the longest, and the wake follows it to 50.4 and 51.3 ns,
 past the 50 ns of the stretch row, which the sign-off corners already miss at
 ss_cold and ss_hot.
+
+On the drawn fast wake (``make crossings``, extracted, one thread per run):
+
+===========  =========  ===========  ====  =======  =====  ======  =====  =======  ======  =======
+Crossing     S21 least  S11 largest  K     Wake     BOOST  PRE     Ready  Offset   Margin  LG step
+===========  =========  ===========  ====  =======  =====  ======  =====  =======  ======  =======
+ss_bcs_cold  14.87 dB   -8.88 dB     3.05  13.6 ns  9.5    52.9    28.9   -3.4 mV  16.2    12.21
+ss_bcs_hot   13.59 dB   -8.14 dB     3.24  10.6 ns  8.9    52.8    29.5   -12.4    14.5    12.12
+ff_wcs_cold  15.25 dB   -10.68 dB    2.43  11.8 ns  10.8   72.4    11.4   +22.6    41.9    12.28
+ff_wcs_hot   14.14 dB   -10.23 dB    2.60  12.0 ns  11.1   73.4    20.8   +36.4    41.3    12.17
+===========  =========  ===========  ====  =======  =====  ======  =====  =======  ======  =======
+
+Times are in ns after EN. The wake is within 25 ns at every crossing, and the
+mode change settles in 1.2 to 2.2 ns. Every locked limit holds, with S11 at
+ss_bcs_hot 0.14 dB inside the -8 dB row (our own -9 dB is missed there, as at
+ff_hot). Two of the sign-off decks stopped on a time step too small at one
+crossing each, always within a nanosecond of an edge on the 200 ohm EN or LG
+input:
+
+* The one-shot at ss_bcs_hot stopped 9.8 ns after EN. Its figures above come
+  from the same deck with cshunt 10 aF, which, in the sign-off deck, made
+  ss_cold and ff_cold stop instead, so the sign-off deck keeps plain trap with
+  xmu 0.4.
+* The wake-up at ff_wcs_cold stopped 0.5 ns after EN. With cshunt it stopped at
+  the same place; with xmu 0.4 it ran to the end but read the settled gain
+  2.1 dB under the AC gain, which the script refuses; with 20 fF on the EN and
+  LG pins it ran through the first wake (11.8 ns, settled gain 0.13 dB under
+  the AC gain) and stopped at the second EN edge. The wake after a 40 ns
+  power-down at ff_wcs_cold was therefore not measured.
+
+The sign-off decks ran clean at the five corners in the clean-clone CI run.
 
 Start-up steps after the long ramp
 ----------------------------------

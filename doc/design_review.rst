@@ -310,9 +310,8 @@ the extracted netlist.
      - ``make tt`` builds the netlist, the GDS and the model, runs its benches
        side by side, one thread each, and fails when one fails.
      - ``make tt`` in a fresh clone with an empty HOME.
-     - Met. It took 7 min 30 s with two jobs, and every bench passed except
-       startup, which probed the internal VB that the pin switch now creates
-       (run before the fast wake was drawn). Not repeated on the drawn fast wake.
+     - Met. On the drawn fast wake it took 6 min 19 s with two jobs, while
+       other runs shared the machine, and every bench passed.
 
 Review of plan v3
 -----------------
