@@ -31,6 +31,11 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
+* Step pacer, as in the wake-up deck: steps near 2 ps from just before EN rises
+* until the boost has ended
+bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-26n)/0.2n))
+cpace pace 0 1p
+
 * supply value for the control block, where {vdd} would read the node
 .csparam vsupply = {vdd}
 

@@ -34,6 +34,15 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
+* Step pacer, apart from the circuit: a 125 GHz sine on 1 pF, switched on by a
+* smooth window from just before each rising EN until the boost has ended,
+* holds the steps there near 2 ps. On 10 ps steps trap rang at the boost's
+* source node when BOOST switched, and with fast devices at -40 C the run
+* stopped on a time step too small 0.5 ns after EN rose.
+bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-26n)/0.2n)
++ + tanh((time-489.5n)/0.2n) - tanh((time-506n)/0.2n))
+cpace pace 0 1p
+
 .control
 set wr_vecnames
 set wr_singlescale

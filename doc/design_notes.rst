@@ -661,6 +661,30 @@ on one thread with ``/usr/bin/time`` while other runs shared the machine:
 320 s of CPU time and 323 s of wall time for 93,221 time points (930 ns on
 10 ps steps).
 
+Trap ringing at the boost's source
+----------------------------------
+
+Failure: the transient decks on plain trap stopped on a time step too small
+within a nanosecond of an edge at some points outside the sign-off corners:
+the wake-up deck at the ff_wcs_cold crossing 0.5 ns after EN rose, the model's
+wake run at ff_cold before it moved EN to 10 ns, and the one-shot deck at
+ss_bcs_hot as BOOST ended. ngspice named EN, LG or the reference mirror's
+output as the trouble node. Writing every boost node of the wake-up deck at
+ff_wcs_cold showed where it starts: from BOOST's rise on, the boost's source
+node SB, VB and PD alternated from one 10 ps step to the next with a growing
+swing, which is trap's ringing on a stiff node. SB sits between Mbs and the
+20 um switch Mbsw, which is in deep triode once BOOST is high, so its time
+constant is well under a step. Options that act on every node did not cure it
+(cshunt 10 aF, itl4 100, gmin, vntol, 20 fF on the EN and LG pins), and xmu
+0.4 damped the tone and read the settled gain 2.1 dB low.
+
+Fix: a step pacer apart from the circuit, as in the start-up deck, in the
+wake-up, one-shot and model wake decks: a 125 GHz sine on 1 pF, switched on by
+a smooth tanh window from 0.5 ns before each rising EN to 16 ns after it (past
+the longest BOOST, 13 ns). It holds the steps there near 2 ps. On a copy of the
+ff_wcs_cold wake-up deck run to 40 ns, the pacer ran clean in 60 s of CPU
+time (250 GHz, about 1 ps, took 104 s).
+
 Route inductance at the cascode gates
 -------------------------------------
 

@@ -33,6 +33,11 @@ rload rfout 0 50
 
 xdut rfin rfout en lg iref vdd 0 gracewake_lna
 
+* Step pacer, as in the wake-up bench: steps near 2 ps from just before EN rises
+* until the boost has ended
+bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-{ten}+0.5n)/0.2n) - tanh((time-{ten}-16n)/0.2n))
+cpace pace 0 1p
+
 .option method=trap
 .csparam vsupply = {vdd}
 .csparam tstop = {tstop}
