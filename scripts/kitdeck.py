@@ -15,6 +15,7 @@ def header(process: str, passives: str, temp: float, vdd: float, netlist: str | 
 .lib {MODELS}/cornerMOSlv.lib mos_{process}
 .lib {MODELS}/cornerRES.lib res_{passives}
 .lib {MODELS}/cornerCAP.lib cap_{passives}
+.lib {MODELS}/cornerDIO.lib dio_{process}
 .option reltol=1e-4
 .temp {temp}
 .param vdd={vdd}
