@@ -25,7 +25,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet s2p netlist gds extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot esd-drive signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -135,6 +135,17 @@ oneshot: netlist gds venv
 	@for corner in $(CORNERS); do \
 	  signoff sim $(CONFIG) oneshot --corner $$corner --samples 0 -j 1 --out build/oneshot/$$corner || exit 1; \
 	done
+
+# The input ESD pair under a 5.5 GHz tone in low gain at tt, stepped in available
+# power: gain and diode currents at each level, the level where either diode's
+# rectified current reaches 1 uA and the 1 dB compression point. A design run
+# outside CI, on the extracted core.
+ESD_LEVELS ?= -30,-20,-15,-10,-7.5,-5,-2.5,0,2.5,5,7.5,8,8.5,9,9.5,10
+ESD_OUT := build/esd_drive
+
+esd-drive: netlist gds venv
+	signoff sim $(CONFIG) esd_drive --corner tt --samples 0 -j $(SIM_JOBS) --at pin_dbm=$(ESD_LEVELS) --out $(ESD_OUT)
+	$(VPY) -m gracewake.esd --sweep $(ESD_OUT)/spec/esd_drive
 
 # Sign-off, every corner and mismatch sample
 signoff: netlist gds venv model
