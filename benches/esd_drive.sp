@@ -8,8 +8,8 @@
 .param f0=5.5e9 vemf={sqrt(0.4*pwr(10, pin/10))}
 .param tstop=30n tstep={1/(f0*40)}
 
-* Gear, because trap stopped with a time step too small from 2.5 dBm up, at the
-* diodes' junctions behind their series resistance (a node of about 0.2 ps).
+* Gear, because trap stopped with a time step too small from 2.5 dBm up. Gear reads
+* the small-signal gain 0.10 dB below trap at 4.5 ps steps.
 .option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}

@@ -901,3 +901,107 @@ Failures met on the way to the model:
   the closed form left out the fundamental's own compression and the return of
   the third-order line through y12. The closed form now carries the return, and
   the compression (0.05 dB) stays inside the test's tolerance.
+
+
+ESD pair at the input
+---------------------
+
+The kit's diodevdd_2kv and diodevss_2kv sit at RFIN in the top level, with PAD
+on RFIN and their VDD and VSS pins on the IP's supplies. Magic extracts no
+device for them, so they stay kit cells outside the drawn core, like the coils.
+Their models need no include of our own: the kit's cornerDIO.lib, which the
+sign-off header loads at every corner (dio_tt, dio_ss or dio_ff), includes
+sg13g2_esd.lib, and the model bench and ``make model-check`` compose their
+decks on that header. The header of scripts/kitdeck.py loaded no diode library
+and now loads cornerDIO.lib as well.
+
+At 5.5 GHz, with the pad at 0 V and VDD at 1.2 V, the pair adds about 55 fF and
+12 uS at RFIN. With the match as it was, that pulled S11 at 5.0 GHz up to
+-7.73 dB at ff_hot, which misses the locked -8 dB, and pushed 6.0 GHz down.
+
+Every attempt below was run with ``signoff sim signoff/gracewake_lna.toml
+sparam --corner C --samples 0 -j 1`` (and ``noise`` where an NF is given) at
+all five corners on the extracted core, with the values edited in the top
+level. The figures are the worst over the corners. Cblk is a square
+cap_cmim (36.5 um gives 2.00 pF).
+
+=================================  =========  ==========================  ========  ===============================================
+Cblk, Lg, Ls                       S21 least  S11 worst                   NF worst  Note
+=================================  =========  ==========================  ========  ===============================================
+2.00 pF, 2.45 nH, 0.212 nH         13.00 dB   -8.55 dB (ff_hot, 5.0)      2.63 dB   before the pair, sign-off run
+same, with the pair                13.12 dB   -7.73 dB (ff_hot, 5.0)      2.59 dB   locked S11 missed
+Lg 2.30, 2.35, 2.40 nH                        -6.89, -7.15, -7.43 dB                worse at 5.0 GHz
+Lg 2.55 nH                         13.01 dB   -8.36 dB (ff_hot, 5.0)
+Lg 2.65 nH                         12.88 dB   -9.06 dB (ff_hot, 5.0)
+Lg 2.75 nH                         12.74 dB   -8.53 dB (ss_hot, 6.0)
+3.76 pF, 2.44 nH                   13.01 dB   -9.30 dB (ff_hot, 5.0)
+4.55 pF, 2.40 nH                   13.04 dB   -9.34 dB (ss_hot, 6.0)      2.61 dB   one-shot and wake moved, see below
+5.40 pF, 2.35 nH                   13.08 dB   -9.25 dB (ff_hot, 5.0)
+2.65 pF, 2.50 nH                   13.00 dB   -8.89 dB (ff_hot, 5.0)      2.64 dB   one-shot moved, see below
+2.00 pF, 2.58 nH                   12.97 dB   -8.56 dB (ff_hot, 5.0)      2.67 dB
+2.00 pF, 2.62 nH                   12.92 dB   -8.85 dB (ff_hot, 5.0)
+Ls 0.225 nH, Lg 2.58 nH            12.87 dB   -8.66 dB (ff_hot, 5.0)
+Ls 0.200 nH, Lg 2.58 nH            13.06 dB   -8.45 dB (ff_hot, 5.0)
+**Ls 0.200 nH, Lg 2.60 nH**        13.04 dB   -8.59 dB (ff_hot, 5.0)      2.68 dB   kept
+Ls 0.200 nH, Lg 2.62 nH            13.01 dB   -8.73 dB (ff_hot, 5.0)      2.69 dB
+=================================  =========  ==========================  ========  ===============================================
+
+A larger Cblk lets a shorter Lg carry the same reactance with less slope over
+the band, and it gave the best match and the lowest NF. It cannot be used,
+because the boost charges Cblk along with G at every wake. With 4.55 pF the
+one-shot bench read an offset of -20.6 mV at tt (against +9.7 mV) and a margin
+of 4.5 ns (against 24.0 ns), -14.2 mV and 5.2 ns at ss_cold, and the wake at
+tt went from 10.6 to 13.4 ns. With 2.65 pF the offset at ss_hot went to
+-13.5 mV and the margin at tt to 18.8 ns. Cblk therefore stays at 2.00 pF.
+
+With Cblk fixed, Lg alone trades S21 against S11: 2.58 nH keeps S11 but loses
+0.03 dB of S21 at ss_hot. Ls 0.200 nH raises the gain enough that Lg 2.60 nH
+keeps both. The longer Lg is a Q = 10 coil ahead of M1, and its loss raises
+the largest NF by 0.05 dB at every corner. No match with Cblk at 2.00 pF
+avoids that, so the NF's margin to 4.0 dB goes from 1.37 to 1.32 dB. Our own
+-9 dB target for S11 stays missed at ff_hot, 5.0 GHz (-8.59 dB).
+
+The re-tuned top against the sign-off run before the pair (both extracted).
+"After" comes from ``signoff sim signoff/gracewake_lna.toml BENCH --corner C
+--samples 0 -j 1`` with the sparam and noise benches:
+
+=======  ================  ================  ==============  ===========  =========================
+Corner   S21 least         S11 worst         NF worst        K least      S11 worst, low gain
+=======  ================  ================  ==============  ===========  =========================
+tt       14.68 / 14.73 dB  -9.49 / -9.56 dB  2.00 / 2.05 dB  2.88 / 2.87  -9.49 / -9.56 dB
+ss_cold  14.28 / 14.32 dB  -9.75 / -9.44 dB  1.69 / 1.73 dB  2.70 / 3.20  -10.37 / -10.03 dB
+ss_hot   13.00 / 13.04 dB  -9.23 / -9.10 dB  2.63 / 2.68 dB  3.35 / 3.34  -9.59 / -9.48 dB
+ff_cold  15.81 / 15.88 dB  -9.20 / -9.35 dB  1.50 / 1.54 dB  2.68 / 2.67  -9.20 / -9.35 dB
+ff_hot   14.69 / 14.75 dB  -8.55 / -8.59 dB  2.30 / 2.35 dB  2.52 / 2.51  -8.55 / -8.59 dB
+=======  ================  ================  ==============  ===========  =========================
+
+S12 stays at -44.0 +- 0.2 dB, \|delta\| at most 0.9973 in both modes, the
+low-gain step 12.09 to 12.33 dB, K in low gain at least 31.5, and the worst
+band-edge S22 within 0.02 dB of before (-7.02 dB at ff_cold). The low-gain NF
+drops by up to 0.03 dB. At tt the wake-up bench reads 10.69 ns and 16.02 dB
+(10.62 ns before), the mode change settles in 1.68 ns (tt), 2.43 ns (ss_cold)
+and 1.21 ns (ff_hot) as before, power is 10.01 mW at tt (9.98 mW, with the
+shorter Ls's lower series resistance), the power-down current at ff_hot is
+0.488 uA as before, and the model bench at tt reads an S21 error of 0.014 dB
+and an IIP3 of -2.52 dBm (-2.05 dBm before). The one-shot bench reads the
+figures of before at ss_cold, ss_hot and ff_hot.
+
+Failures met on the way, on the extracted core:
+
+* The one-shot deck stopped with a time step too small at tt on node lg, 0.6 ns
+  after EN rose, and at ff_cold it ran but read a clean-up time constant of
+  15.2 ns and a margin of -3.8 ns, against 4.5 ns and 28.0 ns before. With the
+  match as before it stopped at ff_cold instead. Either diode alone runs. The
+  same deck with cshunt = 1e-17, as the mode deck has, ran all five corners on
+  scratch copies and read the figures of before (margin 23.9, 29.4, 27.9, 27.7
+  and 24.8 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, offsets within
+  0.2 mV). That option is not in the oneshot deck yet, so the one-shot goals
+  cannot be judged at tt and ff_cold until it is.
+* The wake-up bench at ss_cold gave no figure: its drift check read 0.1003 dB
+  over the last 100 ns of the first window against 0.1 dB. The gain's mean
+  over each 10 ns from 300 ns on stays within 0.006 dB, so this is the trap
+  ripple at 10 ps steps, which read 0.080 and 0.086 dB in the sign-off run
+  before the pair. Taken without the drift check, the wake is 16.62 ns and the
+  gain 15.81 dB (16.43 ns and 15.74 dB before). A scratch copy with cshunt =
+  1e-17 passed (0.087 and 0.096 dB, wake 16.61 ns), which is no real margin
+  either.
