@@ -105,6 +105,24 @@ drawn).
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
 
+ESD protection at RFIN
+~~~~~~~~~~~~~~~~~~~~~~
+
+The integrator places the kit's diodevdd_2kv and diodevss_2kv at the RFIN pad,
+with PAD on RFIN and their VDD and VSS pins on the IP's supplies. The pair is
+part of the simulated top level, and the input match (Lg 2.60 nH, Ls 0.200 nH,
+Cblk 2.0 pF) is tuned with its capacitance of about 55 fF in place. The 2 kV
+rating is the kit's own and is not simulated here.
+
+The sign-off figures elsewhere in this datasheet were made before the pair was
+added. With it, the least S21 is 13.04 dB and the worst S11 -8.59 dB (both
+at least as good as before), and the largest NF rises by 0.05 dB to 2.68 dB
+at ss_hot (``signoff sim signoff/gracewake_lna.toml sparam`` and ``noise`` at
+every corner, extracted). Under a 5.5 GHz tone in low gain at tt, the pair's
+rectified current reaches 1 uA only at 9.1 dBm available, well above the
+low-gain input 1 dB compression point of -7.1 dBm (``make esd-drive``,
+extracted).
+
 Performance
 -----------
 

@@ -950,9 +950,10 @@ A larger Cblk lets a shorter Lg carry the same reactance with less slope over
 the band, and it gave the best match and the lowest NF. It cannot be used,
 because the boost charges Cblk along with G at every wake. With 4.55 pF the
 one-shot bench read an offset of -20.6 mV at tt (against +9.7 mV) and a margin
-of 4.5 ns (against 24.0 ns), -14.2 mV and 5.2 ns at ss_cold, and the wake at
-tt went from 10.6 to 13.4 ns. With 2.65 pF the offset at ss_hot went to
--13.5 mV and the margin at tt to 18.8 ns. Cblk therefore stays at 2.00 pF.
+of 4.5 ns (against 24.0 ns), -14.2 mV and 5.2 ns at ss_cold, and the wake at tt
+went from 10.6 to 13.4 ns. With 2.65 pF the offset at ss_hot went to -13.5 mV,
+the margin at tt to 18.8 ns, and the deck stopped at ff_hot. Cblk therefore
+stays at 2.00 pF.
 
 With Cblk fixed, Lg alone trades S21 against S11: 2.58 nH keeps S11 but loses
 0.03 dB of S21 at ss_hot. Ls 0.200 nH raises the gain enough that Lg 2.60 nH
@@ -975,33 +976,91 @@ ff_cold  15.81 / 15.88 dB  -9.20 / -9.35 dB  1.50 / 1.54 dB  2.68 / 2.67  -9.20 
 ff_hot   14.69 / 14.75 dB  -8.55 / -8.59 dB  2.30 / 2.35 dB  2.52 / 2.51  -8.55 / -8.59 dB
 =======  ================  ================  ==============  ===========  =========================
 
-S12 stays at -44.0 +- 0.2 dB, \|delta\| at most 0.9973 in both modes, the
-low-gain step 12.09 to 12.33 dB, K in low gain at least 31.5, and the worst
-band-edge S22 within 0.02 dB of before (-7.02 dB at ff_cold). The low-gain NF
-drops by up to 0.03 dB. At tt the wake-up bench reads 10.69 ns and 16.02 dB
-(10.62 ns before), the mode change settles in 1.68 ns (tt), 2.43 ns (ss_cold)
-and 1.21 ns (ff_hot) as before, power is 10.01 mW at tt (9.98 mW, with the
-shorter Ls's lower series resistance), the power-down current at ff_hot is
-0.488 uA as before, and the model bench at tt reads an S21 error of 0.014 dB
-and an IIP3 of -2.52 dBm (-2.05 dBm before). The one-shot bench reads the
-figures of before at ss_cold, ss_hot and ff_hot.
+S12 stays at -44.0 +- 0.2 dB, \|delta\| at most 0.9973 in both modes, the low-
+gain step 12.09 to 12.33 dB, K in low gain at least 31.5, and the worst band-
+edge S22 within 0.02 dB of before (-7.02 dB at ff_cold). The low-gain NF drops
+by up to 0.03 dB. The wake-up bench reads 10.69 ns and 16.02 dB at tt, 13.62 ns
+and 14.52 dB at ss_hot, and 8.68 ns and 15.85 dB at ff_hot (10.62, 13.62 and
+8.82 ns before), the mode change settles in 1.68 ns (tt), 2.43 ns (ss_cold) and
+1.21 ns (ff_hot) as before, power is 10.01 mW at tt (9.98 mW, with the shorter
+Ls's lower series resistance), the power-down current at ff_hot is 0.488 uA as
+before, and the model bench at tt reads an S21 error of 0.014 dB and an IIP3 of
+-2.52 dBm (-2.05 dBm before). The one-shot bench reads the figures of before at
+ss_cold, ss_hot and ff_hot.
 
 Failures met on the way, on the extracted core:
 
 * The one-shot deck stopped with a time step too small at tt on node lg, 0.6 ns
   after EN rose, and at ff_cold it ran but read a clean-up time constant of
   15.2 ns and a margin of -3.8 ns, against 4.5 ns and 28.0 ns before. With the
-  match as before it stopped at ff_cold instead. Either diode alone runs. The
-  same deck with cshunt = 1e-17, as the mode deck has, ran all five corners on
-  scratch copies and read the figures of before (margin 23.9, 29.4, 27.9, 27.7
-  and 24.8 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, offsets within
+  match as before it stopped at ff_cold instead. At tt either diode alone runs.
+  The same deck with cshunt = 1e-17, as the mode deck has, ran all five corners
+  on scratch copies and read the figures of before (margin 23.9, 29.4, 27.9,
+  27.7 and 24.8 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, offsets within
   0.2 mV). That option is not in the oneshot deck yet, so the one-shot goals
   cannot be judged at tt and ff_cold until it is.
 * The wake-up bench at ss_cold gave no figure: its drift check read 0.1003 dB
-  over the last 100 ns of the first window against 0.1 dB. The gain's mean
-  over each 10 ns from 300 ns on stays within 0.006 dB, so this is the trap
-  ripple at 10 ps steps, which read 0.080 and 0.086 dB in the sign-off run
-  before the pair. Taken without the drift check, the wake is 16.62 ns and the
-  gain 15.81 dB (16.43 ns and 15.74 dB before). A scratch copy with cshunt =
-  1e-17 passed (0.087 and 0.096 dB, wake 16.61 ns), which is no real margin
-  either.
+  over the last 100 ns of the first window against 0.1 dB. The gain's mean over
+  each 10 ns from 300 ns on stays within 0.006 dB, so this is the trap ripple
+  at 10 ps steps, which read 0.080 and 0.086 dB in the sign-off run before the
+  pair. Taken without the drift check, the wake is 16.62 ns and the gain 15.81
+  dB (16.43 ns and 15.74 dB before). A scratch copy with cshunt = 1e-17 passed
+  (0.087 and 0.096 dB, wake 16.61 ns), which is no real margin either.
+* The wake-up bench at ff_cold, and the wake run of the model bench there,
+  stopped with a time step too small on lg 0.46 ns after EN rose. On scratch
+  copies of the wake-up deck the stop comes without the pair as well, once Lg
+  is 2.60 nH and Ls 0.200 nH, and with a plain 55 fF capacitor in place of the
+  pair, while Lg 2.45 or 2.46 nH with Ls 0.212 nH runs. Trap at the EN edge is
+  thus at the limit of what it integrates at ff_cold, whatever the input
+  network. cshunt = 1e-17 and xmu = 0.4 stopped the same way, and gear ran past
+  the edge (stopped by our time limit at 289 ns). The decks are unchanged, so
+  the wake rows at ff_cold and the model rows at ff_cold give no figure with
+  this top.
+
+The ``make esd-drive`` target drives the input with one 5.5 GHz tone in low
+gain (LG and EN high) at tt on the extracted core, stepped in available power
+through signoff's ``--at pin_dbm=``. Each run is 30 ns of gear transient, and
+gracewake.esd reads its last 10 ns: the transducer gain, each diode's
+conduction current (ngspice's id less the junction's capcur), its mean and
+peak, and the pair's share of the pad's current at 5.5 GHz. ``python -m
+gracewake.esd --sweep`` then gives the level where either diode's rectified
+(mean) current reaches 1 uA, interpolated in log current, and the input 1 dB
+compression point against the gain at -30 dBm. The run below is ``make
+esd-drive`` up to 10 dBm, with 8 to 9.5 dBm added by the same ``signoff sim``
+command (``--at pin_dbm=8,8.5,9,9.5``) into the same folder:
+
+========  ========  ===============  ===============  =======
+Pin, dBm  Gain      VSS diode, mean  VSS diode, peak  Share
+========  ========  ===============  ===============  =======
+-30       3.77 dB   0.75 fA          30 fA
+-10       3.32 dB   83 fA            0.55 pA
+-5        2.16 dB   0.35 pA          1.7 pA
+0         -0.43 dB  1.4 pA           6.9 pA
+5         -4.18 dB  14 pA            73 pA
+7.5       -6.24 dB  1.1 nA           9.2 nA
+9         -7.55 dB  0.51 uA          5.9 uA           0.005 %
+9.5       -8.00 dB  6.6 uA           78 uA            0.06 %
+10        -8.47 dB  55 uA            558 uA           0.47 %
+========  ========  ===============  ===============  =======
+
+The VDD diode stays reverse biased at every level and carries only its 1.2 pA
+of leakage. The VSS diode starts to conduct on the negative peaks of the pad's
+swing, and its rectified current reaches 1 uA at 9.1 dBm available. Up to +5
+dBm it carries no more than 14 pA, and even at 10 dBm its conduction is under
+0.5 % of the pad's signal current, so 10 % of the signal current is not reached
+in the sweep. The low-gain input 1 dB compression point is -7.1 dBm with the
+pair in place, so the amplifier compresses about 16 dB before the pair conducts
+and the pair plays no part in it.
+
+Gear reads the gain 0.10 dB below trap at -30 dBm and 0.02 dB below at 0 dBm.
+A trap run of the same deck up to 0 dBm (40 ns) put the compression point at
+-7.3 dBm. Failures met on the way:
+
+* Trap stopped with a time step too small from 2.5 dBm up, at the diodes and at
+  the logic inputs, so the deck runs gear.
+* The first deck read id alone and found 9 uA peaks and 6 % of the pad's
+  current in the diodes at -30 dBm. In a transient, ngspice's id of a diode
+  carries the junction's charging current, so the deck now writes id less
+  capcur.
+* signoff refused the deck while pin_dbm appeared only inside an expression.
+  The deck now takes it as ``.param pin={pin_dbm}``.
