@@ -976,17 +976,21 @@ ff_cold  15.81 / 15.88 dB  -9.20 / -9.35 dB  1.50 / 1.54 dB  2.68 / 2.67  -9.20 
 ff_hot   14.69 / 14.75 dB  -8.55 / -8.59 dB  2.30 / 2.35 dB  2.52 / 2.51  -8.55 / -8.59 dB
 =======  ================  ================  ==============  ===========  =========================
 
-S12 stays at -44.0 +- 0.2 dB, \|delta\| at most 0.9973 in both modes, the low-
-gain step 12.09 to 12.33 dB, K in low gain at least 31.5, and the worst band-
-edge S22 within 0.02 dB of before (-7.02 dB at ff_cold). The low-gain NF drops
-by up to 0.03 dB. The wake-up bench reads 10.69 ns and 16.02 dB at tt, 13.62 ns
-and 14.52 dB at ss_hot, and 8.68 ns and 15.85 dB at ff_hot (10.62, 13.62 and
-8.82 ns before), the mode change settles in 1.68 ns (tt), 2.43 ns (ss_cold) and
-1.21 ns (ff_hot) as before, power is 10.01 mW at tt (9.98 mW, with the shorter
-Ls's lower series resistance), the power-down current at ff_hot is 0.488 uA as
-before, and the model bench at tt reads an S21 error of 0.014 dB and an IIP3 of
--2.52 dBm (-2.05 dBm before). The one-shot bench reads the figures of before at
-ss_cold, ss_hot and ff_hot.
+S12 stays at -44.0 +- 0.2 dB, \|delta\| at most 0.9973 in both modes, the
+low-gain step 12.09 to 12.33 dB, K in low gain at least 31.5, and the worst
+band-edge S22 within 0.02 dB of before (-7.02 dB at ff_cold). The low-gain NF
+drops by up to 0.03 dB. The wake-up bench reads 10.69 ns and 16.02 dB at tt,
+13.62 ns and 14.52 dB at ss_hot, and 8.68 ns and 15.85 dB at ff_hot (10.62,
+13.62 and 8.82 ns before), the mode change settles in 1.68 ns (tt), 2.43 ns
+(ss_cold) and 1.21 ns (ff_hot) as before, power is 10.01 mW at tt (9.98 mW,
+with the shorter Ls's lower series resistance), the power-down current at
+ff_hot is 0.488 uA as before, and the start-up bench reads 16.05 dB at tt and
+16.92 dB at ff_cold after both ramps (15.96 and 16.81 dB before). The one-shot
+bench reads the figures of before at ss_cold, ss_hot and ff_hot. The model
+bench's S21 error is at most 0.025 dB at tt, ss_cold, ss_hot and ff_hot, and
+its IIP3 falls by 0.5 to 1.6 dB (-2.52, -2.23, -2.78 and -5.50 dBm, against
+-2.05, -0.58, -2.20 and -4.99 dBm). The -10 dBm stretch row holds, and we have
+not traced the drop.
 
 Failures met on the way, on the extracted core:
 
