@@ -990,7 +990,9 @@ bench reads the figures of before at ss_cold, ss_hot and ff_hot. The model
 bench's S21 error is at most 0.025 dB at tt, ss_cold, ss_hot and ff_hot, and
 its IIP3 falls by 0.5 to 1.6 dB (-2.52, -2.23, -2.78 and -5.50 dBm, against
 -2.05, -0.58, -2.20 and -4.99 dBm). The -10 dBm stretch row holds, and we have
-not traced the drop.
+not traced the drop. Over the ten mismatch seeds at tt (``--samples 10``) the
+least S21 reads 14.59 to 14.87 dB and power 9.59 to 10.33 mW (14.53 to 14.82 dB
+and 9.56 to 10.30 mW before).
 
 Failures met on the way, on the extracted core:
 
