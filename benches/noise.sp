@@ -20,12 +20,16 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 * source and load resistors are noiseless, so the input-referred noise is the LNA's own
 vsrc src 0 dc 0 ac 1
 rsrc src rfin 50 noisy=0
 rload rfout 0 50 noisy=0
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .csparam vsupply = {vdd}
 

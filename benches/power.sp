@@ -21,11 +21,15 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 vsrc src 0 0
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 * supply value for the control block, where {vdd} would read the node
 .csparam vsupply = {vdd}

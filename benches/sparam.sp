@@ -20,13 +20,17 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 * ports
 vport1 src1 0 dc 0 ac 1
 rport1 src1 rfin 50
 vport2 src2 0 dc 0 ac 0
 rport2 src2 rfout 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .csparam vsupply = {vdd}
 

@@ -31,12 +31,16 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 * the tone starts when the ramp ends
 vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g {tramp})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 * Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from 2 ns before
 * the tone's start. Its truncation error keeps every step under the tone below

@@ -27,12 +27,16 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 * -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
 vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g)
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .control
 set wr_vecnames

@@ -94,6 +94,33 @@ set mode_pmos {
     {Mpc1 pmos 20.0 0.13 8 NC ENB VDD}
     {Mpc2 pmos 20.0 0.13 8 CAPC LGB NC}
 }
+set lp_pmos {
+    {Mlpp pmos 2.0 0.13 1 LPB LP VDD}
+    {Mlep1 pmos 2.0 0.13 1 NL ENB VDD}
+    {Mlep2 pmos 2.0 0.13 1 LPE LPB NL}
+    {Mleip pmos 2.0 0.13 1 LPEB LPE VDD}
+    {Mld1p pmos 2.0 0.13 1 LPD LPR VDD}
+    {Mld2p pmos 2.0 0.13 1 LPDB LPD VDD}
+    {Mxp1 pmos 2.0 0.13 1 NX1 LPEB VDD}
+    {Mxp2 pmos 2.0 0.13 1 P LPD NX1}
+    {Mxp3 pmos 2.0 0.13 1 NX2 LPE VDD}
+    {Mxp4 pmos 2.0 0.13 1 P LPDB NX2}
+}
+set lp_nmos {
+    {Mlpn nmos 1.0 0.13 1 LPB LP VSS}
+    {Mlen1 nmos 1.0 0.13 1 LPE ENB VSS}
+    {Mlen2 nmos 1.0 0.13 1 LPE LPB VSS}
+    {Mlein nmos 1.0 0.13 1 LPEB LPE VSS}
+    {Mld1n nmos 1.0 0.13 1 LPD LPR VSS}
+    {Mld2n nmos 1.0 0.13 1 LPDB LPD VSS}
+    {Mxn1 nmos 2.0 0.13 1 P LPE NY1}
+    {Mxn2 nmos 2.0 0.13 1 NY1 LPD VSS}
+    {Mxn3 nmos 2.0 0.13 1 P LPEB NY2}
+    {Mxn4 nmos 2.0 0.13 1 NY2 LPDB VSS}
+    {Mrlp nmos 6.0 0.13 2 DLY P VSS}
+    {Mrlp2 nmos 2.0 0.13 1 DLY2 P VSS}
+    {Mlp nmos 10.0 0.13 4 SLP LPE VSS}
+}
 set mode_nmos {
     {Mlgn nmos 1.0 0.13 1 LGB LG VSS}
     {Mna nmos 2.0 0.13 1 CAPA ENB VSS}
@@ -257,7 +284,7 @@ proc cap_cell {side} {
 # spine in the bus at the right of the column. Blocks reach the spines on Metal2 tracks
 # and Metal3 rails, and the RF side on Metal5, so nothing crosses on a shared layer.
 
-set spine_nets {VDD VB VSS G SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END CAPC CAPB CAPA}
+set spine_nets {VDD VB VSS G SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END SLP LPEB LPR CAPC CAPB CAPA}
 set spine_reach [dict create]
 
 proc spine_x {net} {
@@ -495,7 +522,7 @@ proc mos_block {x0 y0 prail pdevices ndevices} {
 
 # Floorplan
 
-set port_tracks [dict create EN EN LG LG IREF IREF]
+set port_tracks [dict create EN EN LG LG LP LP IREF IREF]
 set bus_x0 31.0
 set stack_x0 [expr {[spine_x CAPA] + 1.0}]
 set stack_x1 [expr {$stack_x0 + 1.0}]
@@ -533,11 +560,14 @@ set bottom2 [expr {$cy2 - $m2_w / 2.0 - 0.12}]
 set ring2_top [expr {$cy2 + $h2 / 2.0}]
 set ring2_bottom [expr {$cy2 - $h2 / 2.0}]
 
-# Input row: dummy, MB, then M1a to M1d
+# Input row: dummy, MB2, MB, then M1a to M1d. The dummy sits in the gap before the
+# cascode row's start, so MB and M1 keep their places.
 
-set dummy_cx [expr {$a + $wb / 2.0}]
+set dummy_cx [expr {$a - $wb / 2.0}]
+set mb2_cx [expr {$a + $wb / 2.0}]
 set mb_cx [expr {$a + 1.5 * $wb}]
 rf_place xbias_MB_dummy $mb_w $mb_l $mb_nf $dummy_cx $cy1
+rf_place xbias_MB2 $mb_w $mb_l $mb_nf $mb2_cx $cy1
 rf_place xbias_MB $mb_w $mb_l $mb_nf $mb_cx $cy1
 set m1_x0 [expr {$a + 2 * $wb + 0.6}]
 set m1_names {M1a M1b M1c M1d}
@@ -600,13 +630,27 @@ rect via1 [expr {$m1_x0 - 0.5}] [expr {$cy1 - 0.2}] [expr {$m1_x0 - 0.2}] [expr 
 # The single gate contact of MB is too small a Metal2 island by itself (M2.d)
 rect metal2 [expr {$mb_cx - 0.3}] [expr {$cy1 - $mb_w / 2.0 - 0.55}] [expr {$mb_cx + 0.3}] [expr {$cy1 - $mb_w / 2.0 - 0.12}]
 
+# MB2: drain and gate to VB as in MB, source down to the SLP line under the row
+set mb2_drain [expr {$mb2_cx - ($mb_l + 0.38) / 2.0}]
+set mb2_source [expr {$mb2_cx + ($mb_l + 0.38) / 2.0}]
+rect metal2 [expr {$mb2_drain - 0.2}] [expr {$mb_top}] [expr {$mb2_cx + 0.2}] [expr {$mb_top + 0.55}]
+rect via2 [expr {$mb2_drain - 0.1}] [expr {$cy1 + 0.1}] [expr {$mb2_drain + 0.1}] [expr {$cy1 + $mb_w / 2.0 - 0.2}]
+rect via2 [expr {$mb2_drain - 0.1}] [expr {$mb_top + 0.25}] [expr {$mb2_drain + 0.1}] [expr {$mb_top + 0.5}]
+rect metal3 [expr {$mb2_drain - 0.16}] [expr {$cy1 + 0.05}] [expr {$mb2_drain + 0.16}] [expr {$mb_top + 0.55}]
+rect metal2 [expr {$mb2_cx - 0.3}] [expr {$cy1 - $mb_w / 2.0 - 0.55}] [expr {$mb2_cx + 0.3}] [expr {$cy1 - $mb_w / 2.0 - 0.12}]
+set slp_line [list [expr {$ring1_bottom + 1.0}] [expr {$ring1_bottom + 1.6}]]
+rect via2 [expr {$mb2_source - 0.1}] [expr {$cy1 - $mb_w / 2.0 + 0.2}] [expr {$mb2_source + 0.1}] [expr {$cy1 - 0.45}]
+rect metal3 [expr {$mb2_source - 0.16}] [lindex $slp_line 0] [expr {$mb2_source + 0.16}] [expr {$cy1 - 0.39}]
+rect metal3 $stack_x0 [lindex $slp_line 0] [expr {$mb2_source + 0.16}] [lindex $slp_line 1]
+
 # Dummy: every terminal to VSS and on to the column
 set mb_pitch [expr {$mb_l + 0.38}]
 rect metal2 [expr {$dummy_cx - $mb_pitch / 2.0 - 0.1}] [expr {$cy1 - $mb_w / 2.0 - 0.32}] \
     [expr {$dummy_cx + $mb_pitch / 2.0 + 0.1}] [expr {$cy1 + $mb_w / 2.0 + 0.32}]
 rect metal2 $stack_x0 [expr {$cy1 - 0.4}] [expr {$dummy_cx}] [expr {$cy1 + 0.4}]
-rect metal1 [expr {$a - 0.7}] [expr {$cy1 - 0.4}] [expr {$a + 0.08}] [expr {$cy1 + 0.4}]
-rect via1 [expr {$a - 0.6}] [expr {$cy1 - 0.3}] [expr {$a - 0.2}] [expr {$cy1 + 0.3}]
+set dummy_x0 [expr {$a - $wb}]
+rect metal1 [expr {$dummy_x0 - 0.7}] [expr {$cy1 - 0.4}] [expr {$dummy_x0 + 0.08}] [expr {$cy1 + 0.4}]
+rect via1 [expr {$dummy_x0 - 0.6}] [expr {$cy1 - 0.3}] [expr {$dummy_x0 - 0.2}] [expr {$cy1 + 0.3}]
 
 # Cascode gate straps: C and A below the row, B above it
 rect metal2 [expr {$cx2(0) - $bar2}] [expr {$cy2 - $h2 / 2.0 - 0.6}] [expr {$cx2(2) + $bar2}] $bottom2
@@ -824,6 +868,36 @@ rect metal5 [expr {$cd2_x0 + 6.0}] [expr {$cd2_y0 - 2.4}] [expr {$cd2_x0 + 9.0}]
 stack [expr {$cd2_x0 + 6.2}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_x0 + 8.8}] [expr {$cd2_y0 - 1.6}] 3 5
 spine_line VSS 3 [expr {$cd2_x0 + 7.0}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_y0 - 1.6}]
 set top [expr {max($r2_y1, $cd2_y0 + [cap_cell $cd2_side])}]
+
+# LP gating, edge detector and switch
+lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $lp_pmos $lp_nmos] top x1
+if {$x1 > $bus_x0 - 0.5} { error "LP block reaches the bus" }
+puts "LP block: top $top right $x1"
+
+# Edge delay: Rlp as four bars in series beside Clp
+lassign [serpentine xoneshot_Rlp 0.5 40.0 4 2.0 [expr {$top + 2.5}]] \
+    rl_x0 rl_y0 rl_x1 rl_y1 rl_first y_lpeb rl_last y_lpr
+set rl_cy [expr {($rl_y0 + $rl_y1) / 2.0}]
+stack [expr {$rl_first - 0.1}] [expr {$y_lpeb - 0.1}] [expr {$rl_first + 0.1}] [expr {$y_lpeb + 0.1}] 1 2
+rect metal2 [expr {$rl_first - 0.16}] [expr {$rl_y0 - 1.0}] [expr {$rl_first + 0.16}] [expr {$y_lpeb + 0.16}]
+spine_line LPEB 2 [expr {$rl_first - 0.16}] [expr {$rl_y0 - 1.0}] [expr {$rl_y0 - 0.5}]
+stack [expr {$rl_last - 0.1}] [expr {$y_lpr - 0.1}] [expr {$rl_last + 0.1}] [expr {$y_lpr + 0.1}] 1 2
+spine_line LPR 2 $rl_last [expr {$y_lpr - 0.16}] [expr {$y_lpr + 0.16}]
+rect metal1 [expr {$rl_x0 - 0.8}] [expr {$rl_cy - 1.5}] [expr {$rl_x0 + 0.08}] [expr {$rl_cy + 1.5}]
+rect metal1 [expr {$rl_x0 - 0.8}] [expr {$rl_y0 - 2.0}] [expr {$rl_x0 + 0.08}] [expr {$rl_cy - 1.5}]
+spine_line VSS 1 [expr {$rl_x0 - 0.7}] [expr {$rl_y0 - 2.0}] [expr {$rl_y0 - 1.4}]
+
+set clp_side 8.0
+set clp_x0 [expr {$rl_x1 + 2.0}]
+set clp_y0 [expr {$rl_cy - ([cap_cell $clp_side] / 2.0)}]
+place xoneshot_Clp cap_cmim [list w $clp_side l $clp_side] $clp_x0 $clp_y0
+stack [expr {$clp_x0 + 3.0}] [expr {$clp_y0 - 1.04}] [expr {$clp_x0 + 4.0}] [expr {$clp_y0 - 0.36}] 3 6
+rect metal6 [expr {$clp_x0 + 2.6}] [expr {$clp_y0 - 1.44}] [expr {$clp_x0 + 4.4}] [expr {$clp_y0 + 3.0}]
+spine_line LPR 3 [expr {$clp_x0 + 3.5}] [expr {$clp_y0 - 1.0}] [expr {$clp_y0 - 0.4}]
+rect metal5 [expr {$clp_x0 + 5.0}] [expr {$clp_y0 - 2.4}] [expr {$clp_x0 + 7.0}] [expr {$clp_y0 + 1.0}]
+stack [expr {$clp_x0 + 5.2}] [expr {$clp_y0 - 2.2}] [expr {$clp_x0 + 6.8}] [expr {$clp_y0 - 1.6}] 3 5
+spine_line VSS 3 [expr {$clp_x0 + 6.0}] [expr {$clp_y0 - 2.2}] [expr {$clp_y0 - 1.6}]
+set top [expr {max($rl_y1, $clp_y0 + [cap_cell $clp_side])}]
 puts "column top $top"
 
 # Lines from the RF side onto the spines, over Metal5 across the bus
@@ -831,7 +905,7 @@ puts "column top $top"
 foreach {net layer range} [list \
         G 2 $g_line VSS 2 [list [expr {$cy1 - 0.4}] [expr {$cy1 + 0.4}]] VB 3 $vb_line \
         CAPC 2 $cgc_line VDD 3 $vdd_line CAPB 2 $cgb_line END 2 $end_line DLY 3 $dly_line \
-        VB 2 $riso_vb_line G 3 $riso_g_line] {
+        VB 2 $riso_vb_line G 3 $riso_g_line SLP 3 $slp_line] {
     lassign $range y0 y1
     stack [expr {$stack_x0 + 0.1}] [expr {$y0 + 0.06}] [expr {$stack_x1 - 0.1}] [expr {$y1 - 0.06}] $layer 5
     spine_line $net 5 $stack_x1 $y0 $y1

@@ -5,9 +5,11 @@
 // parameter of the selected gain mode
 `define MIX(high, low) ((high) + lg * ((low) - (high)))
 
-module gracewake_lna_model(RFIN, RFOUT, EN, LG, IREF, VDD, VSS);
-  inout RFIN, RFOUT, EN, LG, IREF, VDD, VSS;
-  electrical RFIN, RFOUT, EN, LG, IREF, VDD, VSS;
+// LP is a port only: the model carries the full-power setting until its LP
+// parameters are fitted.
+module gracewake_lna_model(RFIN, RFOUT, EN, LG, LP, IREF, VDD, VSS);
+  inout RFIN, RFOUT, EN, LG, LP, IREF, VDD, VSS;
+  electrical RFIN, RFOUT, EN, LG, LP, IREF, VDD, VSS;
   electrical gate, drain, wake;
 
   branch (RFIN, gate) input_branch;

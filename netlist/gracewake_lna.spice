@@ -1,8 +1,8 @@
 * gracewake_lna top level: the drawn core, four coils, the output resistor and the DC blocks
 .include coil.spice
 
-.subckt gracewake_lna RFIN RFOUT EN LG IREF VDD VSS
-xcore G NF S D EN LG IREF VDD VSS lna_core
+.subckt gracewake_lna RFIN RFOUT EN LG LP IREF VDD VSS
+xcore G NF S D EN LG LP IREF VDD VSS lna_core
 
 * input match
 xcblk RFIN GI cap_cmim w=36.5e-6 l=36.5e-6

@@ -151,9 +151,9 @@ def test_reference_pin_follows_enable(tmp_path, card, osdi):
     # With IREF held at 0.7 V the pin draws 0.7 V / 6.8 kohm = 102.9 uA with EN high
     # and nothing with EN low, where the circuit's switch releases the pin.
     path, _ = card
-    deck = (f"* reference pin\n.include {path}\nvdd vdd 0 1.2\nven en 0 0\nvlg lg 0 0\n"
+    deck = (f"* reference pin\n.include {path}\nvdd vdd 0 1.2\nven en 0 0\nvlg lg 0 0\nvlp lp 0 0\n"
             "vref iref 0 0.7\nrsrc rfin 0 50\nrload rfout 0 50\n"
-            "xdut rfin rfout en lg iref vdd 0 gracewake_lna\n"
+            "xdut rfin rfout en lg lp iref vdd 0 gracewake_lna\n"
             ".control\nop\nlet off = -i(vref)\necho \"off $&off\"\n"
             "alter ven dc = 1.2\nop\nlet on = -i(vref)\necho \"on $&on\"\n.endc\n.end\n")
     model.simulate(tmp_path, deck, osdi=osdi, timeout=120)

@@ -26,7 +26,7 @@ XRl y vdd vss rhigh w=0.5e-6 l=2e-6 m=1 b=0
 # Magic takes drain and source of a finger from the layout, so X1 has them swapped.
 FLAT = """\
 * lna_core, extracted by Magic
-.subckt lna_core G NF S D EN LG IREF VDD VSS
+.subckt lna_core G NF S D EN LG LP IREF VDD VSS
 X0 x G S VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0 rfmode=1
 X1 S G x VSS sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0 rfmode=1
 X2 D cga x VSS sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.2u pre_layout=0 rfmode=1

@@ -345,3 +345,49 @@ sig_type=std_logic
 lab=VDD}
 T {level shift: holds Mpd's drain near VB, so Mpd
 and Mpo see the same VSD at every supply} 340 950 0 0 0.2 0.2 {}
+C {devices/ipin.sym} -200 460 0 0 {name=p600 lab=LPE}
+C {sg13g2_pr/sg13_lv_rf_nmos.sym} -80 1100 0 0 {name=MB2
+l=0.13u
+w=2.3u
+ng=1
+m=1
+rfmode=1
+model=sg13_lv_nmos
+lvs_model=rfnmos
+spiceprefix=X}
+C {devices/lab_pin.sym} -60 1070 0 1 {name=p601
+sig_type=std_logic
+lab=VB}
+C {devices/lab_pin.sym} -60 1130 0 1 {name=p602
+sig_type=std_logic
+lab=SLP}
+C {devices/lab_pin.sym} -100 1100 0 0 {name=p603
+sig_type=std_logic
+lab=VB}
+C {devices/lab_pin.sym} -60 1100 0 1 {name=p604
+sig_type=std_logic
+lab=VSS}
+T {LP diode: equal to MB, so IREF
+splits in two and M1 runs at half;
+beside MB in the input row} -140 1150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 220 1200 0 0 {name=Mlp
+l=0.13u
+w=10u
+ng=4
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 240 1170 0 1 {name=p605
+sig_type=std_logic
+lab=SLP}
+C {devices/lab_pin.sym} 240 1230 0 1 {name=p606
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 200 1200 0 0 {name=p607
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 240 1200 0 1 {name=p608
+sig_type=std_logic
+lab=VSS}
+T {LP switch: DROP at 50 uA
+at ss_cold, against MB's VGS} 160 1250 0 0 0.2 0.2 {}

@@ -10,6 +10,7 @@ C {devices/iopin.sym} -400 -220 2 0 {name=p3 lab=S}
 C {devices/opin.sym} -400 -180 2 0 {name=p4 lab=D}
 C {devices/ipin.sym} -400 -140 0 0 {name=p5 lab=EN}
 C {devices/ipin.sym} -400 -100 0 0 {name=p6 lab=LG}
+C {devices/ipin.sym} -400 -80 0 0 {name=p44 lab=LP}
 C {devices/ipin.sym} -400 -60 0 0 {name=p7 lab=IREF}
 C {devices/iopin.sym} -400 -20 2 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -400 20 2 0 {name=p9 lab=VSS}
@@ -51,3 +52,7 @@ C {devices/lab_pin.sym} 700 -220 0 0 {name=p36 lab=CGB}
 C {devices/lab_pin.sym} 700 -180 0 0 {name=p37 lab=CGC}
 C {devices/lab_pin.sym} 800 -340 0 0 {name=p38 lab=VDD}
 C {devices/lab_pin.sym} 800 -60 0 0 {name=p39 lab=VSS}
+C {devices/lab_pin.sym} 300 -340 0 0 {name=p45 lab=LP}
+C {devices/lab_pin.sym} 500 -320 0 1 {name=p46 lab=LPE}
+C {devices/lab_pin.sym} -100 40 0 0 {name=p47 lab=LPE}
+C {devices/lab_pin.sym} 300 160 0 0 {name=p48 lab=LPE}

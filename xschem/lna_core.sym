@@ -20,12 +20,14 @@ L 4 -100 40 -80 40 {}
 L 4 -100 20 -80 20 {}
 L 4 0 -100 0 -80 {}
 L 4 0 80 0 100 {}
+L 4 -100 60 -80 60 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=G dir=in}
 B 5 97.5 -2.5 102.5 2.5 {name=NF dir=inout}
 B 5 97.5 37.5 102.5 42.5 {name=S dir=inout}
 B 5 97.5 -42.5 102.5 -37.5 {name=D dir=out}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=LG dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=LP dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=IREF dir=in}
 B 5 -2.5 -102.5 2.5 -97.5 {name=VDD dir=inout}
 B 5 -2.5 97.5 2.5 102.5 {name=VSS dir=inout}
@@ -38,5 +40,6 @@ T {LG} -75 14 0 0 0.2 0.2 {}
 T {IREF} -75 34 0 0 0.2 0.2 {}
 T {VDD} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {VSS} 0 64 0 0 0.2 0.2 {hcenter=true}
+T {LP} -75 54 0 0 0.2 0.2 {}
 T {@symname} 0 -8 0 0 0.3 0.3 {hcenter=true}
 T {@name} -80 -96 0 0 0.2 0.2 {}

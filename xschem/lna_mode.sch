@@ -209,3 +209,123 @@ m=1}
 C {devices/lab_pin.sym} 960 80 0 0 {name=p66 lab=CGC}
 C {devices/lab_pin.sym} 960 140 0 0 {name=p67 lab=CAPC}
 C {devices/lab_pin.sym} 960 230 0 0 {name=p61 lab=VSS}
+C {devices/ipin.sym} -200 -20 0 0 {name=p480 lab=LP}
+C {devices/opin.sym} -200 20 2 0 {name=p481 lab=LPE}
+T {LP gating: LPE = EN and LP, low in power-down} 0 420 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 500 0 0 {name=Mlpp
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 470 0 1 {name=p501
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 20 530 0 1 {name=p502
+sig_type=std_logic
+lab=LPB}
+C {devices/lab_pin.sym} -20 500 0 0 {name=p503
+sig_type=std_logic
+lab=LP}
+C {devices/lab_pin.sym} 20 500 0 1 {name=p504
+sig_type=std_logic
+lab=VDD}
+T {LP buffer} -60 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Mlpn
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 630 0 1 {name=p505
+sig_type=std_logic
+lab=LPB}
+C {devices/lab_pin.sym} 20 690 0 1 {name=p506
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} -20 660 0 0 {name=p507
+sig_type=std_logic
+lab=LP}
+C {devices/lab_pin.sym} 20 660 0 1 {name=p508
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 500 0 0 {name=Mlep1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 470 0 1 {name=p509
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 340 530 0 1 {name=p510
+sig_type=std_logic
+lab=NL}
+C {devices/lab_pin.sym} 300 500 0 0 {name=p511
+sig_type=std_logic
+lab=ENB}
+C {devices/lab_pin.sym} 340 500 0 1 {name=p512
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 620 0 0 {name=Mlep2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 340 590 0 1 {name=p513
+sig_type=std_logic
+lab=NL}
+C {devices/lab_pin.sym} 340 650 0 1 {name=p514
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 300 620 0 0 {name=p515
+sig_type=std_logic
+lab=LPB}
+C {devices/lab_pin.sym} 340 620 0 1 {name=p516
+sig_type=std_logic
+lab=VDD}
+T {NOR of ENB and LPB; drives the
+LP switch and the edge detector} 260 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=Mlen1
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 660 630 0 1 {name=p517
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 660 690 0 1 {name=p518
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 620 660 0 0 {name=p519
+sig_type=std_logic
+lab=ENB}
+C {devices/lab_pin.sym} 660 660 0 1 {name=p520
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 880 660 0 0 {name=Mlen2
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 900 630 0 1 {name=p521
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 900 690 0 1 {name=p522
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 860 660 0 0 {name=p523
+sig_type=std_logic
+lab=LPB}
+C {devices/lab_pin.sym} 900 660 0 1 {name=p524
+sig_type=std_logic
+lab=VSS}

@@ -609,3 +609,345 @@ lab=BOOSTD}
 C {devices/lab_pin.sym} 2220 580 2 0 {name=p105
 sig_type=std_logic
 lab=VSS}
+C {devices/ipin.sym} -160 900 0 0 {name=p700 lab=LPE}
+T {LP edge detector: a pulse P on each edge of LPE
+empties Cd and Cd2, so BOOST and PRE run again} 0 820 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=Mleip
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 870 0 1 {name=p701
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 20 930 0 1 {name=p702
+sig_type=std_logic
+lab=LPEB}
+C {devices/lab_pin.sym} -20 900 0 0 {name=p703
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 20 900 0 1 {name=p704
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1060 0 0 {name=Mlein
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 20 1030 0 1 {name=p705
+sig_type=std_logic
+lab=LPEB}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=p706
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} -20 1060 0 0 {name=p707
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 20 1060 0 1 {name=p708
+sig_type=std_logic
+lab=VSS}
+T {drives Rlp} -60 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 300 980 0 0 {name=Rlp
+w=0.5e-6
+l=40e-6
+model=rppd
+body=VSS
+spiceprefix=X
+b=0
+m=1}
+C {devices/lab_pin.sym} 300 950 0 1 {name=p709
+sig_type=std_logic
+lab=LPEB}
+C {devices/lab_pin.sym} 300 1010 0 1 {name=p710
+sig_type=std_logic
+lab=LPR}
+T {about 21 kOhm} 320 1020 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=Clp
+model=cap_cmim
+w=8e-6
+l=8e-6
+spiceprefix=X
+m=1}
+C {devices/lab_pin.sym} 420 1070 0 1 {name=p711
+sig_type=std_logic
+lab=LPR}
+C {devices/lab_pin.sym} 420 1130 0 1 {name=p712
+sig_type=std_logic
+lab=VSS}
+T {about 0.1 pF: P about 1.5 ns,
+long enough to empty Cd} 440 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=Mld1p
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 870 0 1 {name=p713
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 620 930 0 1 {name=p714
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 580 900 0 0 {name=p715
+sig_type=std_logic
+lab=LPR}
+C {devices/lab_pin.sym} 620 900 0 1 {name=p716
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 1060 0 0 {name=Mld1n
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 620 1030 0 1 {name=p717
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 620 1090 0 1 {name=p718
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 580 1060 0 0 {name=p719
+sig_type=std_logic
+lab=LPR}
+C {devices/lab_pin.sym} 620 1060 0 1 {name=p720
+sig_type=std_logic
+lab=VSS}
+T {LPE delayed} 540 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=Mld2p
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 870 0 1 {name=p721
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 860 930 0 1 {name=p722
+sig_type=std_logic
+lab=LPDB}
+C {devices/lab_pin.sym} 820 900 0 0 {name=p723
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 860 900 0 1 {name=p724
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 1060 0 0 {name=Mld2n
+l=0.13u
+w=1u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 860 1030 0 1 {name=p725
+sig_type=std_logic
+lab=LPDB}
+C {devices/lab_pin.sym} 860 1090 0 1 {name=p726
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 820 1060 0 0 {name=p727
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 860 1060 0 1 {name=p728
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 860 0 0 {name=Mxp1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 830 0 1 {name=p729
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1120 890 0 1 {name=p730
+sig_type=std_logic
+lab=NX1}
+C {devices/lab_pin.sym} 1080 860 0 0 {name=p731
+sig_type=std_logic
+lab=LPEB}
+C {devices/lab_pin.sym} 1120 860 0 1 {name=p732
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 960 0 0 {name=Mxp2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 930 0 1 {name=p733
+sig_type=std_logic
+lab=NX1}
+C {devices/lab_pin.sym} 1120 990 0 1 {name=p734
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1080 960 0 0 {name=p735
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 1120 960 0 1 {name=p736
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 860 0 0 {name=Mxp3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 830 0 1 {name=p737
+sig_type=std_logic
+lab=VDD}
+C {devices/lab_pin.sym} 1360 890 0 1 {name=p738
+sig_type=std_logic
+lab=NX2}
+C {devices/lab_pin.sym} 1320 860 0 0 {name=p739
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 1360 860 0 1 {name=p740
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1340 960 0 0 {name=Mxp4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 930 0 1 {name=p741
+sig_type=std_logic
+lab=NX2}
+C {devices/lab_pin.sym} 1360 990 0 1 {name=p742
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1320 960 0 0 {name=p743
+sig_type=std_logic
+lab=LPDB}
+C {devices/lab_pin.sym} 1360 960 0 1 {name=p744
+sig_type=std_logic
+lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1140 0 0 {name=Mxn1
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1110 0 1 {name=p745
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1120 1170 0 1 {name=p746
+sig_type=std_logic
+lab=NY1}
+C {devices/lab_pin.sym} 1080 1140 0 0 {name=p747
+sig_type=std_logic
+lab=LPE}
+C {devices/lab_pin.sym} 1120 1140 0 1 {name=p748
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 1240 0 0 {name=Mxn2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1120 1210 0 1 {name=p749
+sig_type=std_logic
+lab=NY1}
+C {devices/lab_pin.sym} 1120 1270 0 1 {name=p750
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1080 1240 0 0 {name=p751
+sig_type=std_logic
+lab=LPD}
+C {devices/lab_pin.sym} 1120 1240 0 1 {name=p752
+sig_type=std_logic
+lab=VSS}
+T {XOR of LPE and LPD} 1040 1290 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1140 0 0 {name=Mxn3
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1110 0 1 {name=p753
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1360 1170 0 1 {name=p754
+sig_type=std_logic
+lab=NY2}
+C {devices/lab_pin.sym} 1320 1140 0 0 {name=p755
+sig_type=std_logic
+lab=LPEB}
+C {devices/lab_pin.sym} 1360 1140 0 1 {name=p756
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1240 0 0 {name=Mxn4
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1360 1210 0 1 {name=p757
+sig_type=std_logic
+lab=NY2}
+C {devices/lab_pin.sym} 1360 1270 0 1 {name=p758
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1320 1240 0 0 {name=p759
+sig_type=std_logic
+lab=LPDB}
+C {devices/lab_pin.sym} 1360 1240 0 1 {name=p760
+sig_type=std_logic
+lab=VSS}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1640 1060 0 0 {name=Mrlp
+l=0.13u
+w=6u
+ng=2
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1660 1030 0 1 {name=p761
+sig_type=std_logic
+lab=DLY}
+C {devices/lab_pin.sym} 1660 1090 0 1 {name=p762
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1620 1060 0 0 {name=p763
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1660 1060 0 1 {name=p764
+sig_type=std_logic
+lab=VSS}
+T {three times Mrst: empties Cd
+well inside the pulse} 1580 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1060 0 0 {name=Mrlp2
+l=0.13u
+w=2u
+ng=1
+m=1
+model=sg13_lv_nmos
+spiceprefix=X}
+C {devices/lab_pin.sym} 1920 1030 0 1 {name=p765
+sig_type=std_logic
+lab=DLY2}
+C {devices/lab_pin.sym} 1920 1090 0 1 {name=p766
+sig_type=std_logic
+lab=VSS}
+C {devices/lab_pin.sym} 1880 1060 0 0 {name=p767
+sig_type=std_logic
+lab=P}
+C {devices/lab_pin.sym} 1920 1060 0 1 {name=p768
+sig_type=std_logic
+lab=VSS}
+T {as Mrst2} 1840 1110 0 0 0.2 0.2 {}

@@ -19,7 +19,9 @@ L 4 0 -100 0 -80 {}
 L 4 0 160 0 180 {}
 L 4 80 80 100 80 {}
 L 4 80 120 100 120 {}
+L 4 -100 40 -80 40 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=EN dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=LPE dir=in}
 B 5 97.5 -42.5 102.5 -37.5 {name=ENB dir=out}
 B 5 97.5 -2.5 102.5 2.5 {name=PRE dir=out}
 B 5 97.5 37.5 102.5 42.5 {name=PREB dir=out}
@@ -35,5 +37,6 @@ T {VDD} 0 -76 0 0 0.2 0.2 {hcenter=true}
 T {BOOST} 75 74 0 1 0.2 0.2 {}
 T {BOOSTL} 75 114 0 1 0.2 0.2 {}
 T {VSS} 0 144 0 0 0.2 0.2 {hcenter=true}
+T {LPE} -75 34 0 0 0.2 0.2 {}
 T {@symname} 0 -8 0 0 0.3 0.3 {hcenter=true}
 T {@name} -80 -96 0 0 0.2 0.2 {}

@@ -25,6 +25,10 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 * each step adds a tone in phase with the one before, so the EMF is one tone whose
 * amplitude steps every 16 periods
 vstep1 src step1 dc 0 sin(0 {level1} {f0} 0)
@@ -34,7 +38,7 @@ vstep4 step3 0 dc 0 sin(0 {level4-level3} {f0} {3*tseg})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .option method=trap
 .csparam vsupply = {vdd}

@@ -24,12 +24,16 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 vtone1 src tone2 dc 0 sin(0 {level} {f1})
 vtone2 tone2 0 dc 0 sin(0 {level} {f2})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .option method=trap
 .csparam vsupply = {vdd}

@@ -182,8 +182,8 @@ def s21_error(transistor: dict[str, sparam.SParams], model: dict[str, sparam.SPa
 def model_card(corner: str, params: dict[str, dict[str, float]], f0: float) -> str:
     """The fitted model as a drop-in gracewake_lna subcircuit."""
     lines = [f"* gracewake_lna model fitted at {corner}, written by python -m gracewake.model",
-             ".subckt gracewake_lna RFIN RFOUT EN LG IREF VDD VSS",
-             "nmodel RFIN RFOUT EN LG IREF VDD VSS gracewake_lna_fit",
+             ".subckt gracewake_lna RFIN RFOUT EN LG LP IREF VDD VSS",
+             "nmodel RFIN RFOUT EN LG LP IREF VDD VSS gracewake_lna_fit",
              ".model gracewake_lna_fit gracewake_lna_model",
              f"+ f0={f0:.9g}"]
     for mode in MODES:
