@@ -901,3 +901,61 @@ Failures met on the way to the model:
   the closed form left out the fundamental's own compression and the return of
   the third-order line through y12. The closed form now carries the return, and
   the compression (0.05 dB) stays inside the test's tolerance.
+
+
+Low-power listen mode
+---------------------
+
+LP high halves the core current for listening. A second diode MB2, equal to MB
+(2.3/0.13 um, one finger, RF card), sits on VB with its source to VSS through
+the switch Mlp, so IREF splits between the two diodes and M1 copies about half
+of what it copies in full power. The switch closes on LPE, which lna_mode makes
+as EN and LP (a NOR of ENB and the inverted LP), so LP does nothing in
+power-down. LP moves VB by about 70 mV (0.673 to 0.602 V at tt), and G would
+follow through Riso alone. The one-shot therefore takes LPE too: an edge
+detector (LPE against a copy delayed by Rlp and Clp, XORed) makes a pulse P of
+about 2 ns on each LPE edge, and P empties Cd and Cd2 through Mrlp and Mrlp2,
+in parallel with the ENB resets. While P is high BOOST is already high (BOOST
+is END and not DLY2), and when P ends BOOST and PRE run exactly as after a
+rising EN.
+
+=====  ====  ================================================================
+Pin    Dir   Function
+=====  ====  ================================================================
+LP     in    CMOS level, high selects low power; ignored while EN is low
+=====  ====  ================================================================
+
+The pin order is ``G NF S D EN LG LP IREF VDD VSS`` on lna_core and ``RFIN
+RFOUT EN LG LP IREF VDD VSS`` on gracewake_lna. Every bench holds LP low through
+200 Ohm, as it does LG. The Verilog-A model has the LP port and ignores it, so
+it still describes full power.
+
+New devices:
+
+=========  ==========================  ==============================================
+Device     Size                        Role
+=========  ==========================  ==============================================
+MB2        2.3/0.13 um, RF card        LP diode, equal to MB
+Mlp        10/0.13 um, 4 fingers       LP switch in MB2's source
+Mlpp/Mlpn  2 and 1 um                  LP inverter (lna_mode)
+Mlep/Mlen  2 and 1 um                  NOR of ENB and LPB, gives LPE (lna_mode)
+Rlp, Clp   rppd 40/0.5 um, cmim 8 um   edge delay, about 21 kOhm and 0.1 pF
+Mxp, Mxn   2 um                        XOR of LPE and its delayed copy, gives P
+Mrlp       6/0.13 um, 2 fingers        empties Cd on P, three times Mrst
+Mrlp2      2/0.13 um                   empties Cd2 on P, as Mrst2
+=========  ==========================  ==============================================
+
+Layout
+~~~~~~
+
+MB2 is placed between the dummy and MB in the input row. The dummy moved one
+PCell to the left into the gap before the cascode row, so MB and M1 kept their
+places, and MB2 has the same orientation and the same guard-ring neighbours as
+MB (dummy on one side, a mirror device on the other). There was no room for a
+common-centroid pair, because each rfnmos carries its own guard ring. MB2's
+source leaves on Metal3 under the row on its own line (SLP) to a new spine,
+which picks up 0.6 fF to G. The LP gating, the edge detector and Mlp are a new
+MOS block at the top of the column, with Rlp and Clp above it, and the two
+reset devices sit in the mode block's NMOS row. Three new spines (SLP, LPEB,
+LPR, and P) widen the bus, so the RF side moved 4 um to the right. The core is
+now 154 x 141 um instead of 151 x 103 um.

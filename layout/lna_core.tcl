@@ -117,8 +117,6 @@ set lp_nmos {
     {Mxn2 nmos 2.0 0.13 1 NY1 LPD VSS}
     {Mxn3 nmos 2.0 0.13 1 P LPEB NY2}
     {Mxn4 nmos 2.0 0.13 1 NY2 LPDB VSS}
-    {Mrlp nmos 6.0 0.13 2 DLY P VSS}
-    {Mrlp2 nmos 2.0 0.13 1 DLY2 P VSS}
     {Mlp nmos 10.0 0.13 4 SLP LPE VSS}
 }
 set mode_nmos {
@@ -128,6 +126,8 @@ set mode_nmos {
     {Mnb2 nmos 2.0 0.13 1 CAPB LG VSS}
     {Mnc1 nmos 2.0 0.13 1 CAPC ENB VSS}
     {Mnc2 nmos 2.0 0.13 1 CAPC LGB VSS}
+    {Mrlp nmos 6.0 0.13 2 DLY P VSS}
+    {Mrlp2 nmos 2.0 0.13 1 DLY2 P VSS}
 }
 
 # Drawing helpers
@@ -284,7 +284,7 @@ proc cap_cell {side} {
 # spine in the bus at the right of the column. Blocks reach the spines on Metal2 tracks
 # and Metal3 rails, and the RF side on Metal5, so nothing crosses on a shared layer.
 
-set spine_nets {VDD VB VSS G SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END SLP LPEB LPR CAPC CAPB CAPA}
+set spine_nets {VDD VB VSS G SL PD BOOST BOOSTL DLYB2 DLY2 ENB PRE PREB DLY END SLP LPEB LPR P CAPC CAPB CAPA}
 set spine_reach [dict create]
 
 proc spine_x {net} {
@@ -857,7 +857,7 @@ rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_cy - 1.5}] [expr {$r2_x0 + 0.08}] [
 rect metal1 [expr {$r2_x0 - 0.8}] [expr {$r2_y0 - 2.0}] [expr {$r2_x0 + 0.08}] [expr {$r2_cy - 1.5}]
 spine_line VSS 1 [expr {$r2_x0 - 0.7}] [expr {$r2_y0 - 2.0}] [expr {$r2_y0 - 1.4}]
 
-set cd2_side 10.4
+set cd2_side 9.96
 set cd2_x0 [expr {$r2_x1 + 2.0}]
 set cd2_y0 [expr {$r2_cy - ([cap_cell $cd2_side] / 2.0)}]
 place xoneshot_Cd2 cap_cmim [list w $cd2_side l $cd2_side] $cd2_x0 $cd2_y0
@@ -869,7 +869,9 @@ stack [expr {$cd2_x0 + 6.2}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_x0 + 8.8}] [expr
 spine_line VSS 3 [expr {$cd2_x0 + 7.0}] [expr {$cd2_y0 - 2.2}] [expr {$cd2_y0 - 1.6}]
 set top [expr {max($r2_y1, $cd2_y0 + [cap_cell $cd2_side])}]
 
-# LP gating, edge detector and switch
+# LP gating, edge detector and switch. The pulse's reset devices sit in the mode block:
+# here they lengthened BOOST by 0.7 ns through DLY2's longer spine beside ENB, and in the
+# boost block DLY2's track picked up 3 fF from G's.
 lassign [mos_block 1.0 [expr {$top + 1.0}] VDD $lp_pmos $lp_nmos] top x1
 if {$x1 > $bus_x0 - 0.5} { error "LP block reaches the bus" }
 puts "LP block: top $top right $x1"

@@ -231,7 +231,8 @@ lab=LP}
 C {devices/lab_pin.sym} 20 500 0 1 {name=p504
 sig_type=std_logic
 lab=VDD}
-T {LP buffer} -60 550 0 0 0.2 0.2 {}
+T {LP buffer, smallest sizes:
+it drives the NOR alone} -60 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=Mlpn
 l=0.13u
 w=1u
@@ -289,8 +290,9 @@ lab=LPB}
 C {devices/lab_pin.sym} 340 620 0 1 {name=p516
 sig_type=std_logic
 lab=VDD}
-T {NOR of ENB and LPB; drives the
-LP switch and the edge detector} 260 670 0 0 0.2 0.2 {}
+T {NOR of ENB and LPB, 2 um PMOS in series:
+LPE drives 10 um of switch gate and
+the edge detector in about 0.1 ns} 260 670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 640 660 0 0 {name=Mlen1
 l=0.13u
 w=1u

@@ -341,8 +341,8 @@ lab=DLY2}
 T {50 kOhm} 640 540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 740 620 0 0 {name=Cd2
 model=cap_cmim
-w=10.4e-6
-l=10.4e-6
+w=9.96e-6
+l=9.96e-6
 spiceprefix=X
 m=1}
 C {devices/lab_pin.sym} 740 590 2 0 {name=p52
@@ -351,8 +351,9 @@ lab=DLY2}
 C {devices/lab_pin.sym} 740 650 2 0 {name=p53
 sig_type=std_logic
 lab=VSS}
-T {0.16 pF: BOOST about
-8 ns at tt} 760 660 0 0 0.2 0.2 {}
+T {0.15 pF: BOOST about 9.6 ns at tt,
+drawn; 9.96 um against the wiring
+that the LP cells added on DLY2} 760 660 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 920 620 0 0 {name=Mrst2
 l=0.13u
 w=2u
@@ -650,7 +651,8 @@ lab=LPE}
 C {devices/lab_pin.sym} 20 1060 0 1 {name=p708
 sig_type=std_logic
 lab=VSS}
-T {drives Rlp} -60 1110 0 0 0.2 0.2 {}
+T {LPEB: drives Rlp and
+two XOR inputs} -60 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 300 980 0 0 {name=Rlp
 w=0.5e-6
 l=40e-6
@@ -665,7 +667,8 @@ lab=LPEB}
 C {devices/lab_pin.sym} 300 1010 0 1 {name=p710
 sig_type=std_logic
 lab=LPR}
-T {about 21 kOhm} 320 1020 0 0 0.2 0.2 {}
+T {about 21 kOhm with Clp:
+RC about 2 ns} 320 1020 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 420 1100 0 0 {name=Clp
 model=cap_cmim
 w=8e-6
@@ -678,8 +681,8 @@ lab=LPR}
 C {devices/lab_pin.sym} 420 1130 0 1 {name=p712
 sig_type=std_logic
 lab=VSS}
-T {about 0.1 pF: P about 1.5 ns,
-long enough to empty Cd} 440 1140 0 0 0.2 0.2 {}
+T {0.1 pF: P lasts 1.7 to 2 ns at tt,
+Cd and Cd2 are empty inside it} 440 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 900 0 0 {name=Mld1p
 l=0.13u
 w=2u
@@ -718,7 +721,8 @@ lab=LPR}
 C {devices/lab_pin.sym} 620 1060 0 1 {name=p720
 sig_type=std_logic
 lab=VSS}
-T {LPE delayed} 540 1110 0 0 0.2 0.2 {}
+T {LPE delayed, then its complement;
+sharp edges for the XOR} 540 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 900 0 0 {name=Mld2p
 l=0.13u
 w=2u
@@ -871,7 +875,8 @@ lab=LPD}
 C {devices/lab_pin.sym} 1120 1240 0 1 {name=p752
 sig_type=std_logic
 lab=VSS}
-T {XOR of LPE and LPD} 1040 1290 0 0 0.2 0.2 {}
+T {XOR of LPE and LPD, 2 um in each
+stack: P drives 8 um of reset gates} 1040 1290 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1340 1140 0 0 {name=Mxn3
 l=0.13u
 w=2u
@@ -929,8 +934,8 @@ lab=P}
 C {devices/lab_pin.sym} 1660 1060 0 1 {name=p764
 sig_type=std_logic
 lab=VSS}
-T {three times Mrst: empties Cd
-well inside the pulse} 1580 1110 0 0 0.2 0.2 {}
+T {three times Mrst, so Cd is
+empty well inside the pulse} 1580 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 1060 0 0 {name=Mrlp2
 l=0.13u
 w=2u
@@ -950,4 +955,5 @@ lab=P}
 C {devices/lab_pin.sym} 1920 1060 0 1 {name=p768
 sig_type=std_logic
 lab=VSS}
-T {as Mrst2} 1840 1110 0 0 0.2 0.2 {}
+T {as Mrst2: Cd2 is a
+fifth of Cd} 1840 1110 0 0 0.2 0.2 {}
