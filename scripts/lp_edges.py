@@ -23,7 +23,9 @@ READY_V = 5e-3
 DECK = """
 .include top.spice
 .include {root}/benches/reference.spice
-.option method=trap reltol=1e-3 xmu=0.4
+* gear: trap with xmu 0.4, as in the one-shot deck, stopped at an LP edge with a time
+* step too small at tt on the schematic, and at the wake on the extracted core
+.option method=gear reltol=1e-3
 
 vdd vdd 0 {vdd}
 
