@@ -911,8 +911,8 @@ LP high halves the core current for listening. A second diode MB2, equal to MB
 the switch Mlp, so IREF splits between the two diodes and M1 copies about half
 of what it copies in full power. The switch closes on LPE, which lna_mode makes
 as EN and LP (a NOR of ENB and the inverted LP), so LP does nothing in
-power-down. LP moves VB by about 70 mV (0.673 to 0.602 V at tt), and G would
-follow through Riso alone. The one-shot therefore takes LPE too: an edge
+power-down. LP moves VB by about 70 mV (0.673 to 0.602 V at tt, schematic),
+and G would follow through Riso alone. The one-shot therefore takes LPE too: an edge
 detector (LPE against a copy delayed by Rlp and Clp, XORed) makes a pulse P of
 about 2 ns on each LPE edge, and P empties Cd and Cd2 through Mrlp and Mrlp2,
 in parallel with the ENB resets. While P is high BOOST is already high (BOOST
@@ -938,7 +938,8 @@ Device     Size                        Role
 MB2        2.3/0.13 um, RF card        LP diode, equal to MB
 Mlp        10/0.13 um, 4 fingers       LP switch in MB2's source
 Mlpp/Mlpn  2 and 1 um                  LP inverter (lna_mode)
-Mlep/Mlen  2 and 1 um                  NOR of ENB and LPB, gives LPE (lna_mode)
+Mlep1/2    2 um each, in series        NOR of ENB and LPB, gives LPE (lna_mode)
+Mlen1/2    1 um each                   the NOR's pull-downs
 Rlp, Clp   rppd 40/0.5 um, cmim 8 um   edge delay, about 21 kOhm and 0.1 pF
 Mxp, Mxn   2 um                        XOR of LPE and its delayed copy, gives P
 Mrlp       6/0.13 um, 2 fingers        empties Cd on P, three times Mrst
@@ -950,12 +951,140 @@ Layout
 
 MB2 is placed between the dummy and MB in the input row. The dummy moved one
 PCell to the left into the gap before the cascode row, so MB and M1 kept their
-places, and MB2 has the same orientation and the same guard-ring neighbours as
-MB (dummy on one side, a mirror device on the other). There was no room for a
-common-centroid pair, because each rfnmos carries its own guard ring. MB2's
-source leaves on Metal3 under the row on its own line (SLP) to a new spine,
-which picks up 0.6 fF to G. The LP gating, the edge detector and Mlp are a new
-MOS block at the top of the column, with Rlp and Clp above it, and the two
-reset devices sit in the mode block's NMOS row. Three new spines (SLP, LPEB,
-LPR, and P) widen the bus, so the RF side moved 4 um to the right. The core is
-now 154 x 141 um instead of 151 x 103 um.
+places. MB2 has MB's orientation, PCell and guard ring, and like MB it has the
+other diode on one side and a device of the row on the other. A common-centroid
+pair was not drawn, because each rfnmos carries its own guard ring and the row
+has no room for two more. MB2's source leaves on Metal3 under the row on its
+own line (SLP) to a new spine, and the extracted coupling from SLP to G is
+0.6 fF. The LP gating, the edge detector and Mlp form a new MOS block at the
+top of the column, with Rlp and Clp above it, and the two reset devices sit in
+the mode block's NMOS row. Four new spines (SLP, LPEB, LPR and P) widen the
+bus, so the RF side moved 4 um to the right, and the core is now 155 x 142 um
+instead of 151 x 103 um. The core passes ``signoff run signoff/lna_core.toml``
+(DRC, LVS and the core's S-parameter row) and ``make kit-rules``.
+
+The LP edges
+~~~~~~~~~~~~
+
+``scripts/lp_edges.py CORNER --schematic`` runs the top level with EN low while
+LP rises, falls and rises again, then raises EN with LP high, drops LP 150 ns
+later and raises it again 150 ns after that. It prints the largest excursion of
+every one-shot node in power-down and, for the wake and each LP edge, BOOST,
+the end of PRE, the pulse, the lowest DLY and DLY2 inside it, and the time
+after which G stays within 5 mV (schematic, gear).
+
+======================================  ==============  ==============
+Figure                                  tt              ss_cold
+======================================  ==============  ==============
+DLY, DLY2, BOOST, PRE, G in power-down  under 0.1 mV    under 0.1 mV
+P in power-down                         1.9 mV          1.5 mV
+P after LP falls, rises                 2.0, 1.7 ns     2.8, 2.6 ns
+DLY lowest inside P                     -3.4 mV         -2.0 mV
+DLY2 lowest inside P                    7.8 mV          7.7 mV
+BOOST after LP falls, rises             9.4, 9.3 ns     12.5, 12.4 ns
+PRE ends after LP falls, rises          59.1, 59.0 ns   70.1, 70.0 ns
+G within 5 mV after LP falls, rises     9.6, 12.8 ns    27.6, 21.8 ns
+VB in full power, in LP                 673, 602 mV     749, 682 mV
+Drop across Mlp in LP (SLP)             3.2 mV          3.6 mV
+======================================  ==============  ==============
+
+An LP edge in power-down moves none of the one-shot's nodes, because LPE stays
+low, and the cell keeps no state: every node of the detector is driven in both
+modes and settles within the pulse. The switch drops 3.6 mV at ss_cold against
+MB's 682 mV. Both delay capacitors are empty well inside the pulse at ss_cold,
+so PRE after an LP edge is as long as after EN. In full power SLP floats up to
+about 0.46 V behind the open switch.
+
+LP figures
+~~~~~~~~~~
+
+The benches ran on a copy of the project with LP held high
+(``scripts/variant_run.sh tests/cases/lp_high.patch BENCH CORNER``, extracted
+core, high gain). The rows they print judge full-power limits and are not LP
+goals. Our own LP goals are: least S21 at least 10 dB, NF at most 3.5 dB and
+S11 at most -8 dB from 5 to 6 GHz, K above 1 and \|delta\| below 1 from 0.1 to
+30 GHz at every corner, LP active power at most 6 mW at tt, and settling after
+an LP change within 10 ns.
+
+=======  ==========  =========  ===========  =====  ===========  ========
+Corner   S21 5.5     S21 least  S11 largest  K      \|delta\|    NF most
+=======  ==========  =========  ===========  =====  ===========  ========
+tt       14.01 dB    12.61 dB   -8.22 dB     3.42   0.997        2.33 dB
+ss_hot   12.76 dB    11.10 dB   -8.20 dB     3.72   0.997        2.99 dB
+ff_hot   13.86 dB    12.72 dB   -7.47 dB     3.05   0.996        2.66 dB
+=======  ==========  =========  ===========  =====  ===========  ========
+
+K and \|delta\| are the worst values over the sweep. Gain falls by about 2 dB in
+LP, less than the 3 to 4 dB the plan expected. S11 misses -8 dB at ff_hot
+(-7.47 dB at 5.0 GHz), inside the -7.3 to -8.3 dB that the plan estimated for
+the lower real part of the input. Ls was not re-tuned here.
+
+Power at tt (``power`` bench): 4.73 mA and 5.80 mW in LP, against 8.21 mA and
+9.97 mW in full power, so the LP goal of 6 mW is met with 0.2 mW to spare.
+
+Wake and one-shot in LP (``wakeup`` and ``oneshot`` benches, LP high from the
+start). At tt the gain is within 1 dB 13.2 ns after EN (13.91 dB settled). In
+LP, LPE rises with EN, so P holds both capacitors for another 2 ns and BOOST is
+that much longer than in full power.
+
+=========  ======  =====  =====  ======  =====  ======
+Corner     BOOST   PRE    Ready  Offset  tau    Margin
+=========  ======  =====  =====  ======  =====  ======
+tt         12.2    66.5   13.1   +16.2   n/a    53.4
+ss_cold    16.6    81.5   36.1   +2.3    12.4   26.8
+=========  ======  =====  =====  ======  =====  ======
+
+At tt the deck stopped on trap with a time step too small (LG, 30 ps after
+BOOST rose), so that row comes from the same deck on gear, run by hand on the
+run's own netlist. There G is within 0.2 mV of its final value 2 ns after
+BOOST ends, so the deck's clean-up constant cannot be read (it prints a 1 us
+constant and a negative margin), and the margin given is PRE less the ready
+time.
+
+The boost copies VB's current, so in LP it carries half, and G still reaches
+its target within BOOST: the offset is +2.3 mV at ss_cold, where BOOST is
+shortest against the charge, and at tt G ends BOOST 16.2 mV high, an overshoot
+that a longer BOOST would not reduce. BOOST was therefore not lengthened for
+LP. The tt offset misses our own 15 mV bound by 1.2 mV.
+
+Settling after an LP change while enabled (``scripts/variant_run.sh
+tests/cases/lp_toggle.patch mode tt``, then ``scripts/lp_settle.py`` on its run
+folder, extracted core, gear). The gain is within 1 dB of its new value
+13.1 ns after LP rises and 13.3 ns after it falls. The 10 ns goal is missed.
+While BOOST runs after the edge, the leg on G costs about 2 dB, and BOOST runs
+its whole length (the pulse and then about 10 ns) even though G moves by only
+70 mV. A change that lets P empty Cd alone, so that an LP edge fires PRE
+without BOOST, was not tried.
+
+Full power with LP low, against the commit before the LP cells (extracted,
+tt): S21 least 14.660 against 14.677 dB, S11 largest -9.51 against -9.49 dB,
+the wake 11.03 against 10.62 ns with 15.92 against 15.93 dB of gain, and in the
+one-shot BOOST 9.67 against 9.59 ns, PRE 63.0 against 61.7 ns and the margin
+25.2 against 24.0 ns (``signoff sim signoff/gracewake_lna.toml BENCH --corner
+tt``). The wake is 0.4 ns slower. The LP cells add MB2's gate and drain to VB,
+and at each wake MB2 also charges the floating SLP line, which is the likely
+cause; it was not pursued further.
+
+Failures met on the way:
+
+* With the reset devices in the new block, DLY2's spine ran up beside ENB's
+  and DLY2 gained about 13 fF (ENB's coupling alone went from 5.2 to 9.2 fF),
+  so BOOST grew from 9.59 to 10.29 ns at tt in full power. In the boost block
+  DLY2's track sat beside G's and picked up 3 fF from G. In the mode block
+  BOOST was still 10.24 ns, so Cd2 went from 10.4 to 9.96 um and BOOST is back
+  to 9.67 ns. DLY gained wiring in the same way, and PRE is 1.3 ns longer,
+  which only adds to the margin, so Cd was kept.
+* The one-shot deck (trap, xmu 0.4) stopped at tt with LP low on the first
+  drawn version, with a time step too small on LG 50 ps after BOOST rose,
+  while the commit before runs. cshunt of 10 aF moved the stop to BOOST's fall
+  (on the mirror's input), and 20 fF on LP or 1 GOhm from SLP to VSS did not
+  help. The final layout runs with LP low, but stops in the same place with LP
+  high, so the deck stays that fragile.
+* The mode deck with LP toggled stopped the same way on EN, on the mirror's
+  output and on LG after LP edges, with xmu 0.4 and with 0.5 pF on EN, so the
+  variant runs on gear. gracewake.mode then refused the LP window for its
+  drift, because PRE runs for 65 ns after each LP edge and gear leaves about
+  0.3 dB of ripple on the envelope; ``scripts/lp_settle.py`` prints the same
+  settling with the drift beside it.
+* ``scripts/lp_edges.py`` on trap and xmu stopped at the wake on the extracted
+  core and at an LP edge on the schematic at tt, and now runs on gear.

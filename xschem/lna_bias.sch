@@ -389,5 +389,5 @@ lab=LPE}
 C {devices/lab_pin.sym} 240 1200 0 1 {name=p608
 sig_type=std_logic
 lab=VSS}
-T {LP switch: DROP at 50 uA
-at ss_cold, against MB's VGS} 160 1250 0 0 0.2 0.2 {}
+T {LP switch, 10 um: 3.6 mV at 50 uA
+at ss_cold, against MB's 682 mV} 160 1250 0 0 0.2 0.2 {}
