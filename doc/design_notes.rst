@@ -922,7 +922,7 @@ rising EN.
 =====  ====  ================================================================
 Pin    Dir   Function
 =====  ====  ================================================================
-LP     in    CMOS level, high selects low power; ignored while EN is low
+LP     in    CMOS level, high selects low power, ignored while EN is low
 =====  ====  ================================================================
 
 The pin order is ``G NF S D EN LG LP IREF VDD VSS`` on lna_core and ``RFIN
@@ -1063,11 +1063,11 @@ one-shot BOOST 9.67 against 9.59 ns, PRE 63.0 against 61.7 ns and the margin
 25.2 against 24.0 ns (``signoff sim signoff/gracewake_lna.toml BENCH --corner
 tt``). The wake is 0.4 ns slower. The LP cells add MB2's gate and drain to VB,
 and at each wake MB2 also charges the floating SLP line, which is the likely
-cause; it was not pursued further. At ss_cold, ss_hot and ff_hot the one-shot
+cause. It was not pursued further. At ss_cold, ss_hot and ff_hot the one-shot
 deck gives BOOST within 0.1 ns and the offset within 0.1 mV of the fast-wake
 table above, with PRE 1.2 to 1.5 ns longer. At ff_cold it stops on trap with a
 time step too small on the mirror's output 20 ps after BOOST rises, where the
-commit before runs (7.77 ns of BOOST, 28.0 ns of margin); 1 GOhm from SLP to
+commit before runs (7.77 ns of BOOST, 28.0 ns of margin). 1 GOhm from SLP to
 VSS did not help. The mode deck at tt gives 15.92 dB, a 12.20 dB step and
 1.69 ns of settling.
 
@@ -1090,7 +1090,7 @@ Failures met on the way:
   output and on LG after LP edges, with xmu 0.4 and with 0.5 pF on EN, so the
   variant runs on gear. gracewake.mode then refused the LP window for its
   drift, because PRE runs for 65 ns after each LP edge and gear leaves about
-  0.3 dB of ripple on the envelope; ``scripts/lp_settle.py`` prints the same
+  0.3 dB of ripple on the envelope. ``scripts/lp_settle.py`` prints the same
   settling with the drift beside it.
 * ``scripts/lp_edges.py`` on trap and xmu stopped at the wake on the extracted
   core and at an LP edge on the schematic at tt, and now runs on gear.
