@@ -1067,9 +1067,10 @@ cause. It was not pursued further. At ss_cold, ss_hot and ff_hot the one-shot
 deck gives BOOST within 0.1 ns and the offset within 0.1 mV of the fast-wake
 table above, with PRE 1.2 to 1.5 ns longer. At ff_cold it stops on trap with a
 time step too small on the mirror's output 20 ps after BOOST rises, where the
-commit before runs (7.77 ns of BOOST, 28.0 ns of margin). 1 GOhm from SLP to
-VSS did not help. The mode deck at tt gives 15.92 dB, a 12.20 dB step and
-1.69 ns of settling.
+commit before runs (7.77 ns of BOOST, +23.2 mV, 28.0 ns of margin). 1 GOhm
+from SLP to VSS did not help. The same deck on gear, run by hand on the run's
+own netlist, gives 7.89 ns of BOOST, +23.2 mV and 27.2 ns of margin. The mode
+deck at tt gives 15.92 dB, a 12.20 dB step and 1.69 ns of settling.
 
 Failures met on the way:
 
