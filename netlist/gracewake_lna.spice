@@ -1,8 +1,8 @@
 * gracewake_lna top level: the drawn core, four coils, the output resistor, the DC blocks and the input ESD pair
 .include coil.spice
 
-.subckt gracewake_lna RFIN RFOUT EN LG IREF VDD VSS
-xcore G NF S D EN LG IREF VDD VSS lna_core
+.subckt gracewake_lna RFIN RFOUT EN LG LP IREF VDD VSS
+xcore G NF S D EN LG LP IREF VDD VSS lna_core
 
 * ESD pair at the RFIN pad. These are kit cells outside the drawn core, like the coils,
 * because Magic extracts no device for them. The kit's cornerDIO.lib carries their models.
