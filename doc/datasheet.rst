@@ -32,12 +32,12 @@ Block diagram
                    │     │   Cf ──┤                        │    Cout
                    NF ───┤        M1 (gate G, Cex G-S)     │
                          │        │ S ── Ls ── VSS         │
-    IREF ────────────────┤ lna_bias: pin switch, MB, Riso, bypass gate, boost, pull-downs
-    EN ──────────────────┤ lna_oneshot: EN → ENB, BOOST, PRE
-    LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
+    IREF ────────────────┤ lna_bias: pin switch, MB (+ MB2 in LP), Riso, bypass gate, boost, pull-downs
+    EN ──────────────────┤ lna_oneshot: EN or an LP edge → ENB, BOOST, PRE
+    LG, LP ──────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds, LP gating
                          └─────────────────────────────────┘
 
-The drawn core (lna_core, 151 x 103 um) holds the cascode, Cf, Cex, the bias
+The drawn core (lna_core, 155 x 142 um) holds the cascode, Cf, Cex, the bias
 mirror with its pin switch and boost, the isolation resistor, the one-shot and the mode drivers with their
 RF grounds. Lg, Ls, Lf and Ld are coils outside it (modelled with a Q of 10),
 as are the output resistor Rd and the DC blocks Cblk and Cout.
@@ -55,6 +55,7 @@ RFIN    in         50 ohm RF input, DC-blocked by Cblk
 RFOUT   out        50 ohm RF output, DC-blocked by Cout
 EN      in         enable, CMOS level, high is active, low is power-down
 LG      in         gain select, CMOS level, high selects low gain
+LP      in         listen mode, CMOS level, high halves the core current
 IREF    in         100 uA reference current into the IP, released in power-down
 VDD     supply     1.08 to 1.32 V
 VSS     supply     ground

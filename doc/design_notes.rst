@@ -1364,3 +1364,45 @@ Failures met on the way:
   settling with the drift beside it.
 * ``scripts/lp_edges.py`` on trap and xmu stopped at the wake on the extracted
   core and at an LP edge on the schematic at tt, and now runs on gear.
+
+Settling after an LP edge
+-------------------------
+
+Our goal is the gain within 1 dB of the new setting at most 10 ns after an LP
+edge while enabled. Three attempts, each with the mode deck toggling LP in
+place of LG (tests/cases/lp_toggle.patch, on gear), at tt on the extracted
+core, run with ``scripts/variant_run.sh``:
+
+=============================================  ==========  ===============
+Attempt                                        Into LP     Back to full
+=============================================  ==========  ===============
+BOOST and then PRE on each LP edge (as drawn)  13.1 ns     13.3 ns
+PRE alone (Mrlp2's gate tied to VSS)           5.3 ns      10.3 ns
+PRE alone, bypass gate twice as wide           3.0 ns      12.5 ns
+=============================================  ==========  ===============
+
+The first row predates the ESD pair at the input, the others include it.
+With BOOST, the leg on G costs about 2 dB for BOOST's whole length, which is
+sized for a wake from 0 V, not for the 45 to 70 mV that VB moves on an LP edge.
+Without BOOST the change into LP settles in 5 ns, but the change back still
+takes 10.3 ns, because the bypass gate slows G's rise and loads it while PRE
+runs; a wider gate loads G more and is slower still. No attempt meets 10 ns,
+so the goal stays on the pending list. The drawn one-shot keeps BOOST on LP
+edges, as the plan has it; PRE alone is the closest candidate if the plan
+changes.
+
+LEF view
+--------
+
+``make lef`` reads the drawn core's GDS back into Magic and writes its
+abstract with ``lef write -hide``, so each port is a pin on its own metal and
+everything else is obstruction. signoff/lna_core.toml names it, and the core's
+sign-off judges its size, its pins and that no metal lies outside a pin or an
+obstruction.
+
+Failure: D's pin sat at the top of the RF rows, about 17 um under the cell's
+top edge once the column grew above them, and the obstruction of Metal3 to
+TopMetal1 covered the whole outline, so a router could not reach D from outside
+the abstract. Fix: a 1 um Metal3 strip carries D from the RF rows up to the
+top edge through the empty channel above them, with the pin at its end. It adds
+about 56 um2 of Metal3 to D.

@@ -370,12 +370,20 @@ Review of plan v3
        G on their inner strips; Lg re-tuned from 2.77 to 2.45 nH. Cblk is
        unchanged, since the wake needs no smaller Cblk.
      - sparam at every corner in both modes.
-     - The locked rows hold: least S21 13.00 dB (ss_hot), S11 -8.55 dB
-       at worst (ff_hot), NF 2.63 dB (ss_hot), sign-off run, extracted. Our
-       own -9 dB for S11 is missed at ff_hot and stands on the pending list.
+     - The locked rows hold with the kit's ESD pair at RFIN, Lg 2.60 nH and
+       Ls 0.200 nH: least S21 13.02 dB (ss_hot), S11 -8.62 dB at worst
+       (ff_hot), NF 2.69 dB (ss_hot), sign-off run, extracted. Our own -9 dB
+       for S11 is missed at ff_hot and stands on the pending list; a larger
+       Cblk would meet it but moves the boost's offset and the wake. LP S11
+       is held by a goal of its own (design notes, Low-power listen mode).
    * - P5
      - LP moves VB, and G follows through Riso alone.
      - LP's purpose breaks
-     - an LP edge fires PRE and BOOST.
-     - the mode bench with LP.
-     - Open: the low-power mode is not built yet.
+     - an LP edge fires PRE and BOOST: an edge detector on EN and LP resets
+       both delay capacitors.
+     - the mode bench with LP toggled while enabled.
+     - Built and drawn; missed. The gain settles 13.1 and 13.3 ns after the
+       two LP edges at tt, against our 10 ns, because BOOST runs its whole
+       length. PRE alone settles in 5.3 and 10.3 ns and a wider bypass gate
+       is slower (design notes, Settling after an LP edge). The goal stands
+       on the pending list.

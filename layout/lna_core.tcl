@@ -731,7 +731,6 @@ set d_channel_x1 [expr {$row2_x1 - 0.3}]
 rect metal3 $d_channel_x0 [expr {$cy2 + 0.35}] $d_channel_x1 $top_y
 rect metal4 $d_channel_x0 [expr {$cy2 + 0.35}] $d_channel_x1 $top_y
 rect via3 [expr {$d_channel_x0 + 0.3}] [expr {$cy2 + 0.6}] [expr {$d_channel_x1 - 0.3}] [expr {$top_y - 0.3}]
-pin D metal3 $d_channel_x0 [expr {$top_y - 0.5}] $d_channel_x1 $top_y
 
 # VDD from the C group to the column
 rect metal3 $stack_x0 [expr {$cy2 + 0.35}] [expr {$split_x - 0.4}] [expr {$cy2 + $m2_w / 2.0 - 0.1}]
@@ -933,6 +932,15 @@ dict for {net ys} $spine_reach {
     rect metal4 [expr {$xs - 0.25}] [expr {[tcl::mathfunc::min {*}$ys] - 0.4}] \
         [expr {$xs + 0.25}] [expr {[tcl::mathfunc::max {*}$ys] + 0.4}]
 }
+
+# D carried up to the top edge, so that the abstract's pin can be reached from
+# above; the channel over the RF rows is empty
+select top cell
+units microns
+set top_edge [lindex [box values] 3]
+set d_strip_x0 [expr {($d_channel_x0 + $d_channel_x1) / 2.0 - 0.5}]
+rect metal3 $d_strip_x0 [expr {$top_y - 0.5}] [expr {$d_strip_x0 + 1.0}] $top_edge
+pin D metal3 $d_strip_x0 [expr {$top_edge - 0.5}] [expr {$d_strip_x0 + 1.0}] $top_edge
 
 # Write
 

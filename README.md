@@ -5,7 +5,10 @@ duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
 from 5 to 6 GHz and returns from power-down in under 17 ns at every corner, so
 the receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
 85 C on sg13_lv devices, with no trim. A low-gain mode, selected by the LG pin,
-lowers the gain by about 12 dB for strong signals.
+lowers the gain by about 12 dB for strong signals, and a listen mode, selected
+by the LP pin, halves the core current while the receiver waits for a beacon.
+The kit's ESD diode pair sits at RFIN in the top level, and the input match
+includes it.
 
 The core is an inductively degenerated cascode on the kit's RF MOS. A series
 Lf-Cf branch from the input gate to the cascode node cancels the gate-drain
@@ -29,9 +32,9 @@ match stay as they are.
                  │     │   Cf ──┤                        │    Cout
                  NF ───┤        M1 (gate G, Cex G-S)     │
                        │        │ S ── Ls ── VSS         │
-  IREF ────────────────┤ lna_bias: pin switch, MB, Riso, bypass gate, boost, pull-downs
-  EN ──────────────────┤ lna_oneshot: EN → ENB, BOOST, PRE
-  LG ──────────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds
+  IREF ────────────────┤ lna_bias: pin switch, MB (+ MB2 in LP), Riso, bypass gate, boost, pull-downs
+  EN ──────────────────┤ lna_oneshot: EN or an LP edge → ENB, BOOST, PRE
+  LG, LP ──────────────┤ lna_mode: CGA, CGB, CGC drivers and RF grounds, LP gating
                        └─────────────────────────────────┘
 ```
 
@@ -43,6 +46,7 @@ match stay as they are.
 | RFOUT | out | 50 ohm RF output, DC-blocked by Cout |
 | EN | in | enable, CMOS level, active high; low is power-down |
 | LG | in | gain select, CMOS level; high selects the low-gain mode, ignored in power-down |
+| LP | in | low-power listen mode, CMOS level; high halves the core current, ignored in power-down |
 | IREF | in | 100 uA reference current sunk by the IP, released in power-down (the pin then draws under 0.1 uA) |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
@@ -52,9 +56,9 @@ stability hold in both modes.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
 
-The drawn core (151 x 103 um, rendered from the GDS by `make layout-png`). The
+The drawn core (155 x 142 um, rendered from the GDS by `make layout-png`). The
 mode, one-shot, boost and bias column is on the left, with the boost's leg and
-short delay at its top, the RF rows with the cascode gate
+short delay and then the LP logic and its delay at its top, the RF rows with the cascode gate
 capacitors and their 20 ohm damping resistors on the right. G leaves at the
 bottom edge and D at the top.
 
