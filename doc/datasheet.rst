@@ -4,7 +4,7 @@ gracewake_lna datasheet
 gracewake_lna is a 5.5 GHz low-noise amplifier for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
 from 5 to 6 GHz at every corner, untrimmed, and comes back from power-down
-within 16.4 ns at the slowest corner (sign-off run, extracted), so the
+within 14.4 ns at the slowest corner (sign-off run, extracted), so the
 receiver can sleep between beacons. A low-gain mode
 lowers the gain by about 12 dB for strong signals while the input stays
 matched.
@@ -76,26 +76,27 @@ Devices                       sg13_lv, no trim
 Operation
 ---------
 
-With EN low the IP draws at most 0.49 uA from VDD and 0.067 uA from the
+With EN low the IP draws at most 0.52 uA from VDD and 0.067 uA from the
 reference (ff_hot), and its gates are pulled to VSS. When EN rises, BOOST
-(7.8 to 12.8 ns) drives the gate to its bias, and PRE then closes the bypass gate
-for 50 to 76 ns to clean up. The gain is within 1 dB of its final value after
-10.6 ns at tt and 16.4 ns at the slowest corner, ss_cold, also after a 40 ns
+(7.9 to 12.8 ns) drives the gate to its bias, and PRE then closes the bypass gate
+for 51 to 77 ns to clean up. The gain is within 1 dB of its final value after
+10.6 ns at tt and 14.4 ns at the slowest corner, ss_cold, also after a 40 ns
 power-down (sign-off run, pdown and wakeup benches, extracted). The wake-up
 curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
 
 .. image:: datasheet_wakeup.png
    :alt: gain, EN, BOOST and PRE after enable
 
-LG selects the mode. In high gain (LG low) the IP gives 15.93 dB at tt, in
-low gain (LG high) 3.73 dB, and the input match and stability hold in both
+LG selects the mode. In high gain (LG low) the IP gives 16.00 dB at tt, in
+low gain (LG high) 3.81 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
 the new mode in 1.7 ns at tt and 2.5 ns at ss_hot (the worse of the two changes), and
 right after LG falls the output dips for about a nanosecond before high gain
 is reached (mode bench at tt, sign-off run, extracted). LG has no
 effect in power-down. Low gain is meant for strong signals: in high gain the
 transistors' IIP3 is -8.41 dBm at ff_hot, in low gain 2.14 dBm (two-tone run of
-``make model-check MODEL_CORNER=ff_hot``, extracted).
+``make model-check MODEL_CORNER=ff_hot``, extracted, before the ESD pair was
+added).
 
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
@@ -126,34 +127,36 @@ corner and at tt, with the limit and the view that made it. "Extracted" means
 the Magic extraction of lna_core with the top level around it, and "model"
 means the Verilog-A model fitted at the same corner to the extracted core.
 Every figure comes from one sign-off run (``signoff run
-signoff/gracewake_lna.toml``, in ``.ci/run`` on a clean clone with an empty
-HOME, 25 December 2026), whose values.csv the table is generated from by
+signoff/gracewake_lna.toml`` in the work tree, 25 December 2026, on the
+design with the ESD pair and the LP hardware, LP held low), whose values.csv the table is generated from by
 ``make datasheet``. The curves come from the same run, except the mode change,
 which ``make datasheet`` runs at tt with ``signoff sim``. Rows marked stretch bind nothing, and a goal is our own
 bound on a stretch row.
 
 .. include:: datasheet_table.rst
 
-The wake-up stretch row (50 ns) is met with 33.6 ns to spare. The boost offset
+The wake-up stretch row (50 ns) is met with 35.6 ns to spare. The boost offset
 goal (15 mV) is missed at ff_cold and ff_hot; the attempts are recorded in the
 design notes.
 
 Figures that carry no row:
 
-=================================  =====================  ==========  =======================================
+=================================  =====================  ==========  ========================================================
 Figure                             Worst corner           At tt       Run, view
-=================================  =====================  ==========  =======================================
-S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.5 dB    sign-off, sparam, extracted
+=================================  =====================  ==========  ========================================================
+S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.6 dB    sign-off, sparam, extracted
 S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.9 dB     sign-off, sparam, extracted
-NF in low gain, largest in band    7.43 dB (ss_hot)       6.28 dB     sign-off, noise, extracted
+NF in low gain, largest in band    7.43 dB (ss_hot)       6.27 dB     sign-off, noise, extracted
 Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
-IIP3, high gain                    -8.41 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
-IIP3, low gain                     2.14 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
-=================================  =====================  ==========  =======================================
+IIP3, high gain                    -8.41 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted, before the ESD pair
+IIP3, low gain                     2.14 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted, before the ESD pair
+=================================  =====================  ==========  ========================================================
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
-model's IIP3 reads 3.41 dB above the transistors in high gain and 1.26 dB in
-low gain at ff_hot, where it is lowest (design notes, Verilog-A model).
+model's IIP3 read 3.41 dB above the transistors in high gain and 1.26 dB in
+low gain at ff_hot, where it is lowest (design notes, Verilog-A model). With
+the ESD pair the model's IIP3 at ff_hot reads -5.44 dBm, 0.45 dB lower than
+before it; the transistors' two-tone run was not repeated.
 
 S-parameters
 ------------
@@ -169,7 +172,7 @@ The curves show all five corners, tt drawn bold, on the extracted core.
 .. image:: datasheet_nf.png
    :alt: noise figure from 5 to 6 GHz, both modes
 
-K stays above 2.5 in high gain and above 21 in low gain from 0.1 to 30 GHz,
+K stays above 2.5 in high gain and above 31 in low gain from 0.1 to 30 GHz,
 and \|delta\| stays below 0.998 (sign-off run, sparam, extracted).
 
 Models for system simulation
@@ -188,7 +191,7 @@ subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
 model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
 current. It is fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz and predicts S21 at
-5.5 GHz within 0.02 dB at every corner (sign-off run, model bench).
+5.5 GHz within 0.03 dB at every corner (sign-off run, model bench).
 It does not change its input match in power-down, has no AM-PM, switches
 mode as fast as LG moves, and reads IIP3 about 3.4 dB high in high gain. In power-down its IREF pin draws
 nothing, as the IP's does.

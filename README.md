@@ -2,7 +2,7 @@
 
 gracewake_lna is a 5.5 GHz low-noise amplifier IP for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
-from 5 to 6 GHz and returns from power-down in under 17 ns at every corner, so
+from 5 to 6 GHz and returns from power-down in under 15 ns at every corner, so
 the receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
 85 C on sg13_lv devices, with no trim. A low-gain mode, selected by the LG pin,
 lowers the gain by about 12 dB for strong signals, and a listen mode, selected
@@ -17,7 +17,7 @@ stage stable. A mirror biases the gate through an 11 kOhm rhigh resistor. When e
 rises, a short self-timed boost (8 to 13 ns) drives the gate to its bias with a
 copy of several times the reference current against a diode leg equal to the
 copy's source, and then a narrow bypass gate around the resistor cleans up what
-the boost left, for 50 to 76 ns. In power-down a switch releases the IREF pin,
+the boost left, for 51 to 77 ns. In power-down a switch releases the IREF pin,
 so the IP draws nothing from the reference.
 The cascode is split in three groups: in low gain three quarters of M1's signal
 current is steered to VDD instead of the load, while M1, its bias and the input
@@ -67,8 +67,9 @@ bottom edge and D at the top.
 Every transistor row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
-the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
-2026, 17 min in all), unless a row names another run. That run is
+one sign-off run in the work tree on the design with the ESD pair at RFIN and
+the LP hardware drawn, LP held low (25 December 2026), unless a row names
+another run. That run is
 `signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
 build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
 one-shot figures are printed by the same run's sparam, noise and oneshot
@@ -79,38 +80,38 @@ the curves.
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.46 dB (ss_hot) | 15.93 dB | at least 12 dB | sign-off, wakeup, extracted |
-| Least S21, 5.0 to 6.0 GHz | 13.00 dB (ss_hot) | 14.68 dB | at least 12 dB | sign-off, sparam, extracted |
-| Least S21 over ten mismatch seeds | 14.53 dB | | at least 12 dB | sign-off, sparam, extracted |
-| Largest NF, 5.0 to 6.0 GHz | 2.63 dB (ss_hot) | 2.00 dB | at most 4.0 dB | sign-off, noise, extracted |
-| Largest S11, 5.0 to 6.0 GHz, worse mode | -8.55 dB (ff_hot) | -9.49 dB | at most -8 dB | sign-off, sparam, extracted |
-| S12 at 5.5 GHz | -43.85 dB (ss_hot) | -44.02 dB | at most -40 dB | sign-off, sparam, extracted |
-| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.52 (ff_hot) | 2.88 | above 1 | sign-off, sparam, extracted |
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.51 dB (ss_hot) | 16.00 dB | at least 12 dB | sign-off, wakeup, extracted |
+| Least S21, 5.0 to 6.0 GHz | 13.02 dB (ss_hot) | 14.71 dB | at least 12 dB | sign-off, sparam, extracted |
+| Least S21 over ten mismatch seeds | 14.40 dB | | at least 12 dB | sign-off, sparam, extracted |
+| Largest NF, 5.0 to 6.0 GHz | 2.69 dB (ss_hot) | 2.05 dB | at most 4.0 dB | sign-off, noise, extracted |
+| Largest S11, 5.0 to 6.0 GHz, worse mode | -8.62 dB (ff_hot) | -9.59 dB | at most -8 dB | sign-off, sparam, extracted |
+| S12 at 5.5 GHz | -44.02 dB (ff_hot) | -44.18 dB | at most -40 dB | sign-off, sparam, extracted |
+| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.51 (ff_hot) | 2.87 | above 1 | sign-off, sparam, extracted |
 | Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
-| Wake-up, enable to gain within 1 dB (worse of two wakes) | 16.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
-| G's peak over its final value after enable | 36.3 mV (ff_hot) | 9.7 mV | | sign-off, wakeup, extracted |
-| Power-down supply current, worse mode | 0.49 uA (ff_hot) | 0.008 uA | at most 2 uA | sign-off, pdown, extracted |
+| Wake-up, enable to gain within 1 dB (worse of two wakes) | 14.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
+| G's peak over its final value after enable | 36.4 mV (ff_hot) | 9.7 mV | | sign-off, wakeup, extracted |
+| Power-down supply current, worse mode | 0.52 uA (ff_hot) | 0.008 uA | at most 2 uA | sign-off, pdown, extracted |
 | Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
-| Active power, mirror branch included, worse mode | | 9.98 mW | at most 13 mW | sign-off, power, extracted |
-| Active power over ten mismatch seeds | 10.30 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | 14.51 / 14.51 dB (ss_hot) | 15.96 / 15.97 dB | at least 12 dB | sign-off, startup, extracted |
-| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.5 dB | | sign-off, sparam, extracted |
-| S22 at the band edges, high gain | -7.0 dB (ff_cold, 5.0 GHz) | -8.9 dB | | sign-off, sparam, extracted |
-| Low-gain step at 5.5 GHz | 12.10 to 12.34 dB | 12.23 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
-| Largest S11 in low gain | -8.55 dB (ff_hot) | -9.49 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
-| Least K in low gain | 21.7 (ff_cold) | 23.5 | our own goal, above 1 | sign-off, sparam, extracted |
+| Active power, mirror branch included, worse mode | | 10.01 mW | at most 13 mW | sign-off, power, extracted |
+| Active power over ten mismatch seeds | 10.88 mW | | at most 13 mW | sign-off, power, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | 14.55 / 14.56 dB (ss_hot) | 16.04 / 16.04 dB | at least 12 dB | sign-off, startup, extracted |
+| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.6 dB | | sign-off, sparam, extracted |
+| S22 at the band edges, high gain | -7.0 dB (ff_cold) | -8.9 dB | | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz | 12.09 to 12.33 dB | 12.23 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
+| Largest S11 in low gain | -8.62 dB (ff_hot) | -9.59 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
+| Least K in low gain | 31.6 (ff_cold) | 33.7 | our own goal, above 1 | sign-off, sparam, extracted |
 | Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
-| NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.28 dB | | sign-off, noise, extracted |
-| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.018 dB (ff_cold) | 0.011 dB | at most 1 dB | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain | -4.99 dBm (ff_hot) | -2.05 dBm | at least -10 dBm (stretch) | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.41 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
-| Gain in high and low gain, mode change | | 15.93 and 3.73 dB | | sign-off, mode, extracted |
-| Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns (to low), 1.2 ns (to high) | our own goal, at most 5 ns | sign-off, mode, extracted |
-| BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 75.9 and 35.0 ns (ss_hot) | 9.6, 61.7 and 19.5 ns | | sign-off, oneshot, extracted |
-| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.7 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
-| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.0 ns (tt) | 24.0 ns | our own goal, at least 0 | sign-off, oneshot, extracted |
+| NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.27 dB | | sign-off, noise, extracted |
+| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.025 dB (ss_hot) | 0.014 dB | at most 1 dB | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain | -5.44 dBm (ff_hot) | -2.58 dBm | at least -10 dBm (stretch) | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.41 dBm (ff_hot, before the ESD pair) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
+| Gain in high and low gain, mode change | | 16.00 and 3.81 dB | | sign-off, mode, extracted |
+| Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
+| BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 77.4 ns (ss_hot) and 34.6 ns (ss_cold) | 9.7, 63.0 and 17.5 ns | | sign-off, oneshot, extracted |
+| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.8 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
+| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.9 ns (tt) | 24.9 ns | our own goal, at least 0 | sign-off, oneshot, extracted |
 
-The core draws 8.21 mA at tt, and the mirror branch 0.10 mA (sign-off run,
+The core draws 8.23 mA at tt, and the mirror branch 0.10 mA (sign-off run,
 power bench, extracted). The model's IIP3 reads 3.41 dB above the transistors'
 two-tone run at ff_hot in high gain, so read it as about 3.4 dB optimistic. The
 schematic with the kit's RF PCells reads the same rows differently; the design
