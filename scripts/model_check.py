@@ -5,22 +5,23 @@ from pathlib import Path
 
 import numpy as np
 
-from gracewake import model, noise, sparam
+from gracewake import model, noise
 from gracewake.common import MeasurementError
 
 BAND = np.arange(5.0e9, 6.0e9 + 1, 0.25e9)
 LEVELS = (0.02, 0.04)
+NAMES = {"hg": "high gain", "lg": "low gain", "hg_lp": "high gain, LP", "lg_lp": "low gain, LP"}
 
 
 def band_table(run: Path) -> list[str]:
     rows = ["| mode | GHz | S21 tr. | S21 model | S11 tr. | S11 model | NF tr. | NF model |",
             "|---|---|---|---|---|---|---|---|"]
-    for mode, suffix in model.MODES.items():
-        files = sparam.FILES if mode == "hg" else sparam.LG_FILES
-        s_tr = sparam.read_sparams(run / "sparam", files)
-        s_model = sparam.read_sparams(run / "model_sparam", files)
-        n_tr = noise.read_noise(run / f"noise/noise{suffix}.raw")
-        n_model = noise.read_noise(run / f"model_noise/noise{suffix}.raw")
+    transistors = model.s_at(run / "sparam")
+    models = model.s_at(run / "model_sparam")
+    for mode in model.MODES:
+        s_tr, s_model = transistors[mode], models[mode]
+        n_tr = noise.read_noise(model.mode_file(run / "noise", mode, "noise", ".raw"))
+        n_model = noise.read_noise(model.mode_file(run / "model_noise", mode, "noise", ".raw"))
         for f in BAND:
             i = int(np.argmin(abs(s_tr.freq - f)))
             j = int(np.argmin(abs(n_tr.freq - f)))
@@ -43,16 +44,18 @@ def transistor_iip3(run: Path, out: Path, corner: str) -> list[str]:
     netlist = str(Path("netlist/gracewake_lna.spice").resolve())
     modelled = model.two_tone(run / "model_twotone")
     for level in LEVELS:
-        title = f"two tones of {level} V at {corner}, transistors"
-        deck = model.compose(model.DECKS["twotone"], title, str(run / "header.spice"),
-                             [str(run / "cells.spice"), netlist])
-        deck = deck.replace(f"level={LEVELS[0]} ", f"level={level} ")
         folder = out / corner / f"twotone_{level}"
-        model.simulate(folder, deck, timeout=3600)
-        if f"level={level} " not in (folder / "run.sp").read_text():
-            raise MeasurementError(f"level {level} did not reach the deck")
+        for lp in (False, True):
+            title = f"two tones of {level} V at {corner}, transistors" + ", LP high" * lp
+            deck = model.compose(model.DECKS["twotone"], title, str(run / "header.spice"),
+                                 [str(run / "cells.spice"), netlist], lp=lp)
+            deck = deck.replace(f"level={LEVELS[0]} ", f"level={level} ")
+            setting = folder.with_name(folder.name + "_lp" * lp)
+            model.simulate(setting, deck, timeout=3600)
+            if f"level={level} " not in (setting / "run.sp").read_text():
+                raise MeasurementError(f"level {level} did not reach the deck")
         found = model.two_tone(folder, level)
-        for mode, name in (("hg", "high gain"), ("lg", "low gain")):
+        for mode, name in NAMES.items():
             rows.append(f"{corner}, {name}, {level * 1e3:.0f} mV EMF per tone: IIP3 "
                         f"{found[mode]:.2f} dBm transistors, {modelled[mode]:.2f} dBm model, "
                         f"model {modelled[mode] - found[mode]:+.2f} dB")

@@ -208,8 +208,19 @@ def test_worst_error_both_orders():
     assert fit.worst_error(transistor, {"hg": 15.5, "lg": 4.2}) == (pytest.approx(0.5), "hg")
 
 
+def test_worst_error_four_settings():
+    transistor = {"hg": 16.0, "lg": 4.0, "hg_lp": 14.0, "lg_lp": 2.0}
+    model = {"hg": 16.1, "lg": 4.1, "hg_lp": 14.1, "lg_lp": 2.6}
+    assert fit.worst_error(transistor, model) == (pytest.approx(0.6), "lg_lp")
+    model.update(lg_lp=2.0, hg_lp=13.3)
+    assert fit.worst_error(transistor, model) == (pytest.approx(0.7), "hg_lp")
+
+
 def test_worst_error_keys_differ():
     with pytest.raises(MeasurementError, match="differ"):
         fit.worst_error({"hg": 16.0, "lg": 4.0}, {"hg": 16.0})
+    with pytest.raises(MeasurementError, match="differ"):
+        fit.worst_error({"hg": 16.0, "lg": 4.0, "hg_lp": 14.0, "lg_lp": 2.0},
+                        {"hg": 16.0, "lg": 4.0})
     with pytest.raises(MeasurementError, match="differ"):
         fit.worst_error({}, {})

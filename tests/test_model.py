@@ -19,6 +19,14 @@ MODE_PARAMS = {"a3": -3.7, "noise_in": fit.noise_density(2.0), "tau": 20e-9,
                "idd_on": 8.4e-3, "idd_off": 1.6e-8, "r_ref": 6.8e3}
 LOW_MODE = dict(MODE_PARAMS, a3=-0.7, noise_in=fit.noise_density(5.5))
 
+# LP: half the current, so less gm, a lower input real part and half the reference load
+HIGH_LP = dict(KNOWN, r_in=30.0, c_in=0.21e-12, gm_re=0.022, gm_im=-0.011, r_d=420.0)
+LOW_LP = dict(LOW, r_in=29.0, c_in=0.225e-12, gm_re=0.006, gm_im=-0.0025, r_d=400.0)
+LP_MODE = dict(MODE_PARAMS, a3=-5.1, noise_in=fit.noise_density(2.6), idd_on=4.8e-3, r_ref=3.4e3)
+LOW_LP_MODE = dict(LP_MODE, a3=-1.2, noise_in=fit.noise_density(6.3))
+LINEAR = {"hg": KNOWN, "lg": LOW, "hg_lp": HIGH_LP, "lg_lp": LOW_LP}
+NONLINEAR = {"hg": MODE_PARAMS, "lg": LOW_MODE, "hg_lp": LP_MODE, "lg_lp": LOW_LP_MODE}
+
 
 @pytest.fixture(scope="session")
 def osdi(tmp_path_factory) -> Path:
@@ -28,11 +36,11 @@ def osdi(tmp_path_factory) -> Path:
     return path
 
 
-def write_card(folder: Path, high: dict, low: dict) -> tuple[Path, Path]:
-    """Model card of both modes and a corner header in folder."""
+def write_card(folder: Path, linear: dict[str, dict]) -> tuple[Path, Path]:
+    """Model card of every setting and a corner header in folder."""
     path = folder / "model.spice"
-    path.write_text(model.model_card("test", {"hg": dict(high, **MODE_PARAMS),
-                                              "lg": dict(low, **LOW_MODE)}, F0))
+    path.write_text(model.model_card("test", {mode: dict(linear[mode], **NONLINEAR[mode])
+                                              for mode in model.MODES}, F0))
     # the bench reference's mirror is kit PMOS
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
     header = folder / "header.spice"
@@ -42,26 +50,25 @@ def write_card(folder: Path, high: dict, low: dict) -> tuple[Path, Path]:
 
 @pytest.fixture(scope="session")
 def card(tmp_path_factory) -> tuple[Path, Path]:
-    return write_card(tmp_path_factory.mktemp("card"), KNOWN, LOW)
+    return write_card(tmp_path_factory.mktemp("card"), LINEAR)
 
 
 def run_model(name: str, folder: Path, card, osdi) -> Path:
+    """Deck name in both power settings, in folder/name and folder/name_lp."""
     path, header = card
-    model.simulate(folder, model.compose(model.DECKS[name], name, str(header), [str(path)]),
-                   osdi=osdi, timeout=300)
-    return folder
+    model.run_deck(folder / name, name, name, str(header), [str(path)], osdi=osdi, timeout=300)
+    return folder / name
 
 
 # The compiled model
 
 def test_model_s_parameters(tmp_path, card, osdi):
     # The model in the S-parameter bench gives its equations' two-port at every frequency.
-    folder = run_model("sparam", tmp_path, card, osdi)
-    for files, params in ((sparam.FILES, KNOWN), (sparam.LG_FILES, LOW)):
-        sp = sparam.read_sparams(folder, files)
+    found = model.s_at(run_model("sparam", tmp_path, card, osdi))
+    for mode, sp in found.items():
         band = (sp.freq >= 5e9) & (sp.freq <= 6e9)
-        expected = y_to_s(model_y(sp.freq[band], params))
-        assert np.allclose(sp.s[band], expected, rtol=1e-5, atol=1e-7)
+        expected = y_to_s(model_y(sp.freq[band], LINEAR[mode]))
+        assert np.allclose(sp.s[band], expected, rtol=1e-5, atol=1e-7), mode
 
 
 def test_model_refit(tmp_path, card, osdi):
@@ -78,27 +85,33 @@ def test_s21_error_is_a_prediction(tmp_path, osdi):
     # equations, so the model misses the bump. With no reverse path y12 is 0 and
     # S21 = -2 Z0 y21 / ((1 + Z0 y11)(1 + Z0 y22)), so the transistors' S21 at f0
     # is 1.12 times the model's: an error of 20 log10(1.12) = 0.984 dB in high
-    # gain. Low gain has no bump and reads 0.
+    # gain. The other settings have no bump and read 0.
     freq = np.arange(5.0e9, 6.0e9 + 1, 50e6)
-    high = dict(KNOWN, yr_re=0.0, yr_im=0.0)
-    low = dict(LOW, yr_re=0.0, yr_im=0.0)
     bump = np.where(np.abs(freq - F0) < 0.25e9, 0.12 * np.cos(np.pi * (freq - F0) / 0.5e9) ** 2, 0)
-    y = model_y(freq, high)
-    y[:, 1, 0] *= 1 + bump
-    transistors = {"hg": sparam.SParams(freq, y_to_s(y)),
-                   "lg": sparam.SParams(freq, y_to_s(model_y(freq, low)))}
+    transistors = {}
+    for mode, params in LINEAR.items():
+        y = model_y(freq, dict(params, yr_re=0.0, yr_im=0.0))
+        if mode == "hg":
+            y[:, 1, 0] *= 1 + bump
+        transistors[mode] = sparam.SParams(freq, y_to_s(y))
 
     fitted = {mode: fit.two_port(freq, sp.s, F0) for mode, sp in transistors.items()}
-    folder = run_model("sparam", tmp_path, write_card(tmp_path, fitted["hg"], fitted["lg"]), osdi)
-    error = model.s21_error(transistors, model.s_at(folder))
+    folder = run_model("sparam", tmp_path, write_card(tmp_path, fitted), osdi)
+    found = model.s_at(folder)
+    error = model.s21_error(transistors, found)
     assert error == pytest.approx(20 * np.log10(1.12), abs=1e-3)
     assert error == pytest.approx(0.984, abs=1e-3)
+    low_power = ("hg_lp", "lg_lp")
+    assert model.s21_error({mode: transistors[mode] for mode in low_power},
+                           {mode: found[mode] for mode in low_power}) < 1e-3
 
 
 def test_model_noise_figure(tmp_path, card, osdi):
     folder = run_model("noise", tmp_path, card, osdi)
     assert model.nf_at(folder, F0) == {"hg": pytest.approx(2.0, abs=1e-3),
-                                       "lg": pytest.approx(5.5, abs=1e-3)}
+                                       "lg": pytest.approx(5.5, abs=1e-3),
+                                       "hg_lp": pytest.approx(2.6, abs=1e-3),
+                                       "lg_lp": pytest.approx(6.3, abs=1e-3)}
 
 
 def terminated(freq, params, emf=0.0, current=0.0):
@@ -134,7 +147,8 @@ def test_model_intercept(tmp_path, card, osdi):
     values = model.deck_params(model.DECKS["twotone"])
     f1, f2, level = values["f1"], values["f2"], values["level"]
     p_in = 10 * np.log10(level**2 / (8 * 50) / 1e-3)
-    for mode, params, a3 in (("hg", KNOWN, -3.7), ("lg", LOW, -0.7)):
+    for mode, params in LINEAR.items():
+        a3 = NONLINEAR[mode]["a3"]
         sides = []
         for near, far in ((f1, f2), (f2, f1)):
             gate_near, out_near = terminated(near, params, emf=level)
@@ -149,22 +163,25 @@ def test_model_intercept(tmp_path, card, osdi):
 
 def test_reference_pin_follows_enable(tmp_path, card, osdi):
     # With IREF held at 0.7 V the pin draws 0.7 V / 6.8 kohm = 102.9 uA with EN high
-    # and nothing with EN low, where the circuit's switch releases the pin.
+    # and nothing with EN low, where the circuit's switch releases the pin. LP high
+    # selects the LP card's 3.4 kohm, 205.9 uA.
     path, _ = card
     deck = (f"* reference pin\n.include {path}\nvdd vdd 0 1.2\nven en 0 0\nvlg lg 0 0\nvlp lp 0 0\n"
             "vref iref 0 0.7\nrsrc rfin 0 50\nrload rfout 0 50\n"
             "xdut rfin rfout en lg lp iref vdd 0 gracewake_lna\n"
             ".control\nop\nlet off = -i(vref)\necho \"off $&off\"\n"
-            "alter ven dc = 1.2\nop\nlet on = -i(vref)\necho \"on $&on\"\n.endc\n.end\n")
+            "alter ven dc = 1.2\nop\nlet on = -i(vref)\necho \"on $&on\"\n"
+            "alter vlp dc = 1.2\nop\nlet lp = -i(vref)\necho \"lp $&lp\"\n.endc\n.end\n")
     model.simulate(tmp_path, deck, osdi=osdi, timeout=120)
     log = (tmp_path / "run.log").read_text()
     current = {}
-    for state in ("off", "on"):
+    for state in ("off", "on", "lp"):
         found = re.search(rf"^{state} (\S+)$", log, re.M)
         assert found, f"no {state} line in the log"
         current[state] = float(found[1])
     assert abs(current["off"]) < 1e-9
     assert current["on"] == pytest.approx(0.7 / 6.8e3, rel=1e-3)
+    assert current["lp"] == pytest.approx(0.7 / 3.4e3, rel=1e-3)
 
 
 # Bench inputs
@@ -196,32 +213,55 @@ def test_compose_includes_from_the_root(tmp_path):
     assert ".include cells.spice\n" in deck
 
 
+def test_compose_power_setting():
+    low = model.compose(model.DECKS["sparam"], "sparam", "header.spice", ["cells.spice"])
+    high = model.compose(model.DECKS["sparam"], "sparam", "header.spice", ["cells.spice"], lp=True)
+    assert "\nvlp lpsel 0 0\n" in low and "vlp lpsel 0 {vdd}" not in low
+    assert "\nvlp lpsel 0 {vdd}\n" in high and "vlp lpsel 0 0\n" not in high
+
+
+def test_compose_needs_the_power_setting(tmp_path):
+    deck = tmp_path / "full.sp"
+    deck.write_text(f"* full power only\n{model.TOP}\nr1 a 0 50\n.end\n")
+    with pytest.raises(MeasurementError, match="no 'vlp lpsel 0 0' line"):
+        model.compose(deck, "full", "header.spice", ["cells.spice"])
+
+
+def test_mode_file_folders(tmp_path):
+    folder = tmp_path / "tone"
+    assert model.mode_file(folder, "hg", "tone") == tmp_path / "tone/tone.dat"
+    assert model.mode_file(folder, "lg", "tone") == tmp_path / "tone/tone_lg.dat"
+    assert model.mode_file(folder, "hg_lp", "tone") == tmp_path / "tone_lp/tone.dat"
+    assert model.mode_file(folder, "lg_lp", "noise", ".raw") == tmp_path / "tone_lp/noise_lg.raw"
+
+
 def test_compose_include_missing(tmp_path):
     deck = tmp_path / "stray.sp"
-    deck.write_text(f"* stray\n{model.TOP}\n.include benches/none.spice\n.end\n")
+    deck.write_text(f"* stray\n{model.TOP}\n{model.LP_LOW}\n.include benches/none.spice\n.end\n")
     with pytest.raises(MeasurementError, match="benches/none.spice is missing"):
         model.compose(deck, "stray", "header.spice", ["cells.spice"])
 
 
 def test_missing_tone_file(tmp_path):
-    params = {"hg": KNOWN, "lg": LOW}
     with pytest.raises(MeasurementError):
-        model.gate_gain(tmp_path, params)
+        model.gate_gain(tmp_path / "tone", LINEAR)
 
 
 def test_wake_without_enable(tmp_path):
     t = np.arange(0, 100e-9, 10e-12)
     flat = np.zeros_like(t)
-    for suffix in ("", "_lg"):
-        write_wrdata(tmp_path / f"wake{suffix}.dat", "time", t,
+    for mode in model.MODES:
+        path = model.mode_file(tmp_path / "wake", mode, "wake")
+        path.parent.mkdir(exist_ok=True)
+        write_wrdata(path, "time", t,
                      {"v(src)": np.cos(2 * np.pi * F0 * t), "v(rfout)": flat, "v(en)": flat,
                       "idd": flat, "v(iref)": flat, "i(viref)": flat})
-    with pytest.raises(MeasurementError, match="EN rises 0 times"):
-        model.wake_fit(tmp_path, 1.2)
+    with pytest.raises(MeasurementError, match="wake/wake.dat: EN rises 0 times"):
+        model.wake_fit(tmp_path / "wake", 1.2)
 
 
 def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> None:
-    """Wake runs of both modes: EN rises at 5 ns and the gain rises with tau to
+    """Wake runs of every setting: EN rises at 5 ns and the gain rises with tau to
     step_db below final, where it steps to final once the precharge ends.
     """
     t = np.arange(0, 105e-9, 10e-12)
@@ -233,9 +273,11 @@ def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> No
     columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2),
                "idd": np.where(t < 5e-9, 1e-8, 8e-3), "v(iref)": np.full_like(t, 0.68),
                "i(viref)": np.full_like(t, 100e-6)}
-    for suffix in ("", "_lg"):
-        write_wrdata(folder / f"wake{suffix}.dat", "time", t, columns)
-        write_wrdata(folder / f"wake{suffix}_ac.dat", "frequency", np.array([F0]),
+    for mode in model.MODES:
+        path = model.mode_file(folder, mode, "wake")
+        path.parent.mkdir(exist_ok=True)
+        write_wrdata(path, "time", t, columns)
+        write_wrdata(path.with_name(path.stem + "_ac.dat"), "frequency", np.array([F0]),
                      {"src": np.array([1 + 0j]), "out": np.array([final / 2 + 0j])})
 
 
@@ -248,8 +290,8 @@ def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> No
     (2e-9, 5e-9, 5e-9),
 ])
 def test_short_wake(tmp_path, tau, precharge, settle):
-    wake_files(tmp_path, tau, precharge, 0.4)
-    found = model.wake_fit(tmp_path, 1.2)
+    wake_files(tmp_path / "wake", tau, precharge, 0.4)
+    found = model.wake_fit(tmp_path / "wake", 1.2)
     for mode in model.MODES:
         assert found[mode]["wake"] == pytest.approx(settle, abs=0.1e-9)
         # a first-order state is 1 dB from final after ln(1 / (1 - 10^(-1/20))) = 2.2187 tau

@@ -24,7 +24,11 @@ DECKS = {
     "wake": Path("benches/model/wake.sp"),
     "twotone": Path("benches/model/twotone.sp"),
 }
-MODES = {"hg": "", "lg": "_lg"}
+# gain mode and power setting: the run folder's suffix (LP high) and the file suffix
+MODES = {"hg": ("", ""), "lg": ("", "_lg"), "hg_lp": ("_lp", ""), "lg_lp": ("_lp", "_lg")}
+PREFIXES = {"hg": "", "lg": "lg_", "hg_lp": "lp_", "lg_lp": "lg_lp_"}
+LP_LOW = "vlp lpsel 0 0"
+LP_HIGH = "vlp lpsel 0 {vdd}"
 F0 = 5.5e9
 RS = 50.0
 SETTLE_PERIODS = 8
@@ -47,20 +51,25 @@ def deck_params(path: Path) -> dict[str, float]:
     return result
 
 
-def compose(deck: Path, title: str, header: str, netlists: list[str]) -> str:
+def compose(deck: Path, title: str, header: str, netlists: list[str], lp: bool = False) -> str:
     """A bench deck with the corner's header and the given netlists in place of the top level.
 
     The deck's other includes name files from the project root, the folder the
-    bench starts in, and are made absolute because ngspice runs elsewhere.
+    bench starts in, and are made absolute because ngspice runs elsewhere. With
+    lp the deck's LP source is set high.
     """
     lines = deck.read_text().splitlines()
     if TOP not in lines:
         raise MeasurementError(f"{deck}: no '{TOP}' line to replace")
+    if LP_LOW not in lines:
+        raise MeasurementError(f"{deck}: no '{LP_LOW}' line for the power setting")
     body = []
     for line in lines[1:]:
         if line == TOP:
             body += [f".include {n}" for n in netlists]
             continue
+        if lp and line == LP_LOW:
+            line = LP_HIGH
         found = re.fullmatch(r"\.include\s+(\S+)\s*", line, re.I)
         if found and not Path(found[1]).is_absolute():
             path = Path(found[1]).resolve()
@@ -93,14 +102,29 @@ def simulate(folder: Path, deck: str, osdi: Path | None = None, timeout: int = T
         raise MeasurementError(f"ngspice failed in {folder}, see run.log")
 
 
+def run_deck(folder: Path, name: str, title: str, header: str, netlists: list[str],
+             osdi: Path | None = None, timeout: int = TIMEOUT) -> None:
+    """Deck name in both power settings, LP low in folder and LP high in folder_lp beside it."""
+    for lp in (False, True):
+        simulate(folder.with_name(folder.name + "_lp" * lp),
+                 compose(DECKS[name], title + ", LP high" * lp, header, netlists, lp=lp),
+                 osdi=osdi, timeout=timeout)
+
+
+def mode_file(folder: Path, mode: str, stem: str, extension: str = ".dat") -> Path:
+    """File of a mode in a deck's runs, where folder holds the LP-low run."""
+    lp, suffix = MODES[mode]
+    return folder.with_name(folder.name + lp) / f"{stem}{suffix}{extension}"
+
+
 def gate_gain(folder: Path, params: dict[str, dict[str, float]]) -> dict[str, float]:
     """Cubic term of each mode from the single-tone levels."""
     values = deck_params(DECKS["tone"])
     f0, segment = values["f0"], values["tseg"]
     levels = sorted(k for k in values if re.fullmatch(r"level\d+", k))
     result = {}
-    for mode, suffix in MODES.items():
-        table = rawdata.read(folder / f"tone{suffix}.dat", require=("v(src)", "v(rfin)", "v(rfout)"))
+    for mode in MODES:
+        table = rawdata.read(mode_file(folder, mode, "tone"), require=("v(src)", "v(rfin)", "v(rfout)"))
         time = table.scale
         gains, inputs = [], []
         for n in range(len(levels)):
@@ -118,31 +142,33 @@ def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
     """Time constant, supply currents and reference load of each mode from the wake runs."""
     f0 = deck_params(DECKS["wake"])["f0"]
     result = {}
-    for mode, suffix in MODES.items():
-        table = rawdata.read(folder / f"wake{suffix}.dat",
-                             require=("v(src)", "v(rfout)", "v(en)", "idd", "v(iref)", "i(viref)"))
+    for mode in MODES:
+        path = mode_file(folder, mode, "wake")
+        name = f"{path.parent.name}/{path.name}"
+        table = rawdata.read(path, require=("v(src)", "v(rfout)", "v(en)", "idd", "v(iref)",
+                                            "i(viref)"))
         time = table.scale
         rise, _ = crossings(time, table.real("v(en)"), 0.5 * vdd)
         if rise.size != 1:
-            raise MeasurementError(f"wake{suffix}.dat: EN rises {rise.size} times, not once")
+            raise MeasurementError(f"{name}: EN rises {rise.size} times, not once")
         start = float(rise[0])
 
         # 1 dB point against the small-signal gain
-        final = wake.small_signal_gain(folder / f"wake{suffix}_ac.dat", f0)
+        final = wake.small_signal_gain(path.with_name(path.stem + "_ac.dat"), f0)
         env = envelope.gain(time, table.real("v(src)"), table.real("v(rfout)"), f0, start, time[-1])
         settle = envelope.settle_time(env, start, final, 1.0)
         if start + settle > env.time[-1] - envelope.FINAL_SPAN:
-            raise MeasurementError(f"wake{suffix}.dat: the gain is not within 1 dB of "
+            raise MeasurementError(f"{name}: the gain is not within 1 dB of "
                                    f"{final:.3f} dB for the last 20 ns of the run")
 
         # currents before enable and at the end
         idd = table.real("idd")
         before = time < start
         if np.count_nonzero(before) < 2:
-            raise MeasurementError(f"wake{suffix}.dat: no samples before EN rises")
+            raise MeasurementError(f"{name}: no samples before EN rises")
         current = envelope.dc_level(time, table.real("i(viref)"), f0)
         if current <= 0:
-            raise MeasurementError(f"wake{suffix}.dat: no current into IREF")
+            raise MeasurementError(f"{name}: no current into IREF")
         result[mode] = {
             "tau": fit.time_constant(settle),
             "idd_on": envelope.dc_level(time, idd, f0),
@@ -156,8 +182,8 @@ def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
 def nf_at(folder: Path, f0: float) -> dict[str, float]:
     """Noise figure of each mode at f0 from a noise run."""
     result = {}
-    for mode, suffix in MODES.items():
-        data = noise.read_noise(folder / f"noise{suffix}.raw")
+    for mode in MODES:
+        data = noise.read_noise(mode_file(folder, mode, "noise", ".raw"))
         i = index_of(data.freq, f0, "noise")
         result[mode] = float(10 * np.log10(1 + noise.excess(data)[i]))
     return result
@@ -165,12 +191,16 @@ def nf_at(folder: Path, f0: float) -> dict[str, float]:
 
 def s_at(folder: Path) -> dict[str, sparam.SParams]:
     """S-parameters of each mode."""
-    return {"hg": sparam.read_sparams(folder, sparam.FILES),
-            "lg": sparam.read_sparams(folder, sparam.LG_FILES)}
+    result = {}
+    for mode, (lp, suffix) in MODES.items():
+        files = sparam.LG_FILES if suffix else sparam.FILES
+        result[mode] = sparam.read_sparams(folder.with_name(folder.name + lp), files)
+    return result
 
 
 def s21_error(transistor: dict[str, sparam.SParams], model: dict[str, sparam.SParams]) -> float:
-    """Largest |S21| difference in dB at F0 between the model and the transistors."""
+    """Largest |S21| difference in dB at F0 between the model and the transistors,
+    over the modes of both."""
     def at(sp: sparam.SParams) -> float:
         return float(db20(sp.s21[index_of(sp.freq, F0, "S-parameters")]))
 
@@ -204,8 +234,8 @@ def two_tone(folder: Path, level: float | None = None) -> dict[str, float]:
     start, stop = values["tsettle"], values["tsettle"] + values["twindow"]
     p_in = 10 * np.log10(level**2 / (8 * RS) / 1e-3)
     result = {}
-    for mode, suffix in MODES.items():
-        table = rawdata.read(folder / f"twotone{suffix}.dat", require=("v(src)", "v(rfout)"))
+    for mode in MODES:
+        table = rawdata.read(mode_file(folder, mode, "twotone"), require=("v(src)", "v(rfout)"))
         out = table.real("v(rfout)")
         lines = {f: fit.line_amplitude(table.scale, out, f, start, stop)
                  for f in (f1, f2, 2 * f1 - f2, 2 * f2 - f1)}
@@ -229,8 +259,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
 
     # transistor block runs
     for name in ("sparam", "noise", "tone", "wake"):
-        simulate(folder / name, compose(DECKS[name], f"{name} at {corner}, transistors",
-                                        header, [netlist, top]))
+        run_deck(folder / name, name, f"{name} at {corner}, transistors", header, [netlist, top])
     s_tr = s_at(folder / "sparam")
     nf_tr = nf_at(folder / "noise", F0)
     params = {mode: fit.two_port(s_tr[mode].freq, s_tr[mode].s, F0) for mode in MODES}
@@ -245,8 +274,7 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
     card = (folder / "model.spice").resolve()
     card.write_text(model_card(corner, params, F0))
     for name in ("sparam", "noise", "twotone"):
-        simulate(folder / f"model_{name}", compose(DECKS[name], f"{name} at {corner}, model",
-                                                   header, [str(card)]),
+        run_deck(folder / f"model_{name}", name, f"{name} at {corner}, model", header, [str(card)],
                  osdi=OSDI, timeout=MODEL_TIMEOUT)
     s_model = s_at(folder / "model_sparam")
     nf_model = nf_at(folder / "model_noise", F0)
@@ -258,10 +286,13 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
 
     s21_tr = {mode: at(s_tr[mode], 1, 0) for mode in MODES}
     s21_model = {mode: at(s_model[mode], 1, 0) for mode in MODES}
+    low_power = [mode for mode, (lp, _) in MODES.items() if lp]
     figures = {"s21_error_db": s21_error(s_tr, s_model),
-               "iip3_dbm": iip3["hg"], "lg_iip3_dbm": iip3["lg"]}
-    for mode, prefix in (("hg", ""), ("lg", "lg_")):
+               "lp_s21_error_db": s21_error({mode: s_tr[mode] for mode in low_power},
+                                            {mode: s_model[mode] for mode in low_power})}
+    for mode, prefix in PREFIXES.items():
         figures.update({
+            f"{prefix}iip3_dbm": iip3[mode],
             f"{prefix}s21_db": s21_tr[mode],
             f"model_{prefix}s21_db": s21_model[mode],
             f"model_{prefix}s11_db": at(s_model[mode], 0, 0),
