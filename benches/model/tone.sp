@@ -48,7 +48,9 @@ xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 .control
 set wr_vecnames
 set wr_singlescale
-option reltol=1e-3
+* rshunt puts 1 TOhm from every node to ground. Without it the run at ff_hot with LP high
+* met a singular matrix in the delay resistor chains and stopped on its first step.
+option reltol=1e-3 rshunt=1e12
 
 tran $&tstep $&tstop 0 $&tstep
 linearize v(src) v(rfin) v(rfout)

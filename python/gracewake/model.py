@@ -27,6 +27,8 @@ DECKS = {
 # gain mode and power setting: the run folder's suffix (LP high) and the file suffix
 MODES = {"hg": ("", ""), "lg": ("", "_lg"), "hg_lp": ("_lp", ""), "lg_lp": ("_lp", "_lg")}
 PREFIXES = {"hg": "", "lg": "lg_", "hg_lp": "lp_", "lg_lp": "lg_lp_"}
+# LP high is a second run of each deck with its LP source set high, because the
+# S-parameter and noise decks are sign-off benches that alter LG alone.
 LP_LOW = "vlp lpsel 0 0"
 LP_HIGH = "vlp lpsel 0 {vdd}"
 F0 = 5.5e9
@@ -124,7 +126,8 @@ def gate_gain(folder: Path, params: dict[str, dict[str, float]]) -> dict[str, fl
     levels = sorted(k for k in values if re.fullmatch(r"level\d+", k))
     result = {}
     for mode in MODES:
-        table = rawdata.read(mode_file(folder, mode, "tone"), require=("v(src)", "v(rfin)", "v(rfout)"))
+        table = rawdata.read(mode_file(folder, mode, "tone"),
+                             require=("v(src)", "v(rfin)", "v(rfout)"))
         time = table.scale
         gains, inputs = [], []
         for n in range(len(levels)):
