@@ -22,8 +22,10 @@ LOW_MODE = dict(MODE_PARAMS, a3=-0.7, noise_in=fit.noise_density(5.5))
 # LP: half the current, so less gm, a lower input real part and half the reference load
 HIGH_LP = dict(KNOWN, r_in=30.0, c_in=0.21e-12, gm_re=0.022, gm_im=-0.011, r_d=420.0)
 LOW_LP = dict(LOW, r_in=29.0, c_in=0.225e-12, gm_re=0.006, gm_im=-0.0025, r_d=400.0)
-LP_MODE = dict(MODE_PARAMS, a3=-5.1, noise_in=fit.noise_density(2.6), idd_on=4.8e-3, r_ref=3.4e3)
-LOW_LP_MODE = dict(LP_MODE, a3=-1.2, noise_in=fit.noise_density(6.3))
+LP_MODE = dict(MODE_PARAMS, a3=-1.6, noise_in=fit.noise_density(2.6), idd_on=4.8e-3, r_ref=3.4e3)
+# Low gain in LP takes a larger a3 than the transistors' because with less gm its third-order
+# line sank into the two-tone run's numerical floor (0.4 dB off the closed form at a3 = -0.4).
+LOW_LP_MODE = dict(LP_MODE, a3=-1.5, noise_in=fit.noise_density(6.3))
 LINEAR = {"hg": KNOWN, "lg": LOW, "hg_lp": HIGH_LP, "lg_lp": LOW_LP}
 NONLINEAR = {"hg": MODE_PARAMS, "lg": LOW_MODE, "hg_lp": LP_MODE, "lg_lp": LOW_LP_MODE}
 
