@@ -188,6 +188,10 @@ model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
 current. It is fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz and predicts S21 at
 5.5 GHz within 0.02 dB at every corner (sign-off run, model bench).
+The model carries the low-power listen mode in both gain modes, with its own
+parameter sets fitted from runs with LP high, and predicts S21 at 5.5 GHz in
+LP within 0.03 dB at tt, ss_cold, ff_cold and ff_hot (``signoff sim
+signoff/gracewake_lna.toml model``, extracted).
 It does not change its input match in power-down, has no AM-PM, switches
-mode as fast as LG moves, and reads IIP3 about 3.4 dB high in high gain. In power-down its IREF pin draws
+mode and power setting as fast as LG and LP move, and reads IIP3 about 3.4 dB high in high gain. In power-down its IREF pin draws
 nothing, as the IP's does.

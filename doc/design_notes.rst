@@ -1364,3 +1364,74 @@ Failures met on the way:
   settling with the drift beside it.
 * ``scripts/lp_edges.py`` on trap and xmu stopped at the wake on the extracted
   core and at an LP edge on the schematic at tt, and now runs on gear.
+
+The model in LP
+~~~~~~~~~~~~~~~
+
+The Verilog-A model now holds four parameter sets, one for each setting of LG
+and LP. LP is read as a smooth step at half the supply, as LG is, and the card
+names the LP sets with the suffixes ``_hg_lp`` and ``_lg_lp``. The model bench
+runs each of its decks twice, once as written with LP low and once with the
+deck's LP source set to VDD (in a second run folder ending in ``_lp``), and
+fits every setting in the same way. It prints the LP figures with the prefixes
+``lp_`` (high gain) and ``lg_lp_`` (low gain). ``s21_error_db`` is the worst of
+the four settings, ``lp_s21_error_db`` the worse of the two LP settings, and
+``iip3_dbm`` stays the full-power high-gain figure. The second pass doubles the
+bench time, to 7.5 to 9.5 minutes a corner on the shared machine, most of it in
+the two wake runs.
+
+Model bench with LP (``signoff sim signoff/gracewake_lna.toml model --corner C
+--samples 0 -j 1``, extracted core). The IIP3 columns are the model's.
+
+=========  =========  =========  ==========  ==========  ==========  ==========
+Corner     S21 error  LP error   IIP3 high   IIP3 low    IIP3 LP hi  IIP3 LP lo
+=========  =========  =========  ==========  ==========  ==========  ==========
+tt         0.016 dB   0.016 dB   -2.59 dBm   4.13 dBm    0.14 dBm    6.40 dBm
+ss_cold    0.023 dB   0.023 dB   -0.91 dBm   3.62 dBm    0.99 dBm    5.40 dBm
+ff_cold    0.003 dB   0.003 dB   -2.84 dBm   4.25 dBm    0.61 dBm    5.90 dBm
+ff_hot     0.011 dB   0.011 dB   -5.45 dBm   3.10 dBm    -2.49 dBm   4.63 dBm
+=========  =========  =========  ==========  ==========  ==========  ==========
+
+The LP settings as the same runs fitted them from the transistors:
+
+=========  ===========  ===========  =========  =========  ==========  ======
+Corner     S21 LP high  S21 LP low   NF LP hi   NF LP lo   a3 LP hi    t1dB
+=========  ===========  ===========  =========  =========  ==========  ======
+tt         14.06 dB     1.86 dB      2.15 dB    6.13 dB    -1.66 /V2   13.2
+ss_cold    13.98 dB     1.77 dB      1.76 dB    5.52 dB    -1.51 /V2   22.0
+ff_cold    14.91 dB     2.64 dB      1.64 dB    5.16 dB    -1.51 /V2   10.7
+ff_hot     13.92 dB     1.72 dB      2.50 dB    6.61 dB    -2.81 /V2   11.0
+=========  ===========  ===========  =========  =========  ==========  ======
+
+t1dB is in ns, LP and high gain. The worst S21 error falls in LP at every
+corner and stays under 0.03 dB. Across the band
+(``scripts/model_check.py --band-only`` on each of these run folders) the
+model's S21 in LP stays within 0.21 dB of the transistors and its S11 within
+0.34 dB. The white noise source misses the NF's slope by up to 0.75 dB at
+6.0 GHz in low gain, as it does in full power. M1's cubic is smaller in LP
+(a3 about -1.7 /V2 against -3.7 /V2 at tt), so the model's LP IIP3 in high
+gain is 1.9 to 3.5 dB above full power.
+
+Transistor two-tone with LP high at ff_hot (the twotone deck of
+``scripts/model_check.py`` with LP set high, run by hand on the model bench's
+ff_hot folder, extracted core, -30 dBm per tone): -5.23 dBm in high gain and
+4.85 dBm in low gain, against the model's -2.49 and 4.63 dBm. The model
+therefore reads 2.74 dB high in LP high gain and 0.22 dB low in LP low gain.
+
+Between the first runs and the ones above, the tone deck gained rshunt (see
+below). That moved the tone gains by about 1 mdB, yet a3 in LP high gain moved
+by 4 % at tt and the full-power a3 by 11 % at ss_cold, so the model's IIP3
+moved by 0.18 and 0.49 dB. The cubic comes from a few mdB of compression over
+the two lower levels, and the model's IIP3 should be read to about 0.5 dB.
+
+Failures met on the way:
+
+* The transistor tone run with LP high at ff_hot stopped on its first step
+  (time step too small at 46 fs, node nset) after its operating point met a
+  singular matrix between segments of the one-shot's rppd delay chains. The
+  same deck with LP low, and with LP high at the other corners, runs. The tone
+  deck now sets rshunt to 1 TOhm, which moved the ff_hot high-gain tone gains
+  with LP low by under 0.0001 dB.
+* The model test of the closed-form IIP3 missed by 0.43 dB in LP low gain with
+  a3 at -0.4 /V2, because with less gm the third-order line sank into the
+  two-tone run's numerical floor. The test now takes -1.5 /V2 there.
