@@ -94,9 +94,8 @@ the new mode in 1.7 ns at tt and 2.5 ns at ss_hot (the worse of the two changes)
 right after LG falls the output dips for about a nanosecond before high gain
 is reached (mode bench at tt, sign-off run, extracted). LG has no
 effect in power-down. Low gain is meant for strong signals: in high gain the
-transistors' IIP3 is -8.41 dBm at ff_hot, in low gain 2.14 dBm (two-tone run of
-``make model-check MODEL_CORNER=ff_hot``, extracted, before the ESD pair was
-added).
+transistors' IIP3 is -8.53 dBm at ff_hot, in low gain 2.06 dBm (two-tone run of
+``make model-check MODEL_CORNER=ff_hot``, extracted).
 
 .. image:: datasheet_mode.png
    :alt: gain through a mode change at tt
@@ -148,15 +147,15 @@ S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.6 dB    sign-off, 
 S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.9 dB     sign-off, sparam, extracted
 NF in low gain, largest in band    7.43 dB (ss_hot)       6.27 dB     sign-off, noise, extracted
 Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
-IIP3, high gain                    -8.41 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted, before the ESD pair
-IIP3, low gain                     2.14 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted, before the ESD pair
+IIP3, high gain                    -8.53 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
+IIP3, low gain                     2.06 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
 =================================  =====================  ==========  ========================================================
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
-model's IIP3 read 3.41 dB above the transistors in high gain and 1.26 dB in
-low gain at ff_hot, where it is lowest (design notes, Verilog-A model). With
-the ESD pair the model's IIP3 at ff_hot reads -5.44 dBm, 0.45 dB lower than
-before it; the transistors' two-tone run was not repeated.
+model, fitted in the same run, reads IIP3 2.90 dB above the transistors in
+high gain and 1.00 dB in low gain at ff_hot, where it is lowest (design notes,
+Verilog-A model). Its cubic term is fitted from a few millidecibels of
+compression, so the model's IIP3 moves by up to 0.5 dB between fits.
 
 S-parameters
 ------------
@@ -197,5 +196,5 @@ parameter sets fitted from runs with LP high, and predicts S21 at 5.5 GHz in
 LP within 0.03 dB at tt, ss_cold, ff_cold and ff_hot (``signoff sim
 signoff/gracewake_lna.toml model``, extracted).
 It does not change its input match in power-down, has no AM-PM, switches
-mode and power setting as fast as LG and LP move, and reads IIP3 about 3.4 dB high in high gain. In power-down its IREF pin draws
+mode and power setting as fast as LG and LP move, and reads IIP3 about 3 dB high in high gain. In power-down its IREF pin draws
 nothing, as the IP's does.

@@ -920,6 +920,9 @@ The same run on the drawn fast wake (``make model-check MODEL_CORNER=ff_hot``,
 extracted) reads -8.41 dBm in high gain and 2.14 dBm in low gain at -30 dBm
 per tone, against the model's -4.99 and 3.40 dBm, so the model reads 3.41 and
 1.26 dB high. At -24 dBm per tone the transistors read -9.05 and 2.13 dBm.
+With the ESD pair at the input and the LP hardware drawn, the same run reads
+-8.53 and 2.06 dBm at -30 dBm per tone (-9.13 and 2.04 dBm at -24 dBm), and
+the model fitted in that run reads 2.90 and 1.00 dB high.
 Across the band at ff_hot the model's S21 stays within 0.26 dB of the
 transistors and its S11 within 1.4 dB. The sign-off run's model bench reads an
 S21 error of 0.005 to 0.018 dB over the corners.

@@ -104,7 +104,7 @@ the curves.
 | NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.27 dB | | sign-off, noise, extracted |
 | Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.025 dB (ss_hot) | 0.014 dB | at most 1 dB | sign-off, model, model |
 | IIP3 at 5.5 GHz, high gain | -5.44 dBm (ff_hot) | -2.58 dBm | at least -10 dBm (stretch) | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.41 dBm (ff_hot, before the ESD pair) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
+| IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.53 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
 | Gain in high and low gain, mode change | | 16.00 and 3.81 dB | | sign-off, mode, extracted |
 | Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
 | BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 77.4 ns (ss_hot) and 34.6 ns (ss_cold) | 9.7, 63.0 and 17.5 ns | | sign-off, oneshot, extracted |
@@ -112,8 +112,9 @@ the curves.
 | PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.9 ns (tt) | 24.9 ns | our own goal, at least 0 | sign-off, oneshot, extracted |
 
 The core draws 8.23 mA at tt, and the mirror branch 0.10 mA (sign-off run,
-power bench, extracted). The model's IIP3 reads 3.41 dB above the transistors'
-two-tone run at ff_hot in high gain, so read it as about 3.4 dB optimistic. The
+power bench, extracted). The model's IIP3 reads 2.9 dB above the transistors'
+two-tone run at ff_hot in high gain (the model fitted in the same run), so read
+it as about 3 dB optimistic. The
 schematic with the kit's RF PCells reads the same rows differently; the design
 notes keep that second view.
 
