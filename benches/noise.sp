@@ -1,4 +1,4 @@
-* gracewake_lna noise figure, 5 to 6 GHz, EN high, in both gain modes
+* gracewake_lna noise figure, 5 to 6 GHz, EN high, in both gain modes, full power and LP
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 
@@ -46,5 +46,16 @@ alter vlg dc = $&vsupply
 noise v(rfout) vsrc lin 21 5e9 6e9 1
 setplot noise3
 write noise_lg.raw
+
+* LP, low gain then high gain
+alter vlp dc = $&vsupply
+noise v(rfout) vsrc lin 21 5e9 6e9 1
+setplot noise5
+write noise_lp_lg.raw
+
+alter vlg dc = 0
+noise v(rfout) vsrc lin 21 5e9 6e9 1
+setplot noise7
+write noise_lp.raw
 .endc
 .end

@@ -1,4 +1,4 @@
-* gracewake_lna S-parameters, 0.1 to 30 GHz, EN high, in both gain modes
+* gracewake_lna S-parameters, 0.1 to 30 GHz, EN high, in both gain modes, full power and LP
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 
@@ -70,5 +70,41 @@ let src = v(src2)
 let p1 = v(rfin)
 let p2 = v(rfout)
 wrdata sp2_lg.dat src p1 p2
+
+* LP, low gain
+alter vlp dc = $&vsupply
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 599 0.1e9 30e9
+let src = v(src1)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp1_lp_lg.dat src p1 p2
+
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 599 0.1e9 30e9
+let src = v(src2)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp2_lp_lg.dat src p1 p2
+
+* LP, high gain
+alter vlg dc = 0
+alter vport1 ac = 1
+alter vport2 ac = 0
+ac lin 599 0.1e9 30e9
+let src = v(src1)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp1_lp.dat src p1 p2
+
+alter vport1 ac = 0
+alter vport2 ac = 1
+ac lin 599 0.1e9 30e9
+let src = v(src2)
+let p1 = v(rfin)
+let p2 = v(rfout)
+wrdata sp2_lp.dat src p1 p2
 .endc
 .end

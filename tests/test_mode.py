@@ -202,3 +202,60 @@ def test_ngspice_bench(tmp_path):
     assert settle_hg == pytest.approx(3.86, abs=0.01)
     assert figures["settle_lg_ns"] == pytest.approx(settle_lg, abs=0.03)
     assert figures["settle_hg_ns"] == pytest.approx(settle_hg, abs=0.03)
+
+
+def write_lp(folder, t_end, lp_edges, gain_db):
+    """mode_lp_tran.dat: write_mode's file with the select column named lp."""
+    write_mode(folder, t_end, lp_edges, gain_db)
+    text = (folder / "mode_tran.dat").read_text()
+    header, rest = text.split("\n", 1)
+    (folder / mode.LP_FILE).write_text(header.replace(" lg", " lp") + "\n" + rest)
+    (folder / "mode_tran.dat").unlink()
+    return folder
+
+
+LP_UP, LP_DOWN, LP_END = 30e-9, 150e-9, 270e-9
+
+
+def test_lp_switch(tmp_path):
+    # 16 dB in full power, 14 dB in LP with tau = 5 ns, back with tau = 4 ns.
+    # From 2 dB away the gain is within 1 dB after tau ln 2.
+    write_lp(tmp_path, LP_END, [(LP_UP, LP_DOWN)],
+             switched_gain(LP_UP, LP_DOWN, 16.0, 14.0, tau_up=5e-9, tau_down=4e-9))
+    figures = mode.measure_lp(tmp_path, vdd=VDD)
+    assert list(figures) == ["gain_fp_db", "gain_lp_db", "lp_step_db", "gain_fp2_db",
+                             "settle_lp_ns", "settle_fp_ns", "settle_ns"]
+    assert figures["gain_fp_db"] == pytest.approx(16, abs=0.01)
+    assert figures["gain_lp_db"] == pytest.approx(14, abs=0.01)
+    assert figures["lp_step_db"] == pytest.approx(2, abs=0.01)
+    assert figures["gain_fp2_db"] == pytest.approx(16, abs=0.01)
+    assert figures["settle_lp_ns"] == pytest.approx(5 * np.log(2) - 0.01, abs=0.05)
+    assert figures["settle_fp_ns"] == pytest.approx(4 * np.log(2) - 0.01, abs=0.05)
+    assert figures["settle_ns"] == figures["settle_lp_ns"]
+
+
+def test_lp_dip_sets_settling(tmp_path):
+    # A 3 dB dip for 12 ns after the LP fall, as while BOOST runs: the gain is
+    # back within 1 dB only when the dip ends.
+    base = switched_gain(LP_UP, LP_DOWN, 16.0, 14.0, tau_up=1e-15, tau_down=1e-15)
+
+    def gain(t):
+        return base(t) - 3.0 * ((t >= LP_DOWN) & (t < LP_DOWN + 12e-9))
+
+    write_lp(tmp_path, LP_END, [(LP_UP, LP_DOWN)], gain)
+    figures = mode.measure_lp(tmp_path, vdd=VDD)
+    assert figures["settle_fp_ns"] == pytest.approx(12, abs=0.2)
+    assert figures["settle_ns"] == figures["settle_fp_ns"]
+
+
+def test_lp_window_too_short(tmp_path):
+    write_lp(tmp_path, 200e-9, [(LP_UP, 110e-9)], switched_gain(LP_UP, 110e-9, 16.0, 14.0))
+    with pytest.raises(MeasurementError, match="LP: window .* lasts 80.0.. ns, shorter than 100"):
+        mode.measure_lp(tmp_path, vdd=VDD)
+
+
+def test_lp_needs_its_column(tmp_path):
+    write_mode(tmp_path, LP_END, [(LP_UP, LP_DOWN)], switched_gain(LP_UP, LP_DOWN))
+    (tmp_path / "mode_tran.dat").rename(tmp_path / mode.LP_FILE)
+    with pytest.raises(MeasurementError, match="lp"):
+        mode.measure_lp(tmp_path, vdd=VDD)

@@ -339,3 +339,29 @@ def test_group_overlap_fails(pad_dir):
 def test_bad_role(text, message):
     with pytest.raises(MeasurementError, match=message):
         noise.parse_role(text)
+
+
+def test_lp_name():
+    assert noise.lp_name("noise.raw") == "noise_lp.raw"
+    assert noise.lp_name("noise.raw", "_lp_lg") == "noise_lp_lg.raw"
+
+
+def test_lp_nf(tmp_path):
+    # LP in high gain peaks at 3.1 dB at 6 GHz, in low gain at 7.2 dB at 5 GHz.
+    noise_file(tmp_path / "noise.dat", FREQS, np.full(FREQS.size, 2.0), {"q1": 1.0})
+    low_gain(tmp_path)
+    nf = np.full(FREQS.size, 2.5)
+    nf[-2], nf[-1] = 3.1, 9.0  # 6.0 GHz, then out of band
+    noise_file(tmp_path / "noise_lp.dat", FREQS, nf, {"q1": 1.0})
+    nf = np.full(FREQS.size, 6.0)
+    nf[0], nf[1] = 9.0, 7.2  # out of band, then 5.0 GHz
+    noise_file(tmp_path / "noise_lp_lg.dat", FREQS, nf, {"q1": 1.0})
+
+    full = noise.measure(tmp_path)
+    figures = noise.measure(tmp_path, lp=True)
+    assert {name: figures[name] for name in full} == full
+    assert figures["lp_nf_max_db"] == pytest.approx(3.1, abs=1e-9)
+    assert figures["lp_lg_nf_max_db"] == pytest.approx(7.2, abs=1e-9)
+    (tmp_path / "noise_lp_lg.dat").unlink()
+    with pytest.raises(MeasurementError, match="noise_lp_lg.dat"):
+        noise.measure(tmp_path, lp=True)

@@ -308,3 +308,45 @@ def test_low_gain_must_cover_the_range(tmp_path):
         short_sweep(tmp_path / name)
     with pytest.raises(MeasurementError, match="stability range.*does not cover"):
         sparam.measure(tmp_path)
+
+
+def test_lp_figures(tmp_path):
+    # Full power as base(), LP in high gain with S21 of 3 (9.54 dB) and 2.5 at
+    # 5 GHz, LP in low gain with S21 of 0.5 and S11 of 0.35 at 6 GHz.
+    sweep_files(tmp_path, FREQ, *base())
+    lp = base()
+    lp[1][:] = 3.0
+    lp[1][at(5.0e9)] = 2.5
+    lp[1][at(4.95e9)] = 1.0  # out of band
+    sweep_files(tmp_path, FREQ, *lp, modes=("_lp",))
+    lp_lg = base()
+    lp_lg[1][:] = 0.5
+    lp_lg[0][at(6.0e9)] = 0.35
+    sweep_files(tmp_path, FREQ, *lp_lg, modes=("_lp_lg",))
+
+    full = sparam.measure(tmp_path)
+    figures = sparam.measure(tmp_path, lp=True)
+    assert {name: figures[name] for name in full} == full
+    assert sorted(set(figures) - set(full)) == sorted(
+        prefix + name for prefix in ("lp_", "lp_lg_") for name in sparam.LP_NAMES)
+    assert figures["lp_s21_db"] == pytest.approx(db(3.0), abs=1e-9)
+    assert figures["lp_s21_min_db"] == pytest.approx(db(2.5), abs=1e-9)
+    assert figures["lp_s11_max_db"] == pytest.approx(-20, abs=1e-9)
+    assert figures["lp_lg_s21_db"] == pytest.approx(db(0.5), abs=1e-9)
+    assert figures["lp_lg_s11_max_db"] == pytest.approx(db(0.35), abs=1e-9)
+
+    # With S11 = 0.1, S22 = 0.2 and S12 = 0.01, K = (0.95 + |delta|^2) / (0.02 S21) and
+    # |delta| = |0.02 - 0.01 S21|, so LP high gain is worst where S21 is 3. In LP low
+    # gain, S11 of 0.35 at 6 GHz gives K = (1 - 0.1225 - 0.04 + 0.065^2) / 0.01 and
+    # |delta| = |0.07 - 0.005|.
+    assert figures["lp_k_min"] == pytest.approx((0.95 + 0.01**2) / 0.06, rel=1e-9)
+    assert figures["lp_delta_max"] == pytest.approx(0.01, rel=1e-9)
+    assert figures["lp_lg_k_min"] == pytest.approx(84.1725, rel=1e-9)
+    assert figures["lp_lg_delta_max"] == pytest.approx(0.065, rel=1e-9)
+
+
+def test_lp_files_required(tmp_path):
+    sweep_files(tmp_path, FREQ, *base(), modes=("", "_lg", "_lp"))
+    sparam.measure(tmp_path)
+    with pytest.raises(MeasurementError, match="sp1_lp_lg.dat: file not found"):
+        sparam.measure(tmp_path, lp=True)

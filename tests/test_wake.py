@@ -185,3 +185,24 @@ def test_ngspice_bench(tmp_path):
     figures = wake.measure(tmp_path, vdd=VDD)
     assert figures["wake_ns"] == pytest.approx(60, abs=1)
     assert figures["gain_db"] == pytest.approx(15, abs=0.01)
+
+
+def test_short_window_option(tmp_path):
+    # One wake of 250 ns, as in the LP deck: refused at the default 400 ns and
+    # read with a 240 ns minimum, 13 ns of precharge then 14 dB.
+    gain = precharged_gain([10e-9], [None], [13e-9], [14.0])
+    write_wake(tmp_path, 260e-9, [(10e-9, None)], gain, gain_ss=14.0)
+    with pytest.raises(MeasurementError, match="lasts 249.99. ns, shorter than 400"):
+        wake.measure(tmp_path, vdd=VDD)
+    figures = wake.measure(tmp_path, vdd=VDD, window_min=240e-9)
+    assert figures["wake_ns"] == pytest.approx(13, abs=0.2)
+    assert figures["gain_db"] == pytest.approx(14, abs=0.01)
+    with pytest.raises(MeasurementError, match="lasts 249.99. ns, shorter than 260"):
+        wake.measure(tmp_path, vdd=VDD, window_min=260e-9)
+
+
+def test_window_option_covers_precharge_check(tmp_path):
+    gain = precharged_gain([10e-9], [None], [13e-9], [14.0])
+    write_wake(tmp_path, 260e-9, [(10e-9, None)], gain, gain_ss=14.0)
+    with pytest.raises(MeasurementError, match="shorter than the 100 ns of the precharge check"):
+        wake.measure(tmp_path, vdd=VDD, window_min=80e-9)

@@ -12,7 +12,13 @@ from .common import MeasurementError, crossings, env_float, main_frame, parser, 
 
 FREQ = 5.5e9
 FILE = "mode_tran.dat"
+LP_FILE = "mode_lp_tran.dat"
 WINDOW_MIN = 60e-9
+# The LP deck starts at the full-power operating point, so its first window
+# only has to hold the drift span, while PRE runs for up to about 75 ns after
+# each LP edge.
+LP_FIRST_MIN = 20e-9
+LP_WINDOW_MIN = 100e-9
 FINAL_SPAN = 10e-9
 DRIFT_SPAN = 20e-9
 SETTLE_DB = 1.0
@@ -22,49 +28,46 @@ SETTLE_DB = 1.0
 GUARD = 1e-9
 
 
-def edges(time: np.ndarray, lg: np.ndarray, vdd: float) -> tuple[float, float]:
-    """Times of the single LG rise and the single LG fall after it."""
+def edges(time: np.ndarray, lg: np.ndarray, vdd: float, name: str = "lg") -> tuple[float, float]:
+    """Times of the single rise of the select pin and the single fall after it."""
     level = 0.5 * vdd
     if lg[0] >= level:
         raise MeasurementError(
-            f"lg starts at {lg[0]:.4g} V, not low (below vdd/2 = {level:.4g} V)"
+            f"{name} starts at {lg[0]:.4g} V, not low (below vdd/2 = {level:.4g} V)"
         )
 
     rise, fall = crossings(time, lg, level)
     if rise.size != 1 or fall.size != 1:
         raise MeasurementError(
-            f"lg crosses vdd/2 = {level:.4g} V upward {rise.size} and downward "
+            f"{name} crosses vdd/2 = {level:.4g} V upward {rise.size} and downward "
             f"{fall.size} times, expected exactly once each"
         )
     return float(rise[0]), float(fall[0])
 
 
-def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
-    """Figures of the mode_tran.dat in folder."""
-    if not vdd > 0:
-        raise MeasurementError(f"vdd = {vdd} V is not positive")
-
-    tran = rawdata.read(Path(folder) / FILE, require=("src", "out", "lg"))
+def _read(path: Path, column: str):
+    tran = rawdata.read(path, require=("src", "out", column))
     if tran.scale_name != "time":
         raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
-    time = tran.scale
-    src, out = tran.real("src"), tran.real("out")
+    return tran
 
-    # High, low, then high gain again
-    rise, fall = edges(time, tran.real("lg"), vdd)
-    spans = {
-        "high gain before the LG rise": (float(time[0]), rise),
-        "low gain": (rise, fall),
-        "high gain after the LG fall": (fall, float(time[-1])),
-    }
-    for what, (start, end) in spans.items():
-        if end - start < WINDOW_MIN:
+
+def switched(
+    time: np.ndarray,
+    src: np.ndarray,
+    out: np.ndarray,
+    spans: dict[str, tuple[float, float]],
+    minimum: list[float],
+    freq: float,
+) -> tuple[list[float], list[float]]:
+    """Settled gain and settling time of each of the three windows in spans."""
+    for (what, (start, end)), shortest in zip(spans.items(), minimum):
+        if end - start < shortest:
             raise MeasurementError(
                 f"{what}: window from {start * 1e9:.3f} to {end * 1e9:.3f} ns lasts "
-                f"{(end - start) * 1e9:.3f} ns, shorter than {WINDOW_MIN * 1e9:.0f} ns"
+                f"{(end - start) * 1e9:.3f} ns, shorter than {shortest * 1e9:.0f} ns"
             )
 
-    # Settled gain and settling of each window
     failures = []
     finals, settles = [], []
     for n, (what, (start, end)) in enumerate(spans.items()):
@@ -80,6 +83,26 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
 
     if failures:
         raise MeasurementError("; ".join(failures))
+    return finals, settles
+
+
+def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
+    """Figures of the mode_tran.dat in folder."""
+    if not vdd > 0:
+        raise MeasurementError(f"vdd = {vdd} V is not positive")
+
+    tran = _read(Path(folder) / FILE, "lg")
+    time = tran.scale
+
+    # High, low, then high gain again
+    rise, fall = edges(time, tran.real("lg"), vdd)
+    spans = {
+        "high gain before the LG rise": (float(time[0]), rise),
+        "low gain": (rise, fall),
+        "high gain after the LG fall": (fall, float(time[-1])),
+    }
+    finals, settles = switched(time, tran.real("src"), tran.real("out"), spans,
+                               [WINDOW_MIN] * 3, freq)
 
     return {
         "gain_hg_db": finals[0],
@@ -92,19 +115,50 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
     }
 
 
+def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
+    """Figures of the mode_lp_tran.dat in folder, where LP rises and falls in high gain."""
+    if not vdd > 0:
+        raise MeasurementError(f"vdd = {vdd} V is not positive")
+
+    tran = _read(Path(folder) / LP_FILE, "lp")
+    time = tran.scale
+
+    # Full power, LP, then full power again
+    rise, fall = edges(time, tran.real("lp"), vdd, "lp")
+    spans = {
+        "full power before the LP rise": (float(time[0]), rise),
+        "LP": (rise, fall),
+        "full power after the LP fall": (fall, float(time[-1])),
+    }
+    finals, settles = switched(time, tran.real("src"), tran.real("out"), spans,
+                               [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN], freq)
+
+    return {
+        "gain_fp_db": finals[0],
+        "gain_lp_db": finals[1],
+        "lp_step_db": finals[0] - finals[1],
+        "gain_fp2_db": finals[2],
+        "settle_lp_ns": settles[1] * 1e9,
+        "settle_fp_ns": settles[2] * 1e9,
+        "settle_ns": max(settles[1], settles[2]) * 1e9,
+    }
+
+
 def _parser() -> argparse.ArgumentParser:
     result = parser("gracewake.mode", "gain in each mode and settling after LG switches")
     result.add_argument("--vdd", type=float, default=None,
                         help="supply in V (default: $SIGNOFF_VDD)")
     result.add_argument("--freq", type=float, default=FREQ,
                         help="tone frequency in Hz (default 5.5e9)")
+    result.add_argument("--lp", action="store_true",
+                        help="read mode_lp_tran.dat, where LP switches in place of LG")
     return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:
     folder = run_dir(args.dir)
     vdd = args.vdd if args.vdd is not None else env_float("SIGNOFF_VDD", "--vdd")
-    return measure(folder, vdd, args.freq)
+    return (measure_lp if args.lp else measure)(folder, vdd, args.freq)
 
 
 def main(argv: list[str] | None = None) -> int:

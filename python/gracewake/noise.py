@@ -245,6 +245,12 @@ def lg_name(file: str) -> str:
     return str(path.with_name(f"{path.stem}_lg{path.suffix}"))
 
 
+def lp_name(file: str, tag: str = "_lp") -> str:
+    """LP file beside a full-power one, for example noise.raw gives noise_lp.raw."""
+    path = Path(file)
+    return str(path.with_name(f"{path.stem}{tag}{path.suffix}"))
+
+
 def measure(
     folder: str | Path,
     band: tuple[float, float] = BAND,
@@ -255,8 +261,12 @@ def measure(
     file: str = FILE,
     lg_file: str | None = None,
     roles: list[tuple[str, list[tuple[str, str]]]] | None = None,
+    lp: bool = False,
 ) -> dict[str, float]:
     """Figures of the high-gain noise file and its low-gain partner in folder.
+
+    With lp, the LP files beside the high-gain one (noise_lp and noise_lp_lg)
+    give the largest NF of each gain mode in LP.
 
     The device groups and roles are taken from the high-gain file only. Roles
     select devices of lna_core in the cells.spice beside that file.
@@ -271,6 +281,14 @@ def measure(
     nf_db = 10 * np.log10(1 + excess(low, t0, rs))
     inband = band_mask(low.freq, band[0], band[1], "low-gain noise band")
     result["lg_nf_max_db"] = float(np.max(nf_db[inband]))
+
+    # LP in each gain mode
+    if lp:
+        for prefix, name in (("lp", lp_name(file)), ("lp_lg", lp_name(file, "_lp_lg"))):
+            data = read_noise(folder / name)
+            nf_db = 10 * np.log10(1 + excess(data, t0, rs))
+            inband = band_mask(data.freq, band[0], band[1], f"{prefix} noise band")
+            result[f"{prefix}_nf_max_db"] = float(np.max(nf_db[inband]))
     return result
 
 
@@ -295,6 +313,9 @@ def _parser() -> argparse.ArgumentParser:
     result.add_argument("--role", action="append", default=[], metavar="NAME=KEY:NET[,...]",
                         help="lna_core devices by terminal nets (d, g, s, b) and model, "
                         "for example m1=g:g (repeatable)")
+    result.add_argument("--lp", action="store_true",
+                        help="also read the LP files (the --file name with _lp and _lp_lg "
+                        "before its suffix) and print their largest NF")
     return result
 
 
@@ -305,7 +326,7 @@ def _measure(args: argparse.Namespace) -> dict[str, float]:
     if len(set(names)) != len(names):
         raise MeasurementError(f"--group and --role names repeat: {', '.join(names)}")
     return measure(run_dir(args.dir), tuple(args.band), args.freq, groups, args.t0, args.rs,
-                   args.file, args.lg_file, roles)
+                   args.file, args.lg_file, roles, args.lp)
 
 
 def main(argv: list[str] | None = None) -> int:

@@ -28,6 +28,9 @@ STAB = (1.0e8, 30.0e9)
 S_FLOOR = 1e-9
 FILES = ("sp1.dat", "sp2.dat")
 LG_FILES = ("sp1_lg.dat", "sp2_lg.dat")
+LP_FILES = ("sp1_lp.dat", "sp2_lp.dat")
+LP_LG_FILES = ("sp1_lp_lg.dat", "sp2_lp_lg.dat")
+LP_NAMES = ("s21_min_db", "s21_db", "s11_max_db", "k_min", "delta_max")
 
 
 @dataclass(frozen=True)
@@ -178,16 +181,36 @@ def figures(
     return result
 
 
+def lp_figures(
+    high: SParams,
+    low: SParams,
+    band: tuple[float, float] = BAND,
+    freq: float = FREQ,
+    stab: tuple[float, float] = STAB,
+) -> dict[str, float]:
+    """LP figures by name, each gain mode on its own."""
+    result = {}
+    for prefix, sp in (("lp_", high), ("lp_lg_", low)):
+        mode = mode_figures(sp, band, freq, stab)
+        result.update({prefix + name: mode[name] for name in LP_NAMES})
+    return result
+
+
 def measure(
     folder: str | Path,
     band: tuple[float, float] = BAND,
     freq: float = FREQ,
     stab: tuple[float, float] = STAB,
+    lp: bool = False,
 ) -> dict[str, float]:
-    """Figures of the high-gain and low-gain runs in folder."""
+    """Figures of the high-gain and low-gain runs in folder, and of the LP runs if lp."""
     high = read_sparams(folder, FILES)
     low = read_sparams(folder, LG_FILES)
-    return figures(high, low, band=band, freq=freq, stab=stab)
+    result = figures(high, low, band=band, freq=freq, stab=stab)
+    if lp:
+        result.update(lp_figures(read_sparams(folder, LP_FILES),
+                                 read_sparams(folder, LP_LG_FILES), band, freq, stab))
+    return result
 
 
 def _parser() -> argparse.ArgumentParser:
@@ -198,11 +221,15 @@ def _parser() -> argparse.ArgumentParser:
                         help="spot frequency in Hz (default 5.5e9)")
     result.add_argument("--stab", nargs=2, type=float, default=list(STAB), metavar=("LO", "HI"),
                         help="stability range in Hz (default 1e8 30e9)")
+    result.add_argument("--lp", action="store_true",
+                        help="also read the LP runs (sp1_lp.dat, sp2_lp.dat, sp1_lp_lg.dat, "
+                        "sp2_lp_lg.dat) and print their figures")
     return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:
-    return measure(run_dir(args.dir), band=tuple(args.band), freq=args.freq, stab=tuple(args.stab))
+    return measure(run_dir(args.dir), band=tuple(args.band), freq=args.freq, stab=tuple(args.stab),
+                   lp=args.lp)
 
 
 def main(argv: list[str] | None = None) -> int:

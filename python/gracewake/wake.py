@@ -29,11 +29,14 @@ PRE_FRAC = 0.1
 PRE_SPAN = 100e-9
 
 
-def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, float]]:
+def windows(
+    time: np.ndarray, en: np.ndarray, vdd: float, window_min: float = WINDOW_MIN
+) -> list[tuple[float, float]]:
     """Start and end of each EN-high window.
 
     A window opens where EN rises through vdd/2 and closes at the next falling
-    crossing or at the end of the data. Every window must last at least 400 ns.
+    crossing or at the end of the data. Every window must last at least
+    window_min (400 ns by default).
     """
     rise, fall = crossings(time, en, 0.5 * vdd)
     if rise.size == 0:
@@ -43,10 +46,10 @@ def windows(time: np.ndarray, en: np.ndarray, vdd: float) -> list[tuple[float, f
     for n, start in enumerate(rise, start=1):
         later = fall[fall > start]
         end = float(later[0]) if later.size else float(time[-1])
-        if end - start < WINDOW_MIN:
+        if end - start < window_min:
             raise MeasurementError(
                 f"window {n} (EN high from {start * 1e9:.3f} ns) lasts "
-                f"{(end - start) * 1e9:.3f} ns, shorter than {WINDOW_MIN * 1e9:.0f} ns"
+                f"{(end - start) * 1e9:.3f} ns, shorter than {window_min * 1e9:.0f} ns"
             )
         result.append((float(start), end))
     return result
@@ -82,10 +85,17 @@ def small_signal_gain(path: Path, freq: float) -> float:
     return float(db20(2 * table.complex("out")[i] / src))
 
 
-def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
+def measure(
+    folder: str | Path, vdd: float, freq: float = FREQ, window_min: float = WINDOW_MIN
+) -> dict[str, float]:
     """Figures of the three wake files in folder."""
     if not vdd > 0:
         raise MeasurementError(f"vdd = {vdd} V is not positive")
+    if window_min < PRE_SPAN:
+        raise MeasurementError(
+            f"window of {window_min * 1e9:.0f} ns is shorter than the {PRE_SPAN * 1e9:.0f} ns "
+            "of the precharge check"
+        )
 
     # Read the inputs
     folder = Path(folder)
@@ -100,7 +110,7 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
     src, out, g = tran.real("src"), tran.real("out"), tran.real("g")
     failures = []
     finals, wakes, peaks = [], [], []
-    for n, (start, end) in enumerate(windows(time, tran.real("en"), vdd), start=1):
+    for n, (start, end) in enumerate(windows(time, tran.real("en"), vdd, window_min), start=1):
         env = envelope.gain(time, src, out, freq, start, end)
         final, drift = envelope.settled(env, end, f"window {n}")
         message = envelope.drift_failure(drift, f"window {n}")
@@ -156,13 +166,15 @@ def _parser() -> argparse.ArgumentParser:
                         help="supply in V (default: $SIGNOFF_VDD)")
     result.add_argument("--freq", type=float, default=FREQ,
                         help="tone frequency in Hz (default 5.5e9)")
+    result.add_argument("--window-ns", type=float, default=WINDOW_MIN * 1e9,
+                        help="shortest EN-high window in ns (default 400)")
     return result
 
 
 def _measure(args: argparse.Namespace) -> dict[str, float]:
     folder = run_dir(args.dir)
     vdd = args.vdd if args.vdd is not None else env_float("SIGNOFF_VDD", "--vdd")
-    return measure(folder, vdd, args.freq)
+    return measure(folder, vdd, args.freq, args.window_ns * 1e-9)
 
 
 def main(argv: list[str] | None = None) -> int:

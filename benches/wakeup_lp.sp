@@ -1,0 +1,69 @@
+* gracewake_lna wake-up from power-down in LP with a -40 dBm 5.5 GHz tone
+.include netlist/gracewake_lna.spice
+.include benches/reference.spice
+
+* Plain trap with the step pacer, as in the wake-up deck
+.option method=trap reltol=1e-3
+
+vdd vdd 0 {vdd}
+
+vref vref 0 {vdd}
+* reference: kit PMOS mirror from its own supply, ammeter in series with the pin,
+* and the pin's own capacitance
+iset nset 0 100u
+xref nset irefo vref iref_mirror
+vpin irefo iref 0
+cpin iref 0 0.5p
+
+* enable: one rise at 10 ns from a long power-down
+* The DC value is EN high, for the operating point and the small-signal gain.
+ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd})
+ren enable en 200
+
+* high gain
+vlg gainsel 0 0
+rlg gainsel lg 200
+
+* low power throughout
+vlp lpsel 0 {vdd}
+rlp lpsel lp 200
+
+* -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
+vsrc src 0 dc 0 ac 1 sin(0 6.325m 5.5g)
+rsrc src rfin 50
+rload rfout 0 50
+
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
+
+* Step pacer as in the wake-up deck. The window runs to 20 ns after EN because
+* BOOST in LP lasts up to 17 ns (ss_cold).
+bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-30n)/0.2n))
+cpace pace 0 1p
+
+.control
+set wr_vecnames
+set wr_singlescale
+
+op
+let g = v(xdut.g)
+let pre = v(xdut.xcore.pre)
+wrdata wake_op.dat g pre
+
+ac lin 1 5.5e9 5.5e9
+let src = v(src)
+let out = v(rfout)
+wrdata wake_ac.dat src out
+
+* 250 ns of EN high: PRE ends by about 85 ns, which leaves the last 100 ns for the
+* drift and precharge checks
+tran 10p 260n 0 10p
+let src = v(src)
+let out = v(rfout)
+let en = v(en)
+let g = v(xdut.g)
+let boost = v(xdut.xcore.boost)
+let pre = v(xdut.xcore.pre)
+wrdata wake_tran.dat src out en g boost pre
+rusage totiter traniter tranpoints
+.endc
+.end
