@@ -44,25 +44,26 @@ tran 0.1n 600n
 meas tran idd_lg avg i(vdd) from=400n to=600n
 meas tran iref_lg avg i(vpin) from=400n to=600n
 
-* LP, high gain
-alter vlg dc = 0
-alter vlp dc = $&vsupply
-tran 0.1n 600n
-meas tran idd_lp avg i(vdd) from=400n to=600n
-meas tran iref_lp avg i(vpin) from=400n to=600n
-
 let p_hg_mw = vsupply*(tran1.iref_hg - tran1.idd_hg)*1e3
 let p_lg_mw = vsupply*(tran2.iref_lg - tran2.idd_lg)*1e3
 let idd_ma = -tran1.idd_hg*1e3
 let iref_ua = tran1.iref_hg*1e6
-let p_lp_mw = vsupply*(tran3.iref_lp - tran3.idd_lp)*1e3
-let idd_lp_ma = -tran3.idd_lp*1e3
 let p_mw = p_hg_mw*(p_hg_mw ge p_lg_mw) + p_lg_mw*(p_lg_mw gt p_hg_mw)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"
 echo "p_hg_mw = $&p_hg_mw"
 echo "p_lg_mw = $&p_lg_mw"
 echo "p_mw = $&p_mw"
+
+* LP, high gain, at the operating point with EN high
+* An operating point in place of a third transient: with no tone the settled current
+* is the DC one (5.809 against 5.808 mW at tt), and it costs seconds at every corner.
+alter vlg dc = 0
+alter vlp dc = $&vsupply
+alter ven dc = $&vsupply
+op
+let idd_lp_ma = -i(vdd)*1e3
+let p_lp_mw = vsupply*(i(vpin) - i(vdd))*1e3
 echo "idd_lp_ma = $&idd_lp_ma"
 echo "p_lp_mw = $&p_lp_mw"
 .endc
