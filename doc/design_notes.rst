@@ -1364,3 +1364,102 @@ Failures met on the way:
   settling with the drift beside it.
 * ``scripts/lp_edges.py`` on trap and xmu stopped at the wake on the extracted
   core and at an LP edge on the schematic at tt, and now runs on gear.
+
+LP in the benches
+~~~~~~~~~~~~~~~~~
+
+The sign-off benches now measure LP beside full power, so the LP figures come
+from the same runs and netlists as the rows. After their full-power runs the
+sparam and noise decks set LP high and sweep again in low gain and then in
+high gain. ``gracewake.sparam --lp`` and ``gracewake.noise --lp`` read those
+files (``_lp`` and ``_lp_lg``) and fail the run when one is missing. The power
+deck prints ``p_lp_mw``, LP power in high gain with the mirror branch
+included. Two short benches were added:
+
+==========  ===========================================================  =============
+Bench       Stimulus                                                     Per corner
+==========  ===========================================================  =============
+wakeup_lp   LP high throughout, EN rises at 10 ns, stop at 260 ns        about 3 min
+mode_lp     EN high, high gain, LP high from 30 to 150 ns, stop 270 ns   about 4.5 min
+==========  ===========================================================  =============
+
+``wakeup_lp`` is read by ``gracewake.wake --window-ns 240``, because its one
+window is 250 ns long instead of the 400 ns of the wake-up deck. That still
+leaves the last 100 ns after PRE for the drift and precharge checks.
+``mode_lp`` is read by ``gracewake.mode --lp``, which takes the LP column and
+asks for 100 ns after each LP edge, since PRE runs for up to about 75 ns. Both
+decks run plain trap with the step pacer of the wake-up deck from 0.5 ns
+before each EN or LP edge to 20 ns after it. The window is 4 ns longer than in
+the wake-up deck because BOOST in LP lasts up to about 17 ns at ss_cold. With
+the pacer, trap ran through every LP edge at all five corners, where the
+earlier LP variant of the mode deck had to fall back to gear.
+
+Our own LP rows are stretch rows, each held by a goal:
+
+==================  ========================  ===================  =======
+Row                 Figure                    Goal                 Corners
+==================  ========================  ===================  =======
+lp_s21              sparam.lp_s21_min_db      at least 10 dB       all
+lp_nf               noise.lp_nf_max_db        at most 3.5 dB       all
+lp_s11              sparam.lp_s11_max_db      at most -8 dB        all
+lp_stability_k      sparam.lp_k_min           at least 1           all
+lp_stability_delta  sparam.lp_delta_max       at most 1            all
+lp_power            power.p_lp_mw             at most 6 mW         tt
+lp_settle           mode_lp.settle_ns         at most 10 ns        all
+lp_wake             wakeup_lp.wake_ns         printed, 25 ns max   all
+==================  ========================  ===================  =======
+
+LP in high gain (``signoff sim signoff/gracewake_lna.toml BENCH --corner C
+--samples 0 -j 1``, extracted core). S21 least, S11 and NF are over 5 to
+6 GHz, K and \|delta\| the worst from 0.1 to 30 GHz, the wake and the settling
+to within 1 dB. The settling is given after LP rises and then after it falls.
+
+=======  =======  =========  ========  =====  =========  =======  =====  ============
+Corner   S21 5.5  S21 least  S11 most  K      \|delta\|  NF most  Wake   Settle
+=======  =======  =========  ========  =====  =========  =======  =====  ============
+tt       14.07    12.64      -8.46     3.41   0.9966     2.38     13.16  13.08, 13.32
+ss_cold  13.98    12.34      -8.37     3.88   0.9972     1.99     17.99  17.82, 18.78
+ss_hot   12.80    11.12      -8.31     3.70   0.9966     3.04     16.43  16.05, 16.85
+ff_cold  14.91    13.82      -8.55     3.26   0.9964     1.79     10.74  10.69, 10.88
+ff_hot   13.92    12.76      -7.71     3.04   0.9956     2.71     11.00  10.70, 11.02
+=======  =======  =========  ========  =====  =========  =======  =====  ============
+
+Gains and NF are in dB, times in ns. LP in low gain from the same runs:
+
+=======  =======  ========  =====  =========  =======
+Corner   S21 5.5  S11 most  K      \|delta\|  NF most
+=======  =======  ========  =====  =========  =======
+tt       1.86     -8.27     38.3   0.9965     6.82
+ss_cold  1.77     -8.58     41.5   0.9971     6.27
+ss_hot   0.68     -8.22     38.7   0.9965     7.97
+ff_cold  2.64     -8.30     38.4   0.9964     5.73
+ff_hot   1.72     -7.48     35.8   0.9955     7.23
+=======  =======  ========  =====  =========  =======
+
+LP power at tt is 5.81 mW (4.74 mA from VDD), which meets 6 mW. The row
+binds at tt only, as the full-power row does. At the other corners the same
+bench prints 4.79 mW at ss_hot, 6.86 mW at ff_cold and 7.02 mW at ff_hot.
+The power deck takes LP power from an operating point with EN and LP high,
+after its two transients. With no tone the settled supply current is the DC
+one: a third 600 ns transient gave 5.808 mW at tt against 5.809 mW from the
+operating point, and it would have added a third of the deck's run time.
+At ss_cold the power bench gave no figure: its first transient, full power
+and the same as before the LP runs, was still running after 23 minutes of CPU
+time and was stopped.
+
+Two goals are missed and are on the pending list. LP S11 reaches -7.71 dB at
+5.0 GHz at ff_hot (-7.48 dB in low gain), close to the -7.47 dB of the
+variant runs before the ESD pair. The settling after an LP edge misses 10 ns at every corner,
+from 10.88 ns at ff_cold to 18.78 ns at ss_cold. It tracks BOOST, which runs
+its whole length after each edge while the leg on G costs about 2 dB. The
+settled LP gain in the mode_lp deck is 13.96 dB at tt against 16.00 dB in
+full power, a 2.04 dB step.
+
+The full-power figures did not move. At tt the sparam, noise, power and mode
+benches print the same values as the commit before the LP runs (for example
+S21 least 14.714 dB, S11 most -9.589 dB, NF most 2.052 dB, 10.011 mW and
+1.69 ns of mode settling), run with the same command on both commits.
+The wake-up deck did not change, and ``gracewake.wake`` with its default
+400 ns window reads the earlier commit's tt run exactly as that commit's own
+script does (16.003 dB and 10.63 ns). The mode deck did not change either, and
+the reworked ``gracewake.mode`` reads the same figures from its tt run.
