@@ -1,4 +1,4 @@
-"""Gain of the LNA in each mode and its settling after LG switches."""
+"""Gain of the LNA in each mode and its settling after LG or LP switches."""
 
 from __future__ import annotations
 
@@ -145,7 +145,7 @@ def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, 
 
 
 def _parser() -> argparse.ArgumentParser:
-    result = parser("gracewake.mode", "gain in each mode and settling after LG switches")
+    result = parser("gracewake.mode", "gain in each mode and settling after LG or LP switches")
     result.add_argument("--vdd", type=float, default=None,
                         help="supply in V (default: $SIGNOFF_VDD)")
     result.add_argument("--freq", type=float, default=FREQ,
