@@ -1444,8 +1444,8 @@ after its two transients. With no tone the settled supply current is the DC
 one: a third 600 ns transient gave 5.808 mW at tt against 5.809 mW from the
 operating point, and it would have added a third of the deck's run time.
 At ss_cold the power bench gave no figure: its first transient, full power
-and the same as before the LP runs, was still running after 23 minutes of CPU
-time and was stopped.
+and the same as before the LP runs, had not finished when signoff's 30 minute
+time-out stopped it. Both power rows bind at tt only.
 
 Two goals are missed and are on the pending list. LP S11 reaches -7.71 dB at
 5.0 GHz at ff_hot (-7.48 dB in low gain), close to the -7.47 dB of the
