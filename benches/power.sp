@@ -1,4 +1,4 @@
-* gracewake_lna active power at EN high, mirror branch included, in both gain modes
+* gracewake_lna active power at EN high, mirror branch included, in both gain modes and in LP
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 .option method=gear reltol=1e-3
@@ -54,5 +54,17 @@ echo "iref_ua = $&iref_ua"
 echo "p_hg_mw = $&p_hg_mw"
 echo "p_lg_mw = $&p_lg_mw"
 echo "p_mw = $&p_mw"
+
+* LP, high gain, at the operating point with EN high
+* An operating point in place of a third transient: with no tone the settled current
+* is the DC one (5.809 against 5.808 mW at tt), and it costs seconds at every corner.
+alter vlg dc = 0
+alter vlp dc = $&vsupply
+alter ven dc = $&vsupply
+op
+let idd_lp_ma = -i(vdd)*1e3
+let p_lp_mw = vsupply*(i(vpin) - i(vdd))*1e3
+echo "idd_lp_ma = $&idd_lp_ma"
+echo "p_lp_mw = $&p_lp_mw"
 .endc
 .end
