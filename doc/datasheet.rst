@@ -118,6 +118,33 @@ rectified current reaches 1 uA only at 9.1 dBm available, well above the
 low-gain input 1 dB compression point of -7.1 dBm (``make esd-drive``,
 extracted).
 
+Low-power listen mode
+---------------------
+
+LP high puts a second diode, equal to MB, beside it in the mirror, so M1 runs
+at about half its current while the receiver listens for beacons. LP and LG
+combine freely, and LP is ignored in power-down. An LP edge while enabled
+fires BOOST and PRE again, so the gate moves to its new bias at once.
+
+==============  ==================  ==================  ==================  ==========
+Setting         S21 at 5.5 GHz      Largest NF          Largest S11         Power, tt
+                tt / worst          tt / worst          tt / worst
+==============  ==================  ==================  ==================  ==========
+High gain       16.10 / 14.63 dB    2.05 / 2.69 dB      -9.59 / -8.62 dB    10.01 mW
+Low gain        3.88 / 2.55 dB      6.27 / 7.43 dB      -9.59 / -8.62 dB    10.01 mW
+LP, high gain   14.06 / 12.79 dB    2.38 / 3.04 dB      -8.46 / -7.71 dB    5.81 mW
+LP, low gain    1.86 / 0.67 dB      6.82 / 7.97 dB      -8.27 / -7.48 dB
+==============  ==================  ==================  ==================  ==========
+
+The worst corner is ss_hot for gain and NF and ff_hot for S11 (sign-off run,
+sparam, noise and power benches, extracted). Power is measured at tt only, and
+LP power in high gain. In LP and high gain the least S21 over the band is
+11.06 dB and K stays above 3.0 from 0.1 to 30 GHz. A wake with LP high takes
+13.2 ns at tt and 18.0 ns at ss_cold (wakeup_lp bench). After an LP edge the
+gain is within 1 dB of the new setting in 13.3 ns at tt and 18.8 ns at ss_cold
+(mode_lp bench), longer than our 10 ns goal, because BOOST runs its whole
+length. LP S11 misses our -8 dB goal at ff_hot.
+
 Performance
 -----------
 
@@ -126,8 +153,8 @@ corner and at tt, with the limit and the view that made it. "Extracted" means
 the Magic extraction of lna_core with the top level around it, and "model"
 means the Verilog-A model fitted at the same corner to the extracted core.
 Every figure comes from one sign-off run (``signoff run
-signoff/gracewake_lna.toml`` in the work tree, 25 December 2026, on the
-design with the ESD pair and the LP hardware, LP held low), whose values.csv the table is generated from by
+signoff/gracewake_lna.toml``, in ``.ci/run`` on a clean clone with an empty
+HOME, 25 December 2026), whose values.csv the table is generated from by
 ``make datasheet``. The curves come from the same run, except the mode change,
 which ``make datasheet`` runs at tt with ``signoff sim``. Rows marked stretch bind nothing, and a goal is our own
 bound on a stretch row.

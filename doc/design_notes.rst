@@ -641,6 +641,14 @@ SIGNOFF OPEN for gracewake_lna, with every locked row met at every corner and
 only the boost offset goal open, and SIGNOFF PASS for lna_core. The
 datasheet's table and curves now come from that run.
 
+After the ESD pair, the LP mode and the LEF view were merged, ``.ci/run`` on a
+clean clone with an empty HOME took 28 min (1679 s, of which the
+gracewake_lna rows took 1549 s) and ended SIGNOFF OPEN for gracewake_lna,
+with every locked row met at every corner and three goals open on the pending
+list (the boost offset, LP S11 and the LP settling), and SIGNOFF PASS for
+lna_core with its lef check. The LP benches (wakeup_lp and mode_lp) and the
+model's LP runs brought the time from 17 to 28 min, close to our 30 min.
+
 Recorded runs on the fast wake
 ------------------------------
 

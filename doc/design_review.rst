@@ -301,7 +301,8 @@ the extracted netlist.
      - the mode and oneshot benches at every corner in the sign-off run.
      - mode_settle and oneshot_margin met: the mode change settles in
        1.1 to 2.5 ns and PRE ends 24.0 to 29.5 ns after the later of the
-       two events (sign-off run, extracted). The clean-clone CI took 17 min.
+       two events (sign-off run, extracted). The clean-clone CI took 17 min,
+       and 28 min once the LP benches and the model's LP runs were added.
        boost_offset is missed at ff_cold and ff_hot and stands on the
        pending list.
    * - T6

@@ -67,9 +67,8 @@ bottom edge and D at the top.
 Every transistor row is judged on the extracted core: Magic's capacitance extraction of
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
-one sign-off run in the work tree on the design with the ESD pair at RFIN and
-the LP hardware drawn, LP held low (25 December 2026), unless a row names
-another run. That run is
+the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
+2026, 28 min in all), unless a row names another run. That run is
 `signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
 build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
 one-shot figures are printed by the same run's sparam, noise and oneshot
@@ -102,8 +101,8 @@ the curves.
 | Least K in low gain | 31.6 (ff_cold) | 33.7 | our own goal, above 1 | sign-off, sparam, extracted |
 | Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
 | NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.27 dB | | sign-off, noise, extracted |
-| Model S21 error at 5.5 GHz, worse mode, fitted off 5.5 GHz | 0.025 dB (ss_hot) | 0.014 dB | at most 1 dB | sign-off, model, model |
-| IIP3 at 5.5 GHz, high gain | -5.44 dBm (ff_hot) | -2.58 dBm | at least -10 dBm (stretch) | sign-off, model, model |
+| Model S21 error at 5.5 GHz, worst of the four settings, fitted off 5.5 GHz | 0.030 dB (ss_hot) | 0.018 dB | at most 1 dB | sign-off, model, model |
+| IIP3 at 5.5 GHz, high gain | -5.62 dBm (ff_hot) | -2.70 dBm | at least -10 dBm (stretch) | sign-off, model, model |
 | IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.53 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
 | Gain in high and low gain, mode change | | 16.00 and 3.81 dB | | sign-off, mode, extracted |
 | Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
@@ -117,6 +116,37 @@ two-tone run at ff_hot in high gain (the model fitted in the same run), so read
 it as about 3 dB optimistic. The
 schematic with the kit's RF PCells reads the same rows differently; the design
 notes keep that second view.
+
+### Low-power listen mode
+
+LP high puts a second diode beside MB, so M1 runs at about half its current.
+The four settings, from the same sign-off run (sparam, noise and power
+benches, extracted; power is measured at tt only, LP power in high gain):
+
+| Setting | S21 at 5.5 GHz, tt / worst | Largest NF, tt / worst | Largest S11, tt / worst | Power at tt |
+|---|---|---|---|---|
+| High gain | 16.10 / 14.63 dB (ss_hot) | 2.05 / 2.69 dB (ss_hot) | -9.59 / -8.62 dB (ff_hot) | 10.01 mW |
+| Low gain | 3.88 / 2.55 dB (ss_hot) | 6.27 / 7.43 dB (ss_hot) | -9.59 / -8.62 dB (ff_hot) | 10.01 mW |
+| LP, high gain | 14.06 / 12.79 dB (ss_hot) | 2.38 / 3.04 dB (ss_hot) | -8.46 / -7.71 dB (ff_hot) | 5.81 mW |
+| LP, low gain | 1.86 / 0.67 dB (ss_hot) | 6.82 / 7.97 dB (ss_hot) | -8.27 / -7.48 dB (ff_hot) | |
+
+Our LP goals in high gain hold at every corner for the least S21 (11.06 dB at
+ss_hot against 10 dB), the NF (3.04 dB against 3.5 dB), K (3.04 at least) and
+\|delta\|, and for the power at tt (5.81 mW against 6 mW). Two are missed and
+stand on the pending list: S11 reaches -7.71 dB at ff_hot against -8 dB, and
+the gain settles 10.9 to 18.8 ns after an LP edge against 10 ns, because each
+LP edge runs BOOST for its whole length. A wake with LP high takes 10.7 to
+18.0 ns (wakeup_lp bench).
+
+### ESD pair at the input
+
+The kit's diodevdd_2kv and diodevss_2kv sit at RFIN in the top level, and Lg
+(2.60 nH) and Ls (0.200 nH) are tuned with their 55 fF in place. The
+integrator places the kit's cells at the RFIN pad; the 2 kV rating is the
+kit's and is not simulated here. With a 5.5 GHz tone in low gain at tt the
+diodes' rectified current reaches 1 uA only at 9.1 dBm available, well above
+the low-gain input 1 dB compression point of -7.1 dBm (`make esd-drive`,
+extracted).
 
 ## Using it
 
