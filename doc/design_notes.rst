@@ -652,6 +652,12 @@ model's LP runs brought the time from 17 to 28 min, close to our 30 min.
 Recorded runs on the fast wake
 ------------------------------
 
+``make lf-sweep`` had stopped working once the cascode was split, because it
+probed M1 and M2 by their old single-device names; it now probes XM1a (one of
+four M1 devices) and XM2A. On the schematic at tt with the current top it reads
+S12 from -50.7 dB (0.8 Lf) to -41.4 dB (1.1 Lf), -43.5 dB at the drawn Lf.
+``make route-inductance`` was not run on the current design.
+
 These runs sit outside CI. Each was run on the extracted core.
 
 Ten mismatch seeds at ss_hot (``make mismatch-ss-hot``): least S21 12.89 to

@@ -9,7 +9,8 @@ from gracewake import sparam
 
 ROOT = kitdeck.ROOT
 SCALES = (0.8, 0.9, 1.0, 1.1)
-DEVICES = {"m1": "xm1", "m2": "xm2"}
+# one of the four M1 devices and M2A, since the cascode is split
+DEVICES = {"m1": "xm1a", "m2": "xm2a"}
 OUT = ROOT / "build/lf_sweep"
 
 
