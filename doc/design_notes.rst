@@ -1552,6 +1552,36 @@ The wake-up deck did not change, and ``gracewake.wake`` with its default
 script does (16.003 dB and 10.63 ns). The mode deck did not change either, and
 the reworked ``gracewake.mode`` reads the same figures from its tt run.
 
+LP S11 against the input match
+------------------------------
+
+LP S11 misses our -8 dB at ff_hot (-7.71 dB at 5.0 GHz) and holds it at
+ss_hot (-8.32 dB at 6.0 GHz). With half the current the input's real part falls
+and its resonance moves, so one match must serve both modes at both ends of
+the band. Re-tune attempts with ``scripts/variant_run.sh`` and a patch of Lg and
+Ls in the top, sparam bench at ff_hot and ss_hot, extracted:
+
+=================  ==============  ==============  ==============  ==============  ==============
+Ls, Lg             LP S11 ff_hot   LP S11 ss_hot   S11 ff_hot      S11 ss_hot      S21 least
+=================  ==============  ==============  ==============  ==============  ==============
+0.200, 2.60 nH     -7.71 dB        -8.32 dB        -8.62 dB        -9.03 dB        13.02 dB
+0.220, 2.55 nH     -7.62           -8.35           -8.45           -9.57           12.87
+0.230, 2.50 nH     -7.41           -8.16           -8.19           -9.33           12.85
+0.240, 2.45 nH     -7.21           -7.97           -7.93           -9.08           12.82
+0.200, 2.65 nH     -8.02           -8.10           -8.98           -8.75           12.89
+0.200, 2.70 nH     -8.36           -7.87           -9.36           -8.47           12.82
+0.190, 2.75 nH     -8.57           -7.45           -9.63           -7.95           12.82
+0.200, 2.80 nH     -9.07           -7.39           -10.16          -7.90           12.67
+=================  ==============  ==============  ==============  ==============  ==============
+
+The least S21 is at ss_hot. A longer Ls raises LP's real part but pulls the
+match up in frequency and loses S11 at 5.0 GHz in both modes. A longer Lg
+trades ff_hot against ss_hot. Lg 2.65 nH meets -8 dB in LP at both corners,
+by 0.02 and 0.10 dB, but takes 0.13 dB from the least S21's margin over the
+locked 12 dB and 0.3 dB from full-power S11 at ss_hot. It was not run at the
+other corners, and the drawn top keeps Lg 2.60 nH, which favours the locked
+rows. The LP S11 goal stays on the pending list.
+
 Settling after an LP edge
 -------------------------
 
