@@ -376,7 +376,9 @@ Review of plan v3
        (ff_hot), NF 2.69 dB (ss_hot), sign-off run, extracted. Our own -9 dB
        for S11 is missed at ff_hot and stands on the pending list; a larger
        Cblk would meet it but moves the boost's offset and the wake. LP S11
-       is held by a goal of its own (design notes, Low-power listen mode).
+       is held by a goal of its own and misses it at ff_hot (-7.71 dB); seven
+       re-tunes of Ls and Lg are recorded (design notes, LP S11 against the
+       input match), and the goal stands on the pending list.
    * - P5
      - LP moves VB, and G follows through Riso alone.
      - LP's purpose breaks
