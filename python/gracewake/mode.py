@@ -86,24 +86,25 @@ def switched(
     return finals, settles
 
 
-def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
-    """Figures of the mode_tran.dat in folder."""
+def _windows(
+    path: Path, pin: str, vdd: float, freq: float, labels: tuple[str, str, str],
+    minimum: list[float],
+) -> tuple[list[float], list[float]]:
+    """Settled gain and settling of the three windows around one rise and fall of pin."""
     if not vdd > 0:
         raise MeasurementError(f"vdd = {vdd} V is not positive")
 
-    tran = _read(Path(folder) / FILE, "lg")
+    tran = _read(path, pin)
     time = tran.scale
+    rise, fall = edges(time, tran.real(pin), vdd, pin)
+    spans = dict(zip(labels, ((float(time[0]), rise), (rise, fall), (fall, float(time[-1])))))
+    return switched(time, tran.real("src"), tran.real("out"), spans, minimum, freq)
 
-    # High, low, then high gain again
-    rise, fall = edges(time, tran.real("lg"), vdd)
-    spans = {
-        "high gain before the LG rise": (float(time[0]), rise),
-        "low gain": (rise, fall),
-        "high gain after the LG fall": (fall, float(time[-1])),
-    }
-    finals, settles = switched(time, tran.real("src"), tran.real("out"), spans,
-                               [WINDOW_MIN] * 3, freq)
 
+def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
+    """Figures of the mode_tran.dat in folder."""
+    labels = ("high gain before the LG rise", "low gain", "high gain after the LG fall")
+    finals, settles = _windows(Path(folder) / FILE, "lg", vdd, freq, labels, [WINDOW_MIN] * 3)
     return {
         "gain_hg_db": finals[0],
         "gain_lg_db": finals[1],
@@ -117,22 +118,9 @@ def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, flo
 
 def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
     """Figures of the mode_lp_tran.dat in folder, where LP rises and falls in high gain."""
-    if not vdd > 0:
-        raise MeasurementError(f"vdd = {vdd} V is not positive")
-
-    tran = _read(Path(folder) / LP_FILE, "lp")
-    time = tran.scale
-
-    # Full power, LP, then full power again
-    rise, fall = edges(time, tran.real("lp"), vdd, "lp")
-    spans = {
-        "full power before the LP rise": (float(time[0]), rise),
-        "LP": (rise, fall),
-        "full power after the LP fall": (fall, float(time[-1])),
-    }
-    finals, settles = switched(time, tran.real("src"), tran.real("out"), spans,
-                               [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN], freq)
-
+    labels = ("full power before the LP rise", "LP", "full power after the LP fall")
+    finals, settles = _windows(Path(folder) / LP_FILE, "lp", vdd, freq, labels,
+                               [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN])
     return {
         "gain_fp_db": finals[0],
         "gain_lp_db": finals[1],
