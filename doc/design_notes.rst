@@ -658,6 +658,15 @@ four M1 devices) and XM2A. On the schematic at tt with the current top it reads
 S12 from -50.7 dB (0.8 Lf) to -41.4 dB (1.1 Lf), -43.5 dB at the drawn Lf.
 ``make route-inductance`` was not run on the current design.
 
+``make crossings`` stopped at once on the drawn fast wake: the design scripts'
+deck builder rewrote the bench's include of the top level to an absolute path
+but not the include of benches/reference.spice, which ngspice then looked for
+in the run folder. The builder now makes every ``benches/`` include absolute.
+
+``make datasheet`` and ``make s2p`` piped signoff's output through grep, so a
+failed bench run left the target passing, as ``make tt`` once did. Both now
+call signoff directly and fail with it.
+
 These runs sit outside CI. Each was run on the extracted core.
 
 Ten mismatch seeds at ss_hot (``make mismatch-ss-hot``): least S21 12.89 to
