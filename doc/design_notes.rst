@@ -656,7 +656,8 @@ Recorded runs on the fast wake
 probed M1 and M2 by their old single-device names; it now probes XM1a (one of
 four M1 devices) and XM2A. On the schematic at tt with the current top it reads
 S12 from -50.7 dB (0.8 Lf) to -41.4 dB (1.1 Lf), -43.5 dB at the drawn Lf.
-``make route-inductance`` was not run on the current design.
+``make route-inductance`` was rerun on the design with the ESD pair and the LP
+hardware; its figures are under Route inductance at the cascode gates.
 
 ``make crossings`` stopped at once on the drawn fast wake: the design scripts'
 deck builder rewrote the bench's include of the top level to an absolute path
@@ -760,6 +761,26 @@ none        2.78   2.59        2.59
 K now holds to between 0.1 and 0.3 nH, about ten times the estimated drawn
 routes. Across that sweep the least S21 moves by at most 0.35 dB, mostly from
 the 35 pH added to the S strap, and S11 stays under -9.9 dB.
+
+The same target on the design with the ESD pair at RFIN and the LP hardware
+drawn (extracted core, sparam bench; the script now also reads the LP runs):
+
+==========  =====  ==========  ==========  ========  =============  =============
+Gate route  K, tt  K, ss_cold  K, ff_cold  LP K, tt  LP K, ss_cold  LP K, ff_cold
+==========  =====  ==========  ==========  ========  =============  =============
+none        2.87   3.21        2.67        3.41      3.88           3.26
+20 pH       2.92   2.86        2.70        3.48      3.98           3.33
+50 pH       2.93   2.63        2.71        3.49      4.00           3.34
+0.1 nH      2.74   2.14        2.35        3.52      3.54           3.36
+0.3 nH      0.63   0.17        0.58        1.52      0.74           1.17
+0.5 nH      -0.07  -0.49       0.12        0.25      -0.46          0.35
+==========  =====  ==========  ==========  ========  =============  =============
+
+K still holds to 0.1 nH at the three corners in full power and in LP, and
+falls below 1 between 0.1 and 0.3 nH as before; in LP, with half the current,
+K falls later (above 1 at 0.3 nH at tt and ff_cold). The low-gain K stays above
+15. The least S21 moves by at most 0.31 dB, again mostly from the 35 pH on the
+S strap, and S11 stays at -9.37 dB or better.
 
 Our kit-rule script on the drawn core
 -------------------------------------
@@ -1148,6 +1169,21 @@ Failures met on the way, on the extracted core:
   the edge (stopped by our time limit at 289 ns). The decks are unchanged, so
   the wake rows at ff_cold and the model rows at ff_cold give no figure with
   this top.
+
+Margins against the sign-off run before the pair. Our aim was to keep every
+margin of before the pair. The clean-clone sign-off run with the pair and the
+LP hardware (the datasheet's table) against the clean-clone run before both,
+on the extracted core, worst corner of each row: the largest NF reads 2.69
+against 2.63 dB (ss_hot), the model's IIP3 -5.62 against -4.99 dBm (ff_hot),
+the least S21 12.96 against 13.00 dB (ss_hot), power 10.01 against 9.98 mW
+(tt), the power-down current 0.52 against 0.49 uA (ff_hot) and the model's S21
+error 0.030 against 0.018 dB. K, the low-gain step and the mode settling moved
+by under 0.01, the boost offset by 0.03 mV, and every other margin grew. The
+mismatch rows read 10.88 against 10.30 mW and 14.35 against 14.53 dB, but the
+LP devices shift what each seed draws: with the pair alone the ten seeds read
+9.59 to 10.33 mW and 14.59 to 14.87 dB (above). The NF's loss is Lg's, as
+worked out above, and only a larger Cblk avoided it, so the aim stays on the
+pending list with these figures.
 
 The ``make esd-drive`` target drives the input with one 5.5 GHz tone in low
 gain (LG and EN high) at tt on the extracted core, stepped in available power

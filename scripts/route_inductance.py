@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""K and gain of the extracted core with estimated route inductances at the cascode gates and S."""
+"""K (full power, low gain and LP) and gain of the extracted core with estimated route inductances at the cascode gates and S."""
 import re
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -53,7 +53,7 @@ def run(item: tuple[str, str]) -> tuple[str, str, dict]:
     header = kitdeck.header(process, passives, temp, vdd, netlist="core.spice")
     deck = header + kitdeck.bench("sparam", top="top.spice").replace("{vdd}", f"{vdd}")
     kitdeck.run(folder, deck, {"core.spice": core_with_routes(gate_l), "top.spice": top})
-    return corner, case, sparam.measure(folder)
+    return corner, case, sparam.measure(folder, lp=True)
 
 
 def main() -> int:
@@ -62,7 +62,7 @@ def main() -> int:
     items = [(corner, case) for corner in CORNERS for case in CASES]
     with ThreadPoolExecutor(max_workers=6) as pool:
         results = list(pool.map(run, items))
-    lines = [f"{corner:8s} {case:12s} k_min={f['k_min']:.3f} lg_k_min={f['lg_k_min']:.3f} "
+    lines = [f"{corner:8s} {case:12s} k_min={f['k_min']:.3f} lg_k_min={f['lg_k_min']:.3f} lp_k_min={f['lp_k_min']:.3f} "
              f"s21_min_db={f['s21_min_db']:.2f} s11_max_db={f['s11_max_db']:.2f} s22_max_db={f['s22_max_db']:.2f}"
              for corner, case, f in results]
     report = "\n".join(lines)
