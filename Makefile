@@ -196,7 +196,7 @@ datasheet: venv
 	$(VPY) scripts/datasheet_plots.py build/signoff/gracewake_lna build/signoff/gracewake_lna.sim.mode doc
 	$(VPY) scripts/datasheet_table.py build/signoff/gracewake_lna/spec/values.csv doc/datasheet_table.rst
 
-# Touchstone files of every corner in both modes, for system simulation
+# Touchstone files of every corner in the four settings of LG and LP, for system simulation
 s2p: netlist venv
 	signoff sim $(CONFIG) sparam --samples 0
 	$(VPY) scripts/touchstone.py build/signoff/gracewake_lna.sim.sparam/spec/sparam build/s2p

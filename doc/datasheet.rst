@@ -87,8 +87,8 @@ curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
 .. image:: datasheet_wakeup.png
    :alt: gain, EN, BOOST and PRE after enable
 
-LG selects the mode. In high gain (LG low) the IP gives 16.00 dB at tt, in
-low gain (LG high) 3.81 dB, and the input match and stability hold in both
+LG selects the mode. In high gain (LG low) the IP gives 15.99 dB at tt, in
+low gain (LG high) 3.80 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
 the new mode in 1.7 ns at tt and 2.5 ns at ss_hot (the worse of the two changes), and
 right after LG falls the output dips for about a nanosecond before high gain
@@ -109,11 +109,12 @@ part of the simulated top level, and the input match (Lg 2.60 nH, Ls 0.200 nH,
 Cblk 2.0 pF) is tuned with its capacitance of about 55 fF in place. The 2 kV
 rating is the kit's own and is not simulated here.
 
-The sign-off figures elsewhere in this datasheet were made before the pair was
-added. With it, the least S21 is 13.04 dB and the worst S11 -8.59 dB (both
-at least as good as before), and the largest NF rises by 0.05 dB to 2.68 dB
-at ss_hot (``signoff sim signoff/gracewake_lna.toml sparam`` and ``noise`` at
-every corner, extracted). Under a 5.5 GHz tone in low gain at tt, the pair's
+Every sign-off figure in this datasheet includes the pair. Against the
+sign-off run before the pair and the LP hardware (extracted), the least S21
+reads 12.96 against 13.00 dB and the worst S11 -8.62 against -8.55 dB, and
+the largest NF rises by 0.06 dB to 2.69 dB at ss_hot, because the pair's
+capacitance needs a longer Lg, whose loss adds noise (design notes, ESD pair
+at the input). Under a 5.5 GHz tone in low gain at tt, the pair's
 rectified current reaches 1 uA only at 9.1 dBm available, well above the
 low-gain input 1 dB compression point of -7.1 dBm (``make esd-drive``,
 extracted).
@@ -170,10 +171,10 @@ Figures that carry no row:
 =================================  =====================  ==========  ========================================================
 Figure                             Worst corner           At tt       Run, view
 =================================  =====================  ==========  ========================================================
-S22 at 5.5 GHz, high gain          -12.2 dB (ss_cold)     -17.6 dB    sign-off, sparam, extracted
-S22 at the band edges, high gain   -7.0 dB (ff_cold)      -8.9 dB     sign-off, sparam, extracted
+S22 at 5.5 GHz, high gain          -12.0 dB (ss_cold)     -17.3 dB    sign-off, sparam, extracted
+S22 at the band edges, high gain   -6.9 dB (ss_cold)      -8.5 dB     sign-off, sparam, extracted
 NF in low gain, largest in band    7.43 dB (ss_hot)       6.27 dB     sign-off, noise, extracted
-Largest S22 in low gain, in band   -7.2 dB (ff_hot)       -9.8 dB     sign-off, sparam, extracted
+Largest S22 in low gain, in band   -7.5 dB (ff_hot)       -10.3 dB    sign-off, sparam, extracted
 IIP3, high gain                    -8.53 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
 IIP3, low gain                     2.06 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
 =================================  =====================  ==========  ========================================================
@@ -205,8 +206,8 @@ Models for system simulation
 ----------------------------
 
 ``make s2p`` writes Touchstone files of the extracted core at every corner in
-both modes (build/s2p/gracewake_lna_CORNER_hg.s2p and _lg.s2p, 0.1 to 30 GHz
-in 50 MHz steps, EN high). Use them for band and out-of-band work.
+the four settings of LG and LP (build/s2p/gracewake_lna_CORNER_hg.s2p, _lg.s2p,
+_lp_hg.s2p and _lp_lg.s2p, 0.1 to 30 GHz in 50 MHz steps, EN high). Use them for band and out-of-band work.
 
 ``make model`` compiles the Verilog-A model (model/gracewake_lna.va) with
 OpenVAF into build/model/gracewake_lna.osdi. The model bench writes the fitted

@@ -648,6 +648,13 @@ with every locked row met at every corner and three goals open on the pending
 list (the boost offset, LP S11 and the LP settling), and SIGNOFF PASS for
 lna_core with its lef check. The LP benches (wakeup_lp and mode_lp) and the
 model's LP runs brought the time from 17 to 28 min, close to our 30 min.
+A later clean-clone run of the same circuits (the route-inductance script and
+the notes changed) took 30 min (1799 s, the rows 1697 s), with the same
+verdicts and figures: the datasheet's table and curves generated from it are
+the same files. The rows took 148 s longer for the same decks, so the time
+varies by about 10 % from run to run, and CI now sits at our 30 min aim.
+The wake-up decks are the longest runs (554 to 809 s each, of the 1697 s),
+then mode_lp (276 to 299 s) and the 10 us start-up ramps (219 to 253 s).
 
 Recorded runs on the fast wake
 ------------------------------

@@ -160,9 +160,9 @@ Second round
      - not a row; fails the purpose
      - Rd across Ld, section re-centred (see W5).
      - sparam prints S22 at 5.0, 5.5 and 6.0 GHz in both modes.
-     - Run. S22 is -12.2 to -27.3 dB at 5.5 GHz and -7.0 dB at the worst band
-       edge, 1 dB short of the -8 dB aimed at (sign-off run, sparam,
-       extracted).
+     - Run. S22 is -12.0 to -31.7 dB at 5.5 GHz and -6.9 dB at the worst band
+       edge (ss_cold), 1.1 dB short of the -8 dB aimed at (sign-off run,
+       sparam, extracted).
    * - V3
      - A second netlisting in an empty HOME lost the project's symbols.
      - breaks a second build
@@ -372,7 +372,7 @@ Review of plan v3
        unchanged, since the wake needs no smaller Cblk.
      - sparam at every corner in both modes.
      - The locked rows hold with the kit's ESD pair at RFIN, Lg 2.60 nH and
-       Ls 0.200 nH: least S21 13.02 dB (ss_hot), S11 -8.62 dB at worst
+       Ls 0.200 nH: least S21 12.96 dB (ss_hot), S11 -8.62 dB at worst
        (ff_hot), NF 2.69 dB (ss_hot), sign-off run, extracted. Our own -9 dB
        for S11 is missed at ff_hot and stands on the pending list; a larger
        Cblk would meet it but moves the boost's offset and the wake. LP S11

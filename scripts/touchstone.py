@@ -1,11 +1,16 @@
-"""Touchstone files of gracewake_lna in both gain modes, one pair per corner of an S-parameter run."""
+"""Touchstone files of gracewake_lna in its four settings (LG and LP), one set per corner of an S-parameter run."""
 import sys
 from pathlib import Path
 
 from gracewake import sparam
 from gracewake.common import MeasurementError
 
-MODES = {"hg": (sparam.FILES, "high gain, LG low"), "lg": (sparam.LG_FILES, "low gain, LG high")}
+MODES = {
+    "hg": (sparam.FILES, "high gain (LG low), full power (LP low)"),
+    "lg": (sparam.LG_FILES, "low gain (LG high), full power (LP low)"),
+    "lp_hg": (sparam.LP_FILES, "high gain (LG low), listen mode (LP high)"),
+    "lp_lg": (sparam.LP_LG_FILES, "low gain (LG high), listen mode (LP high)"),
+}
 
 
 def view(folder: Path) -> str:

@@ -68,7 +68,7 @@ Every transistor row is judged on the extracted core: Magic's capacitance extrac
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
 the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
-2026, 28 min in all), unless a row names another run. That run is
+2026, 30 min in all), unless a row names another run. That run is
 `signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
 build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
 one-shot figures are printed by the same run's sparam, noise and oneshot
@@ -79,12 +79,12 @@ the curves.
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
-| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.51 dB (ss_hot) | 16.00 dB | at least 12 dB | sign-off, wakeup, extracted |
-| Least S21, 5.0 to 6.0 GHz | 13.02 dB (ss_hot) | 14.71 dB | at least 12 dB | sign-off, sparam, extracted |
-| Least S21 over ten mismatch seeds | 14.40 dB | | at least 12 dB | sign-off, sparam, extracted |
+| Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.48 dB (ss_hot) | 15.99 dB | at least 12 dB | sign-off, wakeup, extracted |
+| Least S21, 5.0 to 6.0 GHz | 12.96 dB (ss_hot) | 14.66 dB | at least 12 dB | sign-off, sparam, extracted |
+| Least S21 over ten mismatch seeds | 14.35 dB | | at least 12 dB | sign-off, sparam, extracted |
 | Largest NF, 5.0 to 6.0 GHz | 2.69 dB (ss_hot) | 2.05 dB | at most 4.0 dB | sign-off, noise, extracted |
 | Largest S11, 5.0 to 6.0 GHz, worse mode | -8.62 dB (ff_hot) | -9.59 dB | at most -8 dB | sign-off, sparam, extracted |
-| S12 at 5.5 GHz | -44.02 dB (ff_hot) | -44.18 dB | at most -40 dB | sign-off, sparam, extracted |
+| S12 at 5.5 GHz | -44.01 dB (ff_hot) | -44.19 dB | at most -40 dB | sign-off, sparam, extracted |
 | Least Rollett K, 0.1 to 30 GHz, worse mode | 2.51 (ff_hot) | 2.87 | above 1 | sign-off, sparam, extracted |
 | Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
 | Wake-up, enable to gain within 1 dB (worse of two wakes) | 14.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
@@ -93,18 +93,18 @@ the curves.
 | Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
 | Active power, mirror branch included, worse mode | | 10.01 mW | at most 13 mW | sign-off, power, extracted |
 | Active power over ten mismatch seeds | 10.88 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | 14.55 / 14.56 dB (ss_hot) | 16.04 / 16.04 dB | at least 12 dB | sign-off, startup, extracted |
-| S22 at 5.5 GHz, high gain | -12.2 dB (ss_cold) | -17.6 dB | | sign-off, sparam, extracted |
-| S22 at the band edges, high gain | -7.0 dB (ff_cold) | -8.9 dB | | sign-off, sparam, extracted |
-| Low-gain step at 5.5 GHz | 12.09 to 12.33 dB | 12.23 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | 14.53 / 14.54 dB (ss_hot) | 16.03 / 16.03 dB | at least 12 dB | sign-off, startup, extracted |
+| S22 at 5.5 GHz, high gain | -12.0 dB (ss_cold) | -17.3 dB | | sign-off, sparam, extracted |
+| S22 at the band edges, high gain | -6.9 dB (ss_cold) | -8.5 dB | | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz | 12.09 to 12.33 dB | 12.22 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
 | Largest S11 in low gain | -8.62 dB (ff_hot) | -9.59 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
 | Least K in low gain | 31.6 (ff_cold) | 33.7 | our own goal, above 1 | sign-off, sparam, extracted |
-| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.2 dB (ff_hot) | -9.8 dB | | sign-off, sparam, extracted |
+| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.5 dB (ff_hot) | -10.3 dB | | sign-off, sparam, extracted |
 | NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.27 dB | | sign-off, noise, extracted |
 | Model S21 error at 5.5 GHz, worst of the four settings, fitted off 5.5 GHz | 0.030 dB (ss_hot) | 0.018 dB | at most 1 dB | sign-off, model, model |
 | IIP3 at 5.5 GHz, high gain | -5.62 dBm (ff_hot) | -2.70 dBm | at least -10 dBm (stretch) | sign-off, model, model |
 | IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.53 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
-| Gain in high and low gain, mode change | | 16.00 and 3.81 dB | | sign-off, mode, extracted |
+| Gain in high and low gain, mode change | | 15.99 and 3.80 dB | | sign-off, mode, extracted |
 | Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
 | BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 77.4 ns (ss_hot) and 34.6 ns (ss_cold) | 9.7, 63.0 and 17.5 ns | | sign-off, oneshot, extracted |
 | G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.8 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
@@ -146,7 +146,9 @@ integrator places the kit's cells at the RFIN pad; the 2 kV rating is the
 kit's and is not simulated here. With a 5.5 GHz tone in low gain at tt the
 diodes' rectified current reaches 1 uA only at 9.1 dBm available, well above
 the low-gain input 1 dB compression point of -7.1 dBm (`make esd-drive`,
-extracted).
+extracted). The longer Lg that the pair's capacitance needs costs 0.06 dB of
+NF at ss_hot against the sign-off run before the pair and the LP hardware
+(2.69 against 2.63 dB); that loss, and the others, stand on the pending list.
 
 ## Using it
 
@@ -160,7 +162,7 @@ runs, through `.ci/run`):
     make ci
 
 `make datasheet` draws the datasheet's curves and table from the last sign-off
-run, `make s2p` writes Touchstone files of every corner in both modes to
+run, `make s2p` writes Touchstone files of every corner in the four settings of LG and LP to
 build/s2p, and `make model` compiles the Verilog-A model with OpenVAF.
 
 Design runs outside sign-off are `make lf-sweep` (the neutralisation coil at
@@ -186,7 +188,7 @@ again by the target and never committed.
 | Extracted netlist | `make extract` | build/extracted/lna_core.spice |
 | LEF | `make lef` | build/lef/lna_core.lef (CLASS BLOCK, pins on their own metal, the rest obstruction) |
 | Verilog-A model | `make model` | build/model/gracewake_lna.osdi, compiled from model/gracewake_lna.va |
-| Touchstone files | `make s2p` | build/s2p/gracewake_lna_CORNER_hg.s2p and gracewake_lna_CORNER_lg.s2p for each of the five corners |
+| Touchstone files | `make s2p` | build/s2p/gracewake_lna_CORNER_hg.s2p, _lg.s2p, _lp_hg.s2p and _lp_lg.s2p (high and low gain, in full power and in LP) for each of the five corners |
 | Datasheet | `make datasheet` | doc/datasheet_sparam_wide.png, datasheet_sparam_band.png, datasheet_nf.png, datasheet_wakeup.png, datasheet_mode.png and datasheet_table.rst, which doc/datasheet.rst shows |
 
 `make ci` builds the netlists from the schematics, makes a Python environment
