@@ -175,9 +175,16 @@ S22 at 5.5 GHz, high gain          -12.0 dB (ss_cold)     -17.3 dB    sign-off, 
 S22 at the band edges, high gain   -6.9 dB (ss_cold)      -8.5 dB     sign-off, sparam, extracted
 NF in low gain, largest in band    7.43 dB (ss_hot)       6.27 dB     sign-off, noise, extracted
 Largest S22 in low gain, in band   -7.5 dB (ff_hot)       -10.3 dB    sign-off, sparam, extracted
+Active power, worse gain mode      11.89 mW (ff_hot)      10.01 mW    power deck on operating points, extracted
+Active power in LP, high gain      7.02 mW (ff_hot)       5.81 mW     power deck on operating points, extracted
 IIP3, high gain                    -8.53 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
 IIP3, low gain                     2.06 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
 =================================  =====================  ==========  ========================================================
+
+The power at every corner comes from the power deck with operating points at
+EN high in place of its transients, which at tt read within 0.002 mW of the
+sign-off run (design notes, LP in the benches). The specification and our LP
+goal give power at tt only.
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
 model, fitted in the same run, reads IIP3 2.90 dB above the transistors in

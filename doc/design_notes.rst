@@ -1587,6 +1587,31 @@ At ss_cold the power bench gave no figure: its first transient, full power
 and the same as before the LP runs, had not finished when signoff's 30 minute
 time-out stopped it. Both power rows bind at tt only.
 
+A later look at that deck at ss_cold (its first 40 ns alone in ngspice) found
+no oscillation: with no tone the output moves by under 0.01 mV, but gear keeps
+steps near 2 ps from EN's edge on (16,852 points in 40 ns), so the two 600 ns
+transients would need about 700,000 points. For the power at every corner the
+power deck was run with operating points at EN high in all four settings in
+place of the transients (tests/cases/power_op.patch, ``scripts/variant_run.sh
+tests/cases/power_op.patch power CORNER``, extracted). At tt it reads 10.003
+and 10.013 mW in high and low gain against 10.001 and 10.011 mW from the
+sign-off run's transients, and 5.809 mW in LP as that run does:
+
+=======  =========  ========  =========  ============  =========
+Corner   High gain  Low gain  LP, high   LP, low gain  IREF
+=======  =========  ========  =========  ============  =========
+tt       10.00 mW   10.01 mW  5.81 mW    5.81 mW       99.3 uA
+ss_cold  8.26 mW    8.26 mW   4.77 mW    4.77 mW       96.0 uA
+ss_hot   8.19 mW    8.20 mW   4.79 mW    4.79 mW       97.3 uA
+ff_cold  11.83 mW   11.84 mW  6.86 mW    6.86 mW       100.8 uA
+ff_hot   11.88 mW   11.89 mW  7.02 mW    7.03 mW       101.2 uA
+=======  =========  ========  =========  ============  =========
+
+The power includes the mirror branch, and IREF is the bench reference's
+current at each corner. The specification gives power at tt only; at the fast
+corners the full-power figure stays under its 13 mW and LP power exceeds the
+6 mW of our goal, which binds at tt only, as the plan sets it.
+
 Two goals are missed and are on the pending list. LP S11 reaches -7.71 dB at
 5.0 GHz at ff_hot (-7.48 dB in low gain), close to the -7.47 dB of the
 variant runs before the ESD pair. The settling after an LP edge misses 10 ns at every corner,

@@ -93,6 +93,7 @@ the curves.
 | Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
 | Active power, mirror branch included, worse mode | | 10.01 mW | at most 13 mW | sign-off, power, extracted |
 | Active power over ten mismatch seeds | 10.88 mW | | at most 13 mW | sign-off, power, extracted |
+| Active power at every corner, worse gain mode | 11.89 mW (ff_hot) | 10.01 mW | the limit binds at tt only | power deck on operating points at EN high (design notes, LP in the benches), extracted |
 | Gain after a supply ramp of 10 ns / 10 us | 14.53 / 14.54 dB (ss_hot) | 16.03 / 16.03 dB | at least 12 dB | sign-off, startup, extracted |
 | S22 at 5.5 GHz, high gain | -12.0 dB (ss_cold) | -17.3 dB | | sign-off, sparam, extracted |
 | S22 at the band edges, high gain | -6.9 dB (ss_cold) | -8.5 dB | | sign-off, sparam, extracted |
