@@ -651,8 +651,11 @@ model's LP runs brought the time from 17 to 28 min, close to our 30 min.
 A later clean-clone run of the same circuits (the route-inductance script and
 the notes changed) took 30 min (1799 s, the rows 1697 s), with the same
 verdicts and figures: the datasheet's table and curves generated from it are
-the same files. The rows took 148 s longer for the same decks, so the time
-varies by about 10 % from run to run, and CI now sits at our 30 min aim.
+the same files. The next clean-clone run (the power-over-corners record and
+the Touchstone files in LP added, no circuit or bench changed) took 26 min
+(1548 s, the rows 1416 s), again with the same table and curves. The rows took
+1416 to 1697 s for the same decks, so the time varies by about 20 % from run to
+run, and CI sits at or just under our 30 min aim.
 The wake-up decks are the longest runs (554 to 809 s each, of the 1697 s),
 then mode_lp (276 to 299 s) and the 10 us start-up ramps (219 to 253 s).
 
