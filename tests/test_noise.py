@@ -342,8 +342,8 @@ def test_bad_role(text, message):
 
 
 def test_lp_name():
-    assert noise.lp_name("noise.raw") == "noise_lp.raw"
-    assert noise.lp_name("noise.raw", "_lp_lg") == "noise_lp_lg.raw"
+    assert noise.partner_name("noise.raw", "_lp") == "noise_lp.raw"
+    assert noise.partner_name("noise.raw", "_lp_lg") == "noise_lp_lg.raw"
 
 
 def test_lp_nf(tmp_path):

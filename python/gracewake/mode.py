@@ -101,19 +101,26 @@ def _windows(
     return switched(time, tran.real("src"), tran.real("out"), spans, minimum, freq)
 
 
+def _figures(
+    finals: list[float], settles: list[float], first: str, second: str, step: str
+) -> dict[str, float]:
+    """Printed figures of the three windows: first setting, second setting, first again."""
+    return {
+        f"gain_{first}_db": finals[0],
+        f"gain_{second}_db": finals[1],
+        step: finals[0] - finals[1],
+        f"gain_{first}2_db": finals[2],
+        f"settle_{second}_ns": settles[1] * 1e9,
+        f"settle_{first}_ns": settles[2] * 1e9,
+        "settle_ns": max(settles[1], settles[2]) * 1e9,
+    }
+
+
 def measure(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
     """Figures of the mode_tran.dat in folder."""
     labels = ("high gain before the LG rise", "low gain", "high gain after the LG fall")
     finals, settles = _windows(Path(folder) / FILE, "lg", vdd, freq, labels, [WINDOW_MIN] * 3)
-    return {
-        "gain_hg_db": finals[0],
-        "gain_lg_db": finals[1],
-        "mode_step_db": finals[0] - finals[1],
-        "gain_hg2_db": finals[2],
-        "settle_lg_ns": settles[1] * 1e9,
-        "settle_hg_ns": settles[2] * 1e9,
-        "settle_ns": max(settles[1], settles[2]) * 1e9,
-    }
+    return _figures(finals, settles, "hg", "lg", "mode_step_db")
 
 
 def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, float]:
@@ -121,15 +128,7 @@ def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, 
     labels = ("full power before the LP rise", "LP", "full power after the LP fall")
     finals, settles = _windows(Path(folder) / LP_FILE, "lp", vdd, freq, labels,
                                [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN])
-    return {
-        "gain_fp_db": finals[0],
-        "gain_lp_db": finals[1],
-        "lp_step_db": finals[0] - finals[1],
-        "gain_fp2_db": finals[2],
-        "settle_lp_ns": settles[1] * 1e9,
-        "settle_fp_ns": settles[2] * 1e9,
-        "settle_ns": max(settles[1], settles[2]) * 1e9,
-    }
+    return _figures(finals, settles, "fp", "lp", "lp_step_db")
 
 
 def _parser() -> argparse.ArgumentParser:

@@ -239,16 +239,21 @@ def figures(
     return result
 
 
-def lg_name(file: str) -> str:
-    """Low-gain file beside a high-gain one, for example noise.raw gives noise_lg.raw."""
-    path = Path(file)
-    return str(path.with_name(f"{path.stem}_lg{path.suffix}"))
-
-
-def lp_name(file: str, tag: str = "_lp") -> str:
-    """LP file beside a full-power one, for example noise.raw gives noise_lp.raw."""
+def partner_name(file: str, tag: str) -> str:
+    """A setting's file beside the high-gain one, for example noise.raw and _lp give noise_lp.raw."""
     path = Path(file)
     return str(path.with_name(f"{path.stem}{tag}{path.suffix}"))
+
+
+def lg_name(file: str) -> str:
+    """Low-gain file beside a high-gain one, for example noise.raw gives noise_lg.raw."""
+    return partner_name(file, "_lg")
+
+
+def nf_max_db(data: NoiseData, band: tuple[float, float], t0: float, rs: float, what: str) -> float:
+    """Largest NF in band of one noise run."""
+    nf_db = 10 * np.log10(1 + excess(data, t0, rs))
+    return float(np.max(nf_db[band_mask(data.freq, band[0], band[1], f"{what} noise band")]))
 
 
 def measure(
@@ -278,17 +283,13 @@ def measure(
 
     # Low gain
     low = read_noise(folder / (lg_file or lg_name(file)))
-    nf_db = 10 * np.log10(1 + excess(low, t0, rs))
-    inband = band_mask(low.freq, band[0], band[1], "low-gain noise band")
-    result["lg_nf_max_db"] = float(np.max(nf_db[inband]))
+    result["lg_nf_max_db"] = nf_max_db(low, band, t0, rs, "low-gain")
 
     # LP in each gain mode
     if lp:
-        for prefix, name in (("lp", lp_name(file)), ("lp_lg", lp_name(file, "_lp_lg"))):
-            data = read_noise(folder / name)
-            nf_db = 10 * np.log10(1 + excess(data, t0, rs))
-            inband = band_mask(data.freq, band[0], band[1], f"{prefix} noise band")
-            result[f"{prefix}_nf_max_db"] = float(np.max(nf_db[inband]))
+        for prefix in ("lp", "lp_lg"):
+            data = read_noise(folder / partner_name(file, f"_{prefix}"))
+            result[f"{prefix}_nf_max_db"] = nf_max_db(data, band, t0, rs, prefix)
     return result
 
 
