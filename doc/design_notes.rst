@@ -656,6 +656,14 @@ the Touchstone files in LP added, no circuit or bench changed) took 26 min
 (1548 s, the rows 1416 s), again with the same table and curves. The rows took
 1416 to 1697 s for the same decks, so the time varies by about 20 % from run to
 run, and CI sits at or just under our 30 min aim.
+
+Failure: the README's results table still carried figures of an earlier
+sign-off run (least S21 13.02 dB where the run behind the datasheet reads
+12.96 dB, and the gain, S12, S22, start-up and mode gains), because the
+datasheet's table is generated from values.csv while the README's rows were
+copied by hand and were not copied again when the table was regenerated. Fix:
+every README row, the datasheet's hand-written tables and the review table
+were copied again from the same run's values.csv and bench logs.
 The wake-up decks are the longest runs (554 to 809 s each, of the 1697 s),
 then mode_lp (276 to 299 s) and the 10 us start-up ramps (219 to 253 s).
 

@@ -149,7 +149,7 @@ diodes' rectified current reaches 1 uA only at 9.1 dBm available, well above
 the low-gain input 1 dB compression point of -7.1 dBm (`make esd-drive`,
 extracted). The longer Lg that the pair's capacitance needs costs 0.06 dB of
 NF at ss_hot against the sign-off run before the pair and the LP hardware
-(2.69 against 2.63 dB); that loss, and the others, stand on the pending list.
+(2.69 against 2.63 dB, both sign-off runs' noise bench, extracted); that loss, and the others, stand on the pending list.
 
 ## Using it
 
