@@ -653,9 +653,12 @@ the notes changed) took 30 min (1799 s, the rows 1697 s), with the same
 verdicts and figures: the datasheet's table and curves generated from it are
 the same files. The next clean-clone run (the power-over-corners record and
 the Touchstone files in LP added, no circuit or bench changed) took 26 min
-(1548 s, the rows 1416 s), again with the same table and curves. The rows took
-1416 to 1697 s for the same decks, so the time varies by about 20 % from run to
-run, and CI sits at or just under our 30 min aim.
+(1548 s, the rows 1416 s), again with the same table and curves, and a
+third, after a clean-up of the mode and noise scripts that prints the same
+figures, took 33 min (1987 s, the rows 1851 s) with the same table. The rows
+took 1416 to 1851 s for the same decks, so the time varies by about 30 % from
+run to run, and CI runs from just under to 10 % over our 30 min aim. The
+aim stands on the pending list.
 
 Failure: the README's results table still carried figures of an earlier
 sign-off run (least S21 13.02 dB where the run behind the datasheet reads
