@@ -24,10 +24,11 @@ cpin iref 0 0.5p
 ven enable 0 {vdd}
 ren enable en 200
 
-* LG: low gain from 62 ns to 124 ns
-* Each window is only 2 ns longer than the 60 ns that gracewake.mode needs, to keep
-* the run short, because sign-off runs this deck at every corner.
-vlg gainsel 0 pwl(0 0 62n 0 62.02n {vdd} 124n {vdd} 124.02n 0)
+* LG: low gain for the middle one of three 35 ns windows
+* The gain settles within 2.5 ns of an LG edge at every corner, and the mode script
+* reads the last 20 ns of each window for its drift check (at least 30 ns a window).
+.param twindow=35n tstop={3*twindow}
+vlg gainsel 0 pwl(0 0 {twindow} 0 {twindow+20p} {vdd} {2*twindow} {vdd} {2*twindow+20p} 0)
 rlg gainsel lg 200
 
 * full power
@@ -41,10 +42,13 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
+* stop time for the control block, where braces are not expanded
+.csparam tstop = {tstop}
+
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 186n 0 10p
+tran 10p $&tstop 0 10p
 let src = v(src)
 let out = v(rfout)
 let lg = v(lg)

@@ -1,6 +1,7 @@
 * gracewake_lna LP change with a -40 dBm 5.5 GHz tone, EN held high, high gain
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
+.include benches/pacer.spice
 
 * Plain trap as in the mode deck, with the step pacer of the wake-up deck around each
 * LP edge, because an LP edge fires BOOST again
@@ -23,11 +24,13 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
-* LP: low power from 30 ns to 150 ns
-* The deck starts at the full-power operating point, so the first window only has to
-* hold the settled gain. Each LP window lasts 120 ns, because PRE runs for up to about
-* 75 ns after an LP edge and the gain moves while it does.
-vlp lpsel 0 pwl(0 0 30n 0 30.02n {vdd} 150n {vdd} 150.02n 0)
+* LP: low power from 25 ns for 105 ns
+* The deck starts at the full-power operating point, so the first window only has
+* to hold the 20 ns that the drift check reads. An LP edge fires PRE, which runs for
+* up to 77 ns (ss_hot), and the gain moves while it does, so each LP window lasts
+* that and the 20 ns drift span with 8 ns to spare.
+.param tlp1=25n twindow=105n tlp2={tlp1+twindow} tstop={tlp2+twindow}
+vlp lpsel 0 pwl(0 0 {tlp1} 0 {tlp1+20p} {vdd} {tlp2} {vdd} {tlp2+20p} 0)
 rlp lpsel lp 200
 
 * -40 dBm available from 50 ohm: 6.325 mV peak open-circuit
@@ -38,14 +41,16 @@ rload rfout 0 50
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 * Step pacer from 0.5 ns before each LP edge to 20 ns after it, past the pulse and BOOST
-bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-29.5n)/0.2n) - tanh((time-50n)/0.2n)
-+ + tanh((time-149.5n)/0.2n) - tanh((time-170n)/0.2n))
-cpace pace 0 1p
+xpace1 pace1 step_pacer start={tlp1-0.5n} stop={tlp1+20n}
+xpace2 pace2 step_pacer start={tlp2-0.5n} stop={tlp2+20n}
+
+* stop time for the control block, where braces are not expanded
+.csparam tstop = {tstop}
 
 .control
 set wr_vecnames
 set wr_singlescale
-tran 10p 270n 0 10p
+tran 10p $&tstop 0 10p
 let src = v(src)
 let out = v(rfout)
 let lp = v(lp)

@@ -1,6 +1,7 @@
 * gracewake_lna one-shot: boost and precharge pulses against the gate, EN rising at 10 ns
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
+.include benches/pacer.spice
 .option method=trap reltol=1e-3 xmu=0.4
 * Trapezoidal integration: once BOOST had run, gear held the steps near 2 ps at
 * ss_cold on the extracted core (61 s against 6 s for the first 30 ns, G the same
@@ -18,7 +19,8 @@ xref nset irefo vref iref_mirror
 vpin irefo iref 0
 cpin iref 0 0.5p
 
-ven enable 0 pwl(0 0 10n 0 10.02n {vdd})
+* EN rises at 10 ns. Its DC value is high, so the operating point gives G's final value.
+ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd})
 ren enable en 200
 
 * high gain
@@ -35,22 +37,31 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
-* Step pacer, as in the wake-up deck: steps near 2 ps from just before EN rises
-* until the boost has ended
-bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-26n)/0.2n))
-cpace pace 0 1p
+* Step pacer, as in the wake-up deck: short steps from just before EN rises until
+* the boost has ended
+xpace pace step_pacer start=9.5n stop=26n
 
 * supply value for the control block, where {vdd} would read the node
 .csparam vsupply = {vdd}
 
 .control
 let vhalf = vsupply/2
-tran 20p 400n 0 100p
+op
+let g_op = v(xdut.g)
+
+* PRE ends 77 ns after EN at the latest (ss_hot), so 120 ns leaves 33 ns after it for
+* a release kick on G to show in the ready time
+tran 20p 120n 0 100p
 meas tran t_en when v(en)=$&vhalf rise=1
 meas tran t_boost_on when v(xdut.xcore.boost)=$&vhalf rise=1
 meas tran t_boost_off when v(xdut.xcore.boost)=$&vhalf fall=1
 meas tran t_pre_off when v(xdut.xcore.pre)=$&vhalf fall=last
-meas tran g_final find v(xdut.g) at=400n
+let g_final = op1.g_op
+meas tran g_end find v(xdut.g) at=120n
+if abs(g_end - g_final) > 2m
+  echo "error: G ends the run $&g_end V, more than 2 mV from its operating point $&g_final V"
+  quit 1
+end
 * the offset is read 0.2 ns before BOOST falls, ahead of the release kick, which
 * the wakeup bench reports as G's peak
 let t_offset = t_boost_off - 0.2n

@@ -1,6 +1,7 @@
 * gracewake_lna start-up: supplies ramp from 0 V over {ramp_us} with EN following, then a -40 dBm tone
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
+.include benches/pacer.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
 * 0.3 dB low at 10 ps steps. reltol is loosened so that the step limits below,
@@ -12,7 +13,12 @@
 .option method=trap
 
 .param tramp = {ramp_us*1u}
-.param tstop = {ramp_us*1u + 220n}
+* The tone lasts 200 ns after a short ramp: EN follows VDD, so PRE fires during the
+* ramp and ends up to 77 ns after it (ss_hot), and the script reads the last 100 ns
+* for its drift and precharge checks. After a long ramp PRE ended microseconds
+* before the tone starts, which leaves the 100 ns of the checks and 20 ns to spare.
+.param twindow = {ramp_us < 1 ? 200n : 120n}
+.param tstop = {tramp + twindow}
 
 * VDD, the reference supply, its current and EN all rise from 0 V together. A fixed
 * 100 uA here would hold VB and G at their bias from t = 0 and hide the start-up.
@@ -42,17 +48,13 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
-* Step pacing, apart from the circuit: a 17 GHz sine on 1 pF, from 2 ns before
-* the tone's start. Its truncation error keeps every step under the tone below
-* about 15 ps (14.6 ps at tt on the extracted core; a tenth of a tone cycle is
-* 18 ps), and the script refuses coarser ones. Started with the tone, it let the
-* first step under the tone reach 19.2 ps at ss_hot on the 10 us ramp, as the
-* steps shrink only a few steps after the sine begins; 2 ns ahead, they are
-* already small when the tone starts. It sets no breakpoints, which would drop
-* the integration to first order at each one. It has no node in common with the
-* LNA.
-vpace pace 0 sin(0 1 17g {tramp-2n})
-cpace pace 0 1p
+* Step pacer at 17 GHz from 2 ns before the tone's start to the end. Its truncation
+* error keeps every step under the tone below about 15 ps (14.6 ps at tt on the
+* extracted core; a tenth of a tone cycle is 18 ps), and the script refuses coarser
+* ones. Started with the tone, it let the first step under the tone reach 19.2 ps
+* at ss_hot on the 10 us ramp, as the steps shrink only a few steps after the sine
+* begins; 2 ns ahead, they are already small when the tone starts.
+xpace pace step_pacer start={tramp-2n} stop={tstop+1n} freq=17g
 
 * stop time and ramp for the control block, where braces are not expanded
 .csparam tstop = {tstop}
@@ -84,7 +86,8 @@ let out = v(rfout)
 let g = v(xdut.g)
 let vb = v(xdut.xcore.xbias_vb)
 let supply = v(vdd)
-wrdata startup_tran.dat src out g vb supply
+let pre = v(xdut.xcore.pre)
+wrdata startup_tran.dat src out g vb supply pre
 rusage totiter traniter tranpoints time
 .endc
 .end

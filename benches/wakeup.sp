@@ -1,6 +1,7 @@
 * gracewake_lna wake-up from power-down with a -40 dBm 5.5 GHz tone
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
+.include benches/pacer.spice
 
 * Trapezoidal integration: gear damps the 5.5 GHz tanks numerically and read
 * 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
@@ -18,9 +19,15 @@ xref nset irefo vref iref_mirror
 vpin irefo iref 0
 cpin iref 0 0.5p
 
-* enable: rises at 10 ns from a long power-down, drops for 40 ns at 450 ns and rises again
-* The DC value is EN high, for the operating point and the small-signal gain.
-ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd} 450n {vdd} 450.02n 0 490n 0 490.02n {vdd})
+* enable: rises at 10 ns from a long power-down, drops for 40 ns and rises again
+* The DC value is EN high, for the operating point and the small-signal gain. Each
+* EN-high window lasts 200 ns: PRE ends 77 ns after EN at the latest (ss_hot), and
+* the wake script reads the last 100 ns of each window for its drift and precharge
+* checks, which leaves 23 ns to spare.
+.param ten1=10n twindow=200n tdown=40n
+.param ten2={ten1+twindow+tdown} tstop={ten2+twindow}
+ven enable 0 dc {vdd} pwl(0 0 {ten1} 0 {ten1+20p} {vdd} {ten1+twindow} {vdd} {ten1+twindow+20p} 0
++ {ten2} 0 {ten2+20p} {vdd})
 ren enable en 200
 
 * high gain
@@ -38,14 +45,15 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
-* Step pacer, apart from the circuit: a 125 GHz sine on 1 pF, switched on by a
-* smooth window from just before each rising EN until the boost has ended,
-* holds the steps there near 2 ps. On 10 ps steps trap rang at the boost's
-* source node when BOOST switched, and with fast devices at -40 C the run
-* stopped on a time step too small 0.5 ns after EN rose.
-bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-26n)/0.2n)
-+ + tanh((time-489.5n)/0.2n) - tanh((time-506n)/0.2n))
-cpace pace 0 1p
+* Step pacer from just before each rising EN until the boost has ended (BOOST
+* lasts up to 13 ns, at ss_cold). On 10 ps steps trap rang at the boost's source
+* node when BOOST switched, and with fast devices at -40 C the run stopped on a
+* time step too small 0.5 ns after EN rose.
+xpace1 pace1 step_pacer start={ten1-0.5n} stop={ten1+16n}
+xpace2 pace2 step_pacer start={ten2-0.5n} stop={ten2+16n}
+
+* stop time for the control block, where braces are not expanded
+.csparam tstop = {tstop}
 
 .control
 set wr_vecnames
@@ -61,7 +69,7 @@ let src = v(src)
 let out = v(rfout)
 wrdata wake_ac.dat src out
 
-tran 10p 930n 0 10p
+tran 10p $&tstop 0 10p
 let src = v(src)
 let out = v(rfout)
 let en = v(en)
@@ -69,6 +77,6 @@ let g = v(xdut.g)
 let boost = v(xdut.xcore.boost)
 let pre = v(xdut.xcore.pre)
 wrdata wake_tran.dat src out en g boost pre
-rusage totiter traniter tranpoints
+rusage totiter traniter tranpoints time
 .endc
 .end

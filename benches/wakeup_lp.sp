@@ -1,6 +1,7 @@
 * gracewake_lna wake-up from power-down in LP with a -40 dBm 5.5 GHz tone
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
+.include benches/pacer.spice
 
 * Plain trap with the step pacer, as in the wake-up deck
 .option method=trap reltol=1e-3
@@ -16,8 +17,11 @@ vpin irefo iref 0
 cpin iref 0 0.5p
 
 * enable: one rise at 10 ns from a long power-down
-* The DC value is EN high, for the operating point and the small-signal gain.
-ven enable 0 dc {vdd} pwl(0 0 10n 0 10.02n {vdd})
+* The DC value is EN high, for the operating point and the small-signal gain. The
+* window is 200 ns, as in the wake-up deck: PRE ends 77 ns after EN at the latest,
+* then the wake script reads the last 100 ns.
+.param ten=10n twindow=200n tstop={ten+twindow}
+ven enable 0 dc {vdd} pwl(0 0 {ten} 0 {ten+20p} {vdd})
 ren enable en 200
 
 * high gain
@@ -35,10 +39,12 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
-* Step pacer as in the wake-up deck. The window runs to 20 ns after EN because
-* BOOST in LP lasts up to 17 ns (ss_cold).
-bpace pace 0 v = sin(2*pi*125g*time) * 0.5*(tanh((time-9.5n)/0.2n) - tanh((time-30n)/0.2n))
-cpace pace 0 1p
+* Step pacer as in the wake-up deck, to 20 ns after EN because BOOST in LP lasts
+* up to 17 ns (ss_cold)
+xpace pace step_pacer start={ten-0.5n} stop={ten+20n}
+
+* stop time for the control block, where braces are not expanded
+.csparam tstop = {tstop}
 
 .control
 set wr_vecnames
@@ -54,9 +60,7 @@ let src = v(src)
 let out = v(rfout)
 wrdata wake_ac.dat src out
 
-* 250 ns of EN high: PRE ends by about 85 ns, which leaves the last 100 ns for the
-* drift and precharge checks
-tran 10p 260n 0 10p
+tran 10p $&tstop 0 10p
 let src = v(src)
 let out = v(rfout)
 let en = v(en)
@@ -64,6 +68,6 @@ let g = v(xdut.g)
 let boost = v(xdut.xcore.boost)
 let pre = v(xdut.xcore.pre)
 wrdata wake_tran.dat src out en g boost pre
-rusage totiter traniter tranpoints
+rusage totiter traniter tranpoints time
 .endc
 .end

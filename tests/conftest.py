@@ -160,12 +160,14 @@ def write_startup(
     g_op: float = 0.6,
     vb_op: float = 0.7,
     gain_ss: float = 14.0,
+    pre=None,
 ) -> Path:
     """Write startup_tran.dat, startup_op.dat and startup_ac.dat of a synthetic start-up.
 
     The supply ramps from 0 to 1.2 V in 10 ns and vb and g follow it, starting
     from bias_at_zero. The tone starts at tone_start. The gate ends at 0.6 V,
-    whatever g_op the operating point is given.
+    whatever g_op the operating point is given. The precharge follows pre(t),
+    which is low by default.
     """
     t = time_grid(t_end, seed=2)
     ramp = np.clip(t / 10e-9, 0, 1)
@@ -179,6 +181,7 @@ def write_startup(
         "g": bias_at_zero + (0.6 - bias_at_zero) * ramp + 2e-3 * tone / TONE,
         "vb": bias_at_zero + (0.7 - bias_at_zero) * ramp,
         "supply": VDD * ramp,
+        "pre": pre(t) if pre is not None else np.zeros_like(t),
     }, digits=9)
     (folder / "startup_op.dat").write_text(
         f" g               g               vb             \n"

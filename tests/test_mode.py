@@ -76,13 +76,13 @@ def test_lg_edges_refused(tmp_path, edges, start_high, message):
 
 
 @pytest.mark.parametrize("up, down, end, what, length", [
-    (50e-9, 150e-9, 250e-9, "high gain before the LG rise", "50.010"),
-    (100e-9, 150e-9, 250e-9, "low gain", "50.000"),
-    (100e-9, 200e-9, 250e-9, "high gain after the LG fall", "49.990"),
+    (25e-9, 150e-9, 250e-9, "high gain before the LG rise", "25.010"),
+    (100e-9, 125e-9, 250e-9, "low gain", "25.000"),
+    (100e-9, 225e-9, 250e-9, "high gain after the LG fall", "24.990"),
 ])
 def test_short_window_fails(tmp_path, up, down, end, what, length):
     write_mode(tmp_path, end, [(up, down)], switched_gain(up, down))
-    with pytest.raises(MeasurementError, match=f"^{what}: .* lasts {length} ns, shorter than 60"):
+    with pytest.raises(MeasurementError, match=f"^{what}: .* lasts {length} ns, shorter than 30"):
         mode.measure(tmp_path, vdd=VDD)
 
 

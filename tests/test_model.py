@@ -257,7 +257,7 @@ def test_wake_without_enable(tmp_path):
         path.parent.mkdir(exist_ok=True)
         write_wrdata(path, "time", t,
                      {"v(src)": np.cos(2 * np.pi * F0 * t), "v(rfout)": flat, "v(en)": flat,
-                      "idd": flat, "v(iref)": flat, "i(viref)": flat})
+                      "idd": flat})
     with pytest.raises(MeasurementError, match="wake/wake.dat: EN rises 0 times"):
         model.wake_fit(tmp_path / "wake", 1.2)
 
@@ -273,14 +273,16 @@ def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> No
     gain = np.maximum(gain, 1e-2)
     src = 6.325e-3 * np.cos(2 * np.pi * F0 * t)
     columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2),
-               "idd": np.where(t < 5e-9, 1e-8, 8e-3), "v(iref)": np.full_like(t, 0.68),
-               "i(viref)": np.full_like(t, 100e-6)}
+               "idd": np.where(t < 5e-9, 1e-8, 8e-3)}
     for mode in model.MODES:
         path = model.mode_file(folder, mode, "wake")
         path.parent.mkdir(exist_ok=True)
         write_wrdata(path, "time", t, columns)
         write_wrdata(path.with_name(path.stem + "_ac.dat"), "frequency", np.array([F0]),
                      {"src": np.array([1 + 0j]), "out": np.array([final / 2 + 0j])})
+        (path.with_name(path.stem + "_op.dat")).write_text(
+            " idd             idd             vpin            ipin\n"
+            " 8.1e-03         8.1e-03         6.8e-01         1.0e-04\n")
 
 
 @pytest.mark.parametrize("tau, precharge, settle", [
@@ -298,6 +300,10 @@ def test_short_wake(tmp_path, tau, precharge, settle):
         assert found[mode]["wake"] == pytest.approx(settle, abs=0.1e-9)
         # a first-order state is 1 dB from final after ln(1 / (1 - 10^(-1/20))) = 2.2187 tau
         assert found[mode]["tau"] == pytest.approx(found[mode]["wake"] / 2.2187, rel=1e-4)
+        # currents from the operating point, the off current before EN
+        assert found[mode]["idd_on"] == pytest.approx(8.1e-3)
+        assert found[mode]["r_ref"] == pytest.approx(6.8e3)
+        assert found[mode]["idd_off"] == pytest.approx(1e-8)
         assert found[mode]["r_ref"] == pytest.approx(6.8e3, rel=1e-9)
 
 

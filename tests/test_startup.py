@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from conftest import write_startup
+from conftest import VDD, write_startup
 from gracewake import MeasurementError, startup
 
 
@@ -30,9 +30,17 @@ def test_bias_up_at_zero_fails(tmp_path):
 
 
 def test_short_tone_fails(tmp_path):
-    write_startup(tmp_path, tone_start=250e-9)
-    with pytest.raises(MeasurementError, match=r"tone check: 150\.000 ns of data"):
-        startup.measure(tmp_path, tone_start=250e-9)
+    write_startup(tmp_path, tone_start=300e-9)
+    with pytest.raises(MeasurementError, match=r"tone check: 100\.000 ns of data .* need 110 ns"):
+        startup.measure(tmp_path, tone_start=300e-9)
+
+
+def test_late_precharge_fails(tmp_path):
+    # A tone window cut so short that PRE falls inside its last 100 ns: the gain
+    # is flat, and the run fails on PRE rather than passing.
+    write_startup(tmp_path, pre=lambda t: VDD * ((t > 5e-9) & (t < 320e-9)))
+    with pytest.raises(MeasurementError, match=r"precharge check: pre reaches 1\.2 V in the last 100 ns"):
+        startup.measure(tmp_path, tone_start=50e-9)
 
 
 def test_drift_fails(tmp_path):

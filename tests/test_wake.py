@@ -155,9 +155,45 @@ def test_drift_fails(tmp_path):
 
 
 def test_short_window_fails(tmp_path):
-    gain = precharged_gain([100e-9, 500e-9], [300e-9, None], [60e-9, 60e-9], [15.0, 15.0])
-    write_wake(tmp_path, 1000e-9, [(100e-9, 300e-9), (500e-9, None)], gain)
-    with pytest.raises(MeasurementError, match="window 1 .* lasts 200.0.. ns, shorter than 400"):
+    gain = precharged_gain([100e-9, 500e-9], [250e-9, None], [60e-9, 60e-9], [15.0, 15.0])
+    write_wake(tmp_path, 1000e-9, [(100e-9, 250e-9), (500e-9, None)], gain)
+    with pytest.raises(MeasurementError, match="window 1 .* lasts 150.0.. ns, shorter than 180"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_cut_window_fails_on_its_checks(tmp_path):
+    # Windows of 200 ns with PRE high for the first 110 ns of each: the gain is
+    # flat after it, but PRE falls inside the last 100 ns, so the run fails
+    # rather than reading a wake from a window too short for its checks.
+    rises, falls = [10e-9, 250e-9], [210e-9, None]
+    gain = precharged_gain(rises, falls, [110e-9, 20e-9], [15.0, 15.0])
+    write_wake(tmp_path, 450e-9, [(10e-9, 210e-9), (250e-9, None)], gain,
+               pre=lambda t: 1.2 * ((t > 10e-9) & (t < 120e-9)))
+    with pytest.raises(MeasurementError, match="precharge check: .* last 100 ns of window 1"):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+@pytest.mark.parametrize("window", [1, 2])
+def test_each_window_is_checked(tmp_path, window):
+    # The gate 3 mV off its operating point at the end of one window only
+    rises, falls = [10e-9, 250e-9], [210e-9, None]
+    gain = precharged_gain(rises, falls, [20e-9, 20e-9], [15.0, 15.0])
+    low, high = (180e-9, 240e-9) if window == 1 else (420e-9, 451e-9)
+
+    def level(t):
+        return 0.6 + 3e-3 * ((t > low) & (t < high))
+
+    write_wake(tmp_path, 450e-9, [(10e-9, 210e-9), (250e-9, None)], gain, g_level=level)
+    with pytest.raises(MeasurementError, match=f"gate check: g at the end of window {window} "):
+        wake.measure(tmp_path, vdd=VDD)
+
+
+def test_first_window_against_ac_gain(tmp_path):
+    # A first window that settles 0.5 dB under the AC gain fails, even though the
+    # last window reads the AC gain.
+    gain = precharged_gain([10e-9, 250e-9], [210e-9, None], [20e-9, 20e-9], [14.5, 15.0])
+    write_wake(tmp_path, 450e-9, [(10e-9, 210e-9), (250e-9, None)], gain)
+    with pytest.raises(MeasurementError, match="small-signal check: window 1's final gain 14.500"):
         wake.measure(tmp_path, vdd=VDD)
 
 
@@ -188,17 +224,17 @@ def test_ngspice_bench(tmp_path):
 
 
 def test_short_window_option(tmp_path):
-    # One wake of 250 ns, as in the LP deck: refused at the default 400 ns and
-    # read with a 240 ns minimum, 13 ns of precharge then 14 dB.
+    # One wake of 150 ns: refused at the default 180 ns and read with a 140 ns
+    # minimum, 13 ns of precharge then 14 dB.
     gain = precharged_gain([10e-9], [None], [13e-9], [14.0])
-    write_wake(tmp_path, 260e-9, [(10e-9, None)], gain, gain_ss=14.0)
-    with pytest.raises(MeasurementError, match="lasts 249.99. ns, shorter than 400"):
+    write_wake(tmp_path, 160e-9, [(10e-9, None)], gain, gain_ss=14.0)
+    with pytest.raises(MeasurementError, match="lasts 149.99. ns, shorter than 180"):
         wake.measure(tmp_path, vdd=VDD)
-    figures = wake.measure(tmp_path, vdd=VDD, window_min=240e-9)
+    figures = wake.measure(tmp_path, vdd=VDD, window_min=140e-9)
     assert figures["wake_ns"] == pytest.approx(13, abs=0.2)
     assert figures["gain_db"] == pytest.approx(14, abs=0.01)
-    with pytest.raises(MeasurementError, match="lasts 249.99. ns, shorter than 260"):
-        wake.measure(tmp_path, vdd=VDD, window_min=260e-9)
+    with pytest.raises(MeasurementError, match="lasts 149.99. ns, shorter than 160"):
+        wake.measure(tmp_path, vdd=VDD, window_min=160e-9)
 
 
 def test_window_option_covers_precharge_check(tmp_path):

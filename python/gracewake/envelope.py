@@ -172,8 +172,8 @@ def settle_time(env: Envelope, start: float, final: float, limit_db: float) -> f
 
 
 def dc_level(time: np.ndarray, values: np.ndarray, freq: float, span: float = FINAL_SPAN,
-             ppc: int = POINTS_PER_CYCLE) -> float:
-    """Mean of a bias node at the end of the data.
+             ppc: int = POINTS_PER_CYCLE, end: float | None = None) -> float:
+    """Mean of a bias node over span before end (default: the end of the data).
 
     We average over whole tone cycles so that the tone riding on the node
     cancels.
@@ -181,11 +181,14 @@ def dc_level(time: np.ndarray, values: np.ndarray, freq: float, span: float = FI
     cycles = int(np.floor(span * freq * (1 + 1e-12)))
     if cycles < 1:
         raise MeasurementError(f"span {span} s holds no whole cycle of {freq} Hz")
+    end = float(time[-1]) if end is None else end
+    if end > time[-1]:
+        raise MeasurementError(f"level at {end * 1e9:.3f} ns is past the data")
 
     # Last whole cycles
     count = cycles * ppc
     step = 1.0 / (freq * ppc)
-    start = time[-1] - count * step
+    start = end - count * step
     if start < time[0]:
         raise MeasurementError(f"data shorter than {span * 1e9:.0f} ns")
 

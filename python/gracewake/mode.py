@@ -13,10 +13,11 @@ from .common import MeasurementError, crossings, env_float, main_frame, parser, 
 FREQ = 5.5e9
 FILE = "mode_tran.dat"
 LP_FILE = "mode_lp_tran.dat"
-WINDOW_MIN = 60e-9
+# An LG change settles within 2.5 ns at every corner, then the drift span follows
+WINDOW_MIN = 30e-9
 # The LP deck starts at the full-power operating point, so its first window
-# only has to hold the drift span, while PRE runs for up to about 75 ns after
-# each LP edge.
+# only has to hold the drift span, while PRE runs for up to 77 ns after each LP
+# edge (ss_hot).
 LP_FIRST_MIN = 20e-9
 LP_WINDOW_MIN = 100e-9
 FINAL_SPAN = 10e-9

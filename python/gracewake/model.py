@@ -148,8 +148,7 @@ def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
     for mode in MODES:
         path = mode_file(folder, mode, "wake")
         name = f"{path.parent.name}/{path.name}"
-        table = rawdata.read(path, require=("v(src)", "v(rfout)", "v(en)", "idd", "v(iref)",
-                                            "i(viref)"))
+        table = rawdata.read(path, require=("v(src)", "v(rfout)", "v(en)", "idd"))
         time = table.scale
         rise, _ = crossings(time, table.real("v(en)"), 0.5 * vdd)
         if rise.size != 1:
@@ -164,19 +163,19 @@ def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
             raise MeasurementError(f"{name}: the gain is not within 1 dB of "
                                    f"{final:.3f} dB for the last 20 ns of the run")
 
-        # currents before enable and at the end
+        # current before enable, and the enabled currents at the operating point
         idd = table.real("idd")
         before = time < start
         if np.count_nonzero(before) < 2:
             raise MeasurementError(f"{name}: no samples before EN rises")
-        current = envelope.dc_level(time, table.real("i(viref)"), f0)
-        if current <= 0:
+        op = rawdata.read_op(path.with_name(path.stem + "_op.dat"), ("idd", "vpin", "ipin"))
+        if op["ipin"] <= 0:
             raise MeasurementError(f"{name}: no current into IREF")
         result[mode] = {
             "tau": fit.time_constant(settle),
-            "idd_on": envelope.dc_level(time, idd, f0),
+            "idd_on": op["idd"],
             "idd_off": max(float(np.mean(idd[before])), 0.0),
-            "r_ref": envelope.dc_level(time, table.real("v(iref)"), f0) / current,
+            "r_ref": op["vpin"] / op["ipin"],
             "wake": settle,
         }
     return result

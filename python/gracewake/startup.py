@@ -8,18 +8,19 @@ from pathlib import Path
 
 from . import envelope, rawdata
 from .common import MeasurementError, main_frame, parser, run_dir
-from .wake import G_TOL, SS_TOL_DB, small_signal_gain
+from .wake import G_TOL, PRE_FRAC, PRE_SPAN, SS_TOL_DB, small_signal_gain
 
 FREQ = 5.5e9
 TRAN, AC, OP = "startup_tran.dat", "startup_ac.dat", "startup_op.dat"
-TONE_MIN = 200e-9
+# the drift and precharge checks read the last 100 ns of the tone
+TONE_MIN = 110e-9
 START_MAX = 0.05
 
 
 def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> dict[str, float]:
     """Figures of the three start-up files in folder."""
     folder = Path(folder)
-    tran = rawdata.read(folder / TRAN, require=("src", "out", "g", "vb", "supply"))
+    tran = rawdata.read(folder / TRAN, require=("src", "out", "g", "vb", "supply", "pre"))
     if tran.scale_name != "time":
         raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
     time = tran.scale
@@ -65,6 +66,15 @@ def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> 
         failures.append(
             f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
             f"from its operating point {op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
+        )
+
+    # Precharge released
+    vdd = float(tran.real("supply")[-1])
+    pre = tran.real("pre")[time >= t_end - PRE_SPAN]
+    if pre.max() > PRE_FRAC * vdd:
+        failures.append(
+            f"precharge check: pre reaches {pre.max():.4g} V in the last {PRE_SPAN * 1e9:.0f} ns, "
+            f"above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
         )
 
     if failures:

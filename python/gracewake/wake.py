@@ -21,12 +21,16 @@ from .common import (
 
 FREQ = 5.5e9
 TRAN, AC, OP = "wake_tran.dat", "wake_ac.dat", "wake_op.dat"
-WINDOW_MIN = 400e-9
+# A window must hold PRE's longest run (77 ns after EN, at ss_hot) and the
+# 100 ns that the drift and precharge checks read after it.
+WINDOW_MIN = 180e-9
 SETTLE_DB = 1.0
 SS_TOL_DB = 0.3
 G_TOL = 2e-3
 PRE_FRAC = 0.1
 PRE_SPAN = 100e-9
+# G is read this long before a window's end, because EN's fall pulls it down at once.
+G_GUARD = 1e-9
 
 
 def windows(
@@ -36,7 +40,7 @@ def windows(
 
     A window opens where EN rises through vdd/2 and closes at the next falling
     crossing or at the end of the data. Every window must last at least
-    window_min (400 ns by default).
+    window_min (180 ns by default).
     """
     rise, fall = crossings(time, en, 0.5 * vdd)
     if rise.size == 0:
@@ -105,9 +109,9 @@ def measure(
     gain_ss = small_signal_gain(folder / AC, freq)
     op = rawdata.read_op(folder / OP, ("g", "pre"))
 
-    # Gain envelope of each window
+    # Each window settled: flat, at the AC gain, G at its operating point, PRE released
     time = tran.scale
-    src, out, g = tran.real("src"), tran.real("out"), tran.real("g")
+    src, out, g, pre = tran.real("src"), tran.real("out"), tran.real("g"), tran.real("pre")
     failures = []
     finals, wakes, peaks = [], [], []
     for n, (start, end) in enumerate(windows(time, tran.real("en"), vdd, window_min), start=1):
@@ -116,33 +120,29 @@ def measure(
         message = envelope.drift_failure(drift, f"window {n}")
         if message:
             failures.append(message)
+        if abs(final - gain_ss) > SS_TOL_DB:
+            failures.append(
+                f"small-signal check: window {n}'s final gain {final:.3f} dB is "
+                f"{final - gain_ss:+.3f} dB from the AC gain {gain_ss:.3f} dB "
+                f"(limit {SS_TOL_DB} dB)"
+            )
+        g_end = envelope.dc_level(time, g, freq, end=end - G_GUARD)
+        if abs(g_end - op["g"]) > G_TOL:
+            failures.append(
+                f"gate check: g at the end of window {n} {g_end * 1e3:.3f} mV is "
+                f"{(g_end - op['g']) * 1e3:+.3f} mV from its operating point "
+                f"{op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
+            )
+        tail = pre[(time >= end - PRE_SPAN) & (time <= end)]
+        if tail.max() > PRE_FRAC * vdd:
+            failures.append(
+                f"precharge check: pre reaches {tail.max():.4g} V in the last "
+                f"{PRE_SPAN * 1e9:.0f} ns of window {n}, above {PRE_FRAC} vdd = "
+                f"{PRE_FRAC * vdd:.4g} V"
+            )
         finals.append(final)
         wakes.append(wake_time(env, start, final))
         peaks.append(g_peak(time, g, freq, start, end))
-
-    # Last window against AC gain
-    if abs(finals[-1] - gain_ss) > SS_TOL_DB:
-        failures.append(
-            f"small-signal check: last window's final gain {finals[-1]:.3f} dB is "
-            f"{finals[-1] - gain_ss:+.3f} dB from the AC gain {gain_ss:.3f} dB "
-            f"(limit {SS_TOL_DB} dB)"
-        )
-
-    # Gate back at its operating point
-    g_end = envelope.dc_level(time, g, freq)
-    if abs(g_end - op["g"]) > G_TOL:
-        failures.append(
-            f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
-            f"from its operating point {op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
-        )
-
-    # Precharge released
-    pre = tran.real("pre")[time >= time[-1] - PRE_SPAN]
-    if pre.max() > PRE_FRAC * vdd:
-        failures.append(
-            f"precharge check: pre reaches {pre.max():.4g} V in the last "
-            f"{PRE_SPAN * 1e9:.0f} ns, above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
-        )
 
     if failures:
         raise MeasurementError("; ".join(failures))
@@ -167,7 +167,7 @@ def _parser() -> argparse.ArgumentParser:
     result.add_argument("--freq", type=float, default=FREQ,
                         help="tone frequency in Hz (default 5.5e9)")
     result.add_argument("--window-ns", type=float, default=WINDOW_MIN * 1e9,
-                        help="shortest EN-high window in ns (default 400)")
+                        help="shortest EN-high window in ns (default 180)")
     return result
 
 
