@@ -25,7 +25,7 @@ SCHEMATICS := $(addprefix xschem/,$(addsuffix .sch,$(LEAVES) lna_core) $(addsuff
 XSCHEM_HOME := $(CURDIR)/build/xschem-home
 XSCHEM := HOME=$(XSCHEM_HOME) PWD=$(CURDIR) xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory' --tcl 'set top_is_subckt 1'
 
-.PHONY: all venv model model-check datasheet s2p netlist gds lef extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot esd-drive signoff ci pending lf-sweep crossings route-inductance clean
+.PHONY: all venv model model-check datasheet readme s2p netlist gds lef extract layout-png kit-rules test tt $(TT_RUNS) mismatch-ss-hot oneshot esd-drive signoff ci pending lf-sweep crossings route-inductance clean
 
 all: netlist venv model
 
@@ -190,11 +190,15 @@ model-check: netlist gds venv model
 	$(VPY) scripts/model_check.py $(MODEL_RUN)/spec/model/$(MODEL_CORNER) build/model_check --corner $(MODEL_CORNER)
 
 # Datasheet curves and table from the last sign-off run (make signoff) and the
-# mode bench at tt
-datasheet: venv
+# mode bench at tt, with the README's tables
+datasheet: venv readme
 	signoff sim $(CONFIG) mode --corner tt
 	$(VPY) scripts/datasheet_plots.py build/signoff/gracewake_lna build/signoff/gracewake_lna.sim.mode doc
 	$(VPY) scripts/datasheet_table.py build/signoff/gracewake_lna/spec/values.csv doc/datasheet_table.rst
+
+# The README's results tables from the last sign-off run
+readme: venv
+	$(VPY) scripts/readme_table.py build/signoff/gracewake_lna/spec/values.csv README.md
 
 # Touchstone files of every corner in the four settings of LG and LP, for system simulation
 s2p: netlist venv
