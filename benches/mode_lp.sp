@@ -24,12 +24,13 @@ ren enable en 200
 vlg gainsel 0 0
 rlg gainsel lg 200
 
-* LP: low power from 25 ns for 105 ns
+* LP: low power from 25 ns for 115 ns
 * The deck starts at the full-power operating point, so the first window only has
 * to hold the 20 ns that the drift check reads. An LP edge fires PRE, which runs for
-* up to 77 ns (ss_hot), and the gain moves while it does, so each LP window lasts
-* that and the 20 ns drift span with 8 ns to spare.
-.param tlp1=25n twindow=105n tlp2={tlp1+twindow} tstop={tlp2+twindow}
+* up to 82 ns (ss_hot), and the gain moves while it does, so each LP window holds
+* that, the script's 1 ns guard and its 20 ns drift and precharge span, with 12 ns
+* to spare.
+.param tlp1=25n twindow=115n tlp2={tlp1+twindow} tstop={tlp2+twindow}
 vlp lpsel 0 pwl(0 0 {tlp1} 0 {tlp1+20p} {vdd} {tlp2} {vdd} {tlp2+20p} 0)
 rlp lpsel lp 200
 
@@ -54,7 +55,8 @@ tran 10p $&tstop 0 10p
 let src = v(src)
 let out = v(rfout)
 let lp = v(lp)
-wrdata mode_lp_tran.dat src out lp
+let pre = v(xdut.xcore.pre)
+wrdata mode_lp_tran.dat src out lp pre
 rusage totiter traniter tranpoints time
 .endc
 .end

@@ -22,8 +22,8 @@ cpin iref 0 0.5p
 * enable: rises at 10 ns from a long power-down, drops for 40 ns and rises again
 * The DC value is EN high, for the operating point and the small-signal gain. Each
 * EN-high window lasts 200 ns: PRE ends 77 ns after EN at the latest (ss_hot), and
-* the wake script reads the last 100 ns of each window for its drift and precharge
-* checks, which leaves 23 ns to spare.
+* the wake script reads the last 100 ns of each window for its drift, gate and
+* precharge checks, which leaves 23 ns to spare.
 .param ten1=10n twindow=200n tdown=40n
 .param ten2={ten1+twindow+tdown} tstop={ten2+twindow}
 ven enable 0 dc {vdd} pwl(0 0 {ten1} 0 {ten1+20p} {vdd} {ten1+twindow} {vdd} {ten1+twindow+20p} 0

@@ -18,8 +18,8 @@ cpin iref 0 0.5p
 
 * enable: one rise at 10 ns from a long power-down
 * The DC value is EN high, for the operating point and the small-signal gain. The
-* window is 200 ns, as in the wake-up deck: PRE ends 77 ns after EN at the latest,
-* then the wake script reads the last 100 ns.
+* window is 200 ns, as in the wake-up deck: PRE in LP ends 82 ns after EN at the
+* latest (ss_hot), then the wake script reads the last 100 ns, which leaves 18 ns.
 .param ten=10n twindow=200n tstop={ten+twindow}
 ven enable 0 dc {vdd} pwl(0 0 {ten} 0 {ten+20p} {vdd})
 ren enable en 200

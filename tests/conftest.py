@@ -199,22 +199,27 @@ def write_mode(
     lg_edges,
     gain_db,
     start_high: bool = False,
+    pre=None,
 ) -> Path:
     """Write mode_tran.dat of a synthetic gain switch.
 
     LG follows lg_edges as in pulses(), inverted when start_high is set, and
-    the transducer gain follows gain_db(t).
+    the transducer gain follows gain_db(t). Where pre(t) is given, the file
+    carries the precharge too.
     """
     t = time_grid(t_end, seed=4)
     w = 2 * np.pi * FREQ
     lg = pulses(t, lg_edges)
     if start_high:
         lg = VDD - lg
-    write_wrdata(folder / "mode_tran.dat", "time", t, {
+    columns = {
         "src": TONE * np.sin(w * t),
         "out": 0.5 * TONE * 10 ** (gain_db(t) / 20) * np.sin(w * t - 2.2),
         "lg": lg,
-    }, digits=9)
+    }
+    if pre is not None:
+        columns["pre"] = pre(t)
+    write_wrdata(folder / "mode_tran.dat", "time", t, columns, digits=9)
     return folder
 
 

@@ -125,7 +125,7 @@ def test_broken_input(request, capsys, module, folder, name, breakage, pattern, 
 def test_failed_check_prints_no_figure(capsys, wake_copy):
     (wake_copy / "wake_op.dat").write_text(" g g pre\n 6.05e-01 6.05e-01 1.2e+00\n")
     check_refusal(capsys, wake.main([str(wake_copy), "--vdd", "1.2"]),
-                  r"^gracewake.wake: error: gate check: g at the end 600.0.. mV is -5.0.. mV")
+                  r"^gracewake.wake: error: gate check: g at the end of window 1 600.0.. mV is -5.0.. mV")
 
 
 def test_no_run_folder(capsys, monkeypatch):

@@ -204,9 +204,9 @@ def test_ngspice_bench(tmp_path):
     assert figures["settle_hg_ns"] == pytest.approx(settle_hg, abs=0.03)
 
 
-def write_lp(folder, t_end, lp_edges, gain_db):
-    """mode_lp_tran.dat: write_mode's file with the select column named lp."""
-    write_mode(folder, t_end, lp_edges, gain_db)
+def write_lp(folder, t_end, lp_edges, gain_db, pre=lambda t: np.zeros_like(t)):
+    """mode_lp_tran.dat: write_mode's file with the select column named lp, and PRE."""
+    write_mode(folder, t_end, lp_edges, gain_db, pre=pre)
     text = (folder / "mode_tran.dat").read_text()
     header, rest = text.split("\n", 1)
     (folder / mode.LP_FILE).write_text(header.replace(" lg", " lp") + "\n" + rest)
@@ -249,8 +249,24 @@ def test_lp_dip_sets_settling(tmp_path):
 
 
 def test_lp_window_too_short(tmp_path):
-    write_lp(tmp_path, 200e-9, [(LP_UP, 110e-9)], switched_gain(LP_UP, 110e-9, 16.0, 14.0))
-    with pytest.raises(MeasurementError, match="LP: window .* lasts 80.0.. ns, shorter than 100"):
+    write_lp(tmp_path, 200e-9, [(LP_UP, 130e-9)], switched_gain(LP_UP, 130e-9, 16.0, 14.0))
+    with pytest.raises(MeasurementError, match="LP: window .* lasts 100.0.. ns, shorter than 110"):
+        mode.measure_lp(tmp_path, vdd=VDD)
+
+
+@pytest.mark.parametrize("edge, what", [(LP_UP, "LP"), (LP_DOWN, "full power after the LP fall")])
+def test_lp_precharge_in_drift_span_fails(tmp_path, edge, what):
+    # PRE for 105 ns after one LP edge, into the last 20 ns of its window: the
+    # gain is flat, and the run fails on PRE instead of passing a short window.
+    write_lp(tmp_path, LP_END, [(LP_UP, LP_DOWN)], switched_gain(LP_UP, LP_DOWN, 16.0, 14.0),
+             pre=lambda t: VDD * ((t > edge) & (t < edge + 105e-9)))
+    with pytest.raises(MeasurementError, match=f"precharge check: {what}: pre reaches 1.2 V"):
+        mode.measure_lp(tmp_path, vdd=VDD)
+
+
+def test_lp_needs_precharge_column(tmp_path):
+    write_lp(tmp_path, LP_END, [(LP_UP, LP_DOWN)], switched_gain(LP_UP, LP_DOWN), pre=None)
+    with pytest.raises(MeasurementError, match="pre"):
         mode.measure_lp(tmp_path, vdd=VDD)
 
 

@@ -157,7 +157,7 @@ def test_drift_fails(tmp_path):
 def test_short_window_fails(tmp_path):
     gain = precharged_gain([100e-9, 500e-9], [250e-9, None], [60e-9, 60e-9], [15.0, 15.0])
     write_wake(tmp_path, 1000e-9, [(100e-9, 250e-9), (500e-9, None)], gain)
-    with pytest.raises(MeasurementError, match="window 1 .* lasts 150.0.. ns, shorter than 180"):
+    with pytest.raises(MeasurementError, match="window 1 .* lasts 150.0.. ns, shorter than 190"):
         wake.measure(tmp_path, vdd=VDD)
 
 
@@ -224,11 +224,11 @@ def test_ngspice_bench(tmp_path):
 
 
 def test_short_window_option(tmp_path):
-    # One wake of 150 ns: refused at the default 180 ns and read with a 140 ns
+    # One wake of 150 ns: refused at the default 190 ns and read with a 140 ns
     # minimum, 13 ns of precharge then 14 dB.
     gain = precharged_gain([10e-9], [None], [13e-9], [14.0])
     write_wake(tmp_path, 160e-9, [(10e-9, None)], gain, gain_ss=14.0)
-    with pytest.raises(MeasurementError, match="lasts 149.99. ns, shorter than 180"):
+    with pytest.raises(MeasurementError, match="lasts 149.99. ns, shorter than 190"):
         wake.measure(tmp_path, vdd=VDD)
     figures = wake.measure(tmp_path, vdd=VDD, window_min=140e-9)
     assert figures["wake_ns"] == pytest.approx(13, abs=0.2)

@@ -16,10 +16,10 @@ LP_FILE = "mode_lp_tran.dat"
 # An LG change settles within 2.5 ns at every corner, then the drift span follows
 WINDOW_MIN = 30e-9
 # The LP deck starts at the full-power operating point, so its first window
-# only has to hold the drift span, while PRE runs for up to 77 ns after each LP
+# only has to hold the drift span, while PRE runs for up to 82 ns after each LP
 # edge (ss_hot).
 LP_FIRST_MIN = 20e-9
-LP_WINDOW_MIN = 100e-9
+LP_WINDOW_MIN = 110e-9
 FINAL_SPAN = 10e-9
 DRIFT_SPAN = 20e-9
 SETTLE_DB = 1.0
@@ -27,6 +27,8 @@ SETTLE_DB = 1.0
 # The gain starts to move when LG passes the switch threshold, which need not
 # be vdd/2, so a window's envelope stops 1 ns before the next LG crossing.
 GUARD = 1e-9
+# PRE, where the deck writes it, must be below a tenth of vdd over each drift span
+PRE_FRAC = 0.1
 
 
 def edges(time: np.ndarray, lg: np.ndarray, vdd: float, name: str = "lg") -> tuple[float, float]:
@@ -46,8 +48,8 @@ def edges(time: np.ndarray, lg: np.ndarray, vdd: float, name: str = "lg") -> tup
     return float(rise[0]), float(fall[0])
 
 
-def _read(path: Path, column: str):
-    tran = rawdata.read(path, require=("src", "out", column))
+def _read(path: Path, column: str, precharge: bool = False):
+    tran = rawdata.read(path, require=("src", "out", column) + ("pre",) * precharge)
     if tran.scale_name != "time":
         raise MeasurementError(f"{tran.path}: scale is '{tran.scale_name}', not time")
     return tran
@@ -60,8 +62,13 @@ def switched(
     spans: dict[str, tuple[float, float]],
     minimum: list[float],
     freq: float,
+    pre: np.ndarray | None = None,
+    vdd: float = 0.0,
 ) -> tuple[list[float], list[float]]:
-    """Settled gain and settling time of each of the three windows in spans."""
+    """Settled gain and settling time of each of the three windows in spans.
+
+    Where pre is given, PRE must also be released over each window's drift span.
+    """
     for (what, (start, end)), shortest in zip(spans.items(), minimum):
         if end - start < shortest:
             raise MeasurementError(
@@ -79,6 +86,13 @@ def switched(
         message = envelope.drift_failure(drift, what, DRIFT_SPAN)
         if message:
             failures.append(message)
+        if pre is not None:
+            tail = pre[(time >= end - DRIFT_SPAN) & (time <= end)]
+            if tail.max() > PRE_FRAC * vdd:
+                failures.append(
+                    f"precharge check: {what}: pre reaches {tail.max():.4g} V in the last "
+                    f"{DRIFT_SPAN * 1e9:.0f} ns, above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
+                )
         finals.append(final)
         settles.append(envelope.settle_time(env, start, final, SETTLE_DB))
 
@@ -89,17 +103,18 @@ def switched(
 
 def _windows(
     path: Path, pin: str, vdd: float, freq: float, labels: tuple[str, str, str],
-    minimum: list[float],
+    minimum: list[float], precharge: bool = False,
 ) -> tuple[list[float], list[float]]:
     """Settled gain and settling of the three windows around one rise and fall of pin."""
     if not vdd > 0:
         raise MeasurementError(f"vdd = {vdd} V is not positive")
 
-    tran = _read(path, pin)
+    tran = _read(path, pin, precharge)
     time = tran.scale
     rise, fall = edges(time, tran.real(pin), vdd, pin)
     spans = dict(zip(labels, ((float(time[0]), rise), (rise, fall), (fall, float(time[-1])))))
-    return switched(time, tran.real("src"), tran.real("out"), spans, minimum, freq)
+    pre = tran.real("pre") if precharge else None
+    return switched(time, tran.real("src"), tran.real("out"), spans, minimum, freq, pre, vdd)
 
 
 def _figures(
@@ -128,7 +143,7 @@ def measure_lp(folder: str | Path, vdd: float, freq: float = FREQ) -> dict[str, 
     """Figures of the mode_lp_tran.dat in folder, where LP rises and falls in high gain."""
     labels = ("full power before the LP rise", "LP", "full power after the LP fall")
     finals, settles = _windows(Path(folder) / LP_FILE, "lp", vdd, freq, labels,
-                               [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN])
+                               [LP_FIRST_MIN, LP_WINDOW_MIN, LP_WINDOW_MIN], precharge=True)
     return _figures(finals, settles, "fp", "lp", "lp_step_db")
 
 

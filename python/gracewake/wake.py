@@ -21,9 +21,9 @@ from .common import (
 
 FREQ = 5.5e9
 TRAN, AC, OP = "wake_tran.dat", "wake_ac.dat", "wake_op.dat"
-# A window must hold PRE's longest run (77 ns after EN, at ss_hot) and the
-# 100 ns that the drift and precharge checks read after it.
-WINDOW_MIN = 180e-9
+# A window must hold PRE's longest run (82 ns after EN, in LP at ss_hot) and
+# the 100 ns that the drift and precharge checks read after it.
+WINDOW_MIN = 190e-9
 SETTLE_DB = 1.0
 SS_TOL_DB = 0.3
 G_TOL = 2e-3
@@ -40,7 +40,7 @@ def windows(
 
     A window opens where EN rises through vdd/2 and closes at the next falling
     crossing or at the end of the data. Every window must last at least
-    window_min (180 ns by default).
+    window_min (190 ns by default).
     """
     rise, fall = crossings(time, en, 0.5 * vdd)
     if rise.size == 0:
@@ -167,7 +167,7 @@ def _parser() -> argparse.ArgumentParser:
     result.add_argument("--freq", type=float, default=FREQ,
                         help="tone frequency in Hz (default 5.5e9)")
     result.add_argument("--window-ns", type=float, default=WINDOW_MIN * 1e9,
-                        help="shortest EN-high window in ns (default 180)")
+                        help="shortest EN-high window in ns (default 190)")
     return result
 
 
