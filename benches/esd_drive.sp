@@ -1,4 +1,4 @@
-* gracewake_lna input ESD pair under a 5.5 GHz tone of {pin_dbm} dBm available, low gain, EN high
+* gracewake_lna input ESD pair under a 5.5 GHz tone of {pin_dbm} dBm available, low gain, full power, EN high
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 
@@ -29,11 +29,15 @@ ren enable en 200
 vlg gainsel 0 {vdd}
 rlg gainsel lg 200
 
+* full power
+vlp lpsel 0 0
+rlp lpsel lp 200
+
 vsrc src 0 sin(0 {vemf} {f0})
 rsrc src rfin 50
 rload rfout 0 50
 
-xdut rfin rfout en lg iref vdd 0 gracewake_lna
+xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}
