@@ -293,13 +293,17 @@ def pad_modes_dir(tmp_path_factory) -> Path:
                      lg_replace=PAD_5)
 
 
+# The cell files that pad_core.sp reads as its cells.spice
+PAD_CORE_CELLS = {"hier": "pad_core_hier.spice", "flat": "pad_core_flat.spice"}
+
+
 @pytest.fixture(scope="session")
 def pad_core_dirs(tmp_path_factory) -> dict[str, Path]:
     """Noise runs of the 6 dB pad as lna_core, from a hierarchical and from a flat netlist."""
     result = {}
-    for layout in ("hier", "flat"):
+    for layout, cells in PAD_CORE_CELLS.items():
         folder = tmp_path_factory.mktemp(f"pad_core_{layout}")
-        shutil.copy(CASES / f"pad_core_{layout}.spice", folder / "cells.spice")
+        shutil.copy(CASES / cells, folder / "cells.spice")
         result[layout] = run_modes("pad_core.sp", folder, ["noise.raw"])
     return result
 
