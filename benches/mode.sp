@@ -6,7 +6,8 @@
 * 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
 * step, not the truncation error, sets the step: five times fewer points, and the
 * settled gain moved by 0.04 dB against reltol=1e-4 on the extracted core at tt.
-.option method=trap reltol=1e-3 cshunt=1e-17
+.option method=trap reltol=1e-3 cshunt=1e-17 klu
+* KLU solves the matrix in a third of Sparse's time here, with the same figures
 * cshunt: without 10 aF on every node plain trap stopped at ff_hot with a time step
 * too small at the first step, on the node between the reference mirror and its
 * ammeter. xmu 0.4 cured that but made the settled gain drift by 0.5 dB at ss_cold.

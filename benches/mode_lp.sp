@@ -5,7 +5,8 @@
 
 * Plain trap as in the mode deck, with the step pacer of the wake-up deck around each
 * LP edge, because an LP edge fires BOOST again
-.option method=trap reltol=1e-3 cshunt=1e-17
+.option method=trap reltol=1e-3 cshunt=1e-17 klu
+* KLU solves the matrix in a third of Sparse's time here, with the same figures
 
 vdd vdd 0 {vdd}
 

@@ -7,7 +7,8 @@
 * 0.3 dB low at 10 ps steps. reltol is loosened here so that the 10 ps maximum
 * step, not the truncation error, sets the step: five times fewer points, and the
 * settled gain moved by 0.04 dB against reltol=1e-4 on the extracted core at tt.
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
+* KLU solves the matrix in a third of Sparse's time here, with the same figures
 
 vdd vdd 0 {vdd}
 

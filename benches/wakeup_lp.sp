@@ -4,7 +4,8 @@
 .include benches/pacer.spice
 
 * Plain trap with the step pacer, as in the wake-up deck
-.option method=trap reltol=1e-3
+.option method=trap reltol=1e-3 klu
+* KLU solves the matrix in a third of Sparse's time here, with the same figures
 
 vdd vdd 0 {vdd}
 

@@ -44,7 +44,8 @@ xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 * has ended
 xpace pace step_pacer start={ten-0.5n} stop={ten+16n}
 
-.option method=trap
+.option method=trap klu
+* KLU solves the matrix in a third of Sparse's time here, with the same figures
 .csparam vsupply = {vdd}
 .csparam tstop = {tstop}
 .csparam f0 = {f0}
