@@ -13,8 +13,9 @@ CONFIG := signoff/gracewake_lna.toml
 CORE_CONFIG := signoff/lna_core.toml
 BENCHES := wakeup startup mode oneshot sparam noise power pdown
 TT_RUNS := $(addprefix tt-,$(BENCHES))
-# parallel ngspice runs of the simulation targets, each on one thread
-SIM_JOBS ?= 2
+# parallel ngspice runs of the simulation targets, each on one thread; make tt's
+# longest bench (wakeup, about 200 CPU seconds) then sets its time on 4 cores
+SIM_JOBS ?= 4
 CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 
 LEAVES := lna_cascode lna_bias lna_mode lna_oneshot
@@ -90,16 +91,16 @@ test: venv
 
 # Every bench at the typical corner, nominal devices only
 # The benches run as parallel jobs of a second make, longest first, each ngspice
-# run on one thread, and -O holds each bench's output until the bench ends. A
-# failed bench fails the target once the others have finished. Logs stay in
-# build/tt.
+# run on one thread, and -O holds each bench's output until the bench ends. The
+# start-up bench runs its two ramps side by side. A failed bench fails the target
+# once the others have finished. Logs stay in build/tt.
 tt: netlist gds venv model
 	@$(MAKE) --no-print-directory -k -j $(SIM_JOBS) -O $(TT_RUNS)
 
 $(TT_RUNS): tt-%:
 	@mkdir -p build/tt
 	@status=0; \
-	signoff sim $(CONFIG) $* --corner tt --samples 0 -j 1 >build/tt/$*.log 2>&1 || status=$$?; \
+	signoff sim $(CONFIG) $* --corner tt --samples 0 -j $(if $(filter startup,$*),2,1) >build/tt/$*.log 2>&1 || status=$$?; \
 	grep -v '^Not a sign-off' build/tt/$*.log; \
 	exit $$status
 

@@ -2,13 +2,16 @@
 .include netlist/gracewake_lna.spice
 .include benches/reference.spice
 .include benches/pacer.spice
-.option method=trap reltol=1e-3 xmu=0.4 klu
+.option method=trap reltol=2e-3 xmu=0.4 klu
 * KLU solves the matrix in a third of Sparse's time here, with the same figures
 * Trapezoidal integration: once BOOST had run, gear held the steps near 2 ps at
 * ss_cold on the extracted core (61 s against 6 s for the first 30 ns, G the same
 * within 1.5 mV). xmu 0.4 damps trap's ringing on the 200 ohm LG input, where
-* plain trap stopped at tt with a time step too small. reltol 1e-3: with the RF card's NQS devices, 1e-4 set steps of a
-* few picoseconds for no change in the pulse timing.
+* plain trap stopped at tt with a time step too small. reltol: with the RF card's
+* NQS devices, 1e-4 set steps of a few picoseconds for no change in the pulse
+* timing; 2e-3 against 1e-3 moved every figure by at most 0.07 ns (the ready
+* time, at tt) and 0.001 mV at tt, ss_cold and ff_cold (extracted), for a sixth
+* less CPU time.
 
 vdd vdd 0 {vdd}
 

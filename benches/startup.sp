@@ -8,8 +8,8 @@
 * not the truncation error of the NQS devices, set the steps under the tone (as
 * in the wake-up deck; the gain moves by under 0.1 dB). A short ramp runs on
 * 10 ps steps throughout. A 10 us ramp cannot afford 10 ps steps, so it runs on
-* steps up to 1 ns, and the pacing capacitor below holds the steps under the tone
-* below about 15 ps.
+* steps up to 4 ns, and the pacing capacitor below holds the steps under the tone
+* below about 12 ps.
 .option method=trap klu
 * KLU solves the matrix in a third of Sparse's time here, with the same figures
 
@@ -50,12 +50,19 @@ rload rfout 0 50
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
 * Step pacer at 17 GHz from 2 ns before the tone's start to the end. Its truncation
-* error keeps every step under the tone below about 15 ps (14.6 ps at tt on the
+* error keeps every step under the tone below about 12 ps (11.7 ps at ss_hot on the
 * extracted core; a tenth of a tone cycle is 18 ps), and the script refuses coarser
 * ones. Started with the tone, it let the first step under the tone reach 19.2 ps
 * at ss_hot on the 10 us ramp, as the steps shrink only a few steps after the sine
 * begins; 2 ns ahead, they are already small when the tone starts.
 xpace pace step_pacer start={tramp-2n} stop={tstop+1n} freq=17g
+* Breakpoints 3 and 2.5 ns before the tone, with no load on the circuit. The long
+* ramp's 4 ns steps otherwise stepped over the pacer's start (from 3.06 ns before the
+* tone straight to the tone's start, at tt), and the first steps under the tone
+* were 19 to 104 ps at the five corners. After a breakpoint ngspice restarts on short
+* steps, so the pacer takes hold before the tone.
+vmark mark 0 pwl(0 0 {tramp-3n} 0 {tramp-2.5n} 1)
+rmark mark 0 1meg
 
 * stop time and ramp for the control block, where braces are not expanded
 .csparam tstop = {tstop}
@@ -79,7 +86,7 @@ option reltol=1e-3
 if ramp < 1
   let tmax = 10p
 else
-  let tmax = 1n
+  let tmax = 4n
 end
 tran 1n $&tstop 0 $&tmax
 let src = v(src)

@@ -3,8 +3,11 @@
 .include benches/reference.spice
 .include benches/pacer.spice
 
-* Plain trap with the step pacer, as in the wake-up deck
-.option method=trap reltol=1e-3 klu
+* Plain trap with the step pacer, as in the wake-up deck. reltol 2e-3 rather than
+* the wake-up deck's 1e-3 takes a fifth off the CPU time, and the gain, the wake and
+* G's peak moved by at most 0.001 dB, 0.001 ns and 0.4 % at tt, ss_cold and ff_cold
+* (extracted). The wake-up deck keeps 1e-3, where G's peak read 1.1 % lower.
+.option method=trap reltol=2e-3 klu
 * KLU solves the matrix in a third of Sparse's time here, with the same figures
 
 vdd vdd 0 {vdd}

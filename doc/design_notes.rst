@@ -148,6 +148,27 @@ Bypass gate resistance (``signoff sim signoff/gracewake_lna.toml bypass
 its 100 uA while the sweep pulled G, so the switch dragged VB down with G and it
 read 2.95 kOhm. VB is now held at the operating point of a second bias block
 (0.773 V), and the gate stays under 1.39 kOhm for G from 0 to VB + 50 mV.
+This was the first schematic's gate. The cell later gained BOOST, BOOSTL and
+LPE, and the deck kept calling it with 8 of its 10 pins, so it stopped at
+parse; the gate itself was narrowed to 2 and 4 um (Fast wake-up, below). On
+the present pins the deck feeds the measured block from eight copies of the
+bench mirror, with a servo that holds its VB at a second block's level, and
+sweeps G again with LPE high, where only Mbp conducts (``signoff sim
+signoff/gracewake_lna.toml bypass --corner C``, schematic):
+
+=======  ==========  ==========  ==========  ==========  ============
+Corner   VB          R max       VB in LP    R max, LP   VB drop, LP
+=======  ==========  ==========  ==========  ==========  ============
+tt       0.673 V     1.60 kOhm   0.602 V     1.57 kOhm   71.9 mV
+ss_cold  0.749 V     3.95 kOhm   0.682 V     5.77 kOhm   66.4 mV
+=======  ==========  ==========  ==========  ==========  ============
+
+At ss_cold the narrow gate is above the first plan's 2 kOhm and above the 1.5
+to 3 kOhm that plan v3 gave a series resistance in its place; the wake rows
+hold at every corner (14.4 ns at ss_cold), and the figure is on the pending
+list. VB falls by 66 to 72 mV in
+LP, not the 30 to 45 mV estimated before. VB moved by under 0.1 mV during
+each sweep.
 
 Short power-downs (``scripts/variant_run.sh tests/cases/wakeup_pdown_10ns.patch
 wakeup ss_cold`` and the 75 ns patch, schematic). The second wake took 47.07 ns
@@ -940,11 +961,12 @@ netlist that sign-off simulates, the extracted core with the top level:
    The gain against the amplitude across ``c_in`` is fitted to
    g0 (1 + 3/4 a3 A^2 + b A^4), so that the fifth order lands in b and a3 is
    the small-signal cubic;
-4. benches/model/wake.sp: EN rises under a -40 dBm tone and the run ends
-   100 ns later. The time to the last point more than 1 dB from the AC gain is
-   t1dB, and tau = t1dB / 2.22, so the model's gain is within 1 dB at the same
-   time. The supply current before EN and at the end, and the IREF pin, give
-   the rest.
+4. benches/model/wake.sp: EN rises under a -40 dBm tone in high gain and the
+   run ends 55 ns later. The time to the last point more than 1 dB from the AC
+   gain is t1dB, and tau = t1dB / 2.22, so the model's gain is within 1 dB at
+   the same time. Low gain takes the time constant of high gain at the same
+   power (Bench cost, below). Operating points with EN high and low, in both
+   gain modes, give the supply currents and the IREF pin's load.
 
 It then runs the model in the S-parameter and noise benches and in
 benches/model/twotone.sp (5.49 and 5.51 GHz, -30 dBm each, read over 100 ns),
@@ -1253,6 +1275,13 @@ A trap run of the same deck up to 0 dBm (40 ns) put the compression point at
   capcur.
 * signoff refused the deck while pin_dbm appeared only inside an expression.
   The deck now takes it as ``.param pin={pin_dbm}``.
+* The LP pin, added to the top level later, was missing from the deck's call,
+  so the deck stopped at parse and the figures above came from the top level
+  before LP. The deck now holds LP low (full power). ``make esd-drive`` on the
+  present top (extracted, tt, every level of the table) reads 1 uA rectified
+  at 9.15 dBm and the low-gain P1dB at -7.07 dBm, as before; the gain at
+  -30 dBm is 3.75 dB, and the VSS diode's mean current 0.46, 6.0 and 52 uA at
+  9, 9.5 and 10 dBm. The sweep took 2318 CPU seconds.
 
 
 Low-power listen mode
@@ -1715,3 +1744,215 @@ TopMetal1 covered the whole outline, so a router could not reach D from outside
 the abstract. Fix: a 1 um Metal3 strip carries D from the RF rows up to the
 top edge through the empty channel above them, with the pin at its end. It adds
 about 56 um2 of Metal3 to D.
+
+Bench cost
+----------
+
+A clean-clone ``.ci/run`` of the fast wake with the LP mode took 35 min 21 s
+and 250 CPU-minutes on 8 cores, and 89 % of the CPU was in seven transient
+benches whose windows were set when the wake took 50 ns. The aim is at most
+100 CPU-minutes for the whole of ``.ci/run``, under 15 minutes on 8 cores, so
+that a CI machine of 2 cores still lands. No circuit changed for this work.
+
+Windows
+~~~~~~~
+
+Each window now holds what its figure and its checks need at the slowest
+corner, and the reason stands beside each stop time in the deck. The
+settling it rests on, from the sign-off run and the one-shot bench
+(extracted): the wake takes 8.8 to 14.4 ns, BOOST lasts up to 12.8 ns
+(17 ns in LP, ss_cold), PRE ends at most 77.4 ns after EN in high gain and
+81.9 ns in LP (ss_hot), and the clean-up through Riso is done by then (G
+within 0.03 mV of its operating point at the end of each window at ss_hot).
+
+===============  ==========  ==========  ==============================================
+Deck             Before      After       What sets the stop time
+===============  ==========  ==========  ==============================================
+wakeup           930 ns      450 ns      two EN windows of 200 ns with 40 ns of power-down
+                                         between: PRE's 77 ns and the 100 ns of the
+                                         drift, gate and precharge checks
+wakeup_lp        260 ns      210 ns      one EN window of 200 ns: PRE's 82 ns in LP and
+                                         the same 100 ns
+mode             186 ns      105 ns      three windows of 35 ns: settling within 2.5 ns,
+                                         and the last 20 ns of each window for the drift
+                                         check
+mode_lp          270 ns      255 ns      25 ns at full power, then two LP windows of
+                                         115 ns: PRE's 82 ns after the edge, the 1 ns
+                                         guard and the 20 ns drift and precharge span
+startup          220 ns      200 ns      tone after a 10 ns ramp: PRE fires during the
+                 of tone     and 120 ns  ramp and ends up to 77 ns after it, then the
+                                         100 ns of the checks; after a 10 us ramp PRE
+                                         ended long before the tone, which needs the
+                                         checks' 100 ns and 20 ns to spare
+oneshot          400 ns      120 ns      PRE ends by 87 ns (EN at 10 ns); the deck fails
+                                         when G at 120 ns is more than 2 mV from the
+                                         operating point
+model wake       110 ns      65 ns       EN at 10 ns, the 1 dB point at most 22.2 ns
+                 (4 runs)    (2 runs)    after it (LP, ss_cold) and the 20 ns of settled
+                                         gain that the fit reads after it; high gain
+                                         only (below)
+===============  ==========  ==========  ==============================================
+
+Every check that makes a final figure honest stays, and now runs at the end
+of every window rather than once at the end of the run: the settled gain
+within 0.3 dB of the deck's own AC gain, G within 2 mV of its operating point
+(read 1 ns before EN falls), PRE below a tenth of VDD over the last 100 ns,
+and the drift over the window's end. The start-up bench gained the PRE check,
+the one-shot deck takes G's final value from an operating point instead of
+the end of a long run, and the LP mode deck checks PRE over each drift span.
+A window cut below what its checks read fails the script: the wake script
+refuses windows under 190 ns, the mode script windows under 30 ns (110 ns
+after an LP edge) and the start-up script a tone under 110 ns, and each limit
+has a test with a short or cut window, as has a window whose PRE is still
+high in the checked span.
+
+Steps and solver
+~~~~~~~~~~~~~~~~
+
+A shortened copy of the wakeup deck on the extracted core at tt, run with
+one thread, compared the step controls (scratch runs; CPU time from
+ngspice's own count):
+
+===============================================  ==========  ==================================
+Change against the deck (reltol 1e-3, 10 ps      CPU         Figures
+maximum step, 125 GHz pacer, Sparse)
+===============================================  ==========  ==================================
+Pacer at 62.5 GHz, KLU                           -49 %       gain within 0.0001 dB, G within
+                                                             0.001 mV
+KLU alone                                        -27 %       the same; the matrix factoring
+                                                             takes a third of the time
+Pacer at 50 and 41.7 GHz, KLU                    less        ran at ff_cold
+Pacer at 31.25 GHz, KLU                                      stopped at ff_cold 0.43 ns after
+                                                             EN, time step too small
+No pacer                                                     the one-shot deck stopped at
+                                                             ss_bcs_hot as BOOST fell, and
+                                                             the model's wake run with EN at
+                                                             5 ns at ff_cold
+reltol 2e-3                                      -25 %       G's peak 1.1 % lower
+trtol 15                                         -4 %        the same
+Maximum step 12.5 ps / 15 ps                                 gain -0.068 / -0.161 dB
+===============================================  ==========  ==================================
+
+The decks adopt the 62.5 GHz pacer, the margin over the frequency that
+failed being twice, and KLU, which changed no figure. KLU is not used in the
+noise bench, where ngspice's .noise does not work with it. The pacer is one
+include, benches/pacer.spice, whose window and frequency are parameters of
+each instance. No step from one 10 ps step to the next rang on SB, VB or PD in
+these runs; the failures without a pacer are Newton stalls at EN's and
+BOOST's edges. trtol and the maximum step stay as they were.
+
+reltol 2e-3 was then tried in every heavy deck at tt, and in the decks that
+held there at ss_cold, ss_hot, ff_cold and ff_hot (``signoff sim`` on scratch
+copies, extracted), against the same decks at 1e-3:
+
+==========  ==========  ====================================================
+Deck        CPU at tt   Figures against 1e-3
+==========  ==========  ====================================================
+wakeup      -25 %       G's peak 9.673 against 9.781 mV at tt (-1.1 %); kept
+                        at 1e-3
+startup     -40 %       gain -0.032 dB (10 ns ramp) and -0.060 dB (10 us) at
+                        tt, with 10 ps steps where 1e-3 took about 6 ps; kept
+                        at 1e-3
+mode        -10 %       the same at tt and ff_cold; at ss_cold the low-gain
+                        gain -0.061 dB and the settling +0.06 ns; kept at 1e-3
+mode_lp     -29 %       the same at tt and ff_cold; at ss_cold the full-power
+                        gain -0.043 dB; kept at 1e-3
+wakeup_lp   -20 %       gain, wake and G's peak within 0.001 dB, 0.001 ns and
+                        0.4 % at tt, ss_cold and ff_cold; adopted
+oneshot     -17 %       within 0.07 ns (the ready time at tt) and 0.001 mV at
+                        tt, ss_cold and ff_cold; adopted
+model wake  -31 %       time constants within 0.5 % at tt, ss_cold and
+                        ff_cold, the rows unchanged; adopted
+==========  ==========  ====================================================
+
+The gain of the tone decks moves by a few hundredths of a dB where the steps
+grow from about 6 to 10 ps, which is trap's damping at the longer step; the
+decks that read a settled gain at slow corners therefore keep 1e-3.
+
+Where the pacer ends, the steps grow from about 2 ps to 10 ps, and trap's
+damping at 10 ps lowers the envelope by about 0.1 dB. A figure read near that
+time moves with the pacer's end: the model's high-gain wake at ss_cold read
+18.13 ns with the pacer to 16 ns after EN and 16.14 ns with the pacer to
+20 ns (``signoff sim signoff/gracewake_lna.toml model --corner ss_cold``,
+extracted), because the gain lies within 0.05 dB of the 1 dB line from 15 to
+20 ns after EN there. The gain's slow approach after BOOST is the fourth
+review's R4, and the release is the next work.
+
+The model's wake in high gain only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model bench woke the transistors in all four settings, two 65 ns
+transients a power setting. LG swaps the cascode's gate drivers and leaves G,
+its bias network and M1 as they are, so the time constant of the low-gain
+mode is the high-gain one's: run both ways, the low-gain constant read
+0.5 % (ss_cold) and 2.7 % (ff_cold) above the high-gain one in full power and
+1.7 % below it in LP (ss_cold). The deck now wakes high gain only, and takes
+every mode's currents from operating points with EN high and low.
+
+Failure: the supply current before EN was the mean of the transient's first
+10 ns, which read below zero as the run started from its operating point,
+and the fit clipped it to 0 in all four settings at tt and ss_cold. The
+power-down operating point gives 8.2 nA at tt, as the pdown bench does.
+
+Failure: with the new cards the model's low-gain two-tone run at ff_hot
+crawled (about 2.5 ps of simulated time a quarter second, where the run
+usually takes seconds), and the low-gain IIP3 at ss_cold read 3.43 dBm on the
+new card against 3.68 dBm on the old one. The same two-tone deck on copies of
+the ff_hot card ran in seconds with tau_lg 4.3 ns or 4.1550045 ns and crawled
+with 4.1550003 ns, and with tau_hg changed instead; EN is held high in that
+run, so the wake state sits at 1 and its time constant cannot matter to the
+circuit. Gear, reltol 1e-3 or KLU each ended the crawl, and KLU alone gave
+the same figures whatever the time constants: 3.70 dBm in low gain at
+ss_cold and 3.04 dBm at ff_hot on both cards, the high-gain IIP3 within
+0.0001 dB of the runs that had not crawled. The crawl and the spread are the
+default solver's, at reltol 1e-4 on this small matrix. Fix: the two-tone deck
+runs KLU. The old cards had simply missed the values that crawl.
+The two-tone run at ss_cold that once passed 600 s in a clean-clone CI
+(Clean-clone CI on the fast wake, above) may have met the same crawl; that
+card was not kept, so this was not checked.
+
+The long start-up ramp
+~~~~~~~~~~~~~~~~~~~~~~
+
+The 10 us ramp ran on steps up to 1 ns, 10,000 points before the tone. With
+4 ns, ngspice stepped from 3.06 ns before the tone straight to the tone's
+start, over the pacer's start 2 ns before it, and the first steps under the
+tone were 19 to 104 ps at the five corners, which the script refused. Two
+breakpoints 3 and 2.5 ns before the tone, from a source that loads nothing,
+restart the steps short, and the largest step under the tone is then 9.9 to
+11.7 ps at the five corners. The gain after the ramp read 16.030 dB at tt
+(16.031 with 1 ns steps), 15.789 dB at ss_cold and 14.534 dB at ss_hot, and
+the run took 91 s at tt instead of 113 s (``signoff sim
+signoff/gracewake_lna.toml startup --at ramp_us=10``, extracted).
+
+CPU time at tt
+~~~~~~~~~~~~~~
+
+``signoff sim signoff/gracewake_lna.toml wakeup wakeup_lp mode mode_lp
+startup oneshot model --corner tt -j 8`` on the extracted core, CPU seconds
+of each run (ngspice's own count, or the run's length for the model bench
+and the one-shot deck, whose runs print no count) and transient points.
+Runs share the 8 cores, and the same deck read 199 s and 217 s in two such
+runs, so a figure here carries about 10 %.
+
+============  ==================  ==================  ==================
+Bench         Before              Windows, pacer,     Model and ramp
+                                  KLU
+============  ==================  ==================  ==================
+wakeup        547 s, 136,456      199 s, 65,023       217 s, 65,023
+wakeup_lp     195 s, 52,908       110 s, 33,414       112 s, 33,414
+mode          80 s, 18,642        39 s, 10,544        36 s, 10,544
+mode_lp       272 s, 78,074       154 s, 50,116       165 s, 50,116
+startup       325 s, 87,936       225 s, 66,554       205 s, 59,465
+oneshot       86 s                36 s                35 s
+model         566 s (wake 489)    263 s (wake 185)    about 210 s
+                                                      (wake 119)
+All, user     2035 s              979 s               976 s
++ system      + 31 s              + 13 s              + 13 s
+Wall          9 min 27 s          4 min 25 s          3 min 40 s
+============  ==================  ==================  ==================
+
+The start-up row is both ramps. The heavy benches at tt now take 989 CPU
+seconds, against 1100 that this work aimed at and 2066 before. At ss_cold the
+same seven took 1179 CPU seconds and at ff_cold 1221 (windows, pacer and KLU;
+``--corner ss_cold`` and ``ff_cold``, same command).

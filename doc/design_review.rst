@@ -92,7 +92,11 @@ First round
      - DC sweep of the switch resistance at ss_cold, outside CI
        (``signoff sim signoff/gracewake_lna.toml bypass --corner ss_cold``).
      - Run on the first schematic: under 1.39 kOhm for G from 0 to VB + 50 mV.
-       The bypass gate is unchanged since.
+       The gate was narrowed since (2 and 4 um, design notes, Fast wake-up),
+       and the deck, on the present pins, reads at most 1.60 kOhm at tt and
+       3.95 kOhm at ss_cold, 1.57 and 5.77 kOhm in LP (schematic), above the
+       first plan's 2 kOhm at ss_cold. The wake holds at every corner; the
+       figure is on the pending list.
    * - R8
      - The 10 us start-up ramp at 10 ps steps needs about a million points.
      - risks the CI time
@@ -390,3 +394,80 @@ Review of plan v3
        length. PRE alone settles in 5.3 and 10.3 ns and a wider bypass gate
        is slower (design notes, Settling after an LP edge). The goal stands
        on the pending list.
+
+Fourth round
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 22 20 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - State
+   * - R1
+     - Two design decks no longer fit the cells they call: the ESD drive deck
+       calls gracewake_lna without LP and the bypass deck calls lna_bias with 8
+       of its 10 pins, so both stop at parse, and the README's ESD figures come
+       from a top level without the LP pin. The bypass run never covered LP.
+     - figures that cannot be re-run
+     - both decks call the cells with their present pins (LP low in the ESD
+       drive deck); the bypass deck feeds IREF from the bench mirror, holds VB
+       at a second bias block's level and sweeps G again with LPE high.
+     - tests/test_decks.py, in CI: every subcircuit call in benches/ and
+       tests/cases/ against the pins of the cell it calls (the netlist of
+       ``make netlist``, the hand-written top, benches/reference.spice and the
+       kit's cells); ``make esd-drive`` and the bypass run at tt and ss_cold.
+     - Met. ``make esd-drive`` (extracted, tt): 1 uA rectified at 9.15 dBm,
+       low-gain P1dB -7.07 dBm, as quoted before. Bypass run (schematic):
+       see first round, R7.
+   * - R2
+     - A clean-clone ``.ci/run`` took 35 min 21 s and 250 CPU-minutes on
+       8 cores, 89 % of it in seven transient benches whose windows were set
+       for a 50 ns wake; ``make tt`` took 12 min.
+     - blocks landing on a smaller machine
+     - each window sized on the measured settling with its checks kept and
+       run at the end of every window; a 62.5 GHz pacer in one include and
+       KLU; the model's wake in high gain only; the long ramp on 4 ns steps;
+       reltol 2e-3 in the decks whose figures it leaves within their noise;
+       our longest rows first.
+     - tests of a window cut below its checks; the heavy benches at tt before
+       and after (design notes, Bench cost); ``.ci/run`` on a clean clone
+       with ``/usr/bin/time``.
+     - CI_STATE
+   * - R3
+     - The input's real part is 30 to 35 Ohm in high gain and 27 to 31 Ohm in
+       LP, so S11 and the least S21 trade along one line and both margins are
+       thin.
+     - thin margins on two locked rows; an open goal
+     - move the frontier: the gate node's wT per milliwatt, the core current,
+       the neutralisation branch, then Ls and Lg.
+     - sparam and noise at every corner in all four settings; a recorded
+       sweep at ss_hot and ff_hot.
+     - Open: the next work.
+   * - R4
+     - At ss_cold the gain lies 0.97 to 0.98 dB under its final value 1.6 to
+       1.7 ns after BOOST ends, so the wake moves by nanoseconds with small
+       changes; at ff_hot G overshoots by about 40 mV during BOOST.
+     - fragile wake figure; open goal
+     - the release budgeted: the gain after BOOST within 0.5 dB of final at
+       every corner, the offset within our 15 mV.
+     - wakeup and oneshot at every corner, ten seeds at ss_cold and ff_hot.
+     - Open: the next work. The model bench shows the same fragility: its
+       high-gain wake at ss_cold read 18.13 or 16.14 ns with the step pacer
+       ending 16 or 20 ns after EN (design notes, Bench cost).
+   * - R5
+     - The README's results table was copied by hand and once carried an
+       earlier run's figures.
+     - stale figures in the first document a user reads
+     - ``make readme`` writes the README's results and listen-mode tables from
+       the sign-off run's values.csv with scripts/readme_table.py, which shares
+       its row reading, limit text and worst-corner pick with the datasheet
+       table's generator; ``make datasheet`` runs it.
+     - tests/test_readme_table.py, in CI, on the recorded values file
+       tests/cases/readme_values.csv.
+     - Met. The README's tables are the generator's output for the clean-clone
+       run below.

@@ -249,22 +249,35 @@ def test_missing_tone_file(tmp_path):
         model.gate_gain(tmp_path / "tone", LINEAR)
 
 
+ON_POINT = (" idd             idd             vpin            ipin\n"
+            " 8.1e-03         8.1e-03         6.8e-01         1.0e-04\n")
+OFF_POINT = (" idd             idd             vpin\n"
+             " 2.0e-08         2.0e-08         1.2e+00\n")
+
+
+def operating_points(path: Path) -> None:
+    """The operating points of a mode's wake run, with EN high and low."""
+    path.parent.mkdir(exist_ok=True)
+    path.with_name(path.stem + "_op.dat").write_text(ON_POINT)
+    path.with_name(path.stem + "_off_op.dat").write_text(OFF_POINT)
+
+
 def test_wake_without_enable(tmp_path):
     t = np.arange(0, 100e-9, 10e-12)
     flat = np.zeros_like(t)
     for mode in model.MODES:
         path = model.mode_file(tmp_path / "wake", mode, "wake")
-        path.parent.mkdir(exist_ok=True)
+        operating_points(path)
         write_wrdata(path, "time", t,
-                     {"v(src)": np.cos(2 * np.pi * F0 * t), "v(rfout)": flat, "v(en)": flat,
-                      "idd": flat})
+                     {"v(src)": np.cos(2 * np.pi * F0 * t), "v(rfout)": flat, "v(en)": flat})
     with pytest.raises(MeasurementError, match="wake/wake.dat: EN rises 0 times"):
         model.wake_fit(tmp_path / "wake", 1.2)
 
 
 def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> None:
-    """Wake runs of every setting: EN rises at 5 ns and the gain rises with tau to
-    step_db below final, where it steps to final once the precharge ends.
+    """Wake runs in high gain at both powers: EN rises at 5 ns and the gain rises with
+    tau to step_db below final, where it steps to final once the precharge ends; and
+    the operating points of every mode.
     """
     t = np.arange(0, 105e-9, 10e-12)
     after = np.clip(t - 5e-9, 0, None)
@@ -272,17 +285,15 @@ def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> No
     gain = final * (1 - np.exp(-after / tau)) * np.where(after < precharge, 10 ** (-step_db / 20), 1)
     gain = np.maximum(gain, 1e-2)
     src = 6.325e-3 * np.cos(2 * np.pi * F0 * t)
-    columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2),
-               "idd": np.where(t < 5e-9, 1e-8, 8e-3)}
-    for mode in model.MODES:
+    columns = {"v(src)": src, "v(rfout)": gain / 2 * src, "v(en)": np.where(t < 5e-9, 0, 1.2)}
+    for mode, (_, suffix) in model.MODES.items():
         path = model.mode_file(folder, mode, "wake")
-        path.parent.mkdir(exist_ok=True)
+        operating_points(path)
+        if suffix:
+            continue
         write_wrdata(path, "time", t, columns)
         write_wrdata(path.with_name(path.stem + "_ac.dat"), "frequency", np.array([F0]),
                      {"src": np.array([1 + 0j]), "out": np.array([final / 2 + 0j])})
-        (path.with_name(path.stem + "_op.dat")).write_text(
-            " idd             idd             vpin            ipin\n"
-            " 8.1e-03         8.1e-03         6.8e-01         1.0e-04\n")
 
 
 @pytest.mark.parametrize("tau, precharge, settle", [
@@ -296,15 +307,27 @@ def wake_files(folder: Path, tau: float, precharge: float, step_db: float) -> No
 def test_short_wake(tmp_path, tau, precharge, settle):
     wake_files(tmp_path / "wake", tau, precharge, 0.4)
     found = model.wake_fit(tmp_path / "wake", 1.2)
-    for mode in model.MODES:
+    for mode in ("hg", "hg_lp"):
         assert found[mode]["wake"] == pytest.approx(settle, abs=0.1e-9)
         # a first-order state is 1 dB from final after ln(1 / (1 - 10^(-1/20))) = 2.2187 tau
         assert found[mode]["tau"] == pytest.approx(found[mode]["wake"] / 2.2187, rel=1e-4)
-        # currents from the operating point, the off current before EN
+    for mode, high_gain in (("lg", "hg"), ("lg_lp", "hg_lp")):
+        # low gain: no wake of its own, the time constant of high gain at the same power
+        assert "wake" not in found[mode]
+        assert found[mode]["tau"] == found[high_gain]["tau"]
+    for mode in model.MODES:
+        # currents from the operating points with EN high and low
         assert found[mode]["idd_on"] == pytest.approx(8.1e-3)
-        assert found[mode]["r_ref"] == pytest.approx(6.8e3)
-        assert found[mode]["idd_off"] == pytest.approx(1e-8)
+        assert found[mode]["idd_off"] == pytest.approx(2e-8)
         assert found[mode]["r_ref"] == pytest.approx(6.8e3, rel=1e-9)
+
+
+@pytest.mark.parametrize("missing", ["wake_off_op.dat", "wake_lg_off_op.dat", "wake_lg_op.dat"])
+def test_operating_point_missing(tmp_path, missing):
+    wake_files(tmp_path / "wake", 1.5e-9, 8e-9, 0.4)
+    (tmp_path / "wake" / missing).unlink()
+    with pytest.raises(MeasurementError):
+        model.wake_fit(tmp_path / "wake", 1.2)
 
 
 def test_noise_file_missing(tmp_path):

@@ -35,7 +35,13 @@ rload rfout 0 50
 
 xdut rfin rfout en lg lp iref vdd 0 gracewake_lna
 
-.option method=trap
+.option method=trap klu
+* KLU: with ngspice's default solver the model's low-gain run at ff_hot crawled at
+* about 2.5 ps of simulated time a quarter second, for some fitted time constants
+* and not for others a part in a million away, and its low-gain IIP3 at ss_cold
+* read 3.43 or 3.68 dBm with two time constants that the run cannot see (EN is held
+* high). With KLU both cards read 3.70 dBm at ss_cold and 3.04 dBm at ff_hot, every
+* run took seconds, and the high-gain IIP3 stayed within 0.0001 dB.
 .csparam vsupply = {vdd}
 .csparam tstop = {tstop}
 .csparam tstep = {tstep}

@@ -142,13 +142,27 @@ def gate_gain(folder: Path, params: dict[str, dict[str, float]]) -> dict[str, fl
 
 
 def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
-    """Time constant, supply currents and reference load of each mode from the wake runs."""
+    """Time constant, supply currents and reference load of each mode from the wake runs.
+
+    The runs wake in high gain only. A low-gain mode takes the time constant of
+    the high-gain mode at the same power, since LG leaves G and its bias as they
+    are. The currents of every mode come from its operating points, with EN high
+    and low.
+    """
     f0 = deck_params(DECKS["wake"])["f0"]
     result = {}
-    for mode in MODES:
+    for mode, (_, suffix) in MODES.items():
         path = mode_file(folder, mode, "wake")
+        on = rawdata.read_op(path.with_name(path.stem + "_op.dat"), ("idd", "vpin", "ipin"))
+        off = rawdata.read_op(path.with_name(path.stem + "_off_op.dat"), ("idd",))
+        if on["ipin"] <= 0:
+            raise MeasurementError(f"{path.parent.name}/{path.stem}_op.dat: no current into IREF")
+        result[mode] = {"idd_on": on["idd"], "idd_off": max(off["idd"], 0.0),
+                        "r_ref": on["vpin"] / on["ipin"]}
+        if suffix:
+            continue
         name = f"{path.parent.name}/{path.name}"
-        table = rawdata.read(path, require=("v(src)", "v(rfout)", "v(en)", "idd"))
+        table = rawdata.read(path, require=("v(src)", "v(rfout)", "v(en)"))
         time = table.scale
         rise, _ = crossings(time, table.real("v(en)"), 0.5 * vdd)
         if rise.size != 1:
@@ -162,22 +176,11 @@ def wake_fit(folder: Path, vdd: float) -> dict[str, dict[str, float]]:
         if start + settle > env.time[-1] - envelope.FINAL_SPAN:
             raise MeasurementError(f"{name}: the gain is not within 1 dB of "
                                    f"{final:.3f} dB for the last 20 ns of the run")
-
-        # current before enable, and the enabled currents at the operating point
-        idd = table.real("idd")
-        before = time < start
-        if np.count_nonzero(before) < 2:
-            raise MeasurementError(f"{name}: no samples before EN rises")
-        op = rawdata.read_op(path.with_name(path.stem + "_op.dat"), ("idd", "vpin", "ipin"))
-        if op["ipin"] <= 0:
-            raise MeasurementError(f"{name}: no current into IREF")
-        result[mode] = {
-            "tau": fit.time_constant(settle),
-            "idd_on": op["idd"],
-            "idd_off": max(float(np.mean(idd[before])), 0.0),
-            "r_ref": op["vpin"] / op["ipin"],
-            "wake": settle,
-        }
+        result[mode].update({"tau": fit.time_constant(settle), "wake": settle})
+    for mode, (lp, suffix) in MODES.items():
+        if suffix:
+            high_gain = next(m for m, (p, s) in MODES.items() if p == lp and not s)
+            result[mode]["tau"] = result[high_gain]["tau"]
     return result
 
 
@@ -302,9 +305,11 @@ def measure(folder: Path, corner: str, vdd: float, header: str, netlist: str) ->
             f"{prefix}nf_db": nf_tr[mode],
             f"model_{prefix}nf_db": nf_model[mode],
             f"{prefix}a3_per_v2": params[mode]["a3"],
-            f"{prefix}tau_ns": params[mode]["tau"] * 1e9,
-            f"{prefix}wake_ns": wakes[mode]["wake"] * 1e9,
         })
+        # the wake is run in high gain only
+        if "wake" in wakes[mode]:
+            figures[f"{prefix}tau_ns"] = params[mode]["tau"] * 1e9
+            figures[f"{prefix}wake_ns"] = wakes[mode]["wake"] * 1e9
     return figures
 
 
