@@ -316,7 +316,9 @@ the extracted netlist.
        side by side, one thread each, and fails when one fails.
      - ``make tt`` in a fresh clone with an empty HOME.
      - Met. On the drawn fast wake it took 6 min 19 s with two jobs, while
-       other runs shared the machine, and every bench passed.
+       other runs shared the machine, and every bench passed. With the benches
+       cut to their figures' needs it took 4 min 27 s with four jobs (design
+       notes, Bench cost).
 
 Review of plan v3
 -----------------

@@ -161,8 +161,8 @@ The kit's diodevdd_2kv and diodevss_2kv sit at RFIN in the top level, and Lg
 integrator places the kit's cells at the RFIN pad; the 2 kV rating is the
 kit's and is not simulated here. With a 5.5 GHz tone in low gain at tt the
 diodes' rectified current reaches 1 uA only at 9.1 dBm available, well above
-the low-gain input 1 dB compression point of -7.1 dBm (`make esd-drive`,
-extracted). The longer Lg that the pair's capacitance needs costs 0.06 dB of
+the low-gain input 1 dB compression point of -7.1 dBm (`make esd-drive` on the
+present top level with LP low, extracted, 25 December 2026). The longer Lg that the pair's capacitance needs costs 0.06 dB of
 NF at ss_hot against the sign-off run before the pair and the LP hardware
 (2.69 against 2.63 dB, both sign-off runs' noise bench, extracted); that loss, and the others, stand on the pending list.
 
@@ -171,6 +171,10 @@ NF at ss_hot against the sign-off run before the pair and the LP hardware
 Simulate the LNA at the typical corner and print its figures:
 
     make tt
+
+In a fresh clone with an empty HOME this took 4 min 27 s on 8 cores, the Python
+environment included, with four benches at a time (`SIM_JOBS`, each ngspice run
+on one thread).
 
 Run the tests of the measurement code and the whole sign-off (this is what CI
 runs, through `.ci/run`):
