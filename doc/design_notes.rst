@@ -1650,7 +1650,10 @@ ff_cold  11.83 mW   11.84 mW  6.86 mW    6.86 mW       100.8 uA
 ff_hot   11.88 mW   11.89 mW  7.02 mW    7.03 mW       101.2 uA
 =======  =========  ========  =========  ============  =========
 
-The power includes the mirror branch, and IREF is the bench reference's
+The sign-off deck now takes all four settings from operating points in the
+same way (Bench cost, below), so ``signoff sim signoff/gracewake_lna.toml
+power --corner CORNER`` prints this table's figures, and the variant patch is
+gone. The power includes the mirror branch, and IREF is the bench reference's
 current at each corner. The specification gives power at tt only; at the fast
 corners the full-power figure stays under its 13 mW and LP power exceeds the
 6 mW of our goal, which binds at tt only, as the plan sets it.
@@ -1834,7 +1837,17 @@ Maximum step 12.5 ps / 15 ps                                 gain -0.068 / -0.16
 ===============================================  ==========  ==================================
 
 The decks adopt the 62.5 GHz pacer, the margin over the frequency that
-failed being twice, and KLU, which changed no figure. KLU is not used in the
+failed being twice, and KLU, which changed no figure at tt. At ss_cold it
+does move the LP mode deck: the same deck without KLU (scratch run, extracted)
+read the full-power gain 15.788 dB and the settling after the LP fall
+18.79 ns, against 15.763 dB and 17.70 ns with KLU, and the deck before this
+work read 15.785 dB and 18.76 ns. Both solvers work to the same tolerances;
+at ss_cold the steps are set by the truncation error, so the two runs take
+other steps and trap damps the tone a little differently, and the settling
+there is a slow approach to the 1 dB line (Settling after an LP edge), where
+0.025 dB is a nanosecond. The LP settling at ss_cold therefore carries about
+a nanosecond of numerical noise; our 10 ns goal is missed by 7 to 9 ns either
+way, and it stays on the pending list. KLU is not used in the
 noise bench, where ngspice's .noise does not work with it. The pacer is one
 include, benches/pacer.spice, whose window and frequency are parameters of
 each instance. No step from one 10 ps step to the next rang on SB, VB or PD in
@@ -1935,24 +1948,66 @@ and the one-shot deck, whose runs print no count) and transient points.
 Runs share the 8 cores, and the same deck read 199 s and 217 s in two such
 runs, so a figure here carries about 10 %.
 
-============  ==================  ==================  ==================
-Bench         Before              Windows, pacer,     Model and ramp
-                                  KLU
-============  ==================  ==================  ==================
-wakeup        547 s, 136,456      199 s, 65,023       217 s, 65,023
-wakeup_lp     195 s, 52,908       110 s, 33,414       112 s, 33,414
-mode          80 s, 18,642        39 s, 10,544        36 s, 10,544
-mode_lp       272 s, 78,074       154 s, 50,116       165 s, 50,116
-startup       325 s, 87,936       225 s, 66,554       205 s, 59,465
-oneshot       86 s                36 s                35 s
-model         566 s (wake 489)    263 s (wake 185)    about 210 s
-                                                      (wake 119)
-All, user     2035 s              979 s               976 s
-+ system      + 31 s              + 13 s              + 13 s
-Wall          9 min 27 s          4 min 25 s          3 min 40 s
-============  ==================  ==================  ==================
+=========  ================  ================  ================  ================
+Bench      Before            Windows, pacer,   Model's wake,     reltol 2e-3
+                             KLU               long ramp         where it holds
+=========  ================  ================  ================  ================
+wakeup     547 s, 136,456    199 s, 65,023     217 s, 65,023     205 s, 65,023
+wakeup_lp  195 s, 52,908     110 s, 33,414     112 s, 33,414     89 s, 29,409
+mode       80 s, 18,642      39 s, 10,544      36 s, 10,544      34 s, 10,544
+mode_lp    272 s, 78,074     154 s, 50,116     165 s, 50,116     152 s, 50,116
+startup    325 s, 87,936     225 s, 66,554     205 s, 59,465     189 s, 59,465
+oneshot    86 s              36 s              35 s              26 s
+model      566 s (wake 489)  263 s (wake 185)  210 s (wake 119)  171 s (wake 90)
+User       2035 s            979 s             976 s             871 s
+System     31 s              13 s              13 s              10 s
+Wall       9 min 27 s        4 min 25 s        3 min 40 s        3 min 28 s
+=========  ================  ================  ================  ================
 
-The start-up row is both ramps. The heavy benches at tt now take 989 CPU
-seconds, against 1100 that this work aimed at and 2066 before. At ss_cold the
-same seven took 1179 CPU seconds and at ff_cold 1221 (windows, pacer and KLU;
-``--corner ss_cold`` and ``ff_cold``, same command).
+The start-up row is both ramps. The heavy benches at tt now take 881 CPU
+seconds, against 1100 that this work aimed at and 2066 before, with every
+printed figure as in the run before within the differences listed above. At
+ss_cold the same seven took 1179 CPU seconds and at ff_cold 1221 with the
+windows, pacer and KLU alone (``--corner ss_cold`` and ``ff_cold``, same
+command).
+
+``make tt`` in a fresh clone with an empty HOME, now four benches at a time
+with the start-up bench's two ramps side by side, took 4 min 27 s (689 CPU
+seconds, the Python environment included), against 12 min 25 s before.
+
+The power bench
+~~~~~~~~~~~~~~~
+
+The first clean-clone ``.ci/run`` with the decks above (below) spent 770 CPU
+seconds in the power bench, two 600 ns gear transients at tt and at each of
+its ten mismatch seeds, to average a supply current that with no tone is the
+DC one. The deck now takes all four settings of LG and LP from operating
+points with EN high. Against that run's transients the operating points read
+0.0017 to 0.0019 mW more at tt and at every seed (10.013 against 10.011 mW,
+and 10.882 against 10.880 mW at the highest seed, ``signoff sim
+signoff/gracewake_lna.toml power --corner tt --samples 10``, extracted), and
+the eleven runs took 30 CPU seconds. The wake-up bench still checks at every
+corner that the gate settles to its operating point.
+
+Clean-clone CI
+~~~~~~~~~~~~~~
+
+``.ci/run`` on a clean clone with an empty HOME, timed with ``/usr/bin/time``:
+
+==========================================  ============  ===========  ==========
+Run                                         Real          CPU          Spec phase
+==========================================  ============  ===========  ==========
+Before this work                            35 min 21 s   250 min      1972 s
+Windows, pacer, KLU, the model's wake,      15 min 12 s   104.8 min    768 s
+long ramp, reltol where it holds
+The same with the power bench on            CI2_REAL      CI2_CPU      CI2_SPEC
+operating points
+==========================================  ============  ===========  ==========
+
+CPU seconds of each bench summed over its runs in the first of these
+(ngspice's own count, or the run's length where it prints none): wakeup
+1132, startup 1109, model 890, mode_lp 853, power 770, wakeup_lp 530, mode
+215, oneshot 174, sparam 157, pdown 78 and noise 17. The rest of the CPU time
+is the Python environment, the netlists, the tests, the drawn core's DRC, LVS
+and extraction and signoff's own work.
+CI2_TEXT
