@@ -88,7 +88,7 @@ curve below shows the gain under a -40 dBm tone with EN, BOOST and PRE.
    :alt: gain, EN, BOOST and PRE after enable
 
 LG selects the mode. In high gain (LG low) the IP gives 15.99 dB at tt, in
-low gain (LG high) 3.80 dB, and the input match and stability hold in both
+low gain (LG high) 3.81 dB, and the input match and stability hold in both
 modes. LG may change while the IP is enabled. The gain settles within 1 dB of
 the new mode in 1.7 ns at tt and 2.5 ns at ss_hot (the worse of the two changes), and
 right after LG falls the output dips for about a nanosecond before high gain
@@ -142,9 +142,10 @@ sparam, noise and power benches, extracted). Power is measured at tt only, and
 LP power in high gain. In LP and high gain the least S21 over the band is
 11.06 dB and K stays above 3.0 from 0.1 to 30 GHz. A wake with LP high takes
 13.2 ns at tt and 18.0 ns at ss_cold (wakeup_lp bench). After an LP edge the
-gain is within 1 dB of the new setting in 13.3 ns at tt and 18.8 ns at ss_cold
+gain is within 1 dB of the new setting in 13.3 ns at tt and 17.7 ns at ss_cold
 (mode_lp bench), longer than our 10 ns goal, because BOOST runs its whole
-length. LP S11 misses our -8 dB goal at ff_hot.
+length. The ss_cold figure carries about a nanosecond of numerical noise,
+since the gain approaches the 1 dB line slowly there. LP S11 misses our -8 dB goal at ff_hot.
 
 Performance
 -----------
@@ -171,20 +172,17 @@ Figures that carry no row:
 =================================  =====================  ==========  ========================================================
 Figure                             Worst corner           At tt       Run, view
 =================================  =====================  ==========  ========================================================
-S22 at 5.5 GHz, high gain          -12.0 dB (ss_cold)     -17.3 dB    sign-off, sparam, extracted
-S22 at the band edges, high gain   -6.9 dB (ss_cold)      -8.5 dB     sign-off, sparam, extracted
-NF in low gain, largest in band    7.43 dB (ss_hot)       6.27 dB     sign-off, noise, extracted
-Largest S22 in low gain, in band   -7.5 dB (ff_hot)       -10.3 dB    sign-off, sparam, extracted
-Active power, worse gain mode      11.89 mW (ff_hot)      10.01 mW    power deck on operating points, extracted
-Active power in LP, high gain      7.02 mW (ff_hot)       5.81 mW     power deck on operating points, extracted
+Active power, worse gain mode      11.89 mW (ff_hot)      10.01 mW    power bench at each corner, extracted
+Active power in LP, high gain      7.02 mW (ff_hot)       5.81 mW     power bench at each corner, extracted
 IIP3, high gain                    -8.53 dBm (ff_hot)     not run     ``make model-check`` two-tone, extracted
 IIP3, low gain                     2.06 dBm (ff_hot)      not run     ``make model-check`` two-tone, extracted
 =================================  =====================  ==========  ========================================================
 
-The power at every corner comes from the power deck with operating points at
-EN high in place of its transients, which at tt read within 0.002 mW of the
-sign-off run (design notes, LP in the benches). The specification and our LP
-goal give power at tt only.
+The power bench takes the supply current from operating points at EN high.
+Sign-off runs it at tt, and the figures at the other corners come from
+``signoff sim signoff/gracewake_lna.toml power --corner C`` (design notes, LP
+in the benches). The specification and our LP goal give power at tt only. S22
+and the low-gain NF are printed-only rows of the table above.
 
 The two-tone transistor runs use -30 dBm per tone at 5.49 and 5.51 GHz. The
 model, fitted in the same run, reads IIP3 2.90 dB above the transistors in

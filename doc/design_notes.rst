@@ -2000,14 +2000,46 @@ Run                                         Real          CPU          Spec phas
 Before this work                            35 min 21 s   250 min      1972 s
 Windows, pacer, KLU, the model's wake,      15 min 12 s   104.8 min    768 s
 long ramp, reltol where it holds
-The same with the power bench on            CI2_REAL      CI2_CPU      CI2_SPEC
+The same with the power bench on            14 min 53 s   100.9 min    733 s
 operating points
 ==========================================  ============  ===========  ==========
 
-CPU seconds of each bench summed over its runs in the first of these
-(ngspice's own count, or the run's length where it prints none): wakeup
-1132, startup 1109, model 890, mode_lp 853, power 770, wakeup_lp 530, mode
-215, oneshot 174, sparam 157, pdown 78 and noise 17. The rest of the CPU time
-is the Python environment, the netlists, the tests, the drawn core's DRC, LVS
-and extraction and signoff's own work.
-CI2_TEXT
+CPU seconds of each bench summed over its runs (ngspice's own count, or the
+run's length where it prints none), in the first and the second of these:
+
+==========  ======  ======
+Bench       First   Second
+==========  ======  ======
+wakeup      1132    1268
+startup     1109    1170
+model       890     1075
+mode_lp     853     932
+power       770     31
+wakeup_lp   530     500
+mode        215     229
+oneshot     174     183
+sparam      157     164
+pdown       78      83
+noise       17      16
+==========  ======  ======
+
+The rest of the CPU time is the Python environment, the netlists, the tests,
+the drawn core's DRC, LVS and extraction and signoff's own work. Both runs
+ended SIGNOFF OPEN for gracewake_lna, with every locked row met at every
+corner and the three goals of the pending list open (boost offset, LP S11 and
+LP settling), and SIGNOFF PASS for lna_core; the datasheet's table generated
+from the two runs is the same file. Against the run before this work every
+locked row reads the same to the table's printed digits; the goals of our
+own moved where the notes above say (LP settling at ss_cold, the one-shot's
+margin and offset at tt by 0.2 ns and 0.03 mV, the mode settling at tt by
+0.005 ns).
+
+The same decks took 10 to 20 % more CPU time per run in the second run
+(wakeup 1268 against 1132 s), because the runs shared the cores differently,
+so the whole of ``.ci/run`` moved by less than the power bench saved. The
+second run is 0.9 % over our 100 CPU-minutes and under the 15 minutes on 8
+cores. The budget is missed after four recorded attempts (windows with the
+pacer and KLU; the model's wake and the long ramp; reltol; the power bench),
+and the best figure stands on the pending list. What is left costs figures:
+reltol 2e-3 in the wake-up, start-up and mode decks, which moves their
+printed gains, or shorter windows, which the checks refuse.

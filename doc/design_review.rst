@@ -439,7 +439,12 @@ Fourth round
      - tests of a window cut below its checks; the heavy benches at tt before
        and after (design notes, Bench cost); ``.ci/run`` on a clean clone
        with ``/usr/bin/time``.
-     - CI_STATE
+     - Missed by 0.9 %. The heavy benches at tt take 881 CPU seconds against
+       2066 before and ``make tt`` 4 min 27 s. ``.ci/run`` on a clean clone took
+       14 min 53 s and 100.9 CPU-minutes (15 min 12 s and 104.8 before the
+       power bench moved to operating points), with every locked row as in the
+       run before; after four recorded attempts the figure stands on the
+       pending list (design notes, Bench cost).
    * - R3
      - The input's real part is 30 to 35 Ohm in high gain and 27 to 31 Ohm in
        LP, so S11 and the least S21 trade along one line and both margins are
@@ -471,5 +476,5 @@ Fourth round
        table's generator; ``make datasheet`` runs it.
      - tests/test_readme_table.py, in CI, on the recorded values file
        tests/cases/readme_values.csv.
-     - Met. The README's tables are the generator's output for the clean-clone
-       run below.
+     - Met. The README's tables are the generator's output for the last
+       clean-clone run (design notes, Bench cost).

@@ -68,7 +68,7 @@ Every transistor row is judged on the extracted core: Magic's capacitance extrac
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
 the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
-2026, 26 to 33 min in all). That run is
+2026, 14 min 53 s and 101 CPU-minutes in all on 8 cores). That run is
 `signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
 build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
 one-shot figures are printed by the same run's sparam, noise and oneshot
@@ -86,32 +86,37 @@ figures of other runs follow in a table of their own.
 | Transducer gain, settled -40 dBm tone at 5.5 GHz | 14.48 dB (ss_hot) | 15.99 dB | at least 12 dB | sign-off, wakeup, extracted |
 | Least S21, 5.0 to 6.0 GHz | 12.96 dB (ss_hot) | 14.66 dB | at least 12 dB | sign-off, sparam, extracted |
 | Least S21 over ten mismatch seeds | 14.35 dB | | at least 12 dB | sign-off, sparam, extracted |
-| Largest NF, 5.0 to 6.0 GHz | 2.69 dB (ss_hot) | 2.05 dB | at most 4.0 dB | sign-off, noise, extracted |
+| Largest NF, 5.0 to 6.0 GHz | 2.69 dB (ss_hot) | 2.05 dB | at most 4 dB | sign-off, noise, extracted |
 | Largest S11, 5.0 to 6.0 GHz, worse mode | -8.62 dB (ff_hot) | -9.59 dB | at most -8 dB | sign-off, sparam, extracted |
 | S12 at 5.5 GHz | -44.01 dB (ff_hot) | -44.19 dB | at most -40 dB | sign-off, sparam, extracted |
-| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.51 (ff_hot) | 2.87 | above 1 | sign-off, sparam, extracted |
-| Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | below 1 | sign-off, sparam, extracted |
-| Wake-up, enable to gain within 1 dB (worse of two wakes) | 14.4 ns (ss_cold) | 10.6 ns | at most 200 ns (stretch 50 ns, met) | sign-off, wakeup, extracted |
-| G's peak over its final value after enable | 36.4 mV (ff_hot) | 9.7 mV | | sign-off, wakeup, extracted |
-| Power-down supply current, worse mode | 0.52 uA (ff_hot) | 0.008 uA | at most 2 uA | sign-off, pdown, extracted |
-| Power-down current into IREF, worse mode | 0.067 uA (ff_hot) | 0.0007 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
+| Least Rollett K, 0.1 to 30 GHz, worse mode | 2.51 (ff_hot) | 2.87 | at least 1 | sign-off, sparam, extracted |
+| Largest \|delta\|, 0.1 to 30 GHz, worse mode | 0.997 (ss_cold) | 0.997 | at most 1 | sign-off, sparam, extracted |
+| Wake-up, enable to gain within 1 dB (worse of two wakes) | 14.43 ns (ss_cold) | 10.64 ns | at most 200 ns | sign-off, wakeup, extracted |
+| Wake-up against its stretch bound | 14.43 ns (ss_cold) | 10.64 ns | at most 50 ns (stretch) | sign-off, wakeup, extracted |
+| G's peak over its final value after enable | 36.37 mV (ff_hot) | 9.78 mV | | sign-off, wakeup, extracted |
+| Power-down supply current, worse mode | 0.52 uA (ff_hot) | 0.00822 uA | at most 2 uA | sign-off, pdown, extracted |
+| Power-down current into IREF, worse mode | 0.0675 uA (ff_hot) | 0.000712 uA | our own goal, at most 0.1 uA | sign-off, pdown, extracted |
 | Active power, mirror branch included, worse mode | | 10.01 mW | at most 13 mW | sign-off, power, extracted |
 | Active power over ten mismatch seeds | 10.88 mW | | at most 13 mW | sign-off, power, extracted |
-| Gain after a supply ramp of 10 ns / 10 us | 14.53 / 14.54 dB (ss_hot) | 16.03 / 16.03 dB | at least 12 dB | sign-off, startup, extracted |
-| S22 at 5.5 GHz, high gain | -12.0 dB (ss_cold) | -17.3 dB | | sign-off, sparam, extracted |
-| S22 at the band edges, high gain | -6.9 dB (ss_cold) | -8.5 dB | | sign-off, sparam, extracted |
-| Low-gain step at 5.5 GHz | 12.09 to 12.33 dB | 12.22 dB | our own goal, 10 to 14 dB | sign-off, sparam, extracted |
+| Gain after a supply ramp of 10 ns / 10 us | 14.53 / 14.53 dB (ss_hot) | 16.03 / 16.03 dB | at least 12 dB | sign-off, startup, extracted |
+| S22 at 5.5 GHz, high gain | -11.96 dB (ss_cold) | -17.30 dB | | sign-off, sparam, extracted |
+| Largest S22, 5.0 to 6.0 GHz, high gain | -6.87 dB (ss_cold) | -8.51 dB | | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz, least | 12.09 dB (ss_hot) | 12.22 dB | our own goal, at least 10 dB | sign-off, sparam, extracted |
+| Low-gain step at 5.5 GHz, largest | 12.33 dB (ff_cold) | 12.22 dB | our own goal, at most 14 dB | sign-off, sparam, extracted |
 | Largest S11 in low gain | -8.62 dB (ff_hot) | -9.59 dB | our own goal, at most -8 dB | sign-off, sparam, extracted |
-| Least K in low gain | 31.6 (ff_cold) | 33.7 | our own goal, above 1 | sign-off, sparam, extracted |
-| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.5 dB (ff_hot) | -10.3 dB | | sign-off, sparam, extracted |
+| Least K in low gain | 31.7 (ff_cold) | 33.7 | our own goal, at least 1 | sign-off, sparam, extracted |
+| Largest S22 in low gain, 5.0 to 6.0 GHz | -7.49 dB (ff_hot) | -10.27 dB | | sign-off, sparam, extracted |
 | NF in low gain, largest over the band | 7.43 dB (ss_hot) | 6.27 dB | | sign-off, noise, extracted |
-| Model S21 error at 5.5 GHz, worst of the four settings, fitted off 5.5 GHz | 0.030 dB (ss_hot) | 0.018 dB | at most 1 dB | sign-off, model, model |
+| Model S21 error at 5.5 GHz, worst of the four settings, fitted off 5.5 GHz | 0.03 dB (ss_hot) | 0.02 dB | at most 1 dB | sign-off, model, model |
 | IIP3 at 5.5 GHz, high gain | -5.62 dBm (ff_hot) | -2.70 dBm | at least -10 dBm (stretch) | sign-off, model, model |
-| Gain in high and low gain, mode change | | 15.99 and 3.80 dB | | sign-off, mode, extracted |
-| Mode change settling to within 1 dB | 2.5 ns (ss_hot) | 1.7 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
-| BOOST, PRE and gate within 5 mV, after EN | 12.8 ns (ss_cold), 77.4 ns (ss_hot) and 34.6 ns (ss_cold) | 9.7, 63.0 and 17.5 ns | | sign-off, oneshot, extracted |
-| G's distance from its operating point when BOOST ends | 36.3 mV (ff_hot) | 9.8 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
-| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.9 ns (tt) | 24.9 ns | our own goal, at least 0 | sign-off, oneshot, extracted |
+| Gain in high gain, mode bench | 14.48 dB (ss_hot) | 15.99 dB | | sign-off, mode, extracted |
+| Gain in low gain, mode bench | 2.43 dB (ss_hot) | 3.81 dB | | sign-off, mode, extracted |
+| Mode change settling to within 1 dB | 2.51 ns (ss_hot) | 1.69 ns | our own goal, at most 5 ns | sign-off, mode, extracted |
+| BOOST length | 12.79 ns (ss_cold) | 9.68 ns | | sign-off, oneshot, extracted |
+| EN to the end of PRE | 77.39 ns (ss_hot) | 63.04 ns | | sign-off, oneshot, extracted |
+| EN to G within 5 mV of its final value | 34.72 ns (ss_cold) | 17.61 ns | | sign-off, oneshot, extracted |
+| G's distance from its operating point when BOOST ends | 36.30 mV (ff_hot) | 9.73 mV | our own goal, at most 15 mV (missed) | sign-off, oneshot, extracted |
+| PRE's margin over the ready time and over BOOST plus three clean-up time constants | 24.74 ns (tt) | 24.74 ns | our own goal, at least 0 ns | sign-off, oneshot, extracted |
 
 <!-- end of generated table -->
 
@@ -119,10 +124,10 @@ Figures of other runs:
 
 | Figure | Worst corner | At tt | Limit | Run, view |
 |---|---|---|---|---|
-| Active power at every corner, worse gain mode | 11.89 mW (ff_hot) | 10.01 mW | the limit binds at tt only | power deck on operating points at EN high (design notes, LP in the benches), extracted |
+| Active power at every corner, worse gain mode | 11.89 mW (ff_hot) | 10.01 mW | the limit binds at tt only | power bench at each corner, `signoff sim signoff/gracewake_lna.toml power --corner C`, extracted |
 | IIP3 at 5.5 GHz, high gain, two-tone on transistors | -8.53 dBm (ff_hot) | | | `make model-check MODEL_CORNER=ff_hot`, extracted |
 
-The core draws 8.23 mA at tt, and the mirror branch 0.10 mA (sign-off run,
+The core draws 8.24 mA at tt, and the mirror branch 0.10 mA (sign-off run,
 power bench, extracted). The model's IIP3 reads 2.9 dB above the transistors'
 two-tone run at ff_hot in high gain (the model fitted in the same run), so read
 it as about 3 dB optimistic. The
@@ -139,7 +144,7 @@ benches, extracted; power is measured at tt only, LP power in high gain):
 
 | Setting | S21 at 5.5 GHz, tt / worst | Largest NF, tt / worst | Largest S11, tt / worst | Power at tt |
 |---|---|---|---|---|
-| High gain | 16.10 / 14.63 dB (ss_hot) | 2.05 / 2.69 dB (ss_hot) | -9.59 / -8.62 dB (ff_hot) | 10.01 mW |
+| High gain | 16.10 / 14.63 dB (ss_hot) | 2.05 / 2.69 dB (ss_hot) | -9.59 / -8.62 dB (ff_hot) | 10.00 mW |
 | Low gain | 3.88 / 2.55 dB (ss_hot) | 6.27 / 7.43 dB (ss_hot) | -9.59 / -8.62 dB (ff_hot) | 10.01 mW |
 | LP, high gain | 14.06 / 12.79 dB (ss_hot) | 2.38 / 3.04 dB (ss_hot) | -8.46 / -7.71 dB (ff_hot) | 5.81 mW |
 | LP, low gain | 1.86 / 0.67 dB (ss_hot) | 6.82 / 7.97 dB (ss_hot) | -8.27 / -7.48 dB (ff_hot) | |
@@ -150,7 +155,7 @@ Our LP goals in high gain hold at every corner for the least S21 (11.06 dB at
 ss_hot against 10 dB), the NF (3.04 dB against 3.5 dB), K (3.04 at least) and
 \|delta\|, and for the power at tt (5.81 mW against 6 mW). Two are missed and
 stand on the pending list: S11 reaches -7.71 dB at ff_hot against -8 dB, and
-the gain settles 10.9 to 18.8 ns after an LP edge against 10 ns, because each
+the gain settles 10.9 to 17.7 ns after an LP edge against 10 ns, because each
 LP edge runs BOOST for its whole length. A wake with LP high takes 10.7 to
 18.0 ns (wakeup_lp bench).
 
