@@ -2002,6 +2002,7 @@ Windows, pacer, KLU, the model's wake,      15 min 12 s   104.8 min    768 s
 long ramp, reltol where it holds
 The same with the power bench on            14 min 53 s   100.9 min    733 s
 operating points
+The same decks again, after the docs         14 min 6 s    97.2 min     707 s
 ==========================================  ============  ===========  ==========
 
 CPU seconds of each bench summed over its runs (ngspice's own count, or the
@@ -2024,11 +2025,11 @@ noise       17      16
 ==========  ======  ======
 
 The rest of the CPU time is the Python environment, the netlists, the tests,
-the drawn core's DRC, LVS and extraction and signoff's own work. Both runs
+the drawn core's DRC, LVS and extraction and signoff's own work. All three runs
 ended SIGNOFF OPEN for gracewake_lna, with every locked row met at every
 corner and the three goals of the pending list open (boost offset, LP S11 and
 LP settling), and SIGNOFF PASS for lna_core; the datasheet's table generated
-from the two runs is the same file. Against the run before this work every
+from each of the runs is the same file. Against the run before this work every
 locked row reads the same to the table's printed digits; the goals of our
 own moved where the notes above say (LP settling at ss_cold, the one-shot's
 margin and offset at tt by 0.2 ns and 0.03 mV, the mode settling at tt by
@@ -2037,9 +2038,11 @@ margin and offset at tt by 0.2 ns and 0.03 mV, the mode settling at tt by
 The same decks took 10 to 20 % more CPU time per run in the second run
 (wakeup 1268 against 1132 s), because the runs shared the cores differently,
 so the whole of ``.ci/run`` moved by less than the power bench saved. The
-second run is 0.9 % over our 100 CPU-minutes and under the 15 minutes on 8
-cores. The budget is missed after four recorded attempts (windows with the
-pacer and KLU; the model's wake and the long ramp; reltol; the power bench),
-and the best figure stands on the pending list. What is left costs figures:
+second and third runs hold the same decks and read 100.9 and 97.2
+CPU-minutes, both under 15 minutes on 8 cores, with the same datasheet table.
+After four recorded attempts (windows with the pacer and KLU; the model's
+wake and the long ramp; reltol; the power bench) the budget of 100
+CPU-minutes holds in one run and is missed by 0.9 % in the other, so it stays
+on the pending list with both figures. What is left costs figures:
 reltol 2e-3 in the wake-up, start-up and mode decks, which moves their
 printed gains, or shorter windows, which the checks refuse.

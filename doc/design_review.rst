@@ -439,10 +439,10 @@ Fourth round
      - tests of a window cut below its checks; the heavy benches at tt before
        and after (design notes, Bench cost); ``.ci/run`` on a clean clone
        with ``/usr/bin/time``.
-     - Missed by 0.9 %. The heavy benches at tt take 881 CPU seconds against
-       2066 before and ``make tt`` 4 min 27 s. ``.ci/run`` on a clean clone took
-       14 min 53 s and 100.9 CPU-minutes (15 min 12 s and 104.8 before the
-       power bench moved to operating points), with every locked row as in the
+     - Open, at the budget's edge. The heavy benches at tt take 881 CPU
+       seconds against 2066 before and ``make tt`` 4 min 27 s. Two clean-clone
+       runs of ``.ci/run`` on the same decks took 14 min 53 s with 100.9
+       CPU-minutes and 14 min 6 s with 97.2, with every locked row as in the
        run before; after four recorded attempts the figure stands on the
        pending list (design notes, Bench cost).
    * - R3
