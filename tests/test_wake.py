@@ -169,7 +169,7 @@ def test_cut_window_fails_on_its_checks(tmp_path):
     gain = precharged_gain(rises, falls, [110e-9, 20e-9], [15.0, 15.0])
     write_wake(tmp_path, 450e-9, [(10e-9, 210e-9), (250e-9, None)], gain,
                pre=lambda t: 1.2 * ((t > 10e-9) & (t < 120e-9)))
-    with pytest.raises(MeasurementError, match="precharge check: .* last 100 ns of window 1"):
+    with pytest.raises(MeasurementError, match="precharge check: window 1: pre reaches .* in the last 100 ns"):
         wake.measure(tmp_path, vdd=VDD)
 
 

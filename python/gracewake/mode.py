@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import envelope, rawdata
+from .wake import precharge_failure
 from .common import MeasurementError, crossings, env_float, main_frame, parser, run_dir
 
 FREQ = 5.5e9
@@ -27,8 +28,6 @@ SETTLE_DB = 1.0
 # The gain starts to move when LG passes the switch threshold, which need not
 # be vdd/2, so a window's envelope stops 1 ns before the next LG crossing.
 GUARD = 1e-9
-# PRE, where the deck writes it, must be below a tenth of vdd over each drift span
-PRE_FRAC = 0.1
 
 
 def edges(time: np.ndarray, lg: np.ndarray, vdd: float, name: str = "lg") -> tuple[float, float]:
@@ -87,12 +86,9 @@ def switched(
         if message:
             failures.append(message)
         if pre is not None:
-            tail = pre[(time >= end - DRIFT_SPAN) & (time <= end)]
-            if tail.max() > PRE_FRAC * vdd:
-                failures.append(
-                    f"precharge check: {what}: pre reaches {tail.max():.4g} V in the last "
-                    f"{DRIFT_SPAN * 1e9:.0f} ns, above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
-                )
+            message = precharge_failure(time, pre, end, DRIFT_SPAN, vdd, f"{what}: ")
+            if message:
+                failures.append(message)
         finals.append(final)
         settles.append(envelope.settle_time(env, start, final, SETTLE_DB))
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import envelope, rawdata
 from .common import MeasurementError, main_frame, parser, run_dir
-from .wake import G_TOL, PRE_FRAC, PRE_SPAN, SS_TOL_DB, small_signal_gain
+from .wake import PRE_SPAN, gain_failure, gate_failure, precharge_failure, small_signal_gain
 
 FREQ = 5.5e9
 TRAN, AC, OP = "startup_tran.dat", "startup_ac.dat", "startup_op.dat"
@@ -53,29 +53,12 @@ def measure(folder: str | Path, tone_start: float = 0.0, freq: float = FREQ) -> 
     if message:
         failures.append(message)
 
-    # Final gain against AC gain
-    if abs(final - gain_ss) > SS_TOL_DB:
-        failures.append(
-            f"small-signal check: final gain {final:.3f} dB is {final - gain_ss:+.3f} dB "
-            f"from the AC gain {gain_ss:.3f} dB (limit {SS_TOL_DB} dB)"
-        )
-
-    # Gate at its operating point
+    # Settled: at the AC gain, G at its operating point, PRE released
     g_end = envelope.dc_level(time, tran.real("g"), freq)
-    if abs(g_end - op["g"]) > G_TOL:
-        failures.append(
-            f"gate check: g at the end {g_end * 1e3:.3f} mV is {(g_end - op['g']) * 1e3:+.3f} mV "
-            f"from its operating point {op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
-        )
-
-    # Precharge released
     vdd = float(tran.real("supply")[-1])
-    pre = tran.real("pre")[time >= t_end - PRE_SPAN]
-    if pre.max() > PRE_FRAC * vdd:
-        failures.append(
-            f"precharge check: pre reaches {pre.max():.4g} V in the last {PRE_SPAN * 1e9:.0f} ns, "
-            f"above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V"
-        )
+    checks = (gain_failure(final, gain_ss), gate_failure(g_end, op["g"]),
+              precharge_failure(time, tran.real("pre"), t_end, PRE_SPAN, vdd))
+    failures += [message for message in checks if message]
 
     if failures:
         raise MeasurementError("; ".join(failures))

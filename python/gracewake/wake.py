@@ -33,6 +33,34 @@ PRE_SPAN = 100e-9
 G_GUARD = 1e-9
 
 
+def gain_failure(final: float, gain_ss: float, whose: str = "") -> str | None:
+    """Message when a settled gain is more than SS_TOL_DB from the AC gain, else None."""
+    if abs(final - gain_ss) <= SS_TOL_DB:
+        return None
+    return (f"small-signal check: {whose}final gain {final:.3f} dB is {final - gain_ss:+.3f} dB "
+            f"from the AC gain {gain_ss:.3f} dB (limit {SS_TOL_DB} dB)")
+
+
+def gate_failure(g_end: float, g_op: float, at: str = "") -> str | None:
+    """Message when G is more than G_TOL from its operating point, else None."""
+    if abs(g_end - g_op) <= G_TOL:
+        return None
+    return (f"gate check: g at the end{at} {g_end * 1e3:.3f} mV is {(g_end - g_op) * 1e3:+.3f} mV "
+            f"from its operating point {g_op * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)")
+
+
+def precharge_failure(time: np.ndarray, pre: np.ndarray, end: float, span: float, vdd: float,
+                      label: str = "") -> str | None:
+    """Message when PRE exceeds PRE_FRAC of vdd over span before end, else None."""
+    tail = pre[(time >= end - span) & (time <= end)]
+    if tail.size == 0:
+        raise MeasurementError(f"precharge check: {label}no samples in the last {span * 1e9:.0f} ns")
+    if tail.max() <= PRE_FRAC * vdd:
+        return None
+    return (f"precharge check: {label}pre reaches {tail.max():.4g} V in the last "
+            f"{span * 1e9:.0f} ns, above {PRE_FRAC} vdd = {PRE_FRAC * vdd:.4g} V")
+
+
 def windows(
     time: np.ndarray, en: np.ndarray, vdd: float, window_min: float = WINDOW_MIN
 ) -> list[tuple[float, float]]:
@@ -120,26 +148,11 @@ def measure(
         message = envelope.drift_failure(drift, f"window {n}")
         if message:
             failures.append(message)
-        if abs(final - gain_ss) > SS_TOL_DB:
-            failures.append(
-                f"small-signal check: window {n}'s final gain {final:.3f} dB is "
-                f"{final - gain_ss:+.3f} dB from the AC gain {gain_ss:.3f} dB "
-                f"(limit {SS_TOL_DB} dB)"
-            )
         g_end = envelope.dc_level(time, g, freq, end=end - G_GUARD)
-        if abs(g_end - op["g"]) > G_TOL:
-            failures.append(
-                f"gate check: g at the end of window {n} {g_end * 1e3:.3f} mV is "
-                f"{(g_end - op['g']) * 1e3:+.3f} mV from its operating point "
-                f"{op['g'] * 1e3:.3f} mV (limit {G_TOL * 1e3:.0f} mV)"
-            )
-        tail = pre[(time >= end - PRE_SPAN) & (time <= end)]
-        if tail.max() > PRE_FRAC * vdd:
-            failures.append(
-                f"precharge check: pre reaches {tail.max():.4g} V in the last "
-                f"{PRE_SPAN * 1e9:.0f} ns of window {n}, above {PRE_FRAC} vdd = "
-                f"{PRE_FRAC * vdd:.4g} V"
-            )
+        checks = (gain_failure(final, gain_ss, f"window {n}'s "),
+                  gate_failure(g_end, op["g"], f" of window {n}"),
+                  precharge_failure(time, pre, end, PRE_SPAN, vdd, f"window {n}: "))
+        failures += [message for message in checks if message]
         finals.append(final)
         wakes.append(wake_time(env, start, final))
         peaks.append(g_peak(time, g, freq, start, end))
