@@ -116,8 +116,8 @@ the largest NF rises by 0.06 dB to 2.69 dB at ss_hot, because the pair's
 capacitance needs a longer Lg, whose loss adds noise (design notes, ESD pair
 at the input). Under a 5.5 GHz tone in low gain at tt, the pair's
 rectified current reaches 1 uA only at 9.1 dBm available, well above the
-low-gain input 1 dB compression point of -7.1 dBm (``make esd-drive``,
-extracted).
+low-gain input 1 dB compression point of -7.1 dBm (``make esd-drive`` on the
+present top level with LP low, extracted, 25 December 2026).
 
 Low-power listen mode
 ---------------------
@@ -141,9 +141,9 @@ The worst corner is ss_hot for gain and NF and ff_hot for S11 (sign-off run,
 sparam, noise and power benches, extracted). Power is measured at tt only, and
 LP power in high gain. In LP and high gain the least S21 over the band is
 11.06 dB and K stays above 3.0 from 0.1 to 30 GHz. A wake with LP high takes
-13.2 ns at tt and 18.0 ns at ss_cold (wakeup_lp bench). After an LP edge the
+13.2 ns at tt and 18.0 ns at ss_cold (sign-off run, wakeup_lp bench, extracted). After an LP edge the
 gain is within 1 dB of the new setting in 13.3 ns at tt and 17.7 ns at ss_cold
-(mode_lp bench), longer than our 10 ns goal, because BOOST runs its whole
+(sign-off run, mode_lp bench, extracted), longer than our 10 ns goal, because BOOST runs its whole
 length. The ss_cold figure carries about a nanosecond of numerical noise,
 since the gain approaches the 1 dB line slowly there. LP S11 misses our -8 dB goal at ff_hot.
 
@@ -223,7 +223,10 @@ subcircuit gracewake_lna with the IP's pins, so a receiver deck that loads the
 model carries S21, S11, S12, S22 and the NF at 5.5 GHz, a cubic term for
 compression and IIP3, the wake-up time to within 1 dB, and the supply
 current. It is fitted on 5.0 to 5.25 and 5.75 to 6.0 GHz and predicts S21 at
-5.5 GHz within 0.03 dB at every corner (sign-off run, model bench).
+5.5 GHz within 0.03 dB at every corner (sign-off run, model bench, fitted to
+the extracted core). The wake is fitted in high gain, and low gain takes the
+high-gain time constant at the same power, since LG leaves the gate's bias as
+it is.
 The model carries the low-power listen mode in both gain modes, with its own
 parameter sets fitted from runs with LP high, and predicts S21 at 5.5 GHz in
 LP within 0.03 dB at tt, ss_cold, ff_cold and ff_hot (``signoff sim

@@ -2,8 +2,8 @@
 
 gracewake_lna is a 5.5 GHz low-noise amplifier IP for the receive path of a
 duty-cycled IEEE 802.11a radio on IHP SG13G2. It gives at least 12 dB of gain
-from 5 to 6 GHz and returns from power-down in under 15 ns at every corner, so
-the receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
+from 5 to 6 GHz and returns from power-down in under 15 ns at every corner
+(sign-off run, extracted core), so the receiver can sleep between beacons. It runs from 1.08 to 1.32 V over -40 to
 85 C on sg13_lv devices, with no trim. A low-gain mode, selected by the LG pin,
 lowers the gain by about 12 dB for strong signals, and a listen mode, selected
 by the LP pin, halves the core current while the receiver waits for a beacon.
@@ -14,10 +14,11 @@ The core is an inductively degenerated cascode on the kit's RF MOS. A series
 Lf-Cf branch from the input gate to the cascode node cancels the gate-drain
 capacitance of the input device, which sets the reverse isolation and keeps the
 stage stable. A mirror biases the gate through an 11 kOhm rhigh resistor. When enable
-rises, a short self-timed boost (8 to 13 ns) drives the gate to its bias with a
+rises, a short self-timed boost (8 to 13 ns, sign-off run, oneshot bench,
+extracted) drives the gate to its bias with a
 copy of several times the reference current against a diode leg equal to the
 copy's source, and then a narrow bypass gate around the resistor cleans up what
-the boost left, for 51 to 77 ns. In power-down a switch releases the IREF pin,
+the boost left, for 51 to 77 ns (same run). In power-down a switch releases the IREF pin,
 so the IP draws nothing from the reference.
 The cascode is split in three groups: in low gain three quarters of M1's signal
 current is steered to VDD instead of the load, while M1, its bias and the input
@@ -51,7 +52,7 @@ match stay as they are.
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 LG may change while the IP is enabled. The gain settles within 1 dB of the new
-mode in 1.7 ns or less at tt (mode bench, extracted), and the input match and
+mode in 1.7 ns or less at tt (sign-off run, mode bench, extracted), and the input match and
 stability hold in both modes.
 
 ![lna_core as drawn](doc/lna_core_layout.png)
@@ -151,13 +152,13 @@ benches, extracted; power is measured at tt only, LP power in high gain):
 
 <!-- end of generated table -->
 
-Our LP goals in high gain hold at every corner for the least S21 (11.06 dB at
-ss_hot against 10 dB), the NF (3.04 dB against 3.5 dB), K (3.04 at least) and
+Our LP goals in high gain hold at every corner in the same sign-off run
+(extracted) for the least S21 (11.06 dB at ss_hot against 10 dB), the NF (3.04 dB against 3.5 dB), K (3.04 at least) and
 \|delta\|, and for the power at tt (5.81 mW against 6 mW). Two are missed and
 stand on the pending list: S11 reaches -7.71 dB at ff_hot against -8 dB, and
 the gain settles 10.9 to 17.7 ns after an LP edge against 10 ns, because each
-LP edge runs BOOST for its whole length. A wake with LP high takes 10.7 to
-18.0 ns (wakeup_lp bench).
+LP edge runs BOOST for its whole length (mode_lp bench). A wake with LP high
+takes 10.7 to 18.0 ns (wakeup_lp bench).
 
 ### ESD pair at the input
 
