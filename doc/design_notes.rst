@@ -2003,6 +2003,7 @@ long ramp, reltol where it holds
 The same with the power bench on            14 min 53 s   100.9 min    733 s
 operating points
 The same decks again, after the docs         14 min 6 s    97.2 min     707 s
+The same decks, one script helper shared     13 min 37 s   92.1 min     677 s
 ==========================================  ============  ===========  ==========
 
 CPU seconds of each bench summed over its runs (ngspice's own count, or the
@@ -2025,7 +2026,7 @@ noise       17      16
 ==========  ======  ======
 
 The rest of the CPU time is the Python environment, the netlists, the tests,
-the drawn core's DRC, LVS and extraction and signoff's own work. All three runs
+the drawn core's DRC, LVS and extraction and signoff's own work. All four runs
 ended SIGNOFF OPEN for gracewake_lna, with every locked row met at every
 corner and the three goals of the pending list open (boost offset, LP S11 and
 LP settling), and SIGNOFF PASS for lna_core; the datasheet's table generated
@@ -2038,11 +2039,12 @@ margin and offset at tt by 0.2 ns and 0.03 mV, the mode settling at tt by
 The same decks took 10 to 20 % more CPU time per run in the second run
 (wakeup 1268 against 1132 s), because the runs shared the cores differently,
 so the whole of ``.ci/run`` moved by less than the power bench saved. The
-second and third runs hold the same decks and read 100.9 and 97.2
-CPU-minutes, both under 15 minutes on 8 cores, with the same datasheet table.
-After four recorded attempts (windows with the pacer and KLU; the model's
-wake and the long ramp; reltol; the power bench) the budget of 100
-CPU-minutes holds in one run and is missed by 0.9 % in the other, so it stays
-on the pending list with both figures. What is left costs figures:
+second to fourth runs hold the same decks and read 100.9, 97.2 and 92.1
+CPU-minutes, all under 15 minutes on 8 cores, with the same datasheet table.
+On a 2-core machine 92 to 101 CPU-minutes are about 46 to 51 minutes of
+simulation. After four recorded attempts (windows with the pacer and KLU; the
+model's wake and the long ramp; reltol; the power bench) the budget of 100
+CPU-minutes holds in two runs of three and is missed by 0.9 % in the other,
+so it stays on the pending list with the three figures. What is left costs figures:
 reltol 2e-3 in the wake-up, start-up and mode decks, which moves their
 printed gains, or shorter windows, which the checks refuse.

@@ -440,10 +440,10 @@ Fourth round
        and after (design notes, Bench cost); ``.ci/run`` on a clean clone
        with ``/usr/bin/time``.
      - Open, at the budget's edge. The heavy benches at tt take 881 CPU
-       seconds against 2066 before and ``make tt`` 4 min 27 s. Two clean-clone
+       seconds against 2066 before and ``make tt`` 4 min 27 s. Three clean-clone
        runs of ``.ci/run`` on the same decks took 14 min 53 s with 100.9
-       CPU-minutes and 14 min 6 s with 97.2, with every locked row as in the
-       run before; after four recorded attempts the figure stands on the
+       CPU-minutes, 14 min 6 s with 97.2 and 13 min 37 s with 92.1, with every
+       locked row as in the run before; after four recorded attempts the figure stands on the
        pending list (design notes, Bench cost).
    * - R3
      - The input's real part is 30 to 35 Ohm in high gain and 27 to 31 Ohm in

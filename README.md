@@ -69,7 +69,7 @@ Every transistor row is judged on the extracted core: Magic's capacitance extrac
 lna_core, with the hand-written top, the four Q = 10 coils, the output resistor
 and the DC blocks around it. The worst-corner figures and those at tt come from
 the sign-off run of `.ci/run` on a clean clone with an empty HOME (25 December
-2026, 14 min 6 s and 97 CPU-minutes in all on 8 cores). That run is
+2026, 13 min 37 s and 92 CPU-minutes in all on 8 cores). That run is
 `signoff run signoff/gracewake_lna.toml`, which `make signoff` runs, and its table is
 build/signoff/gracewake_lna/spec/table.md. S22, the low-gain figures and the
 one-shot figures are printed by the same run's sparam, noise and oneshot
